@@ -1,0 +1,27 @@
+# Estavo 12-bit mismatch-shaping SAR ADC (SKY130)
+#   make            build the co-simulated logic (build/adc_cosim.vvp)
+#   make convert    build, then convert the 8 DC inputs at typical (whole converter)
+#   make test       the project's own tests (measurement code, logic bench, reset test)
+#   make signoff    signoff run signoff/adc.toml, whole
+PYTHON ?= python3
+IVERILOG ?= iverilog
+RTL := rtl/selector.sv rtl/adc_ctrl.sv
+
+.PHONY: all convert test logic signoff clean
+all: build/adc_cosim.vvp
+
+build/adc_cosim.vvp: sim/adc_cosim.sv $(RTL)
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ sim/adc_cosim.sv $(RTL)
+
+convert: all
+	signoff sim signoff/adc.toml convert --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/adc.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+* wake: power-down release at the worst clock phase, through the first conversions
+* pd is high from 0 (2 us of power-down: bias cut, CMFB preset, analog clocks stopped) and
+* falls 2 ns after a rising clock edge, which the logic's synchroniser just misses, so the
+* release waits longest for the sampling: the worst phase. Prints
+*   t_us     pd release (50 %) to the start of the first sampling (smp_in drive at 50 %)
+*   err_lsb  |first code - third code| for the same DC input (the third is settled)
+*   cm_mv    the first conversion's largest output CM deviation from vcm
+* Schedule (rtl/adc_ctrl.sv, WAKE = 7): sampling from 3312.5 to 3437.5 ns; codes of
+* conversions 1 and 3 out at 5125 and 8375 ns.
+.include benches/adc_bench.inc
+* a DC input of +0.4123 V (differential), off any major transition
+Vinp vinp_s 0 1.10615
+Vinn vinn_s 0 0.69385
+Vpd pd_s 0 pwl(0 {vdd} 2002n {vdd} 2003n 0)
+.options method=gear reltol=1e-4
+.control
+save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xadc.outp) v(xadc.outn) v(xadc.smp_in) v(pd)
+tran 0.2n 8.5u
+let vd = v(vdda)
+let codev = (v(code11)*2048 + v(code10)*1024 + v(code9)*512 + v(code8)*256 + v(code7)*128 + v(code6)*64 + v(code5)*32 + v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0))/vd
+let cmv = (v(xadc.outp) + v(xadc.outn))/2 - 0.9
+let half = vd[0]/2
+meas tran trel when v(pd)=$&half fall=1
+meas tran tsmp when v(xadc.smp_in)=$&half rise=1 from=2.0u
+meas tran c1 find codev at=5185n
+meas tran c3 find codev at=8435n
+meas tran cmhi max cmv from=3442.5n to=4990n
+meas tran cmlo min cmv from=3442.5n to=4990n
+let t_us = (tsmp - trel)*1e6
+let err_lsb = abs(round(c1) - round(c3))
+let cm_mv = max(abs(cmhi), abs(cmlo))*1e3
+let code_first = round(c1)
+let code_settled = round(c3)
+echo "t_us = $&t_us"
+echo "err_lsb = $&err_lsb"
+echo "cm_mv = $&cm_mv"
+echo "code_first = $&code_first"
+echo "code_settled = $&code_settled"
+.endc
+.end

@@ -1,0 +1,77 @@
+// adc_ctrl: power-down, wake and output control of the mismatch-shaping SAR ADC.
+//
+// pd (1 = power-down) reaches the analog blocks directly; here it sets the logic's
+// power-down state asynchronously, so a pulse shorter than a clock period still stops
+// the sequence and restarts the full wake wait, and only its release is synchronised
+// (two flops). After the release the core is held in reset (hold) for WAKE cycles while
+// the bias settles and the CMFB refreshes, then the selector runs: the low half of the
+// next cycle starts the first sampling. Worst case from the release to the start of
+// sampling: 1 cycle of phase + (2 + WAKE) cycles + half a cycle = 1.31 us at 8 MHz.
+// The output register takes each complete conversion; valid marks it for one cycle.
+// The code is the SAR's own bits, so an input beyond full scale gives the end code.
+`timescale 1ns/1ps
+module adc_ctrl #(
+    parameter int WAKE = 7            // cycles of wait after the synchronised release
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    input  logic        shape_en,
+    input  logic        q,
+    output logic        smp,
+    output logic        dump_en,
+    output logic        cand_p,
+    output logic        cand_m,
+    output logic        rs_en,
+    output logic        rst_sel,
+    output logic        strobe_en,
+    output logic        hold,
+    output logic        valid,
+    output logic [11:0] code
+);
+    logic       asleep;               // asynchronous power-down state
+    logic [1:0] sync;                 // release synchroniser
+    logic [3:0] cnt;                  // wake counter
+    logic       run;
+    logic       sel_done;
+    logic [11:0] sel_bits;
+
+    assign asleep = pd | !rst_n;
+
+    always_ff @(posedge clk or posedge asleep) begin
+        if (asleep) sync <= 2'b11;
+        else        sync <= {sync[0], 1'b0};
+    end
+
+    always_ff @(posedge clk or posedge asleep) begin
+        if (asleep) begin
+            cnt <= 4'(WAKE);
+            run <= 1'b0;
+        end else if (sync[1]) begin
+            cnt <= 4'(WAKE);
+            run <= 1'b0;
+        end else if (cnt != 4'd0) begin
+            cnt <= cnt - 4'd1;
+        end else begin
+            run <= 1'b1;
+        end
+    end
+
+    assign hold = !run;
+
+    selector u_sel (
+        .clk, .rst_n, .run, .shape_en, .q,
+        .smp, .dump_en, .cand_p, .cand_m, .rs_en, .rst_sel, .strobe_en,
+        .done(sel_done), .bits(sel_bits)
+    );
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code  <= 12'd0;
+            valid <= 1'b0;
+        end else begin
+            valid <= sel_done && run;
+            if (sel_done && run) code <= sel_bits;
+        end
+    end
+endmodule
