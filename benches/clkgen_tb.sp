@@ -1,0 +1,505 @@
+* clkgen_tb: clock and phase generator through power-down, the wake hold, a whole
+* 13-cycle conversion and the next conversion's start
+* Prints rst_ns, share_ns, strobe_delay_ns, strobe_to_dump_ns, dump_ns, smp_ns,
+* nonoverlap_min_ns, q_to_drive_ns, overlap_errors, and q_margin_ns,
+* strobe_delay_max_ns, ph_gap_ns, pd_errors, logic_errors, missing_edges.
+* Run: cd /work/main && signoff sim CONFIG clkgen_tb --corner tt
+*
+* Bench cycles n (clk rises at 20 + 125 n ns, falls 62.5 ns later):
+*   n = 0      pd = 1 (released 1 ns after the rise of n = 1), hold = 1
+*   n = 1..2   hold (wake wait): rst1, rst2, az, smp_cm on, fb off
+*   n = 3      smp rises at its fall (as after cycle 12)
+*   n = 4..16  conversion cycles 0..12; smp rises again at the fall of n = 16
+*   n = 17..19 next conversion, cycles 0..2; in n = 19 q flips in the middle of
+*              DUMP (dm1 -> dp2) to measure q_to_drive_ns; overlaps are counted
+*              before that flip.
+* Selector lines: PWL sources through kit buffers, changing ~1 ns after the rise
+* (smp ~1 ns after the fall). cand_p = 0,1,1,0,0,1,1,0,0,1,1 over cycles 1..11,
+* cand_m its complement, so with q toggling at every strobe the DUMPs run
+* dp1 dm1 dp2 dm2 dp1 ...; rst_sel names the cap dumped in the cycle before.
+* q, qb: a kit flip-flop toggled by strobe (reset in pd), ~1.5 ns of kit delay
+* buffers, an XOR for the one flip in n = 19, a kit buffer and inverter.
+* Measures: 50 % of vdd. A transmission gate counts as on while either of its
+* gates is on (true above vdd/2 or complement below); gaps run from the end of
+* one set's "either on" to the start of the next's. Widths use the true drive.
+* Load estimates (next stage): 20 fF of switch gates on each ref, fb, rst, share,
+* dump net and on az, ph1, ph2; 40 fF on smp_in, smp_cm nets; 30 fF on strobe
+* (comparator clock). clkgen adds its own 10 fF wire estimate on each drive.
+
+Vdd vddd 0 {vdd}
+* clock: 50 ohm, 1 ns edges, 50 % duty
+Vclk clk_s 0 pulse(0 {vdd} 19.5n 1n 1n 61.5n 125n)
+Rclk clk_s clk 50
+
+* selector lines (and pd) as the logic presents them
+Vpd pd_s 0 pwl(0 {vdd} 145.8n {vdd} 146n 0)
+Vhold hold_s 0 pwl(0 {vdd} 395.8n {vdd} 396n 0)
+Vdump_en dump_en_s 0 pwl(0 0 645.8n 0 646n {vdd} 2020.8n {vdd} 2021n 0 2270.8n 0 2271n
++ {vdd})
+Vcand_p cand_p_s 0 pwl(0 0 770.8n 0 771n {vdd} 1020.8n {vdd} 1021n 0 1270.8n 0 1271n
++ {vdd} 1520.8n {vdd} 1521n 0 1770.8n 0 1771n {vdd} 2020.8n {vdd} 2021n 0 2395.8n 0
++ 2396n {vdd})
+Vcand_m cand_m_s 0 pwl(0 0 645.8n 0 646n {vdd} 770.8n {vdd} 771n 0 1020.8n 0 1021n
++ {vdd} 1270.8n {vdd} 1271n 0 1520.8n 0 1521n {vdd} 1770.8n {vdd} 1771n 0 2270.8n 0
++ 2271n {vdd} 2395.8n {vdd} 2396n 0)
+Vrs_en rs_en_s 0 pwl(0 0 770.8n 0 771n {vdd} 2020.8n {vdd} 2021n 0 2395.8n 0 2396n
++ {vdd})
+Vrst_sel rst_sel_s 0 pwl(0 0 1020.8n 0 1021n {vdd} 1270.8n {vdd} 1271n 0 1520.8n 0
++ 1521n {vdd} 1770.8n {vdd} 1771n 0)
+Vstrobe_en strobe_en_s 0 pwl(0 0 645.8n 0 646n {vdd} 2145.8n {vdd} 2146n 0 2270.8n 0
++ 2271n {vdd})
+Vsmp smp_s 0 pwl(0 0 458.3n 0 458.5n {vdd} 583.3n {vdd} 583.5n 0 2083.3n 0 2083.5n {vdd} 2208.3n {vdd} 2208.5n 0)
+Xbpd pd_s 0 0 vddd vddd pd sky130_fd_sc_hd__buf_1
+Xbho hold_s 0 0 vddd vddd hold sky130_fd_sc_hd__buf_1
+Xbde dump_en_s 0 0 vddd vddd dump_en sky130_fd_sc_hd__buf_1
+Xbcp cand_p_s 0 0 vddd vddd cand_p sky130_fd_sc_hd__buf_1
+Xbcm cand_m_s 0 0 vddd vddd cand_m sky130_fd_sc_hd__buf_1
+Xbrs rs_en_s 0 0 vddd vddd rs_en sky130_fd_sc_hd__buf_1
+Xbsl rst_sel_s 0 0 vddd vddd rst_sel sky130_fd_sc_hd__buf_1
+Xbse strobe_en_s 0 0 vddd vddd strobe_en sky130_fd_sc_hd__buf_1
+Xbsm smp_s 0 0 vddd vddd smp sky130_fd_sc_hd__buf_1
+
+* comparator decision stand-in: toggles 1-2 ns after each strobe rise
+Xpdn pd 0 0 vddd vddd pdn sky130_fd_sc_hd__inv_1
+Xqff strobe q_qn pdn 0 0 vddd vddd q_q q_qn sky130_fd_sc_hd__dfrbp_1
+Xqd1 q_q 0 0 vddd vddd q_d1 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xqd2 q_d1 0 0 vddd vddd q_d2 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xqd3 q_d2 0 0 vddd vddd q_d3 sky130_fd_sc_hd__clkdlybuf4s50_1
+* one flip of q in the middle of the DUMP of n = 19 (30 ns after its clk fall)
+Vqinj qinj_s 0 pwl(0 0 2487.3n 0 2487.5n {vdd})
+Xqx q_d3 qinj_s 0 0 vddd vddd q_x sky130_fd_sc_hd__xor2_1
+Xq q_x 0 0 vddd vddd q sky130_fd_sc_hd__buf_2
+Xqb q_x 0 0 vddd vddd qb sky130_fd_sc_hd__inv_2
+
+Xdut vddd 0 clk pd q qb smp dump_en cand_p cand_m rs_en rst_sel strobe_en hold
++ smp_in smp_in_b smp_cm smp_cm_b az ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b
++ share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b strobe ph1 ph2 clkgen
+
+* next-stage load estimates
+Cl_smp_in smp_in 0 40f
+Cl_smp_in_b smp_in_b 0 40f
+Cl_smp_cm smp_cm 0 40f
+Cl_smp_cm_b smp_cm_b 0 40f
+Cl_az az 0 20f
+Cl_ref ref 0 20f
+Cl_ref_b ref_b 0 20f
+Cl_fb fb 0 20f
+Cl_fb_b fb_b 0 20f
+Cl_rst1 rst1 0 20f
+Cl_rst1_b rst1_b 0 20f
+Cl_rst2 rst2 0 20f
+Cl_rst2_b rst2_b 0 20f
+Cl_share share 0 20f
+Cl_share_b share_b 0 20f
+Cl_dp1 dp1 0 20f
+Cl_dp1_b dp1_b 0 20f
+Cl_dm1 dm1 0 20f
+Cl_dm1_b dm1_b 0 20f
+Cl_dp2 dp2 0 20f
+Cl_dp2_b dp2_b 0 20f
+Cl_dm2 dm2 0 20f
+Cl_dm2_b dm2_b 0 20f
+Cl_strobe strobe 0 30f
+Cl_ph1 ph1 0 20f
+Cl_ph2 ph2 0 20f
+
+.csparam hv={vdd/2}
+* trtol = 1: the default (7) let steps of 0.5 ns straddle fast edges (a toggle
+* flip-flop double-clocked at ff_hot); results agree with 0.1 ns steps within 20 ps
+.options trtol=1
+.control
+save clk q strobe ph1 ph2 az smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b
++ rst1 rst1_b rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b
+* steps of at most 0.5 ns (smaller at edges, by truncation error), then put on
+* a 10 ps grid by linear interpolation: gaps and overlaps are resolved to 10 ps
+tran 10p 2530n 0 0.5n
+linearize
+let h = hv
+let tc = 125e-9
+let t0 = 20e-9
+let nl = length(time) - 1
+* tt: time of each sample after the first; edge vectors align with it
+let tt = time[1,nl]
+
+* ---- on-states (either gate on) and fully-on states (both gates on)
+let p_dp1 = (v(dp1) gt h) | (v(dp1_b) lt h)
+let p_dp2 = (v(dp2) gt h) | (v(dp2_b) lt h)
+let p_dm1 = (v(dm1) gt h) | (v(dm1_b) lt h)
+let p_dm2 = (v(dm2) gt h) | (v(dm2_b) lt h)
+let p_rst1 = (v(rst1) gt h) | (v(rst1_b) lt h)
+let p_rst2 = (v(rst2) gt h) | (v(rst2_b) lt h)
+let p_sh = (v(share) gt h) | (v(share_b) lt h)
+let p_si = (v(smp_in) gt h) | (v(smp_in_b) lt h)
+let p_cm = (v(smp_cm) gt h) | (v(smp_cm_b) lt h)
+let p_ref = (v(ref) gt h) | (v(ref_b) lt h)
+let p_fb = (v(fb) gt h) | (v(fb_b) lt h)
+let p_az = v(az) gt h
+let p_st = v(strobe) gt h
+let p_ph1 = v(ph1) gt h
+let p_ph2 = v(ph2) gt h
+let a_si = (v(smp_in) gt h) & (v(smp_in_b) lt h)
+let a_cm = (v(smp_cm) gt h) & (v(smp_cm_b) lt h)
+let a_ref = (v(ref) gt h) & (v(ref_b) lt h)
+let a_fb = (v(fb) gt h) & (v(fb_b) lt h)
+let a_rst1 = (v(rst1) gt h) & (v(rst1_b) lt h)
+let a_rst2 = (v(rst2) gt h) & (v(rst2_b) lt h)
+let a_sh = (v(share) gt h) & (v(share_b) lt h)
+let a_dp1 = (v(dp1) gt h) & (v(dp1_b) lt h)
+let a_dp2 = (v(dp2) gt h) & (v(dp2_b) lt h)
+let a_dm1 = (v(dm1) gt h) & (v(dm1_b) lt h)
+let a_dm2 = (v(dm2) gt h) & (v(dm2_b) lt h)
+let n_dmp = p_dp1 + p_dp2 + p_dm1 + p_dm2
+let p_dmp = n_dmp gt 0.5
+let p_rst = p_rst1 | p_rst2
+let p_smp = p_si | p_cm | p_ref
+* true drives (widths)
+let w_dmp = (v(dp1) gt h) | (v(dp2) gt h) | (v(dm1) gt h) | (v(dm2) gt h)
+let w_rst = (v(rst1) gt h) | (v(rst2) gt h)
+let w_sh = v(share) gt h
+let w_si = v(smp_in) gt h
+let w_clk = v(clk) gt h
+let w_q = v(q) gt h
+let w_dp2 = v(dp2) gt h
+
+* ---- edges: r_ = rises, f_ = falls (1 at the first sample after the edge)
+let r_dmp = p_dmp[1,nl] gt p_dmp[0,nl-1]
+let f_dmp = p_dmp[1,nl] lt p_dmp[0,nl-1]
+let r_rst = p_rst[1,nl] gt p_rst[0,nl-1]
+let f_rst = p_rst[1,nl] lt p_rst[0,nl-1]
+let r_sh = p_sh[1,nl] gt p_sh[0,nl-1]
+let f_sh = p_sh[1,nl] lt p_sh[0,nl-1]
+let r_si = p_si[1,nl] gt p_si[0,nl-1]
+let f_si = p_si[1,nl] lt p_si[0,nl-1]
+let ff_si = a_si[1,nl] lt a_si[0,nl-1]
+let f_cm = p_cm[1,nl] lt p_cm[0,nl-1]
+let ff_cm = a_cm[1,nl] lt a_cm[0,nl-1]
+let f_az = p_az[1,nl] lt p_az[0,nl-1]
+let r_az = p_az[1,nl] gt p_az[0,nl-1]
+let r_smp = p_smp[1,nl] gt p_smp[0,nl-1]
+let r_fb = p_fb[1,nl] gt p_fb[0,nl-1]
+let f_fb = p_fb[1,nl] lt p_fb[0,nl-1]
+let r_st = p_st[1,nl] gt p_st[0,nl-1]
+let r_ph1 = p_ph1[1,nl] gt p_ph1[0,nl-1]
+let f_ph1 = p_ph1[1,nl] lt p_ph1[0,nl-1]
+let r_ph2 = p_ph2[1,nl] gt p_ph2[0,nl-1]
+let f_ph2 = p_ph2[1,nl] lt p_ph2[0,nl-1]
+let rw_dmp = w_dmp[1,nl] gt w_dmp[0,nl-1]
+let fw_dmp = w_dmp[1,nl] lt w_dmp[0,nl-1]
+let rw_rst = w_rst[1,nl] gt w_rst[0,nl-1]
+let fw_rst = w_rst[1,nl] lt w_rst[0,nl-1]
+let rw_sh = w_sh[1,nl] gt w_sh[0,nl-1]
+let fw_sh = w_sh[1,nl] lt w_sh[0,nl-1]
+let rw_si = w_si[1,nl] gt w_si[0,nl-1]
+let fw_si = w_si[1,nl] lt w_si[0,nl-1]
+let rw_clk = w_clk[1,nl] gt w_clk[0,nl-1]
+let ew_q = w_q[1,nl] ne w_q[0,nl-1]
+let rw_dp2 = w_dp2[1,nl] gt w_dp2[0,nl-1]
+
+* first edge of an edge vector E in [x1, x2): vecmin(tt + (1 - E*(tt ge x1)*(tt lt x2)))
+* gives 1 s where there is none; missing_edges counts those.
+let missing = 0
+let gap_min = 1
+let lerr = 0
+
+* ---- RST / SHARE / DUMP cycles (conversion cycles 2..11, and 2 of the next)
+let rst_min = 1
+let sh_min = 1
+compose cyc_a values 6 7 8 9 10 11 12 13 14 15 19
+let i = 0
+while i lt length(cyc_a)
+  let n = cyc_a[i]
+  let k = n - 4
+  let tr = t0 + n*tc
+  let tf = tr + tc/2
+  let x1 = tr - 2e-9
+  let x2 = tr + 20e-9
+  let t_doff = vecmin(tt + (1 - f_dmp*(tt ge x1)*(tt lt x2)))
+  let t_ron = vecmin(tt + (1 - r_rst*(tt ge tr)*(tt lt tf)))
+  let t_roff = vecmin(tt + (1 - f_rst*(tt ge tr)*(tt lt tf)))
+  let t_shon = vecmin(tt + (1 - r_sh*(tt ge tr)*(tt lt tf)))
+  let wr1 = vecmin(tt + (1 - rw_rst*(tt ge tr)*(tt lt tf)))
+  let wr2 = vecmin(tt + (1 - fw_rst*(tt ge tr)*(tt lt tf)))
+  let ws1 = vecmin(tt + (1 - rw_sh*(tt ge tr)*(tt lt tf)))
+  let x1 = tf - 2e-9
+  let x2 = tf + 40e-9
+  let t_shoff = vecmin(tt + (1 - f_sh*(tt ge x1)*(tt lt x2)))
+  let t_don = vecmin(tt + (1 - r_dmp*(tt ge x1)*(tt lt x2)))
+  let ws2 = vecmin(tt + (1 - fw_sh*(tt ge x1)*(tt lt x2)))
+  let missing = missing + (t_doff gt 0.5) + (t_ron gt 0.5) + (t_roff gt 0.5) + (t_shon gt 0.5)
+  let missing = missing + (t_shoff gt 0.5) + (t_don gt 0.5) + (wr1 gt 0.5) + (wr2 gt 0.5)
+  let missing = missing + (ws1 gt 0.5) + (ws2 gt 0.5)
+  * dump/rst, rst/share, share/dump, rst/dump
+  let g1 = t_ron - t_doff
+  let g2 = t_shon - t_roff
+  let g3 = t_don - t_shoff
+  let g4 = t_don - t_roff
+  if g1 lt gap_min
+    let gap_min = g1
+  end
+  if g2 lt gap_min
+    let gap_min = g2
+  end
+  if g3 lt gap_min
+    let gap_min = g3
+  end
+  if g4 lt gap_min
+    let gap_min = g4
+  end
+  if wr2 - wr1 lt rst_min
+    let rst_min = wr2 - wr1
+  end
+  if ws2 - ws1 lt sh_min
+    let sh_min = ws2 - ws1
+  end
+  * the right cap is reset (rst_sel = 0,0,1,1,0,0,1,1,0,0 over cycles 2..11)
+  let m = (k - 2) - 4*floor((k - 2)/4)
+  let e1 = m lt 1.5
+  if n gt 17
+    let e1 = 1
+  end
+  let x1 = tr + 10e-9
+  let x2 = tr + 10.2e-9
+  let v1 = vecmax(a_rst1*(time ge x1)*(time lt x2))
+  let v2 = vecmax(p_rst2*(time ge x1)*(time lt x2))
+  let v3 = vecmax(p_rst1*(time ge x1)*(time lt x2))
+  let v4 = vecmax(a_rst2*(time ge x1)*(time lt x2))
+  let lerr = lerr + (e1*((v1 lt 0.5) + (v2 gt 0.5)) + (1 - e1)*((v3 gt 0.5) + (v4 lt 0.5)))
+  let x1 = tr + 45e-9
+  let x2 = tr + 45.2e-9
+  let lerr = lerr + (vecmax(a_sh*(time ge x1)*(time lt x2)) lt 0.5)
+  let i = i + 1
+end
+
+* ---- strobe and DUMP (conversion cycles 1..12, 1..2 of the next)
+let sd_min = 1
+let sd_max = 0
+let s2d_min = 1
+let qm_min = 1
+let dmp_min = 1
+compose cyc_b values 5 6 7 8 9 10 11 12 13 14 15 16 18 19
+let i = 0
+while i lt length(cyc_b)
+  let n = cyc_b[i]
+  let k = n - 4
+  let tr = t0 + n*tc
+  let tf = tr + tc/2
+  let x1 = tr - 3e-9
+  let x2 = tr + 3e-9
+  let t_clk = vecmin(tt + (1 - rw_clk*(tt ge x1)*(tt lt x2)))
+  let t_st = vecmin(tt + (1 - r_st*(tt ge tr)*(tt lt tf)))
+  let missing = missing + (t_clk gt 0.5) + (t_st gt 0.5)
+  if t_st - t_clk lt sd_min
+    let sd_min = t_st - t_clk
+  end
+  if t_st - t_clk gt sd_max
+    let sd_max = t_st - t_clk
+  end
+  if n ne 16
+    let x1 = tf - 2e-9
+    let x2 = tf + 40e-9
+    let t_don = vecmin(tt + (1 - r_dmp*(tt ge x1)*(tt lt x2)))
+    let t_q = vecmin(tt + (1 - ew_q*(tt ge t_st)*(tt lt t_don)))
+    let missing = missing + (t_don gt 0.5) + (t_q gt 0.5)
+    if t_don - t_st lt s2d_min
+      let s2d_min = t_don - t_st
+    end
+    if t_don - t_q lt qm_min
+      let qm_min = t_don - t_q
+    end
+  end
+  if n lt 16
+    let x1 = tf - 2e-9
+    let x2 = tf + 40e-9
+    let wd1 = vecmin(tt + (1 - rw_dmp*(tt ge x1)*(tt lt x2)))
+    let x1 = tr + tc - 2e-9
+    let x2 = tr + tc + 20e-9
+    let wd2 = vecmin(tt + (1 - fw_dmp*(tt ge x1)*(tt lt x2)))
+    let missing = missing + (wd1 gt 0.5) + (wd2 gt 0.5)
+    if wd2 - wd1 lt dmp_min
+      let dmp_min = wd2 - wd1
+    end
+    * the right drive dumps: dp1 dm1 dp2 dm2 in turn from cycle 1
+    let m = (k - 1) - 4*floor((k - 1)/4)
+    let x1 = tf + 30e-9
+    let x2 = tf + 30.2e-9
+    let v1 = vecmax(a_dp1*(time ge x1)*(time lt x2))
+    let v2 = vecmax(a_dm1*(time ge x1)*(time lt x2))
+    let v3 = vecmax(a_dp2*(time ge x1)*(time lt x2))
+    let v4 = vecmax(a_dm2*(time ge x1)*(time lt x2))
+    let lerr = lerr + (v1 ne (m eq 0)) + (v2 ne (m eq 1)) + (v3 ne (m eq 2)) + (v4 ne (m eq 3))
+  end
+  let x1 = tr + 45e-9
+  let x2 = tr + 45.2e-9
+  let lerr = lerr + (vecmax(p_st*(time ge x1)*(time lt x2)) lt 0.5)
+  let i = i + 1
+end
+
+* ---- SMP end (falls of n = 4, 17) and start (falls of n = 3, 16)
+let smp_min = 1
+compose cyc_c values 4 17
+let i = 0
+while i lt 2
+  let n = cyc_c[i]
+  let tf = t0 + n*tc + tc/2
+  let x1 = tf - 2e-9
+  let x2 = tf + 20e-9
+  let t_az = vecmin(tt + (1 - f_az*(tt ge x1)*(tt lt x2)))
+  let t_cmf = vecmin(tt + (1 - ff_cm*(tt ge x1)*(tt lt x2)))
+  let t_cm = vecmin(tt + (1 - f_cm*(tt ge x1)*(tt lt x2)))
+  let t_sif = vecmin(tt + (1 - ff_si*(tt ge x1)*(tt lt x2)))
+  let t_si = vecmin(tt + (1 - f_si*(tt ge x1)*(tt lt x2)))
+  let t_fbon = vecmin(tt + (1 - r_fb*(tt ge x1)*(tt lt x2)))
+  let ws2 = vecmin(tt + (1 - fw_si*(tt ge x1)*(tt lt x2)))
+  let x1 = tf - tc - 2e-9
+  let x2 = tf - tc + 20e-9
+  let t_fboff = vecmin(tt + (1 - f_fb*(tt ge x1)*(tt lt x2)))
+  let t_sion = vecmin(tt + (1 - r_si*(tt ge x1)*(tt lt x2)))
+  let t_azon = vecmin(tt + (1 - r_az*(tt ge x1)*(tt lt x2)))
+  let t_smpon = vecmin(tt + (1 - r_smp*(tt ge x1)*(tt lt x2)))
+  let ws1 = vecmin(tt + (1 - rw_si*(tt ge x1)*(tt lt x2)))
+  let missing = missing + (t_az gt 0.5) + (t_cmf gt 0.5) + (t_cm gt 0.5) + (t_sif gt 0.5)
+  let missing = missing + (t_si gt 0.5) + (t_fbon gt 0.5) + (t_fboff gt 0.5) + (t_sion gt 0.5)
+  let missing = missing + (t_azon gt 0.5) + (t_smpon gt 0.5) + (ws1 gt 0.5) + (ws2 gt 0.5)
+  * az, then smp_cm, then smp_in open; fb closes after smp_in; at the start fb opens first
+  let g1 = t_cmf - t_az
+  let g2 = t_sif - t_cm
+  let g3 = t_fbon - t_si
+  let g4 = t_sion - t_fboff
+  if g1 lt gap_min
+    let gap_min = g1
+  end
+  if g2 lt gap_min
+    let gap_min = g2
+  end
+  if g3 lt gap_min
+    let gap_min = g3
+  end
+  if g4 lt gap_min
+    let gap_min = g4
+  end
+  let lerr = lerr + (t_azon lt t_fboff) + (t_smpon lt t_fboff)
+  if ws2 - ws1 lt smp_min
+    let smp_min = ws2 - ws1
+  end
+  * in the middle of SMP: smp_in, smp_cm, ref, az on; fb, rst, dump off
+  let x1 = tf - 40e-9
+  let x2 = tf - 39.8e-9
+  let w = (time ge x1)*(time lt x2)
+  let lerr = lerr + (vecmax(a_si*w) lt 0.5) + (vecmax(a_cm*w) lt 0.5) + (vecmax(a_ref*w) lt 0.5)
+  let lerr = lerr + (vecmax(p_az*w) lt 0.5) + (vecmax(p_fb*w) gt 0.5) + (vecmax(p_rst*w) gt 0.5)
+  let lerr = lerr + (vecmax(p_dmp*w) gt 0.5) + (vecmax(p_st*w) gt 0.5)
+  let i = i + 1
+end
+
+* ---- hold (n = 2): rst1, rst2, az, smp_cm on, fb off; ph1 in clk high, ph2 in low
+let x1 = t0 + 2*tc + 20e-9
+let w = (time ge x1)*(time lt x1 + 0.2e-9)
+let lerr = lerr + (vecmax(a_rst1*w) lt 0.5) + (vecmax(a_rst2*w) lt 0.5) + (vecmax(p_az*w) lt 0.5)
+let lerr = lerr + (vecmax(a_cm*w) lt 0.5) + (vecmax(p_fb*w) gt 0.5) + (vecmax(p_si*w) gt 0.5)
+let lerr = lerr + (vecmax(p_sh*w) gt 0.5) + (vecmax(p_ph1*w) lt 0.5) + (vecmax(p_ph2*w) gt 0.5)
+let x1 = t0 + 2.5*tc + 20e-9
+let w = (time ge x1)*(time lt x1 + 0.2e-9)
+let lerr = lerr + (vecmax(a_rst1*w) lt 0.5) + (vecmax(a_rst2*w) lt 0.5) + (vecmax(p_dmp*w) gt 0.5)
+let lerr = lerr + (vecmax(p_ph1*w) gt 0.5) + (vecmax(p_ph2*w) lt 0.5)
+* ---- between samples (n = 10): fb on, every SMP drive and az off
+let x1 = t0 + 10*tc + 30e-9
+let w = (time ge x1)*(time lt x1 + 0.2e-9)
+let lerr = lerr + (vecmax(a_fb*w) lt 0.5) + (vecmax(p_smp*w) gt 0.5) + (vecmax(p_az*w) gt 0.5)
+* ---- no strobe where strobe_en = 0 (cycle 0: n = 4, 17)
+let x1 = t0 + 4*tc + 45e-9
+let lerr = lerr + (vecmax(p_st*(time ge x1)*(time lt x1 + 0.2e-9)) gt 0.5)
+let x1 = t0 + 17*tc + 45e-9
+let lerr = lerr + (vecmax(p_st*(time ge x1)*(time lt x1 + 0.2e-9)) gt 0.5)
+
+* ---- ph1 / ph2 gaps (n = 2..19)
+let ph_min = 1
+let n = 2
+while n le 19
+  let tr = t0 + n*tc
+  let tf = tr + tc/2
+  let x1 = tr - 2e-9
+  let x2 = tr + 10e-9
+  let a1 = vecmin(tt + (1 - f_ph2*(tt ge x1)*(tt lt x2)))
+  let a2 = vecmin(tt + (1 - r_ph1*(tt ge x1)*(tt lt x2)))
+  let x1 = tf - 2e-9
+  let x2 = tf + 10e-9
+  let a3 = vecmin(tt + (1 - f_ph1*(tt ge x1)*(tt lt x2)))
+  let a4 = vecmin(tt + (1 - r_ph2*(tt ge x1)*(tt lt x2)))
+  let missing = missing + (a1 gt 0.5) + (a2 gt 0.5) + (a3 gt 0.5) + (a4 gt 0.5)
+  if a2 - a1 lt ph_min
+    let ph_min = a2 - a1
+  end
+  if a4 - a3 lt ph_min
+    let ph_min = a4 - a3
+  end
+  let n = n + 1
+end
+
+* ---- q arriving in the middle of DUMP (n = 19): q to the newly picked drive
+let x1 = t0 + 19.5*tc + 20e-9
+let x2 = x1 + 25e-9
+let t_qi = vecmin(tt + (1 - ew_q*(tt ge x1)*(tt lt x2)))
+let t_dr = vecmin(tt + (1 - rw_dp2*(tt ge x1)*(tt lt x2)))
+let missing = missing + (t_qi gt 0.5) + (t_dr gt 0.5)
+let q2d = t_dr - t_qi
+
+* ---- overlaps of conflicting sets, counted up to that q flip
+let t_ex = t0 + 19.5*tc + 20e-9
+let wex = tt lt t_ex
+let o1 = p_dmp & p_rst
+let o2 = p_dmp & p_sh
+let o3 = p_rst & p_sh
+let o4 = p_fb & p_si
+let o5 = p_dmp & p_smp
+let o6 = n_dmp gt 1.5
+let o7 = p_ph1 & p_ph2
+let novl = o1[0] + o2[0] + o3[0] + o4[0] + o5[0] + o6[0] + o7[0]
+let e = (o1[1,nl] gt o1[0,nl-1])*wex
+let novl = novl + mean(e)*length(e)
+let e = (o2[1,nl] gt o2[0,nl-1])*wex
+let novl = novl + mean(e)*length(e)
+let e = (o3[1,nl] gt o3[0,nl-1])*wex
+let novl = novl + mean(e)*length(e)
+let e = (o4[1,nl] gt o4[0,nl-1])*wex
+let novl = novl + mean(e)*length(e)
+let e = (o5[1,nl] gt o5[0,nl-1])*wex
+let novl = novl + mean(e)*length(e)
+let e = (o6[1,nl] gt o6[0,nl-1])*wex
+let novl = novl + mean(e)*length(e)
+let e = (o7[1,nl] gt o7[0,nl-1])*wex
+let novl = novl + mean(e)*length(e)
+
+* ---- power-down (until pd is released 1 ns after the rise of n = 1): no drive on
+let x2 = t0 + tc
+let w = (time ge 1e-9)*(time lt x2)
+let anyon = p_dmp | p_rst | p_sh | p_smp | p_fb | p_az | p_st | p_ph1 | p_ph2
+let pderr = vecmax(anyon*w)
+
+let rst_ns = rst_min*1e9
+let share_ns = sh_min*1e9
+let strobe_delay_ns = sd_min*1e9
+let strobe_delay_max_ns = sd_max*1e9
+let strobe_to_dump_ns = s2d_min*1e9
+let dump_ns = dmp_min*1e9
+let smp_ns = smp_min*1e9
+let nonoverlap_min_ns = gap_min*1e9
+let q_to_drive_ns = q2d*1e9
+let q_margin_ns = qm_min*1e9
+let ph_gap_ns = ph_min*1e9
+echo "rst_ns = $&rst_ns"
+echo "share_ns = $&share_ns"
+echo "strobe_delay_ns = $&strobe_delay_ns"
+echo "strobe_delay_max_ns = $&strobe_delay_max_ns"
+echo "strobe_to_dump_ns = $&strobe_to_dump_ns"
+echo "dump_ns = $&dump_ns"
+echo "smp_ns = $&smp_ns"
+echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
+echo "q_to_drive_ns = $&q_to_drive_ns"
+echo "q_margin_ns = $&q_margin_ns"
+echo "ph_gap_ns = $&ph_gap_ns"
+echo "overlap_errors = $&novl"
+echo "pd_errors = $&pderr"
+echo "logic_errors = $&lerr"
+echo "missing_edges = $&missing"
+.endc
+.end

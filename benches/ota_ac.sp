@@ -1,0 +1,271 @@
+* ota_ac: OTA open-loop gain, loop margins in DUMP, hold and AZ feedback, CM loop margin
+*
+* Prints: gain_db (DC differential gain from the pins, outputs at vcm), gain_swing_db
+* (outputs held at vcm +/-0.3 V a side), pm_dump_deg, pm_hold_deg, pm_az_deg, pm_deg
+* (lowest of the three), cm_pm_deg, the crossover frequencies f_*_mhz, the low-frequency
+* loop gains t0_*_db, and idd_ma (vdda current of one OTA).
+* Run: signoff sim signoff/adc.toml ota_ac --corner tt
+*
+* Method.
+* - Nodes with no DC path in the converter get one here only for the operating point,
+*   through 1e15 H inductors that are open at every frequency read (>= 10 Hz):
+*   the floating gates behind Caz go to the opposite output (what AZ leaves them at);
+*   the summing nodes go to vcm (what SMP leaves them at); the SC CMFB node xN.cmfb goes
+*   to cmset = Vocm + vbref - vcm, the steady state of the refresh caps (the CMFB
+*   makes v(cmfb) - Vocm = vbref - vcm). ngspice flattens xN's nodes to xN.gp, xN.cmfb;
+*   top-level elements reach them by those names.
+* - Loop gain by Tian's double injection (voltage in series, then current into the
+*   node; T = (Tv*Ti - 1)/(Tv + Ti + 2)), applied differentially (antisymmetric on the
+*   two halves, so only the DM loop is excited) or in common mode for the CMFB loop.
+*   DUMP and hold: break between each summing node and the OTA's input pin.
+*   AZ: the OTA's own AZ switches are held open (az = 0) and the loop is closed by a
+*   bench copy of the same transmission gate from each output to the opposite gate,
+*   broken at the gate (the open switches' capacitance is counted twice: pessimistic).
+*   CMFB: ph1 = 1 (refresh caps on vcm and vbref); the loop is broken between the
+*   sense caps and the bottom-source gates: a negative capacitor equal to Cs (read from
+*   the kit model at run time) cancels each internal Cs, an equal positive one is
+*   placed from the output to the break node.
+* - Loads: comparator preamp input 30 fF a side (estimate until the comparator exists);
+*   Ci 4 pF, DAC cap 1 pF (DUMP) from kit MIM caps; 0.3 pF parasitic per summing node
+*   (estimate); in AZ the core holds the summing nodes at vcm through ~1 kohm
+*   (estimate of its switch). The CM loop is taken in hold, the lightest CM load.
+
+* ---- supplies and references
+Vdd vdda 0 {vdd}
+Vddg vddg 0 {vdd}
+Vcm vcm0 0 0.9
+Vpd pd0 0 0
+Rpd pd0 pd 50
+Vph1 ph10 0 {vdd}
+Rph1 ph10 ph1 50
+Vph2 ph20 0 0
+Rph2 ph20 ph2 50
+Vazl az00 0 0
+Razl az00 azl 50
+Vazh az10 0 {vdd}
+Razh az10 azh 50
+
+* ---- gain: open loop, inputs driven +/-0.5 (AC) from vcm, gates held (DC) at the
+* opposite output; outputs at vcm
+Iibg vddg ibg 10u
+Rcmg vcm0 cmg 50
+Vig sgp cmg dc 0 ac 0.5
+Eig sgn cmg sgp cmg -1
+Xg vddg 0 pd ibg sgp sgn gop gon cmg azl ph1 ph2 ota
+Lg1 xg.gp gon 1e15
+Lg2 xg.gn gop 1e15
+Ecg csg 0 vol='0.5*(v(gop)+v(gon))+v(xg.vbref)-v(cmg)'
+Lcg csg xg.cmfb 1e15
+Cg1 gop 0 30f
+Cg2 gon 0 30f
+
+* ---- gain at swing: the DC paths carry 0.3 V so the outputs sit at vcm +/- 0.3 V
+Iibw vdda ibw 10u
+Rcmw vcm0 cmw 50
+Viw swp cmw dc 0 ac 0.5
+Eiw swn cmw swp cmw -1
+Xw vdda 0 pd ibw swp swn wop won cmw azl ph1 ph2 ota
+Vw1 gw1 won 0.3
+Lw1 xw.gp gw1 1e15
+Vw2 gw2 wop -0.3
+Lw2 xw.gn gw2 1e15
+Ecw csw 0 vol='0.5*(v(wop)+v(won))+v(xw.vbref)-v(cmw)'
+Lcw csw xw.cmfb 1e15
+Cw1 wop 0 30f
+Cw2 won 0 30f
+
+* ---- DUMP: Ci 4 pF outn->sp and outp->sn, DAC cap 1 pF sp-sn, 0.3 pF per node
+Iibd vdda ibd 10u
+Rcmd vcm0 cmd 50
+Xd vdda 0 pd ibd dip din dop don cmd azl ph1 ph2 ota
+XCid1 don dsp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+XCid2 dop dsn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+XCdac dsp dsn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Cpd1 dsp 0 0.3p
+Cpd2 dsn 0 0.3p
+Cld1 dop 0 30f
+Cld2 don 0 30f
+Ld1 dsp cmd 1e15
+Ld2 dsn cmd 1e15
+Ld3 xd.gp don 1e15
+Ld4 xd.gn dop 1e15
+Ecd csd 0 vol='0.5*(v(dop)+v(don))+v(xd.vbref)-v(cmd)'
+Lcd csd xd.cmfb 1e15
+* injection: dip = dsp + vt, din = dsn - vt; current into dip, out of din
+Vtd1 dip dsp dc 0 ac 0
+Vtd2 dsn din dc 0 ac 0
+Itd1 0 dip dc 0 ac 0
+Itd2 din 0 dc 0 ac 0
+
+* ---- hold: as DUMP without the DAC cap
+Iibh vdda ibh 10u
+Rcmh vcm0 cmh 50
+Xh vdda 0 pd ibh hip hin hop hon cmh azl ph1 ph2 ota
+XCih1 hon hsp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+XCih2 hop hsn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+Cph1 hsp 0 0.3p
+Cph2 hsn 0 0.3p
+Clh1 hop 0 30f
+Clh2 hon 0 30f
+Lh1 hsp cmh 1e15
+Lh2 hsn cmh 1e15
+Lh3 xh.gp hon 1e15
+Lh4 xh.gn hop 1e15
+Ech csh 0 vol='0.5*(v(hop)+v(hon))+v(xh.vbref)-v(cmh)'
+Lch csh xh.cmfb 1e15
+Vth1 hip hsp dc 0 ac 0
+Vth2 hsn hin dc 0 ac 0
+Ith1 0 hip dc 0 ac 0
+Ith2 hin 0 dc 0 ac 0
+
+* ---- AZ: internal switches open, bench copies of the AZ gates close the loop
+Iiba vdda iba 10u
+Rcma vcm0 cma 50
+Xa vdda 0 pd iba aip ain aop aon cma azl ph1 ph2 ota
+Rsa1 aip cma 1k
+Rsa2 ain cma 1k
+Cpa1 aip 0 0.3p
+Cpa2 ain 0 0.3p
+Cla1 aop 0 30f
+Cla2 aon 0 30f
+Xsa1n ara azh aon 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsa1p ara azl aon vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsa2n arb azh aop 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsa2p arb azl aop vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Eca csa 0 vol='0.5*(v(aop)+v(aon))+v(xa.vbref)-v(cma)'
+Lca csa xa.cmfb 1e15
+* break at the gates: xa.gp = ara + vt, xa.gn = arb - vt
+Vta1 xa.gp ara dc 0 ac 0
+Vta2 arb xa.gn dc 0 ac 0
+Ita1 0 xa.gp dc 0 ac 0
+Ita2 xa.gn 0 dc 0 ac 0
+
+* ---- CMFB loop, in hold feedback
+Iibc vdda ibc 10u
+Rcmc vcm0 cmc 50
+Xc vdda 0 pd ibc cip cin cop con cmc azl ph1 ph2 ota
+XCic1 con csp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+XCic2 cop csn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+Cpc1 csp 0 0.3p
+Cpc2 csn 0 0.3p
+Clc1 cop 0 30f
+Clc2 con 0 30f
+Lc1 csp cmc 1e15
+Lc2 csn cmc 1e15
+Lc3 xc.gp con 1e15
+Lc4 xc.gn cop 1e15
+Vc1 cip csp 0
+Vc2 cin csn 0
+Ecc csc 0 vol='0.5*(v(cop)+v(con))+v(xc.vbref)-v(cmc)'
+Lcc csc xc.cmfb 1e15
+* move the sense caps outside the block: -Cs cancels each, +Cs goes to the break node
+Cneg1 cop xc.cmfb -0.5p
+Cneg2 con xc.cmfb -0.5p
+Cpos1 cop crt 0.5p
+Cpos2 con crt 0.5p
+Vtc xc.cmfb crt dc 0 ac 0
+Itc 0 xc.cmfb dc 0 ac 0
+
+.save v(gop) v(gon) v(sgp) v(sgn) v(wop) v(won) v(swp) v(swn)
++ v(dsp) v(dip) v(hsp) v(hip) v(ara) v(xa.gp) v(crt) v(xc.cmfb)
++ i(vtd1) i(vth1) i(vta1) i(vtc) i(vddg)
+
+.control
+* the sense cap of the block, as the kit model computes it
+op
+let cs = @c.xc.xcsp.c1[capacitance]
+let ncs = -cs
+alter @cneg1[capacitance] = $&ncs
+alter @cneg2[capacitance] = $&ncs
+alter @cpos1[capacitance] = $&cs
+alter @cpos2[capacitance] = $&cs
+let idd_ma = -1000*i(vddg)
+echo "idd_ma = $&idd_ma"
+* run 1: voltage injection
+alter vtd1 acmag = 1
+alter vtd2 acmag = 1
+alter vth1 acmag = 1
+alter vth2 acmag = 1
+alter vta1 acmag = 1
+alter vta2 acmag = 1
+alter vtc acmag = 1
+ac dec 40 10 10g
+let gdb = db((v(gop)-v(gon))/(v(sgp)-v(sgn)))
+let gwdb = db((v(wop)-v(won))/(v(swp)-v(swn)))
+meas ac gain_db find gdb at=10
+meas ac gain_swing_db find gwdb at=10
+let tvd = -v(dsp)/v(dip)
+let tvh = -v(hsp)/v(hip)
+let tva = -v(ara)/v(xa.gp)
+let tvc = -v(crt)/v(xc.cmfb)
+* run 2: current injection
+alter vtd1 acmag = 0
+alter vtd2 acmag = 0
+alter vth1 acmag = 0
+alter vth2 acmag = 0
+alter vta1 acmag = 0
+alter vta2 acmag = 0
+alter vtc acmag = 0
+alter itd1 acmag = 1
+alter itd2 acmag = 1
+alter ith1 acmag = 1
+alter ith2 acmag = 1
+alter ita1 acmag = 1
+alter ita2 acmag = 1
+alter itc acmag = 1
+ac dec 40 10 10g
+* currents leaving the injected node: i_d into the driver side (through Vt), i_l = 1 - i_d
+let tid = i(vtd1)/(1-i(vtd1))
+let tih = i(vth1)/(1-i(vth1))
+let tia = i(vta1)/(1-i(vta1))
+let tic = i(vtc)/(1-i(vtc))
+let td = (ac1.tvd*tid-1)/(ac1.tvd+tid+2)
+let th = (ac1.tvh*tih-1)/(ac1.tvh+tih+2)
+let ta = (ac1.tva*tia-1)/(ac1.tva+tia+2)
+let tc = (ac1.tvc*tic-1)/(ac1.tvc+tic+2)
+let td_db = db(td)
+let th_db = db(th)
+let ta_db = db(ta)
+let tc_db = db(tc)
+let td_ph = 180/pi*cph(td)
+let th_ph = 180/pi*cph(th)
+let ta_ph = 180/pi*cph(ta)
+let tc_ph = 180/pi*cph(tc)
+meas ac t0_dump_db find td_db at=1e3
+meas ac t0_hold_db find th_db at=1e3
+meas ac t0_az_db find ta_db at=1e3
+meas ac t0_cm_db find tc_db at=1e3
+meas ac fd when td_db=0 fall=last
+meas ac fh when th_db=0 fall=last
+meas ac fa when ta_db=0 fall=last
+meas ac fc when tc_db=0 fall=last
+meas ac phd find td_ph at=fd
+meas ac phh find th_ph at=fh
+meas ac pha find ta_ph at=fa
+meas ac phc find tc_ph at=fc
+let pm_dump_deg = 180+phd
+let pm_hold_deg = 180+phh
+let pm_az_deg = 180+pha
+let cm_pm_deg = 180+phc
+let pm_deg = pm_dump_deg
+if pm_hold_deg < pm_deg
+  let pm_deg = pm_hold_deg
+end
+if pm_az_deg < pm_deg
+  let pm_deg = pm_az_deg
+end
+let f_dump_mhz = fd/1e6
+let f_hold_mhz = fh/1e6
+let f_az_mhz = fa/1e6
+let f_cm_mhz = fc/1e6
+echo "pm_dump_deg = $&pm_dump_deg"
+echo "pm_hold_deg = $&pm_hold_deg"
+echo "pm_az_deg = $&pm_az_deg"
+echo "pm_deg = $&pm_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "f_dump_mhz = $&f_dump_mhz"
+echo "f_hold_mhz = $&f_hold_mhz"
+echo "f_az_mhz = $&f_az_mhz"
+echo "f_cm_mhz = $&f_cm_mhz"
+.endc
+.end

@@ -1,0 +1,89 @@
+# Design notes
+
+One entry a design failure: what was seen (figure, corner, run), the cause, the fix and
+the run that showed the fix. Entries are dated and never edited away. "Scratch run" means a
+one-off deck outside the signoff configuration; every other run names its bench.
+
+## 2026-12-21
+
+### OTA: hold-feedback margin without compensation
+- Seen: ota_ac at tt, pm in hold feedback 52 deg, crossover 131 MHz against a pole of the
+  folding node near 170 MHz (schematic).
+- Cause: hold is the lightest load (beta about 0.86): the crossover moves up to the
+  second pole.
+- Fix: MIM capacitors on the outputs; 1.0 pF gives pm_hold 63.1 deg (ota_ac, tt).
+
+### OTA: gain at swing at the hot corners
+- Seen: ota_ac at ss_hot, gain with the outputs at +/-0.3 V a side 47 dB (schematic).
+- Cause: the PMOS cascode entered triode at a 1.2 V output; the top sources' Vdsat was
+  0.245 V at 1.71 V.
+- Fix, partial: top sources widened from 180 to 270 um, cascode gate biases retuned:
+  56 dB. Still below the 76 dB budget; open (signoff/pending, corners).
+
+### OTA: CMFB preset taken from a switched reference
+- Seen: scratch transient at tt: after wake the outputs ran to 1.69 V and took
+  microseconds to recover.
+- Cause: the CMFB reference came from a branch cut in power-down, so the preset stored
+  vcm - 0 V on the refresh caps.
+- Fix: the bias branches of the OTA are not switched (they carry only mirrored ib, 0 in
+  power-down), so the reference is valid through the wake wait.
+
+### OTA: outputs sagged in power-down
+- Seen: scratch transient, outputs at 0.61 V in power-down.
+- Cause: only the top side was cut; the bottom sources drew current from vcm through the
+  preset switches.
+- Fix: series switches at both rails.
+
+### OTA: supply-side power-down switch kicked the bias at wake
+- Seen: scratch transient, the CMFB reference and the core current collapsed for about
+  0.3 us after pd fell.
+- Cause: the top sources' common source floated low in power-down; at release their 6 pF
+  of gate capacitance coupled into the gate bias.
+- Fix: the power-down switches moved into the current sources' drains (about 2 deg of
+  hold margin lost).
+
+### Comparator: hysteresis from the SR latch
+- Seen: cmp_tran at tt, wrong = 2: both 100 uV decisions repeated the large decision
+  before them.
+- Cause: a NAND SR latch straight on the StrongARM outputs; its input capacitance depends
+  on q, an imbalance of more than 0.6 mV.
+- Fix: kit inverters between the StrongARM and a NOR SR latch, the same load every cycle:
+  wrong = 0, right decisions down to +/-6 uV at tt (cmp_tran, scratch variants).
+
+### Comparator: latch noise with a strong tail
+- Seen: cmp_noise, latch part about 54 uV at tt (4/0.15 tail, pair in strong inversion).
+- Cause: the latch's noise goes as 4kT*gamma/((gm/Id)*Cx*dV): it depends on gm/Id and the
+  x-node capacitance.
+- Fix: 40 fF MIM on the x nodes, a wide 16/0.3 pair: 27 uV at tt.
+
+### Comparator: latch too slow with a starved tail
+- Seen: cmp_tran, t_dec 5.2 ns at tt, 5.3 ns at ss_hot (0.5/2 tail).
+- Cause: integration and regeneration were both limited by the tail current.
+- Fix: a 1/0.5 tail (about 150 uA peak): t_dec 2.45 ns at tt, 4.17 ns at ss_hot; the noise
+  does not depend on the tail current.
+
+### Comparator: SR latch metastable in power-down
+- Seen: scratch power-down transient, 12 uA at tt and 45 uA at ff_hot from the comparator,
+  q = qb = 0.83 V.
+- Cause: a symmetric latch with no strobe has a DC equilibrium in the middle.
+- Fix: the q-side gate is a nor3_1 with pd as third input, so power-down forces q = 0:
+  2 nA at ff_hot.
+
+### Bias: current off centre
+- Seen: startup, 5.0 uA at tt with Rs l = 28 um; with l = 16 um, 17.0 uA at ff_hot.
+- Fix: l = 17.5 um: 6.5 / 9.6 / 14.7 uA at ss_cold / tt / ff_hot (startup).
+
+### Bias: a start-up device in a bad model bin
+- Seen: a deck run by hand without ng_nomodcheck stopped at ss with "Pclm is not
+  positive" on the start-up PMOS w = 0.42 l = 20; signoff sets ng_nomodcheck, so that bin
+  would have been used silently.
+- Fix: w = 0.5 l = 20; the four bias and comparator benches pass the model check at every
+  corner.
+
+### Core: transmission gates too weak at ss_cold
+- Seen: switches at ss_cold, Ron at vcm 3.0 kohm for nfet_01v8_lvt 3/0.15 with
+  pfet_01v8_lvt 6/0.35 (budget 1.5 kohm for DUMP, SHARE and RST).
+- Cause: at 1.71 V and -40 C a mid-rail node leaves the low-Vt NMOS about 0.3 V of
+  overdrive, and the PMOS little more.
+- Fix: both widths doubled (6/0.15, 12/0.35): 1.21 kohm at vcm, 1.35 kohm worst over
+  0.35 to 1.45 V at ss_cold (switches).
