@@ -2,12 +2,14 @@
 #   make            build the co-simulated logic (build/adc_cosim.vvp)
 #   make convert    build, then convert the 8 DC inputs at typical (whole converter)
 #   make test       the project's own tests (measurement code, logic bench, reset test)
+#   make check      the test command of CI: build, test, then signoff run, whole, and
+#                   the time each bench run took
 #   make signoff    signoff run signoff/adc.toml, whole
 PYTHON ?= python3
 IVERILOG ?= iverilog
 RTL := rtl/selector.sv rtl/adc_ctrl.sv
 
-.PHONY: all convert test logic signoff clean
+.PHONY: all convert test logic signoff check clean
 all: build/adc_cosim.vvp
 
 build/adc_cosim.vvp: sim/adc_cosim.sv $(RTL)
@@ -15,13 +17,20 @@ build/adc_cosim.vvp: sim/adc_cosim.sv $(RTL)
 	$(IVERILOG) -g2012 -o $@ sim/adc_cosim.sv $(RTL)
 
 convert: all
-	signoff sim signoff/adc.toml convert --corner tt
+	signoff sim signoff/adc.toml convert --corner tt --samples 0
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	sh tests/logic/run.sh
 
 signoff: all
 	signoff run signoff/adc.toml
+
+# signoff's own exit code decides; the bench times are printed either way
+check: test
+	@status=0; signoff run signoff/adc.toml || status=$$?; \
+	$(PYTHON) scripts/bench_times.py build/signoff/adc/spec || true; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -7,14 +7,16 @@
 *
 * Bench cycles n (clk rises at 20 + 125 n ns, falls 62.5 ns later):
 *   n = 0      pd = 1 (released 1 ns after the rise of n = 1), hold = 1
-*   n = 1..2   hold (wake wait): rst1, rst2, az, smp_cm on, fb off
+*   n = 1..2   hold (wake wait): rst1, rst2, az, smp_cm, fb on
 *   n = 3      smp rises at its fall (as after cycle 12)
 *   n = 4..16  conversion cycles 0..12; smp rises again at the fall of n = 16
 *   n = 17..19 next conversion, cycles 0..2; in n = 19 q flips in the middle of
 *              DUMP (dm1 -> dp2) to measure q_to_drive_ns; overlaps are counted
 *              before that flip.
-* Selector lines: PWL sources through kit buffers, changing ~1 ns after the rise
-* (smp ~1 ns after the fall). cand_p = 0,1,1,0,0,1,1,0,0,1,1 over cycles 1..11,
+* Selector lines: PWL sources through kit buffers, changing 0.05 to 0.25 ns after the
+* rise, so about 0.2 to 0.4 ns at the buffers' outputs: no later than the co-simulated
+* logic's 0.25 ns clock-to-output plus its bridge (smp ~1 ns after the fall).
+* cand_p = 0,1,1,0,0,1,1,0,0,1,1 over cycles 1..11,
 * cand_m its complement, so with q toggling at every strobe the DUMPs run
 * dp1 dm1 dp2 dm2 dp1 ...; rst_sel names the cap dumped in the cycle before.
 * q, qb: a kit flip-flop toggled by strobe (reset in pd), ~1.5 ns of kit delay
@@ -33,21 +35,21 @@ Rclk clk_s clk 50
 
 * selector lines (and pd) as the logic presents them
 Vpd pd_s 0 pwl(0 {vdd} 145.8n {vdd} 146n 0)
-Vhold hold_s 0 pwl(0 {vdd} 395.8n {vdd} 396n 0)
-Vdump_en dump_en_s 0 pwl(0 0 645.8n 0 646n {vdd} 2020.8n {vdd} 2021n 0 2270.8n 0 2271n
+Vhold hold_s 0 pwl(0 {vdd} 395.05n {vdd} 395.25n 0)
+Vdump_en dump_en_s 0 pwl(0 0 645.05n 0 645.25n {vdd} 2020.05n {vdd} 2020.25n 0 2270.05n 0 2270.25n
 + {vdd})
-Vcand_p cand_p_s 0 pwl(0 0 770.8n 0 771n {vdd} 1020.8n {vdd} 1021n 0 1270.8n 0 1271n
-+ {vdd} 1520.8n {vdd} 1521n 0 1770.8n 0 1771n {vdd} 2020.8n {vdd} 2021n 0 2395.8n 0
-+ 2396n {vdd})
-Vcand_m cand_m_s 0 pwl(0 0 645.8n 0 646n {vdd} 770.8n {vdd} 771n 0 1020.8n 0 1021n
-+ {vdd} 1270.8n {vdd} 1271n 0 1520.8n 0 1521n {vdd} 1770.8n {vdd} 1771n 0 2270.8n 0
-+ 2271n {vdd} 2395.8n {vdd} 2396n 0)
-Vrs_en rs_en_s 0 pwl(0 0 770.8n 0 771n {vdd} 2020.8n {vdd} 2021n 0 2395.8n 0 2396n
+Vcand_p cand_p_s 0 pwl(0 0 770.05n 0 770.25n {vdd} 1020.05n {vdd} 1020.25n 0 1270.05n 0 1270.25n
++ {vdd} 1520.05n {vdd} 1520.25n 0 1770.05n 0 1770.25n {vdd} 2020.05n {vdd} 2020.25n 0 2395.05n 0
++ 2395.25n {vdd})
+Vcand_m cand_m_s 0 pwl(0 0 645.05n 0 645.25n {vdd} 770.05n {vdd} 770.25n 0 1020.05n 0 1020.25n
++ {vdd} 1270.05n {vdd} 1270.25n 0 1520.05n 0 1520.25n {vdd} 1770.05n {vdd} 1770.25n 0 2270.05n 0
++ 2270.25n {vdd} 2395.05n {vdd} 2395.25n 0)
+Vrs_en rs_en_s 0 pwl(0 0 770.05n 0 770.25n {vdd} 2020.05n {vdd} 2020.25n 0 2395.05n 0 2395.25n
 + {vdd})
-Vrst_sel rst_sel_s 0 pwl(0 0 1020.8n 0 1021n {vdd} 1270.8n {vdd} 1271n 0 1520.8n 0
-+ 1521n {vdd} 1770.8n {vdd} 1771n 0)
-Vstrobe_en strobe_en_s 0 pwl(0 0 645.8n 0 646n {vdd} 2145.8n {vdd} 2146n 0 2270.8n 0
-+ 2271n {vdd})
+Vrst_sel rst_sel_s 0 pwl(0 0 1020.05n 0 1020.25n {vdd} 1270.05n {vdd} 1270.25n 0 1520.05n 0
++ 1520.25n {vdd} 1770.05n {vdd} 1770.25n 0)
+Vstrobe_en strobe_en_s 0 pwl(0 0 645.05n 0 645.25n {vdd} 2145.05n {vdd} 2145.25n 0 2270.05n 0
++ 2270.25n {vdd})
 Vsmp smp_s 0 pwl(0 0 458.3n 0 458.5n {vdd} 583.3n {vdd} 583.5n 0 2083.3n 0 2083.5n {vdd} 2208.3n {vdd} 2208.5n 0)
 Xbpd pd_s 0 0 vddd vddd pd sky130_fd_sc_hd__buf_1
 Xbho hold_s 0 0 vddd vddd hold sky130_fd_sc_hd__buf_1
@@ -391,11 +393,11 @@ while i lt 2
   let i = i + 1
 end
 
-* ---- hold (n = 2): rst1, rst2, az, smp_cm on, fb off; ph1 in clk high, ph2 in low
+* ---- hold (n = 2): rst1, rst2, az, smp_cm, fb on; ph1 in clk high, ph2 in low
 let x1 = t0 + 2*tc + 20e-9
 let w = (time ge x1)*(time lt x1 + 0.2e-9)
 let lerr = lerr + (vecmax(a_rst1*w) lt 0.5) + (vecmax(a_rst2*w) lt 0.5) + (vecmax(p_az*w) lt 0.5)
-let lerr = lerr + (vecmax(a_cm*w) lt 0.5) + (vecmax(p_fb*w) gt 0.5) + (vecmax(p_si*w) gt 0.5)
+let lerr = lerr + (vecmax(a_cm*w) lt 0.5) + (vecmax(a_fb*w) lt 0.5) + (vecmax(p_si*w) gt 0.5)
 let lerr = lerr + (vecmax(p_sh*w) gt 0.5) + (vecmax(p_ph1*w) lt 0.5) + (vecmax(p_ph2*w) gt 0.5)
 let x1 = t0 + 2.5*tc + 20e-9
 let w = (time ge x1)*(time lt x1 + 0.2e-9)

@@ -1,10 +1,14 @@
 * convert: the whole converter at transistor level with the co-simulated logic, 8 DC inputs
 * Prints code_N and vin_N for each input (benches/dcerr.py turns them into err_lsb and
-* offset_lsb: endpoint offset and gain removed), cm_mv (largest output CM deviation from
-* vcm through the conversions), p_mw (vdda + vddd, converting; the logic apart),
-* dump_dx_uv (largest xp - xn at the end of a DUMP) and valid_n (codes seen, 8 expected).
+* offset_lsb: endpoint offset and gain removed), cm_mv (largest deviation of the output CM
+* from vcm through the conversions, read where each phase has settled: the end of FLIP,
+* every strobe and the end of every DUMP), cm_peak_mv (the same, continuous, with the few
+* nanoseconds of kick at each DUMP edge), p_mw (vdda + vddd, converting; the logic apart),
+* dump_dx_uv (largest xp - xn at the end of a DUMP), settle_uv (largest change of the
+* differential output from the strobe, 36 ns after a rise, to 10 ns later, steps 1 to 11:
+* the residue the comparator sees is settled) and valid_n (codes seen, 8 expected).
 * Sources: inputs 100 ohm a side, references and vcm 50 ohm, clock 50 ohm with 1 ns edges.
-* Schedule (fixed by the logic, rtl/adc_ctrl.sv with WAKE = 7): pd low from 0 and rst_n
+* Schedule (fixed by the logic, rtl/adc_ctrl.sv with WAKE = 7): pd falls and rst_n is
 * released at 30 ns; the first sampling ends at 1437.5 ns, one conversion every 1625 ns;
 * conversion N samples until 1437.5 + (N-1)*1625 ns, its code is out at 3125 + (N-1)*1625.
 * Inputs sit near major transitions (0, +/-0.25, +/-0.5 V) and near both ends; each changes
@@ -14,26 +18,36 @@
 * vinp = vcm + vin/2 and vinn = vcm - vin/2, each stepped 200 ns after a sampling instant
 Vinp vinp_s 0 pwl(0n 0.43495 1637.5n 0.43495 1639.5n 0.64985 3262.5n 0.64985 3264.5n 0.77510 4887.5n 0.77510 4889.5n 0.89980 6512.5n 0.89980 6514.5n 0.90030 8137.5n 0.90030 8139.5n 1.02520 9762.5n 1.02520 9764.5n 1.14985 11387.5n 1.14985 11389.5n 1.35510)
 Vinn vinn_s 0 pwl(0n 1.36505 1637.5n 1.36505 1639.5n 1.15015 3262.5n 1.15015 3264.5n 1.02490 4887.5n 1.02490 4889.5n 0.90020 6512.5n 0.90020 6514.5n 0.89970 8137.5n 0.89970 8139.5n 0.77480 9762.5n 0.77480 9764.5n 0.65015 11387.5n 0.65015 11389.5n 0.44490)
-Vpd pd_s 0 0
-.options method=gear reltol=1e-4
+* pd high at the start (bias off, OTA preset, logic asleep), released with rst_n at 30 ns:
+* the converter starts as a user starts it, not from an operating point of a running core
+Vpd pd_s 0 pwl(0 {vdd} 30n {vdd} 31n 0)
+* reltol 1e-3 with steps of at most 1 ns, at a third of the time of gear with reltol 1e-4:
+* the residues of a conversion differ by up to about 0.2 mV (0.4 LSB) between the two
+* (docs/design-notes.md)
+.options reltol=1e-3
 .control
 save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
-+ v(xadc.outp) v(xadc.outn) v(xadc.xp) v(xadc.xn) vdda#branch vddd#branch
-tran 0.2n 14.5u
++ v(xadc.outp) v(xadc.outn) v(xadc.xp) v(xadc.xn) v(vdda) v(vddd) v(vcm) vdda#branch vddd#branch
+tran 0.5n 14.65u 0 1n
 let vd = v(vdda)
-let codev = (v(code11)*2048 + v(code10)*1024 + v(code9)*512 + v(code8)*256 + v(code7)*128 + v(code6)*64 + v(code5)*32 + v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0))/vd
-let cmv = (v(xadc.outp) + v(xadc.outn))/2 - 0.9
+* each code pin read as a bit (above half the supply), then weighted
+let hv = vd/2
+let codev = (v(code11) gt hv)*2048 + (v(code10) gt hv)*1024 + (v(code9) gt hv)*512 + (v(code8) gt hv)*256 + (v(code7) gt hv)*128 + (v(code6) gt hv)*64 + (v(code5) gt hv)*32 + (v(code4) gt hv)*16 + (v(code3) gt hv)*8 + (v(code2) gt hv)*4 + (v(code1) gt hv)*2 + (v(code0) gt hv)
+let cmv = (v(xadc.outp) + v(xadc.outn))/2 - v(vcm)
 let dxv = v(xadc.xp) - v(xadc.xn)
+let dov = v(xadc.outp) - v(xadc.outn)
 let ptot = -(v(vdda)*vdda#branch + v(vddd)*vddd#branch)
 set vins = ( -0.9301 -0.5003 -0.2498 -0.0004 0.0006 0.2504 0.4997 0.9102 )
 let n = 1
 let cmmax = 0
+let cmpk = 0
 let dxmax = 0
+let stmax = 0
 let nvalid = 0
 while n le 8
   let tcode = 3185e-9 + (n - 1)*1625e-9
   meas tran cx find codev at=$&tcode
-  let cr = round(cx)
+  let cr = floor(cx + 0.5)
   echo "code_$&n = $&cr"
   echo "vin_$&n = $vins[$&n]"
   let tv = tcode - 40e-9
@@ -45,11 +59,16 @@ while n le 8
   let t2 = t1 + 1490e-9
   meas tran cmhi max cmv from=$&t1 to=$&t2
   meas tran cmlo min cmv from=$&t1 to=$&t2
-  if abs(cmhi) gt cmmax
-    let cmmax = abs(cmhi)
+  if abs(cmhi) gt cmpk
+    let cmpk = abs(cmhi)
   end
-  if abs(cmlo) gt cmmax
-    let cmmax = abs(cmlo)
+  if abs(cmlo) gt cmpk
+    let cmpk = abs(cmlo)
+  end
+  let tfl = 1375e-9 + (n - 1)*1625e-9 + 124e-9
+  meas tran cfl find cmv at=$&tfl
+  if abs(cfl) gt cmmax
+    let cmmax = abs(cfl)
   end
   let k = 1
   while k le 11
@@ -58,17 +77,36 @@ while n le 8
     if abs(dxk) gt dxmax
       let dxmax = abs(dxk)
     end
+    let ts = 1375e-9 + (n - 1)*1625e-9 + k*125e-9 + 36e-9
+    let ts10 = ts + 10e-9
+    meas tran s0 find dov at=$&ts
+    meas tran s1 find dov at=$&ts10
+    if abs(s1 - s0) gt stmax
+      let stmax = abs(s1 - s0)
+    end
+    meas tran cs find cmv at=$&ts
+    meas tran ce find cmv at=$&td
+    if abs(cs) gt cmmax
+      let cmmax = abs(cs)
+    end
+    if abs(ce) gt cmmax
+      let cmmax = abs(ce)
+    end
     let k = k + 1
   end
   let n = n + 1
 end
 meas tran pavg avg ptot from=1437.5e-9 to=14.4e-6
 let cm_mv = cmmax*1e3
+let cm_peak_mv = cmpk*1e3
 let p_mw = pavg*1e3
 let dump_dx_uv = dxmax*1e6
+let settle_uv = stmax*1e6
 echo "cm_mv = $&cm_mv"
+echo "cm_peak_mv = $&cm_peak_mv"
 echo "p_mw = $&p_mw"
 echo "dump_dx_uv = $&dump_dx_uv"
+echo "settle_uv = $&settle_uv"
 echo "valid_n = $&nvalid"
 .endc
 .end

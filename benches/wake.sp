@@ -12,14 +12,17 @@
 Vinp vinp_s 0 1.10615
 Vinn vinn_s 0 0.69385
 Vpd pd_s 0 pwl(0 {vdd} 2002n {vdd} 2003n 0)
-.options method=gear reltol=1e-4
+* tolerances as in benches/convert.sp
+.options reltol=1e-3
 .control
 save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xadc.outp) v(xadc.outn) v(xadc.smp_in) v(pd)
-tran 0.2n 8.5u
++ v(xadc.outp) v(xadc.outn) v(xadc.smp_in) v(pd) v(vdda) v(vcm)
+tran 0.5n 8.5u 0 1n
 let vd = v(vdda)
-let codev = (v(code11)*2048 + v(code10)*1024 + v(code9)*512 + v(code8)*256 + v(code7)*128 + v(code6)*64 + v(code5)*32 + v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0))/vd
-let cmv = (v(xadc.outp) + v(xadc.outn))/2 - 0.9
+* each code pin read as a bit (above half the supply), then weighted
+let hv = vd/2
+let codev = (v(code11) gt hv)*2048 + (v(code10) gt hv)*1024 + (v(code9) gt hv)*512 + (v(code8) gt hv)*256 + (v(code7) gt hv)*128 + (v(code6) gt hv)*64 + (v(code5) gt hv)*32 + (v(code4) gt hv)*16 + (v(code3) gt hv)*8 + (v(code2) gt hv)*4 + (v(code1) gt hv)*2 + (v(code0) gt hv)
+let cmv = (v(xadc.outp) + v(xadc.outn))/2 - v(vcm)
 let half = vd[0]/2
 meas tran trel when v(pd)=$&half fall=1
 meas tran tsmp when v(xadc.smp_in)=$&half rise=1 from=2.0u
@@ -28,10 +31,10 @@ meas tran c3 find codev at=8435n
 meas tran cmhi max cmv from=3442.5n to=4990n
 meas tran cmlo min cmv from=3442.5n to=4990n
 let t_us = (tsmp - trel)*1e6
-let err_lsb = abs(round(c1) - round(c3))
+let err_lsb = abs(floor(c1 + 0.5) - floor(c3 + 0.5))
 let cm_mv = max(abs(cmhi), abs(cmlo))*1e3
-let code_first = round(c1)
-let code_settled = round(c3)
+let code_first = floor(c1 + 0.5)
+let code_settled = floor(c3 + 0.5)
 echo "t_us = $&t_us"
 echo "err_lsb = $&err_lsb"
 echo "cm_mv = $&cm_mv"

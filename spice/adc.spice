@@ -6,7 +6,8 @@
 * Every bridge meets a kit buffer: the logic's inputs are taken from kit buffers, and its
 * outputs drive kit buffers, never an analog block.
 * pd (1 = power-down) reaches the analog blocks through one kit buffer, so the bias starts
-* at the release; the logic synchronises the release and holds the core until its wait ends.
+* at the release; the logic synchronises the release and holds the core until its wait ends,
+* and the OTA stays in power-down with its CMFB preset until then.
 * Ports: supplies; inputs vinp vinn (+/-1 V differential full scale around vcm), refp refn
 * (refp - refn = 1.0 V), vcm; clk pd rst_n shape_en; outputs code11..code0 (offset binary,
 * MSB first) and valid (one clock high with each new code).
@@ -55,7 +56,12 @@ Xbo_code0 l_code0 vssd vssd vddd vddd code0 sky130_fd_sc_hd__buf_1
 *
 * --- analog blocks
 Xbias vdda vssa pd_l ib_ota ib_cmp bias
-Xota vdda vssa pd_l ib_ota xp xn outp outn vcm az ph1 ph2 ota
+* the OTA stays in power-down (core cut, CMFB caps preset across vcm and vbref, outputs at
+* vcm) through the wake hold as well, while the bias settles: the preset then holds the
+* settled vbref when it is lifted, half a clock before the first sampling (R8). or2_1 on
+* the digital supply; the OTA's own decode gates load it with about 10 fF
+Xpdo pd_l hold vssd vssd vddd vddd pd_ota sky130_fd_sc_hd__or2_1
+Xota vdda vssa pd_ota ib_ota xp xn outp outn vcm az ph1 ph2 ota
 Xcmp vdda vssa pd_l ib_cmp outp outn strobe q qb comparator
 Xclkgen vddd vssd clk_l pd_l q qb smp dump_en cand_p cand_m rs_en rst_sel strobe_en hold
 + smp_in smp_in_b smp_cm smp_cm_b az ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b strobe ph1 ph2 clkgen

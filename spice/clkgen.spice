@@ -129,12 +129,15 @@ Xdm1i dm1_b vssd vssd vddd vddd dm1 sky130_fd_sc_hd__inv_2
 Xdm2 lwd qb l_cm vssd vssd vddd vddd dm2_b sky130_fd_sc_hd__nand3_2
 Xdm2i dm2_b vssd vssd vddd vddd dm2 sky130_fd_sc_hd__inv_2
 
-* ---- fb: closes when smp = 0, hold = 0, pd = 0 and smp_in confirmed low + pad
+* ---- fb: closes when smp = 0, pd = 0 and smp_in confirmed low + pad. It stays closed
+* through the wake hold, so Ci sits between the preset outputs and the summing plates at
+* vcm and holds no charge when the hold ends (an open fb let the outer plates float and
+* kicked the summing nodes to 0.3 V at the end of the hold)
 XRsi smp_in nsi vssd sky130_fd_pr__res_high_po w=0.35 l=37
 XCsi nsi vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Xdsi nsi vssd vssd vddd vddd sioff sky130_fd_sc_hd__inv_1
-* fb_b = !(!smp & !l_ho & pdb & sioff); nand4bb_2 for the 30 fF complement net
-Xfb smp l_ho pdb sioff vssd vssd vddd vddd fb_b sky130_fd_sc_hd__nand4bb_2
+* fb_b = !(!smp & pdb & sioff); nand3b_2 for the 30 fF complement net
+Xfb smp pdb sioff vssd vssd vddd vddd fb_b sky130_fd_sc_hd__nand3b_2
 Xfbi fb_b vssd vssd vddd vddd fb sky130_fd_sc_hd__inv_2
 
 * ---- SMP drives: smp_g = smp & pdb & fb confirmed low

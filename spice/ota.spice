@@ -12,7 +12,7 @@
 *   pd    1 = power-down: core branches cut by series switches, CMFB caps preset
 *         across vcm and the CMFB reference, outputs held at vcm. The bias branches
 *         follow ib (0 in power-down), so once ib returns vbref is valid while pd still
-*         holds the preset
+*         holds the preset: the top drives pd through the wake hold too (spice/adc.spice)
 *
 * Auto-zero noise: each conversion's AZ kT/C error recurs at all 11 dumps (5.5 times,
 * input referred), so its budget is about 7 uV. Series storage on 2 pF is the first
@@ -59,7 +59,7 @@ XMPcp1 vcp vcp q4 vdda sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.
 XMPr2 r2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMPrc2 vbref vcp r2 vdda sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNrc vbref vcn n2 vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNr n2 vbref vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNr n2 vbref vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * vcn = Vgs(MNcn1) + Vds(MNcn2): MNcn1 at NMOS cascode density, MNcn2 in triode
 * (W/L 0.7) drops ~0.3 V, which becomes the bottom sources' Vds
 XMPr3 r3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -89,9 +89,12 @@ XMPcn outn vcp fn vdda sky130_fd_pr__pfet_01v8 w=10 l=1 m=16 ad=2.9 as=2.9 pd=20
 * NMOS cascodes 80 uA: 80 um / 1 um, gm*ro ~80 at Vds 0.3 V
 XMNcp outp vcn xp vssa sky130_fd_pr__nfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNcn outn vcn xn vssa sky130_fd_pr__nfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* bottom sources 80 uA under CMFB control: 80 um / 2 um, 1 uA/um as MNr
-XMNbp xpx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=2 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNbn xnx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=2 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bottom sources 80 uA under CMFB control: 40 um / 1 um, 2 uA/um as MNr (5/1 at 10 uA).
+* L = 1, not 2: their gate capacitance (about 0.2 pF each) hangs on the cmfb node beside
+* Cs; at L = 2 it was 0.9 pF each and took most of each output CM step off the sense caps'
+* charge, so the CM settled over many clocks after a wake (MNc cascodes them for ro)
+XMNbp xpx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNbn xnx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pd switches, 20 um / 0.15 um at Vgs ~1.5 V: ~30 ohm, 2.4 mV at 80 uA
 XMswbp xp pdb xpx vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMswbn xn pdb xnx vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -106,15 +109,15 @@ XSazpp gp azb outn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 p
 XSaznn gn az outp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSaznp gn azb outp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- SC CMFB: sense caps Cs 0.5 pF from each output to cmfb (the bottom gates);
-* refresh caps Cr = Cs/2 (a third of an error refreshed per clock) swapped between
+* ---- SC CMFB: sense caps Cs 1.0 pF from each output to cmfb (the bottom gates), large
+* against the 0.4 pF of gate on cmfb; refresh caps Cr = Cs/2 swapped between
 * (vcm, vbref) in ph1 and (output, cmfb) in ph2.
 * Steady state: v(cmfb) - Vocm = vbref - vcm, so Vocm = vcm when cmfb = vbref.
-XCsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCrp rap rbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCrn ran rbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-* minimum low-Vt switches: 250 fF over a 60 ns phase needs only ~25 kohm
+XCsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCrp rap rbp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCrn ran rbn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* minimum low-Vt switches: 0.5 pF over a 60 ns phase needs only ~12 kohm
 XS1ap rap p1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1app rap p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1bp rbp p1 vbref vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -134,10 +137,11 @@ XSpopp outp pdb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.
 XSpon outn pd vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSponp outn pdb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- compensation: 1.0 pF a side sets the hold-feedback crossover (the lightest load,
-* beta ~0.86) near 73 MHz, about 2x below the fold-node pole (gm_cp / C_fold)
-XCcp outp vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XCcn outn vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* ---- compensation: 0.5 pF a side, with Cs (1 pF a side to cmfb, a ground for the
+* differential signal), sets the hold-feedback crossover (the lightest load, beta ~0.86)
+* about 2x below the fold-node pole (gm_cp / C_fold)
+XCcp outp vssa sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCcn outn vssa sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * ---- wire load estimates (removed once drawn)
 Cw_fp fp vssa 10f

@@ -87,3 +87,62 @@ one-off deck outside the signoff configuration; every other run names its bench.
   overdrive, and the PMOS little more.
 - Fix: both widths doubled (6/0.15, 12/0.35): 1.21 kohm at vcm, 1.35 kohm worst over
   0.35 to 1.45 V at ss_cold (switches).
+
+### Converter: output CM off by 28 mV in the first conversion
+- Seen: scratch run of the convert deck at tt (3.3 us, the first conversion): the
+  integrator output CM stood 28 mV above vcm after FLIP and crept back over the
+  conversion (schematic).
+- Cause: the OTA's CMFB preset ended at the pd release, while the bias, and with it the
+  CMFB reference vbref, was still off: the sense caps stored vcm - 0 V, and each refresh
+  mends only a fraction of such an error. The plan's fix (R8) holds the preset through the
+  wake wait, which the top did not do.
+- Fix: the OTA's pd pin is pd or the logic's hold (kit or2 in spice/adc.spice), so the OTA
+  stays preset through the wait with a settled vbref; the convert deck now starts from
+  power-down, as a user starts it, instead of from an operating point of a running core.
+
+### Converter: summing nodes kicked to 0.3 V at the end of the wake hold
+- Seen: the same scratch run: when the hold ended, fb closed onto outer plates that had
+  floated through the hold, and the summing nodes fell to 0.3 V; the OTA lost its CM
+  control until the sampling.
+- Cause: clkgen opened fb through the hold.
+- Fix: fb stays closed through the hold (clkgen, nand3b in place of nand4bb), so Ci sits
+  between the preset outputs and the summing plates at vcm and holds no charge;
+  clkgen_tb checks fb on in the hold (tt: logic_errors = 0).
+
+### OTA: CM drifted by 80 mV during the first auto-zero
+- Seen: scratch run of the convert deck at tt after the two fixes above: the output CM
+  fell from 0.91 to 0.83 V during the first sampling and was 62 mV off at FLIP.
+- Cause: the bottom sources (80/2 each) put about 1.8 pF of gate on the cmfb node against
+  0.5 pF a side of sense caps: each output CM step moved the sense caps' charge by most of
+  its size, and the refresh (Cr/(Cs + Cr + Cg), about 0.15 a clock) mended it slowly.
+- Fix: bottom sources 40/1 (with their replica 5/1), sense caps 1 pF a side, refresh caps
+  0.5 pF, compensation caps 1.0 to 0.5 pF a side (Cs now loads the outputs): the first
+  conversion's CM within 16 mV at tt (scratch run); ota_ac at tt: gain 74.1 dB, pm 63.1 deg
+  (hold), cm_pm 74.8 deg.
+
+### Converter: ngspice tolerances of the whole-converter decks
+- Seen: the convert deck with gear and reltol 1e-4 at 0.2 ns steps took about 7 min for
+  one conversion at tt; the whole deck would not fit CI's time.
+- Fix (of the bench, not the circuit): trapezoidal, reltol 1e-3, steps of at most 1 ns, at
+  about a third of the time. Scratch runs of the first conversion at tt: on the netlist
+  before the fixes above, against gear with reltol 1e-4 at 0.2 ns steps, the residues
+  drifted apart by up to 0.21 mV over the conversion (0.4 LSB; code 226 against 225); on
+  the present netlist trapezoidal reltol 1e-3, trapezoidal 3e-4 and gear 1e-3 agreed within
+  0.07 mV and gave the same code. The numerical error is thus a few tenths of an LSB, within
+  the 3 LSB of dc_err_tt but not negligible against it.
+
+### Corners and mismatch: misses of the first whole signoff run (open)
+Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pending:
+- clkgen: SHARE 28.2 ns at ss_cold and 28.4 ns at ss_hot (budget 30 ns), strobe 19.0 ns
+  before DUMP at ss_hot (budget 20 ns), and clkgen_tb's fixed-time reads wrong at ss_hot.
+  Cause: the RST end and the strobe come from res_high_po/MIM RC delays, whose spread from
+  ff_hot to ss_hot is about 1.6 to 1 (RST 13.8 to 23.2 ns, strobe 30.2 to 48.6 ns after the
+  rise); the window for both ends is narrower than that. Fix: open; the delays need a
+  tighter reference than a plain RC (for instance timing taken from the clock's own
+  edges), not narrower budgets.
+- OTA: auto-zero (unity) feedback margin 58.3 deg at ss_cold. Fix: open.
+- Converter at ss_cold: end-of-DUMP xp - xn up to 5 mV and a 10 LSB jump across zero
+  (dc_err 5.66 LSB, within 6). Cause not yet traced (the per-dump error of R1 grows
+  there). Fix: open.
+- Mismatch: dc_err 4.30 and 3.66 LSB in samples 1 and 5 (limit 3), with untrimmed offsets
+  of -7 to -14.5 LSB in the samples. Cause not yet traced. Fix: open.
