@@ -28,7 +28,14 @@ Vpd pd_s 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 .control
 save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 + v(xadc.outp) v(xadc.outn) v(xadc.xp) v(xadc.xn) v(vdda) v(vddd) v(vcm) vdda#branch vddd#branch
++ v(clk) v(xadc.strobe) v(xadc.q) v(xadc.smp_in) v(xadc.smp_cm) v(xadc.ref) v(xadc.fb) v(xadc.az)
++ v(xadc.rst1) v(xadc.rst2) v(xadc.share) v(xadc.share_b) v(xadc.dp1) v(xadc.dm1) v(xadc.dp2)
++ v(xadc.dm2) v(xadc.dp1_b) v(xadc.dm1_b) v(xadc.dp2_b) v(xadc.dm2_b) v(xadc.ph1) v(xadc.ph2)
++ v(xadc.xcore.a1) v(xadc.xcore.b1) v(xadc.xcore.a2) v(xadc.xcore.b2) v(xadc.xota.cmfb)
 tran 0.5n 14.65u 0 1n
+* the waveforms above, for reading the phases, drives, summing nodes, output CM and residue:
+* convert.raw in the run's own folder (build/, never committed)
+write convert.raw
 let vd = v(vdda)
 * each code pin read as a bit (above half the supply), then weighted
 let hv = vd/2

@@ -73,7 +73,9 @@ Two commands, from the project's root:
     make check      # the test command: build, the project's tests, then signoff, whole
 
 `make convert` prints the 8 codes with their inputs and the figures of the convert bench
-(err_lsb after endpoint offset and gain removal, cm_mv, p_mw, dump_dx_uv, settle_uv).
+(err_lsb after endpoint offset and gain removal, cm_mv, p_mw, dump_dx_uv, settle_uv), and
+leaves the waveforms of the phases, switch drives, summing nodes, DAC plates and integrator
+outputs in build/signoff/adc.sim.convert/spec/convert/tt/convert.raw (ngspice raw format).
 `make check` builds, runs the measurement tests (pytest) and the logic benches, runs
 `signoff run signoff/adc.toml` whole, and prints the time each bench run took. CI
 (`.ci/run`) installs what the project uses and runs `make check`.
