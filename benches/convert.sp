@@ -4,9 +4,9 @@
 * from vcm through the conversions, read where each phase has settled: the end of FLIP,
 * every strobe and the end of every DUMP), cm_peak_mv (the same, continuous, with the few
 * nanoseconds of kick at each DUMP edge), p_mw (vdda + vddd, converting; the logic apart),
-* dump_dx_uv (largest xp - xn at the end of a DUMP), settle_uv (largest change of the
-* differential output from the strobe, 36 ns after a rise, to 10 ns later, steps 1 to 11:
-* the residue the comparator sees is settled) and valid_n (codes seen, 8 expected).
+* dump_dx_uv (largest xp - xn at the end of DUMPs 1 to 11), settle_uv (largest change of
+* the differential output from the strobe, 36 ns after a rise, to 10 ns later, strobes 1
+* to 12: the residue the comparator sees is settled) and valid_n (codes seen, 8 expected).
 * Sources: inputs 100 ohm a side, references and vcm 50 ohm, clock 50 ohm with 1 ns edges.
 * Schedule (fixed by the logic, rtl/adc_ctrl.sv with WAKE = 7): pd falls and rst_n is
 * released at 30 ns; the first sampling ends at 1437.5 ns, one conversion every 1625 ns;
@@ -78,12 +78,7 @@ while n le 8
     let cmmax = abs(cfl)
   end
   let k = 1
-  while k le 11
-    let td = 1375e-9 + (n - 1)*1625e-9 + (k + 1)*125e-9 - 1e-9
-    meas tran dxk find dxv at=$&td
-    if abs(dxk) gt dxmax
-      let dxmax = abs(dxk)
-    end
+  while k le 12
     let ts = 1375e-9 + (n - 1)*1625e-9 + k*125e-9 + 36e-9
     let ts10 = ts + 10e-9
     meas tran s0 find dov at=$&ts
@@ -92,10 +87,19 @@ while n le 8
       let stmax = abs(s1 - s0)
     end
     meas tran cs find cmv at=$&ts
-    meas tran ce find cmv at=$&td
     if abs(cs) gt cmmax
       let cmmax = abs(cs)
     end
+    let k = k + 1
+  end
+  let k = 1
+  while k le 11
+    let td = 1375e-9 + (n - 1)*1625e-9 + (k + 1)*125e-9 - 1e-9
+    meas tran dxk find dxv at=$&td
+    if abs(dxk) gt dxmax
+      let dxmax = abs(dxk)
+    end
+    meas tran ce find cmv at=$&td
     if abs(ce) gt cmmax
       let cmmax = abs(ce)
     end

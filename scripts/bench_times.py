@@ -10,13 +10,11 @@ import sys
 
 
 def runs(spec):
+    """(run folder, seconds) for each run; None for a folder whose deck is missing."""
     for log in sorted(spec.glob("*/**/run.log")):
-        folder = log.parent
-        deck = folder / "run.sp"
-        start = deck.stat().st_mtime if deck.is_file() else None
-        if start is None:
-            continue
-        yield folder.relative_to(spec), log.stat().st_mtime - start
+        deck = log.parent / "run.sp"
+        sec = log.stat().st_mtime - deck.stat().st_mtime if deck.is_file() else None
+        yield log.parent.relative_to(spec), sec
 
 
 def main(argv):
@@ -27,6 +25,9 @@ def main(argv):
         return 1
     longest = {}
     for rel, sec in found:
+        if sec is None:
+            print(f"  {str(rel):40s} no deck (run.sp) beside its log: time unknown")
+            continue
         print(f"  {str(rel):40s} {sec / 60:6.1f} min")
         bench = rel.parts[0]
         longest[bench] = max(longest.get(bench, 0.0), sec)

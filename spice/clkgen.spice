@@ -21,7 +21,8 @@
 *   gated by the latched dump_en; q/qb pick one of the four drives.
 *   SMP end: az opens, then smp_cm (+1.4 ns pad), then smp_in and ref (+1.4 ns),
 *   then fb closes once smp_in is confirmed low (+1.4 ns). SMP start: fb opens
-*   first; the SMP drives close only once fb is confirmed low.
+*   first; the SMP drives close only once fb is confirmed low. fb is also closed
+*   through the wake hold (hold = 1), so Ci holds no charge when the hold ends.
 *   pd = 1: every latch is reset and every drive is inactive.
 * Drives: a logic gate makes the complement (_b) net, a kit inverter the true net, so
 * the true net is the later one at turn-off and is the one fed back as confirmation.

@@ -55,7 +55,7 @@ XMPrc vbp vcp r1 vdda sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.5
 XMPcp2 q4 vcp vdda vdda sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XMPcp1 vcp vcp q4 vdda sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * vbref (CMFB reference): 10 uA PMOS copy into a Sooch replica of a bottom source
-* (10 um / 2 um, 1 uA/um as MNb) under a cascode replica (10 um / 1 um as MNc)
+* (5 um / 1 um, 2 uA/um as MNb) under a cascode replica (10 um / 1 um as MNc)
 XMPr2 r2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMPrc2 vbref vcp r2 vdda sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNrc vbref vcn n2 vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
