@@ -32,7 +32,8 @@ endpoint removal but limits SNDR near 67 dB at ff_hot; about 0.4 nA is needed.
 
 *Status: already handled by the switches.* The reference switches are low-Vt devices with
 L >= 0.3 um and gates driven 0.4 V beyond the reference when off; a held plate's total
-leakage is 0.08 nA at ff_hot (benches/switches.sp). The project's row sw_leak_plate holds
+leakage is 0.08 nA at ff_hot (switches bench in `signoff run signoff/adc.toml`, schematic). The
+project's row sw_leak_plate holds
 it to 0.4 nA at ff_hot; droop is a term of the model's noise budget (model/README.md),
 whose in-band figure waits for the model.
 
@@ -48,7 +49,9 @@ new lines and connect the other capacitor or polarity to the summing nodes.
 that opens only in the high window, and that window opens only once the four DUMP drives
 are seen low (a nor4 of the drive nets). benches/clkgen_tb.sp moves the lines 0.05 to
 0.25 ns after the rise, no later than the co-simulated logic (0.25 ns clock-to-output),
-and counts overlaps of conflicting switch sets (rows clk_overlap and clk_states: 0 at tt).
+and counts overlaps of conflicting switch sets: clk_overlap is 0 at all four corners (signoff
+run, schematic); the sequence check clk_states is 0 at tt, ss_cold and ff_hot and fails at
+ss_hot on timing, not overlap (signoff/pending).
 The timing of the placed and routed logic is not built yet (flow rows, pending).
 
 4. A short pd pulse stops the analog blocks but not the logic
@@ -61,4 +64,5 @@ on with the conversion.
 *Status: already handled.* rtl/adc_ctrl.sv sets its power-down state asynchronously from
 pd (or a reset) and synchronises only the release, so any pulse restarts the whole wake
 wait. tests/logic/logic_tb.sv drives an 80 ns pulse between two rising edges and checks that the
-conversion under way is dropped and the wait restarts (logic bench, failures = 0).
+conversion under way is dropped and the wait restarts (logic bench in signoff run, an RTL
+simulation in Icarus: failures = 0).

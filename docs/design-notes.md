@@ -146,3 +146,11 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   there). Fix: open.
 - Mismatch: dc_err 4.30 and 3.66 LSB in samples 1 and 5 (limit 3), with untrimmed offsets
   of -7 to -14.5 LSB in the samples. Cause not yet traced. Fix: open.
+
+### Benches: three slips of the converter decks (not of the circuit)
+- Seen: the first full runs of convert and wake at tt gave no figures: `round` is no
+  function of ngspice, v(vdda) was used but not saved, and the convert deck stopped at
+  14.5 us while it read code 8 at 14.56 us.
+- Fix: codes rounded with floor(x + 0.5) and each code pin read as a bit against half the
+  supply (an MSB 0.1 mV below the rail had read as 2048.875), v(vdda) and v(vcm) saved,
+  the transient run to 14.65 us. Each control section was first tried on a saved raw file.
