@@ -23,7 +23,7 @@ Vinn vinn_s 0 pwl(0n 1.36505 1637.5n 1.36505 1639.5n 1.15015 3262.5n 1.15015 326
 Vpd pd_s 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 * reltol 1e-3 with steps of at most 1 ns, at a third of the time of gear with reltol 1e-4:
 * the residues of a conversion differ by up to about 0.2 mV (0.4 LSB) between the two
-* (docs/design-notes.md)
+* (doc/design-notes.md)
 .options reltol=1e-3
 .control
 save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
