@@ -5,7 +5,6 @@
 * current averaged over the last 1 us of power-down. Outputs feed NMOS diodes
 * nfet_01v8 w=4 l=1, an estimate of the consumers' own ib diodes. Also prints p_uw,
 * the block's active vdda power (outputs included) over the last 100 ns.
-* Run: signoff sim CONFIG bias_wake --corner tt
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}

@@ -19,7 +19,6 @@
 *    comparator input through the preamp gain.
 * The two add in power. Inputs through 100 ohm a side from the OTA-output common mode
 * source (0.9 V); ib from the bias block, as in the converter.
-* Run: signoff sim CONFIG cmp_noise --corner tt
 
 Vdda vdda 0 {vdd}
 Vdda_b vdda_b 0 {vdd}

@@ -13,7 +13,6 @@
 * ib comes from the bias block (ib_cmp); its ib_ota output feeds an NMOS diode
 * nfet_01v8 w=4 l=1 (estimate of the OTA's own). q and qb each carry 10 fF (estimate
 * of the kit-cell inputs they drive) and 5 fF (wire load estimate).
-* Run: signoff sim CONFIG cmp_tran --corner tt
 
 * vh: large input, a side (0.5 V); vs: small input, a side (50 uV, 100 uV differential)
 .param vh=0.5 vs=50u

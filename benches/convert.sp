@@ -1,20 +1,7 @@
 * convert: the whole converter at transistor level with the co-simulated logic, 8 DC inputs
-* Prints code_N and vin_N for each input (benches/dcerr.py turns them into err_lsb and
-* offset_lsb: endpoint offset and gain removed), cm_mv (largest deviation of the output CM
-* from vcm through the conversions, read where each phase has settled: the end of FLIP,
-* every strobe and the end of every DUMP), cm_peak_mv (the same, continuous, with the few
-* nanoseconds of kick at each DUMP edge), p_mw (vdda + vddd, converting; the logic apart),
-* dump_dx_uv (largest xp - xn at the end of DUMPs 1 to 11), settle_uv (largest change of
-* the differential output from the strobe, 36 ns after a rise, to 10 ns later, strobes 1
-* to 12: the residue the comparator sees is settled) and valid_n (codes seen, 8 expected).
-* Sources: inputs 100 ohm a side, references and vcm 50 ohm, clock 50 ohm with 1 ns edges.
-* Schedule (fixed by the logic, rtl/adc_ctrl.sv with WAKE = 7): pd falls and rst_n is
-* released at 30 ns; the first sampling ends at 1437.5 ns, one conversion every 1625 ns;
-* conversion N samples until 1437.5 + (N-1)*1625 ns, its code is out at 3125 + (N-1)*1625.
-* Inputs sit near major transitions (0, +/-0.25, +/-0.5 V) and near both ends; each changes
-* 200 ns after the previous sampling instant.
 .include benches/adc_bench.inc
-* differential input vin (volts): -0.9301 -0.5003 -0.2498 -0.0004 0.0006 0.2504 0.4997 0.9102
+* inputs near major transitions (0, +/-0.25, +/-0.5 V) and near both ends;
+* differential vin (volts): -0.9301 -0.5003 -0.2498 -0.0004 0.0006 0.2504 0.4997 0.9102
 * vinp = vcm + vin/2 and vinn = vcm - vin/2, each stepped 200 ns after a sampling instant
 Vinp vinp_s 0 pwl(0n 0.43495 1637.5n 0.43495 1639.5n 0.64985 3262.5n 0.64985 3264.5n 0.77510 4887.5n 0.77510 4889.5n 0.89980 6512.5n 0.89980 6514.5n 0.90030 8137.5n 0.90030 8139.5n 1.02520 9762.5n 1.02520 9764.5n 1.14985 11387.5n 1.14985 11389.5n 1.35510)
 Vinn vinn_s 0 pwl(0n 1.36505 1637.5n 1.36505 1639.5n 1.15015 3262.5n 1.15015 3264.5n 1.02490 4887.5n 1.02490 4889.5n 0.90020 6512.5n 0.90020 6514.5n 0.89970 8137.5n 0.89970 8139.5n 0.77480 9762.5n 0.77480 9764.5n 0.65015 11387.5n 0.65015 11389.5n 0.44490)
@@ -25,6 +12,8 @@ Vpd pd_s 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 * the residues of a conversion differ by up to about 0.2 mV (0.4 LSB) between the two
 * (doc/design-notes.md)
 .options reltol=1e-3
+* KLU: the same solution, 15 % faster on the whole converter (one thread)
+.options klu
 .control
 save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 + v(xadc.outp) v(xadc.outn) v(xadc.xp) v(xadc.xn) v(vdda) v(vddd) v(vcm) vdda#branch vddd#branch
@@ -51,6 +40,13 @@ let cmpk = 0
 let dxmax = 0
 let stmax = 0
 let nvalid = 0
+* schedule fixed by the logic (rtl/adc_ctrl.sv, WAKE = 7): pd and rst_n released at 30 ns;
+* conversion N samples until 1437.5 + (N-1)*1625 ns and its code is out at 3125 + (N-1)*1625
+* ns (read 60 ns later); strobe k at 36 ns into its high half; DUMP k ends 1 ns before the
+* next rise. cm_mv: output CM from vcm where each phase has settled (end of FLIP, every
+* strobe, end of every DUMP); cm_peak_mv: the same, continuous; settle_uv: change of the
+* differential output over the 10 ns after each strobe; dump_dx_uv: xp - xn at each DUMP's
+* end; p_mw: vdda + vddd converting (the logic apart); valid_n: codes seen (8 expected)
 while n le 8
   let tcode = 3185e-9 + (n - 1)*1625e-9
   meas tran cx find codev at=$&tcode

@@ -2,7 +2,6 @@
 * vdda ramps 0 -> vdd over 100 us with pd low; each output feeds an NMOS diode
 * nfet_01v8 w=4 l=1, an estimate of the consumers' own ib diodes. The currents are
 * read 10 us after the ramp ends (ib_ua into ib_ota, ib_cmp_ua into ib_cmp).
-* Run: signoff sim CONFIG startup --corner tt
 
 * supplies: bias and the pd driver on the same ramp (one supply domain at power-up)
 Vdda vdda 0 pwl(0 0 100u {vdd})

@@ -1,19 +1,15 @@
 * wake: power-down release at the worst clock phase, through the first conversions
-* pd is high from 0 (2 us of power-down: bias cut, CMFB preset, analog clocks stopped) and
-* falls 2 ns after a rising clock edge, which the logic's synchroniser just misses, so the
-* release waits longest for the sampling: the worst phase. Prints
-*   t_us     pd release (50 %) to the start of the first sampling (smp_in drive at 50 %)
-*   err_lsb  |first code - third code| for the same DC input (the third is settled)
-*   cm_mv    the first conversion's largest output CM deviation from vcm
-* Schedule (rtl/adc_ctrl.sv, WAKE = 7): sampling from 3312.5 to 3437.5 ns; codes of
-* conversions 1 and 3 out at 5125 and 8375 ns.
 .include benches/adc_bench.inc
 * a DC input of +0.4123 V (differential), off any major transition
 Vinp vinp_s 0 1.10615
 Vinn vinn_s 0 0.69385
+* 2 us of power-down (bias cut, CMFB preset, analog clocks stopped), released 2 ns after a
+* rising clock edge, which the logic's synchroniser just misses: the release then waits
+* longest for the sampling (the worst phase)
 Vpd pd_s 0 pwl(0 {vdd} 2002n {vdd} 2003n 0)
 * tolerances as in benches/convert.sp
 .options reltol=1e-3
+.options klu
 .control
 save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xadc.outp) v(xadc.outn) v(xadc.smp_in) v(pd) v(vdda) v(vcm)
@@ -24,6 +20,10 @@ let hv = vd/2
 let codev = (v(code11) gt hv)*2048 + (v(code10) gt hv)*1024 + (v(code9) gt hv)*512 + (v(code8) gt hv)*256 + (v(code7) gt hv)*128 + (v(code6) gt hv)*64 + (v(code5) gt hv)*32 + (v(code4) gt hv)*16 + (v(code3) gt hv)*8 + (v(code2) gt hv)*4 + (v(code1) gt hv)*2 + (v(code0) gt hv)
 let cmv = (v(xadc.outp) + v(xadc.outn))/2 - v(vcm)
 let half = vd[0]/2
+* t_us: pd release (50 %) to the first sampling (smp_in at 50 %); err_lsb: the first code
+* against the third, settled one, of the same input (codes of conversions 1 and 3 out at
+* 5125 and 8375 ns, read 60 ns later); cm_mv: the first conversion's largest output CM
+* deviation from vcm (its sampling ends at 3437.5 ns)
 meas tran trel when v(pd)=$&half fall=1
 meas tran tsmp when v(xadc.smp_in)=$&half rise=1 from=2.0u
 meas tran c1 find codev at=5185n

@@ -7,11 +7,19 @@
 // the bias settles and the CMFB refreshes, then the selector runs: the low half of the
 // next cycle starts the first sampling. Worst case from the release to the start of
 // sampling: 1 cycle of phase + (2 + WAKE) cycles + half a cycle = 1.31 us at 8 MHz.
+// pre keeps the OTA in power-down (core cut, CMFB preset) through power-down and the first
+// part of the wait, and releases it AZ_LEAD + 0.5 cycles before the first sampling starts,
+// so the OTA's core runs with its auto-zero closed for that long before the first sampling
+// and the first code holds the settled correction (the correction still settling from its
+// preset would recur at every dump of the first code). The bias has then had WAKE - AZ_LEAD
+// + 2 cycles from the release to settle. pre is a flop: it drives the OTA's power-down
+// through one gate, so it must not glitch.
 // The output register takes each complete conversion; valid marks it for one cycle.
 // The code is the SAR's own bits, so an input beyond full scale gives the end code.
 `timescale 1ns/1ps
 module adc_ctrl #(
-    parameter int WAKE = 7            // cycles of wait after the synchronised release
+    parameter int WAKE = 7,           // cycles of wait after the synchronised release
+    parameter int AZ_LEAD = 4         // cycles of the OTA's auto-zero before the first sampling
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -26,6 +34,7 @@ module adc_ctrl #(
     output logic        rst_sel,
     output logic        strobe_en,
     output logic        hold,
+    output logic        pre,
     output logic        valid,
     output logic [11:0] code
 );
@@ -58,6 +67,13 @@ module adc_ctrl #(
     end
 
     assign hold = !run;
+
+    // cnt counts WAKE down to 0 and run rises one edge after 0; sampling starts in the low
+    // half after that edge. pre falls at the edge where cnt leaves AZ_LEAD + 1.
+    always_ff @(posedge clk or posedge asleep) begin
+        if (asleep) pre <= 1'b1;
+        else        pre <= sync[1] || (!run && cnt > 4'(AZ_LEAD));
+    end
 
     selector u_sel (
         .clk, .rst_n, .run, .shape_en, .q,

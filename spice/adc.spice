@@ -1,16 +1,4 @@
-* adc: top of the 12-bit mismatch-shaping SAR ADC (8 MHz clock, 13 clocks a code).
-* Blocks: bias, ota (integrator), comparator, capcore (C1/C2 DAC, Ci, switches), clkgen
-* (phases and drivers, kit cells), and the logic (rtl/adc_ctrl.sv with rtl/selector.sv),
-* co-simulated by d_cosim with Icarus as one input vector and one output vector
-* (sim/adc_cosim.sv, compiled by make into build/adc_cosim.vvp).
-* Every bridge meets a kit buffer: the logic's inputs are taken from kit buffers, and its
-* outputs drive kit buffers, never an analog block.
-* pd (1 = power-down) reaches the analog blocks through one kit buffer, so the bias starts
-* at the release; the logic synchronises the release and holds the core until its wait ends,
-* and the OTA stays in power-down with its CMFB preset until then.
-* Ports: supplies; inputs vinp vinn (+/-1 V differential full scale around vcm), refp refn
-* (refp - refn = 1.0 V), vcm; clk pd rst_n shape_en; outputs code11..code0 (offset binary,
-* MSB first) and valid (one clock high with each new code).
+* adc: top of the 12-bit mismatch-shaping SAR ADC (8 MHz clock, 13 clocks a code)
 .subckt adc vdda vssa vddd vssd vinp vinn refp refn vcm clk pd rst_n shape_en
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
 *
@@ -27,11 +15,11 @@ Xbq q vssd vssd vddd vddd q_l sky130_fd_sc_hd__buf_1
 * --- the logic, co-simulated
 abin [clk_l rst_l pd_l sh_l q_l] [d_clk d_rst d_pd d_sh d_q] adc_in_bridge
 .model adc_in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-alogic [d_clk d_rst d_pd d_sh d_q] [d_smp d_dump_en d_cand_p d_cand_m d_rs_en d_rst_sel d_strobe_en d_hold d_valid d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] null adc_logic
+alogic [d_clk d_rst d_pd d_sh d_q] [d_smp d_dump_en d_cand_p d_cand_m d_rs_en d_rst_sel d_strobe_en d_hold d_pre d_valid d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] null adc_logic
 .model adc_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/adc_cosim.vvp"]
-aout [d_smp d_dump_en d_cand_p d_cand_m d_rs_en d_rst_sel d_strobe_en d_hold d_valid d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [l_smp l_dump_en l_cand_p l_cand_m l_rs_en l_rst_sel l_strobe_en l_hold l_valid l_code11 l_code10 l_code9 l_code8 l_code7 l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0] adc_out_bridge
+aout [d_smp d_dump_en d_cand_p d_cand_m d_rs_en d_rst_sel d_strobe_en d_hold d_pre d_valid d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [l_smp l_dump_en l_cand_p l_cand_m l_rs_en l_rst_sel l_strobe_en l_hold l_pre valid code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] adc_out_bridge
 .model adc_out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-* the logic's outputs: buf_1 each (one clkgen input or one output pin)
+* the logic's outputs to clkgen and the OTA's power-down: buf_1 each (one gate input each)
 Xbo_smp l_smp vssd vssd vddd vddd smp sky130_fd_sc_hd__buf_1
 Xbo_dump_en l_dump_en vssd vssd vddd vddd dump_en sky130_fd_sc_hd__buf_1
 Xbo_cand_p l_cand_p vssd vssd vddd vddd cand_p sky130_fd_sc_hd__buf_1
@@ -40,31 +28,22 @@ Xbo_rs_en l_rs_en vssd vssd vddd vddd rs_en sky130_fd_sc_hd__buf_1
 Xbo_rst_sel l_rst_sel vssd vssd vddd vddd rst_sel sky130_fd_sc_hd__buf_1
 Xbo_strobe_en l_strobe_en vssd vssd vddd vddd strobe_en sky130_fd_sc_hd__buf_1
 Xbo_hold l_hold vssd vssd vddd vddd hold sky130_fd_sc_hd__buf_1
-Xbo_valid l_valid vssd vssd vddd vddd valid sky130_fd_sc_hd__buf_1
-Xbo_code11 l_code11 vssd vssd vddd vddd code11 sky130_fd_sc_hd__buf_1
-Xbo_code10 l_code10 vssd vssd vddd vddd code10 sky130_fd_sc_hd__buf_1
-Xbo_code9 l_code9 vssd vssd vddd vddd code9 sky130_fd_sc_hd__buf_1
-Xbo_code8 l_code8 vssd vssd vddd vddd code8 sky130_fd_sc_hd__buf_1
-Xbo_code7 l_code7 vssd vssd vddd vddd code7 sky130_fd_sc_hd__buf_1
-Xbo_code6 l_code6 vssd vssd vddd vddd code6 sky130_fd_sc_hd__buf_1
-Xbo_code5 l_code5 vssd vssd vddd vddd code5 sky130_fd_sc_hd__buf_1
-Xbo_code4 l_code4 vssd vssd vddd vddd code4 sky130_fd_sc_hd__buf_1
-Xbo_code3 l_code3 vssd vssd vddd vddd code3 sky130_fd_sc_hd__buf_1
-Xbo_code2 l_code2 vssd vssd vddd vddd code2 sky130_fd_sc_hd__buf_1
-Xbo_code1 l_code1 vssd vssd vddd vddd code1 sky130_fd_sc_hd__buf_1
-Xbo_code0 l_code0 vssd vssd vddd vddd code0 sky130_fd_sc_hd__buf_1
+Xbo_pre l_pre vssd vssd vddd vddd pre sky130_fd_sc_hd__buf_1
+* code and valid go from the bridge straight to the pins: in silicon the logic's own output
+* flops drive the host's register (the flow sizes them) and no analog block sees them, so no
+* kit buffer is simulated there
 *
 * --- analog blocks
 Xbias vdda vssa pd_l ib_ota ib_cmp bias
-* the OTA stays in power-down (core cut, CMFB caps preset across vcm and vbref, outputs at
-* vcm) through the wake hold as well, while the bias settles: the preset then holds the
-* settled vbref when it is lifted, half a clock before the first sampling (R8). or2_1 on
-* the digital supply; the OTA's own decode gates load it with about 10 fF
-Xpdo pd_l hold vssd vssd vddd vddd pd_ota sky130_fd_sc_hd__or2_1
-Xota vdda vssa pd_ota ib_ota xp xn outp outn vcm az ph1 ph2 ota
+* the OTA's power-down: pd, or pre from the logic, which holds the OTA cut with its CMFB
+* preset through the first part of the wake wait and releases it 4.5 clocks before the first
+* sampling, so the core runs with az and azg closed before the first code (auto-zero lead).
+* or2_1 on the digital supply; the OTA's own decode gates load it with about 10 fF
+Xpdo pd_l pre vssd vssd vddd vddd pd_ota sky130_fd_sc_hd__or2_1
+Xota vdda vssa pd_ota ib_ota xp xn outp outn vcm az azg ph1 ph2 ota
 Xcmp vdda vssa pd_l ib_cmp outp outn strobe q qb comparator
 Xclkgen vddd vssd clk_l pd_l q qb smp dump_en cand_p cand_m rs_en rst_sel strobe_en hold
-+ smp_in smp_in_b smp_cm smp_cm_b az ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b strobe ph1 ph2 clkgen
++ smp_in smp_in_b smp_cm smp_cm_b az azg ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b strobe ph1 ph2 clkgen
 Xcore vdda vssa vinp vinn refp refn vcm xp xn outp outn
 + smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b capcore
 * wire load estimate (removed once drawn): 30 fF on each integrator output (OTA to core and

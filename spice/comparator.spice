@@ -16,11 +16,6 @@
 * Power-down (pd = 1): the PMOS head switch cuts the preamp (ib is 0 then as well);
 * the StrongARM draws nothing while clk is low (the strobe stops low in power-down),
 * and pd clears the SR latch (q = 0): ~2 nA from vdda at ff_hot.
-*
-* Ports: vdda vssa pd ib inp inn clk q qb
-* Benches: benches/cmp_tran.sp (decisions, delay, current), benches/cmp_noise.sp
-*   (input-referred noise, estimated from .noise):
-*   signoff sim CONFIG cmp_tran --corner tt ; signoff sim CONFIG cmp_noise --corner tt
 .subckt comparator vdda vssa pd ib inp inn clk q qb
 
 * --- bias: ib ends in Mb; L = 1 for a mirror accurate to a few % at 0.25 V of Vds

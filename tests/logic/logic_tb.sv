@@ -12,7 +12,8 @@
 // Cases: DC inputs over the range and beyond it (end codes, never wrapped); inputs whose
 // decisions toggle every step; alpha = 0 and +/-0.1 %; shaping off (C1 at every step);
 // a -3 dBFS sine and a negative DC input for many conversions with the loop bounded;
-// a pd pulse shorter than a clock period between two edges; pd released at every phase.
+// a pd pulse shorter than a clock period between two edges; pd released at every phase;
+// the OTA's power-down (pre) released at least 4 clocks before the first sampling.
 `timescale 1ns/1ps
 module logic_tb;
     localparam real TCLK = 125.0;
@@ -20,7 +21,7 @@ module logic_tb;
     localparam int  WAKE = 7;
 
     logic clk = 1'b0, rst_n = 1'b0, pd = 1'b0, shape_en = 1'b1, q = 1'b0;
-    logic smp, dump_en, cand_p, cand_m, rs_en, rst_sel, strobe_en, hold, valid;
+    logic smp, dump_en, cand_p, cand_m, rs_en, rst_sel, strobe_en, hold, pre, valid;
     logic [11:0] code;
 
     adc_ctrl #(.WAKE(WAKE)) dut (.*);
@@ -55,6 +56,19 @@ module logic_tb;
     always @(negedge smp) if (!pd) begin
         pdec_prev = pdec; used_prev = used;
         r = vin; v1 = 1.0; v2 = 1.0; step = 0; nstrobe = 0; used = '0; pdec = '0;
+    end
+    // pre (the OTA's power-down) is high while asleep, rises only with pd or reset, and
+    // falls at least 4 clocks before the first sampling after a wake (the auto-zero lead)
+    real t_pre_fall = -1.0;
+    logic woke = 1'b0;
+    always @(negedge pre) begin t_pre_fall = $realtime; woke = 1'b1; end
+    always @(posedge pre) if (!(pd || !rst_n)) fail("pre rose while awake");
+    always @(posedge clk) #1 if ((pd || !rst_n) && pre !== 1'b1) fail("pre low while asleep");
+    always @(posedge smp) begin
+        if (pre !== 1'b0) fail("sampling starts with the OTA in power-down");
+        else if (woke && $realtime - t_pre_fall < 4.0 * TCLK)
+            fail($sformatf("pre fell only %f ns before the first sampling", $realtime - t_pre_fall));
+        woke = 1'b0;
     end
     // power-down drops the conversion under way, and its estimate, in the RTL too
     logic hold_mid = 1'b1, pd_since = 1'b0;

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 module reset_tb;
     logic clk = 1'b0, rst_n, pd, shape_en, q;
-    logic smp, dump_en, cand_p, cand_m, rs_en, rst_sel, strobe_en, hold, valid;
+    logic smp, dump_en, cand_p, cand_m, rs_en, rst_sel, strobe_en, hold, pre, valid;
     logic [11:0] code;
     adc_ctrl dut (.*);
 
@@ -14,10 +14,10 @@ module reset_tb;
     logic started = 1'b0;
 
     task automatic look();
-        logic [20:0] o;
-        o = {smp, dump_en, cand_p, cand_m, rs_en, rst_sel, strobe_en, hold, valid, code};
+        logic [21:0] o;
+        o = {smp, dump_en, cand_p, cand_m, rs_en, rst_sel, strobe_en, hold, pre, valid, code};
         samples++;
-        for (int i = 0; i < 21; i++)
+        for (int i = 0; i < 22; i++)
             if (o[i] === 1'bx || o[i] === 1'bz) begin
                 x_outputs++;
                 if (x_outputs <= 10) $display("unknown output bit %0d at %0t ns", i, $time);
