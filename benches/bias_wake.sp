@@ -1,10 +1,4 @@
-* bias_wake: bias power-down current and wake-up; prints t_settle_us, i_pd_ua
-* pd is high for 2 us, then falls with a 1 ns edge. t_settle_us: from the pd edge
-* (50 % of the buffered pd) until the ib_ota current stays within 1 % of its final
-* value (mean of the last 100 ns, 3 us after release). i_pd_ua: the bias block's vdda
-* current averaged over the last 1 us of power-down. Outputs feed NMOS diodes
-* nfet_01v8 w=4 l=1, an estimate of the consumers' own ib diodes. Also prints p_uw,
-* the block's active vdda power (outputs included) over the last 100 ns.
+* bias_wake: bias power-down current and wake-up
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -16,6 +10,7 @@ Xbpd pdi 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 Xdut vdda 0 pd ib_ota ib_cmp bias
 
+* consumer estimates (their own ib diodes): NMOS diodes through 0 V current probes
 Vmo ib_ota do 0
 XMdo do do 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vmc ib_cmp dc 0
@@ -25,6 +20,9 @@ XMdc dc dc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .save i(Vmo) i(Vdda) v(pd) v(xdut.vst) v(vdda)
 .control
 tran 1n 5u
+* i_pd_ua: vdda current over the last 1 us of power-down; t_settle_us: from the pd edge
+* (50 % of the buffered pd) until ib_ota stays within 1 % of its final value (the mean of
+* the last 100 ns, 3 us after the release); p_uw: active vdda power over the last 100 ns
 meas tran ipd avg i(Vdda) from=1u to=2u
 meas tran ifin avg i(Vmo) from=4.9u to=5u
 meas tran ion avg i(Vdda) from=4.9u to=5u

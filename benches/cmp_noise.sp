@@ -1,5 +1,4 @@
-* cmp_noise: comparator input-referred noise, an estimate from .noise; prints vn_uv
-* (and vn_pre_uv, vn_latch_uv, gain_pre, t_int_ns)
+* cmp_noise: comparator input-referred noise, an estimate from .noise
 * ngspice has no periodic noise analysis, so the clocked comparator's noise is
 * estimated from two .noise runs at its operating point, in a bandwidth set by the
 * latch's integration time:
