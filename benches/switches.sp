@@ -1,62 +1,248 @@
-* switches: on-resistance over node voltage and off-leakage of each switch type of the core
-* (capcore_tg, capcore_refp, capcore_refn in spice/capcore.spice), driven as clkgen does
-* (0 / vdd). Ron from a 1 mV difference across the on switch, the node swept over the
-* range it sees in the converter; leakage with the switch off and the voltages a held DAC
-* plate sees. Prints (reported, no row):
-*   ron_tg_max_ohm      transmission gate, worst over 0.35 to 1.45 V (inputs, outputs, plates)
-*   ron_tg_vcm_ohm      transmission gate at vcm (summing nodes, RST, SHARE, DUMP)
+* switches: on-resistance, off-leakage and gate load of the core's switches, measured on the core itself
+* Each Ron comes from a 1 mV difference across a path of switches that are on, the node swept
+* over the range it sees in the converter; the labelled plates (a1, b1, op) split the path.
+* The controls sit at 0 / vdd as clkgen drives them.
+*   ron_samp_max_ohm    100 ohm source + input gate + smp_cm, worst over 0.4 to 1.4 V
+*   ron_in_max_ohm      input gate (smp_in) over 0.4 to 1.4 V; ron_cm_ohm: smp_cm at vcm
+*   ron_tg_mid_max_ohm  RST and DUMP gates, worst over vcm +/- 0.25 V (the plates' range
+*                       while sharing and dumping; SHARE is the same gate)
+*   ron_tg_vcm_ohm      RST and DUMP gates at vcm
+*   ron_tg_max_ohm      fb, RST and DUMP gates, worst over 0.35 to 1.45 V
 *   ron_refp_ohm        refp switch at 1.4 V;  ron_refn_ohm: refn switch at 0.4 V
-*   leak_tg_pa          off gate, 0.5 V across (either sign), worst
+*   leak_tg_pa          off gate with 0.5 V across (either sign), worst
 *   leak_refp_pa, leak_refn_pa   off reference switch facing a plate at vcm
 *   leak_plate_na       a held plate's total: one reference switch and four gates (REF,
-*                       RST, SHARE, two DUMP), each at its worst; budget 4 nA at ff_hot
-.param vcmv=0.9
+*                       RST, SHARE, two DUMP), each at its worst
+*   cg_<line>_ff        gate load of a drive line (both switches it drives, wiring of the
+*                       drawn core included), the larger of its on and off states, at 1 MHz
+
 Vdd vdda 0 {vdd}
-* --- Ron: three switches on, each between a swept node and that node + 1 mV
+* node sources: the summing nodes sit 1 mV above vcm, the inputs 1 mV above the outputs
+Vvcm vcm 0 0.9
+Vdxp xp vcm 1m
+Vdxn xn vcm 1m
 Vx x 0 0.9
-Vd1 x1 x 1m
-Xtg x x1 vdda 0 vdda 0 capcore_tg
-Vd2 x2 x 1m
-Xrp x x2 0 vdda capcore_refp
-Vd3 x3 x 1m
-Xrn x x3 vdda 0 capcore_refn
-* --- leakage: the same types off
-Vh1 h1 0 1.4
-Vm1 m1 0 {vcmv}
-Xtgo1 h1 m1 0 vdda vdda 0 capcore_tg
-Vh2 h2 0 0.4
-Vm2 m2 0 {vcmv}
-Xtgo2 h2 m2 0 vdda vdda 0 capcore_tg
-Vp3 p3 0 {vcmv}
-Vr3 r3 0 1.4
-Xrpo p3 r3 vdda vdda capcore_refp
-Vp4 p4 0 {vcmv}
-Vr4 r4 0 0.4
-Xrno p4 r4 0 0 capcore_refn
-* The core itself, every switch off and every port at vcm or a rail: it loads the switch
-* types above with the cell (signoff supplies a cell's file where the deck names the cell).
-Xcore vdda 0 m1 m1 m1 m1 m1 m1 m1 m1 m1
-+ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda capcore
+Vop outp x 0
+Von outn x 0
+Vdip vinp x 1m
+Vdin vinn x 1m
+Vrefp refp 0 1.4
+Vrefn refn 0 0.4
+* controls, all off to start
+Vsmp_in smp_in 0 0
+Vsmp_in_b smp_in_b 0 {vdd}
+Vsmp_cm smp_cm 0 0
+Vsmp_cm_b smp_cm_b 0 {vdd}
+Vref ref 0 0
+Vref_b ref_b 0 {vdd}
+Vfb fb 0 0
+Vfb_b fb_b 0 {vdd}
+Vrst1 rst1 0 0
+Vrst1_b rst1_b 0 {vdd}
+Vrst2 rst2 0 0
+Vrst2_b rst2_b 0 {vdd}
+Vshare share 0 0
+Vshare_b share_b 0 {vdd}
+Vdp1 dp1 0 0
+Vdp1_b dp1_b 0 {vdd}
+Vdm1 dm1 0 0
+Vdm1_b dm1_b 0 {vdd}
+Vdp2 dp2 0 0
+Vdp2_b dp2_b 0 {vdd}
+Vdm2 dm2 0 0
+Vdm2_b dm2_b 0 {vdd}
+Xcore vdda 0 vinp vinn refp refn vcm xp xn outp outn
++ smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b
++ share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b capcore
 .control
-dc Vx 0.35 1.45 0.01
-let ron_tg = 1e-3/abs(i(Vd1))
-let ron_rp = 1e-3/abs(i(Vd2))
-let ron_rn = 1e-3/abs(i(Vd3))
-let ron_tg_max_ohm = vecmax(ron_tg)
-meas dc ron_tg_vcm_ohm find ron_tg at=0.9
-meas dc ron_refp_ohm find ron_rp at=1.4
-meas dc ron_refn_ohm find ron_rn at=0.4
-echo "ron_tg_max_ohm = $&ron_tg_max_ohm"
 op
-let l1 = abs(i(Vh1))
-let l2 = abs(i(Vh2))
-let leak_tg_pa = max(l1, l2)*1e12
-let leak_refp_pa = abs(i(Vp3))*1e12
-let leak_refn_pa = abs(i(Vp4))*1e12
-let leak_plate_na = (max(leak_refp_pa, leak_refn_pa) + 4*leak_tg_pa)*1e-3
-echo "leak_tg_pa = $&leak_tg_pa"
-echo "leak_refp_pa = $&leak_refp_pa"
-echo "leak_refn_pa = $&leak_refn_pa"
-echo "leak_plate_na = $&leak_plate_na"
+let vd = v(vdda)
+set vdd_s = "$&vd"
+* --- sampling: smp_in, smp_cm and fb on; the outputs swept, vcm at 0.9 V
+alter Vsmp_in dc = $vdd_s
+alter Vsmp_in_b dc = 0
+alter Vsmp_cm dc = $vdd_s
+alter Vsmp_cm_b dc = 0
+alter Vfb dc = $vdd_s
+alter Vfb_b dc = 0
+dc Vx 0.35 1.45 0.01
+let ip = abs(i(Vdip))
+let ron_in = (v(vinp) - v(xcore.op))/ip
+let ron_fb = (v(xcore.op) - v(outp))/ip
+let ron_cm = 1e-3/abs(i(Vdxp))
+meas dc ron_cm_ohm find ron_cm at=0.9
+let samp = 100 + ron_in + ron_cm_ohm
+meas dc ron_samp_max_ohm max samp from=0.4 to=1.4
+meas dc ron_in_max_ohm max ron_in from=0.4 to=1.4
+let ron_fb_max = vecmax(ron_fb)
+set s_samp = "$&ron_samp_max_ohm"
+set s_in = "$&ron_in_max_ohm"
+set s_cm = "$&ron_cm_ohm"
+set s_fb = "$&ron_fb_max"
+* --- RST and DUMP: rst1 and dp1 on; xn -> a1 -> vcm and xp -> b1 -> vcm, vcm swept
+alter Vsmp_in dc = 0
+alter Vsmp_in_b dc = $vdd_s
+alter Vsmp_cm dc = 0
+alter Vsmp_cm_b dc = $vdd_s
+alter Vfb dc = 0
+alter Vfb_b dc = $vdd_s
+alter Vrst1 dc = $vdd_s
+alter Vrst1_b dc = 0
+alter Vdp1 dc = $vdd_s
+alter Vdp1_b dc = 0
+dc Vvcm 0.35 1.45 0.01
+let ia = abs(i(Vdxn))
+let ron_dump = (v(xn) - v(xcore.a1))/ia
+let ron_rst = (v(xcore.a1) - v(vcm))/ia
+meas dc rdump_mid max ron_dump from=0.65 to=1.15
+meas dc rrst_mid max ron_rst from=0.65 to=1.15
+meas dc rdump_vcm find ron_dump at=0.9
+meas dc rrst_vcm find ron_rst at=0.9
+let ron_tg_mid_max_ohm = max(rdump_mid, rrst_mid)
+let ron_tg_vcm_ohm = max(rdump_vcm, rrst_vcm)
+let ron_tg_max_ohm = max($s_fb, max(vecmax(ron_dump), vecmax(ron_rst)))
+set s_mid = "$&ron_tg_mid_max_ohm"
+set s_vcm = "$&ron_tg_vcm_ohm"
+set s_max = "$&ron_tg_max_ohm"
+* --- reference switches: ref and rst1 on; refp -> a1 -> vcm at 1.4 V, refn -> b1 -> vcm at 0.4 V
+alter Vdp1 dc = 0
+alter Vdp1_b dc = $vdd_s
+alter Vref dc = $vdd_s
+alter Vref_b dc = 0
+alter Vvcm dc = 1.4
+alter Vrefp dc = 1.401
+op
+let ron_refp_ohm = (v(refp) - v(xcore.a1))/abs(i(Vrefp))
+set s_refp = "$&ron_refp_ohm"
+alter Vvcm dc = 0.4
+alter Vrefp dc = 1.4
+alter Vrefn dc = 0.401
+op
+let ron_refn_ohm = (v(refn) - v(xcore.b1))/abs(i(Vrefn))
+set s_refn = "$&ron_refn_ohm"
+* --- leakage of the reference switches: ref off, rst1 and rst2 hold the plates at vcm
+alter Vref dc = 0
+alter Vref_b dc = $vdd_s
+alter Vrst2 dc = $vdd_s
+alter Vrst2_b dc = 0
+alter Vvcm dc = 0.9
+alter Vrefn dc = 0.4
+op
+let leak_refp_pa = abs(i(Vrefp))/2*1e12
+let leak_refn_pa = abs(i(Vrefn))/2*1e12
+set s_lrp = "$&leak_refp_pa"
+set s_lrn = "$&leak_refn_pa"
+* --- leakage of the gates: REF holds all four plates at 1.4 V, then at 0.4 V; xn faces
+* four DUMP gates (dp1_a, dm1_b, dp2_a, dm2_b) with 0.5 V across
+alter Vrst1 dc = 0
+alter Vrst1_b dc = $vdd_s
+alter Vrst2 dc = 0
+alter Vrst2_b dc = $vdd_s
+alter Vref dc = $vdd_s
+alter Vref_b dc = 0
+alter Vrefp dc = 1.4
+alter Vrefn dc = 1.4
+op
+let lhi = abs(i(Vdxn))/4
+set s_lhi = "$&lhi"
+alter Vrefp dc = 0.4
+alter Vrefn dc = 0.4
+op
+let llo = abs(i(Vdxn))/4
+let leak_tg_pa = max($s_lhi, llo)*1e12
+let leak_plate_na = (max($s_lrp, $s_lrn) + 4*leak_tg_pa)*1e-3
+set s_ltg = "$&leak_tg_pa"
+set s_lpl = "$&leak_plate_na"
+* --- gate loads: every switch off, the nodes at vcm and the references; one line at a time
+alter Vref dc = 0
+alter Vref_b dc = $vdd_s
+alter Vrefp dc = 1.4
+alter Vrefn dc = 0.4
+alter Vvcm dc = 0.9
+alter Vx dc = 0.9
+alter @Vsmp_in[acmag] = 1
+ac lin 1 1meg 1meg
+let c1v = abs(imag(i(Vsmp_in)))/(2*pi*1e6)*1e15
+set c1 = "$&c1v"
+alter Vsmp_in dc = $vdd_s
+ac lin 1 1meg 1meg
+let c2v = abs(imag(i(Vsmp_in)))/(2*pi*1e6)*1e15
+let cg = max($c1, c2v)
+set s_cg_smp_in = "$&cg"
+alter Vsmp_in dc = 0
+alter @Vsmp_in[acmag] = 0
+alter @Vsmp_in_b[acmag] = 1
+ac lin 1 1meg 1meg
+let c1v = abs(imag(i(Vsmp_in_b)))/(2*pi*1e6)*1e15
+set c1 = "$&c1v"
+alter Vsmp_in_b dc = 0
+ac lin 1 1meg 1meg
+let c2v = abs(imag(i(Vsmp_in_b)))/(2*pi*1e6)*1e15
+let cg = max($c1, c2v)
+set s_cg_smp_in_b = "$&cg"
+alter Vsmp_in_b dc = $vdd_s
+alter @Vsmp_in_b[acmag] = 0
+alter @Vrst1[acmag] = 1
+ac lin 1 1meg 1meg
+let c1v = abs(imag(i(Vrst1)))/(2*pi*1e6)*1e15
+set c1 = "$&c1v"
+alter Vrst1 dc = $vdd_s
+ac lin 1 1meg 1meg
+let c2v = abs(imag(i(Vrst1)))/(2*pi*1e6)*1e15
+let cg = max($c1, c2v)
+set s_cg_rst1 = "$&cg"
+alter Vrst1 dc = 0
+alter @Vrst1[acmag] = 0
+alter @Vrst1_b[acmag] = 1
+ac lin 1 1meg 1meg
+let c1v = abs(imag(i(Vrst1_b)))/(2*pi*1e6)*1e15
+set c1 = "$&c1v"
+alter Vrst1_b dc = 0
+ac lin 1 1meg 1meg
+let c2v = abs(imag(i(Vrst1_b)))/(2*pi*1e6)*1e15
+let cg = max($c1, c2v)
+set s_cg_rst1_b = "$&cg"
+alter Vrst1_b dc = $vdd_s
+alter @Vrst1_b[acmag] = 0
+alter @Vref[acmag] = 1
+ac lin 1 1meg 1meg
+let c1v = abs(imag(i(Vref)))/(2*pi*1e6)*1e15
+set c1 = "$&c1v"
+alter Vref dc = $vdd_s
+ac lin 1 1meg 1meg
+let c2v = abs(imag(i(Vref)))/(2*pi*1e6)*1e15
+let cg = max($c1, c2v)
+set s_cg_ref = "$&cg"
+alter Vref dc = 0
+alter @Vref[acmag] = 0
+alter @Vref_b[acmag] = 1
+ac lin 1 1meg 1meg
+let c1v = abs(imag(i(Vref_b)))/(2*pi*1e6)*1e15
+set c1 = "$&c1v"
+alter Vref_b dc = 0
+ac lin 1 1meg 1meg
+let c2v = abs(imag(i(Vref_b)))/(2*pi*1e6)*1e15
+let cg = max($c1, c2v)
+set s_cg_ref_b = "$&cg"
+alter Vref_b dc = $vdd_s
+alter @Vref_b[acmag] = 0
+echo "ron_samp_max_ohm = $s_samp"
+echo "ron_in_max_ohm = $s_in"
+echo "ron_cm_ohm = $s_cm"
+echo "ron_tg_mid_max_ohm = $s_mid"
+echo "ron_tg_vcm_ohm = $s_vcm"
+echo "ron_tg_max_ohm = $s_max"
+echo "ron_refp_ohm = $s_refp"
+echo "ron_refn_ohm = $s_refn"
+echo "leak_tg_pa = $s_ltg"
+echo "leak_refp_pa = $s_lrp"
+echo "leak_refn_pa = $s_lrn"
+echo "leak_plate_na = $s_lpl"
+echo "cg_smp_in_ff = $s_cg_smp_in"
+echo "cg_smp_in_b_ff = $s_cg_smp_in_b"
+echo "cg_rst1_ff = $s_cg_rst1"
+echo "cg_rst1_b_ff = $s_cg_rst1_b"
+echo "cg_ref_ff = $s_cg_ref"
+echo "cg_ref_b_ff = $s_cg_ref_b"
 .endc
 .end
