@@ -171,7 +171,7 @@ TRK_P = 0.6
 NCTRL = ["smp_in", "smp_cm", "fb", "ref", "rst", "share", "dpA", "dmA"]
 SIG0 = PTRK0 + len(NCTRL) * TRK_P + 1.0   # first signal-channel track
 SIG_P = 0.8
-SIG = ["refn", "refp", "vcm", "xn", "xp", "bb", "aa", "oo"]
+SIG = ["refn", "refp", "xn", "xp", "vcm", "bb", "aa", "oo"]
 
 # kinds: (n w, n l, n fingers, p w, p l, p fingers); None for an absent device
 TGS = ((WN, 0.15, 4), (WN, 0.35, 8))
@@ -313,9 +313,9 @@ for x, yg, net, is_n in gate_pins:
     i = NCTRL.index(key)
     yt = NTRK0 - i * TRK_P if is_n else PTRK0 + i * TRK_P
     if is_n:
-        box("met1", x - 0.145, yt - 0.15, x + 0.145, yg + 0.145)
+        box("met1", x - 0.145, yt - 0.25, x + 0.145, yg + 0.145)
     else:
-        box("met1", x - 0.145, yg - 0.145, x + 0.145, yt + 0.15)
+        box("met1", x - 0.145, yg - 0.145, x + 0.145, yt + 0.25)
     via("via", x - 0.145, yt - 0.15, x + 0.145, yt + 0.15)
     ctl_tracks.setdefault((net, yt), []).append(x)
 for (net, yt), xs in ctl_tracks.items():
