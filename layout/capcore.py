@@ -171,11 +171,12 @@ TRK_P = 0.6
 NCTRL = ["smp_in", "smp_cm", "fb", "ref", "rst", "share", "dpA", "dmA"]
 SIG0 = PTRK0 + len(NCTRL) * TRK_P + 1.0   # first signal-channel track
 SIG_P = 0.8
-SIG = ["refn", "refp", "xn", "xp", "vcm", "bb", "aa", "oo"]
+SIG = ["refn", "refp", "xn", "xp", "vcm", "bb", "aa", "oo", "la1", "la2", "lb1", "lb2"]
 
 # kinds: (n w, n l, n fingers, p w, p l, p fingers); None for an absent device
 TGS = ((WN, 0.15, 4), (WN, 0.35, 8))
 TG = ((WN, 0.15, 2), (WN, 0.35, 4))
+TGH = ((WN, 0.15, 1), (WN, 0.35, 2))   # half of a SHARE gate; the other half is its mirror
 REFN = ((4.0, 0.30, 2), None)
 REFP = (None, (4.0, 0.35, 4))
 # left half, from the outside in: name, kind, A net, B net, gate track, control nets
@@ -191,10 +192,11 @@ LEFT = [
     ("dm1_a", TG, "a1", "xp", "dmA", ("dm1", "dm1_b")),
     ("dp1_b", TG, "b1", "xp", "dpA", ("dp1", "dp1_b")),
     ("dm1_b", TG, "b1", "xn", "dmA", ("dm1", "dm1_b")),
-    ("sh_a", TG, "a1", "a2", "share", ("share", "share_b")),
+    ("sh_b", TGH, "b1", "b2", "share", ("share", "share_b")),
+    ("sh_a", TGH, "a1", "a2", "share", ("share", "share_b")),
 ]
 # the mirror image of each left switch on the right half (C1 -> C2, Ci- -> Ci+)
-MIR = {"a1": "a2", "b1": "b2", "a2": "a1", "xp": "xn", "xn": "xp", "on": "op",
+MIR = {"a1": "a2", "b1": "b2", "a2": "a1", "b2": "b1", "xp": "xn", "xn": "xp", "on": "op",
        "vinn": "vinp", "outn": "outp", "vcm": "vcm", "refp": "refp", "refn": "refn",
        "smp_in": "smp_in", "smp_in_b": "smp_in_b", "smp_cm": "smp_cm", "smp_cm_b": "smp_cm_b",
        "fb": "fb", "fb_b": "fb_b", "ref": "ref", "ref_b": "ref_b", "rst1": "rst2",
@@ -252,10 +254,10 @@ def switch_column(xl, kind, net_a, net_b, ctl, mirror):
     box("met2", xb - 0.15, b_lo, xb + 0.15, TOP_Y + 0.3, t)
     for r in ybot:
         via("via", xb - 0.15, r[0] + 0.05, xb + 0.15, r[1] - 0.05, t)
-    for xx, net in ((xa, net_a), (xb, net_b)):
+    for xx, net, role in ((xa, net_a, "outer"), (xb, net_b, "inner")):
         box("met2", xx - 0.15, TOP_Y - 0.2, xx + 0.15, TOP_Y + 0.3, t)
         via("via2", xx - 0.15, TOP_Y - 0.15, xx + 0.15, TOP_Y + 0.25, t)
-        stubs.append((t.pt(xx, 0)[0], net))
+        stubs.append((t.pt(xx, 0)[0], net, role if kind is TGH else "main"))
     return cw
 
 
@@ -270,11 +272,6 @@ def switch_row():
         x += cw + gap
     half = x
     for xr, name, kind, na, nb, trk, ctl in slots:
-        if name == "sh_a":
-            # SHARE: a1 | a2 on the left of the centre, b1 | b2 on the right
-            switch_column(-xr, kind, "a1", "a2", ("share", "share_b"), False)
-            switch_column(xr, kind, "b2", "b1", ("share", "share_b"), True)
-            continue
         switch_column(-xr, kind, na, nb, ctl, False)
         switch_column(xr, kind, MIR[na], MIR[nb], (MIR[ctl[0]], MIR[ctl[1]]), True)
     return half
@@ -293,16 +290,17 @@ for (y1, y2), kind in ((PTAP_Y, "p"), (NTAP_Y, "n")):
     for k in range(n):
         xx = XL + 0.2 + k * 0.5
         box("licon", xx, y1 + 0.165, xx + 0.17, y1 + 0.335)
-# supply pads at the row's left end: li to metal1 (and up to metal2)
-for (y1, y2), net in ((PTAP_Y, "vssa"), (NTAP_Y, "vdda")):
-    xx = XL - 1.6
-    box("li", xx, y1 + 0.08, XL + 0.1, y2 - 0.08)
-    for k in range(3):
-        box("mcon", xx + 0.1 + k * 0.36, y1 + 0.165, xx + 0.27 + k * 0.36, y1 + 0.335)
-    box("met1", xx, y1 - 0.1, xx + 1.2, y2 + 0.1)
-    box("met2", xx, y1 - 0.1, xx + 1.2, y2 + 0.1)
-    via("via", xx + 0.1, y1, xx + 1.1, y2)
-    label("met1", net, xx + 0.6, (y1 + y2) / 2)
+# supply pads at both ends of the row: li to metal1 (and up to metal2)
+for side in (ID, Tr(mx=True)):
+    for (y1, y2), net in ((PTAP_Y, "vssa"), (NTAP_Y, "vdda")):
+        xx = XL - 1.6
+        box("li", xx, y1 + 0.08, XL + 0.1, y2 - 0.08, side)
+        for k in range(3):
+            box("mcon", xx + 0.1 + k * 0.36, y1 + 0.165, xx + 0.27 + k * 0.36, y1 + 0.335, side)
+        box("met1", xx, y1 - 0.1, xx + 1.2, y2 + 0.1, side)
+        box("met2", xx, y1 - 0.1, xx + 1.2, y2 + 0.1, side)
+        via("via", xx + 0.1, y1, xx + 1.1, y2, side)
+        label("met1", net, xx + 0.6, (y1 + y2) / 2, side)
 VSS_PAD = (XL - 1.6, PTAP_Y[0] - 0.1, XL - 0.4, PTAP_Y[1] + 0.1)
 
 # control tracks: nmos lines below the row, pmos lines above it
@@ -500,40 +498,58 @@ for (ch, net), (x1, x2) in bus_span.items():
     box("met2", lo, yb - 0.2, hi, yb + 0.2)
     via("via2", xt - 0.2, yb - 0.2, xt + 0.2, yb + 0.2)
     tr_top[net] = max(tr_top.get(net, -1e9), yb + 0.25)
+# the four plate trunks all rise to the top of the DAC channel, so that a1/b1 run beside
+# each other as far as a2/b2 do
+for net in ("a1", "b1", "a2", "b2"):
+    tr_top[net] = max(tr_top[n] for n in ("a1", "b1", "a2", "b2"))
 for net, xt in TR_X.items():
     ys = sig_y(net)
     box("met3", xt - 0.25, ys - 0.25, xt + 0.25, tr_top[net])
     via("via2", xt - 0.2, ys - 0.2, xt + 0.2, ys + 0.2)
 
-# signal channel: metal2 tracks; column stubs rise in metal3 to their track
+# signal channel: metal2 tracks; column stubs rise in metal3 to their track. Each SHARE
+# gate is split in two mirrored halves next to the centre; a half's outer line joins its
+# own side's plate track, and a link track (la1 ... lb2) carries each plate across the
+# centre to the inner line of the other half.
 spans = {}
-for x, net in stubs:
+
+
+def to_track(x, key, y0):
+    ys = SIG0 + SIG.index(key) * SIG_P if key in SIG else sig_y(key)
+    box("met3", x - 0.2, y0, x + 0.2, ys + 0.25)
+    via("via2", x - 0.15, ys - 0.15, x + 0.15, ys + 0.15)
+    spans.setdefault(key, []).append(x)
+
+
+for x, net, role in stubs:
     ys = sig_y(net)
     if ys is None:   # a port of one switch only: its stub is its pin
         box("met3", x - 0.2, TOP_Y - 0.2, x + 0.2, SIG0 - 0.4)
         label("met3", net, x, SIG0 - 0.8)
         continue
-    box("met3", x - 0.2, TOP_Y - 0.2, x + 0.2, ys + 0.25)
-    via("via2", x - 0.15, ys - 0.15, x + 0.15, ys + 0.15)
-    key = net
-    spans.setdefault(key, []).append(x)
+    if role in ("main", "outer"):
+        to_track(x, net, TOP_Y - 0.2)
+    if role in ("outer", "inner"):
+        to_track(x, "l" + net, TOP_Y - 0.2)
 for net, xt in TR_X.items():
     spans.setdefault(net, []).append(xt)
-for net, xs in spans.items():
-    ys = sig_y(net)
+for key, xs in spans.items():
+    ys = SIG0 + SIG.index(key) * SIG_P if key in SIG else sig_y(key)
     box("met2", min(xs) - 0.3, ys - 0.2, max(xs) + 0.3, ys + 0.2)
-    label("met2", net, (min(xs) + max(xs)) / 2, ys)
+    if not key.startswith("l"):
+        label("met2", key, (min(xs) + max(xs)) / 2, ys)
 
-# vssa: metal5 from the dummy ring down to the supply pad at the row's left end
+# vssa: metal5 from the dummy ring down to the supply pads at both ends of the row
 xv = VSS_PAD[0]
-box("met5", xv - 0.4, VSS_PAD[1] - 0.4, xv + 1.9, YA0 + 3.0)
-box("met5", xv - 0.4, YA0 + 0.5, XA0 + 3.0, YA0 + 3.0)
-box("met2", VSS_PAD[0], VSS_PAD[1], VSS_PAD[2], VSS_PAD[3])
-box("met3", xv - 0.4, VSS_PAD[1] - 0.4, xv + 1.9, VSS_PAD[3] + 1.5)
-box("met4", xv - 0.4, VSS_PAD[1] - 0.4, xv + 1.9, VSS_PAD[3] + 1.5)
-via("via2", VSS_PAD[0] + 0.1, VSS_PAD[1] + 0.05, VSS_PAD[2] - 0.1, VSS_PAD[3] - 0.05)
-via("via3", xv - 0.2, VSS_PAD[3] + 0.3, xv + 1.7, VSS_PAD[3] + 1.3)
-via("via4", xv + 0.1, VSS_PAD[1] - 0.05, xv + 1.4, VSS_PAD[3] + 1.2)
+for side in (ID, Tr(mx=True)):
+    box("met5", xv - 0.4, VSS_PAD[1] - 0.4, xv + 1.9, YA0 + 3.0, side)
+    box("met5", xv - 0.4, YA0 + 0.5, XA0 + 3.0, YA0 + 3.0, side)
+    box("met2", VSS_PAD[0], VSS_PAD[1], VSS_PAD[2], VSS_PAD[3], side)
+    box("met3", xv - 0.4, VSS_PAD[1] - 0.4, xv + 1.9, VSS_PAD[3] + 1.5, side)
+    box("met4", xv - 0.4, VSS_PAD[1] - 0.4, xv + 1.9, VSS_PAD[3] + 1.5, side)
+    via("via2", VSS_PAD[0] + 0.1, VSS_PAD[1] + 0.05, VSS_PAD[2] - 0.1, VSS_PAD[3] - 0.05, side)
+    via("via3", xv - 0.2, VSS_PAD[3] + 0.3, xv + 1.7, VSS_PAD[3] + 1.3, side)
+    via("via4", xv + 0.1, VSS_PAD[1] - 0.05, xv + 1.4, VSS_PAD[3] + 1.2, side)
 label("met5", "vssa", xv + 0.75, YA0 + 1.0)
 
 # probe labels on the plates' and outer nodes' buses
