@@ -1,20 +1,31 @@
 # Estavo 12-bit mismatch-shaping SAR ADC (SKY130)
-#   make            build the co-simulated logic (build/adc_cosim.vvp)
+#   make            build the co-simulated logic (build/adc_cosim.vvp) and the drawn
+#                   capacitor core (build/capcore.gds)
+#   make doc/capcore.png   the picture of the drawn core, from its GDS
 #   make convert    build, then convert the 8 DC inputs at typical (whole converter)
 #   make test       the project's own tests (measurement code, logic bench, reset test)
 #   make check      the test command of CI: build, test, then signoff run, whole, and
 #                   the time each bench run took
 #   make signoff    signoff run signoff/adc.toml, whole
 PYTHON ?= python3
+# the Python that has KLayout's module (klayout.db, klayout.lay)
+PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 RTL := rtl/selector.sv rtl/adc_ctrl.sv
 
 .PHONY: all convert test logic signoff check clean
-all: build/adc_cosim.vvp
+all: build/adc_cosim.vvp build/capcore.gds
 
 build/adc_cosim.vvp: sim/adc_cosim.sv $(RTL)
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ sim/adc_cosim.sv $(RTL)
+
+build/capcore.gds: layout/capcore.py
+	@mkdir -p build
+	$(PYTHON_EXE) layout/capcore.py
+
+doc/capcore.png: build/capcore.gds layout/plot_capcore.py
+	$(PYTHON_EXE) layout/plot_capcore.py
 
 convert: all
 	signoff sim signoff/adc.toml convert --corner tt --samples 0

@@ -3,7 +3,7 @@
 * crossed (dm), into xp/xn held at vcm through 50 ohm, with fb closed onto outp/outn held
 * at vcm, as in a conversion. Q(k) = (Q(dpk) - Q(dmk))/2 of the differential charge
 * Q(xn) - Q(xp) over the dump, so charge injection common to both polarities cancels;
-* alpha = (Q1 - Q2)/(Q1 + Q2). Prints alpha_pct (signed), alpha_abs_pct (the row) and
+* alpha = (Q1 - Q2)/(Q1 + Q2). Prints alpha_ppm (signed), alpha_abs_ppm (the row) and
 * q1_pc, q2_pc.
 .options reltol=1e-5 abstol=1e-14 method=trap
 Vdd vdda 0 {vdd}
@@ -66,13 +66,13 @@ meas tran qp3 integ i(Vxp) from=1005n to=1190n
 meas tran qn3 integ i(Vxn) from=1005n to=1190n
 let q1 = ((qp0 - qn0) - (qp1 - qn1))/2
 let q2 = ((qp2 - qn2) - (qp3 - qn3))/2
-let alpha_pct = 100*(q1 - q2)/(q1 + q2)
-let alpha_abs_pct = abs(alpha_pct)
+let alpha_ppm = 1e6*(q1 - q2)/(q1 + q2)
+let alpha_abs_ppm = abs(alpha_ppm)
 let q1_pc = q1*1e12
 let q2_pc = q2*1e12
 echo "q1_pc = $&q1_pc"
 echo "q2_pc = $&q2_pc"
-echo "alpha_pct = $&alpha_pct"
-echo "alpha_abs_pct = $&alpha_abs_pct"
+echo "alpha_ppm = $&alpha_ppm"
+echo "alpha_abs_ppm = $&alpha_abs_ppm"
 .endc
 .end
