@@ -14,15 +14,16 @@
 * measured 106 kohm at 0.9 V at ss_cold). Off, every gate sits at the far rail, at least
 * 0.4 V beyond the node, so the leakage stays small.
 * capcore_tg (RST, SHARE, DUMP, fb): nfet_01v8_lvt 12/0.15 with pfet_01v8_lvt 24/0.35 (the
-* shortest low-Vt PMOS): DUMP and RST <= 1 kohm at ss_cold on the 2 pF plates; 0.36 pF of
-* gate on each pair of drive lines.
+* shortest low-Vt PMOS): DUMP and RST <= 1 kohm at ss_cold on the 2 pF plates (0.69 kohm
+* drawn); a drive line carries 35 to 65 fF (s) or 100 to 170 fF (s_b) with its wiring.
 .subckt capcore_tg a b s s_b vdda vssa
 XN a s b vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends capcore_tg
 * capcore_tgs (smp_in, smp_cm): twice capcore_tg, so that the 100 ohm source, the input
 * gate and smp_cm stay <= 1.6 kohm over 0.4 to 1.4 V at ss_cold (tracking tau <= 13 ns on
-* the 8 pF of Ci) without a bootstrap.
+* the 8 pF of Ci) without a bootstrap (0.75 kohm drawn); smp_in_b and smp_cm_b carry the
+* largest gate load of the core, 0.30 pF at ff_hot.
 .subckt capcore_tgs a b s s_b vdda vssa
 XN a s b vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
@@ -55,7 +56,8 @@ XC2 b t sky130_fd_pr__cap_mim_m3_2 w=10.6 l=10.6
 * --- Capacitors, units first t then b.
 * C1 = 4 units between a1 and b1, two of them reversed, so that each plate carries two
 * units' metal3 bottom plates and the plates stay balanced for sharing and dumping.
-* sigma(alpha) = 0.063 % from the kit's mismatch (8 instances of about 120 um2 a cap).
+* sigma(alpha) = 0.064 % with 2.8 %/sqrt(um2) a MIM instance (8 instances of 112 to 125 um2
+* a cap); the drawn core's systematic alpha is a few ppm (its own row).
 XC1u0 a1 b1 capcore_unit
 XC1u1 a1 b1 capcore_unit
 XC1u2 b1 a1 capcore_unit

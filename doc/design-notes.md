@@ -154,3 +154,53 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Fix: codes rounded with floor(x + 0.5) and each code pin read as a bit against half the
   supply (an MSB 0.1 mV below the rail had read as 2048.875), v(vdda) and v(vcm) saved,
   the transient run to 14.65 us. Each control section was first tried on a saved raw file.
+
+## Capacitor core (drawn)
+
+### 2026-12-21 Core layout: summing nodes shorted to the outer Ci nodes
+- Seen: the first `signoff extract signoff/capcore.toml`: 37 nets in the layout against 39,
+  xp one net with on and xn with op (Ci- and Ci+ dropped as shorted).
+- Cause: the switch row came out 174 um wide, wider than the array; the metal3 trunks,
+  placed just outside the array, ran over the input gates' terminal stubs.
+- Fix: trunks placed outside both the array and the switch row; the next extraction
+  matched.
+
+### 2026-12-21 Core layout: via1 enclosure at the control tracks
+- Seen: `signoff run signoff/capcore.toml --only drc`: 44 via.5a (KLayout) and 176
+  via.5a/via.4a (Magic), at the ends of the gate stubs on the control tracks.
+- Cause: the metal1 gate stubs ended flush with the track's via, 0.07 um of enclosure on
+  every side.
+- Fix: stubs run 0.1 um past the track; both decks clean in the next run.
+
+### 2026-12-21 Core layout: systematic alpha 222 ppm, then 128 ppm
+- Seen: capcore_alpha on the first extracted core: 222 ppm at tt (114 ppm ss_cold, 139 ppm
+  ff_hot), against 100 ppm (0.01 %).
+- Cause: in the signal channel under the array the b-plate track lay beside the xp track
+  on both halves; b1 coupled 14.1 fF to xp against 9.4 fF from b2 to xn. A dump delivers
+  half of each plate's load to held nodes and all of the a-b coupling twice.
+- Fix 1: the vcm track placed between the plate tracks and the summing-node tracks:
+  128 ppm at tt (capcore_alpha).
+- Cause of the rest: the SHARE gates (a1|a2 left of the centre, b1|b2 right of it) gave
+  a1's stubs one more crossing over b1 than a2's over b2 (a1-b1 0.33 fF above a2-b2) and
+  b1 a longer track; the plate trunks stopped at their own channel tracks, so a1 and b1
+  ran side by side 1.5 um further than a2 and b2; the vssa strap sat on the left only.
+- Fix 2: each SHARE gate split into two mirrored halves beside the centre, with link
+  tracks across it; the four plate trunks brought to one height; supply pads and straps
+  on both sides. capcore_alpha: 4.9 ppm tt, 6.9 ss_cold, 5.0 ss_hot, 0.65 ff_hot; the
+  schematic gives 0.2 to 1.7 ppm, the bench's numerical floor.
+
+### 2026-12-21 Core: alpha bench stalled with tight tolerances
+- Seen: capcore_alpha at tt with reltol 1e-6 and chgtol 1e-18: "timestep too small" at
+  the first DUMP edge.
+- Fix (of the bench): reltol 1e-5, abstol 1e-14, trapezoidal; the schematic then gives
+  alpha within 2 ppm of zero at every corner.
+
+### 2026-12-21 Core: MIM mismatch of the simulated models (open, for the plan)
+- Seen: capcore_alpha over the five fixed-seed samples at tt: -78 to 224 ppm (rms
+  113 ppm) on the extracted core, -178 to 101 ppm on the schematic, where 2.8 %/sqrt(um2)
+  a MIM instance gives 640 ppm a sigma.
+- Cause: the models that signoff simulates (the kit's combined set) draw MIM mismatch
+  with sw_mm_cmim = 0.47 %/sqrt(um2); 2.8 % is the figure of the kit's older ngspice MIM
+  models. The samples of the converter thus see about a sixth of the planned sigma.
+- Fix: none in the core, which keeps the 1000 um2 a cap sized for 2.8 %; which figure
+  the plan and the model take is open.
