@@ -347,7 +347,8 @@ def unit_core(t):
 
 
 def unit(t, yrel_bus):
-    """An active unit; yrel_bus = (y of t's bus, y of b's bus) in the unit's frame (below 0)."""
+    """An active unit with its tabs; yrel_bus = (y of t's bus, y of b's bus) in the unit's
+    frame, where the channel it faces lies below y = 0."""
     unit_core(t)
     yt, yb = yrel_bus
     # b: metal3 tab with the stack to metal5
@@ -410,15 +411,18 @@ TRK = [1.875, 2.625, 3.375, 4.125]
 
 
 def dac_net(c, r):
-    """(cap, t net, b net, orientation) of a DAC unit, or None."""
-    table = {(3, 2): ("a2", "b2", "a2"), (4, 2): ("a1", "a1", "b1"), (5, 2): ("a1", "b1", "a1"),
-             (6, 2): ("a2", "a2", "b2"), (3, 1): ("a1", "a1", "b1"), (4, 1): ("a2", "b2", "a2"),
-             (5, 1): ("a2", "a2", "b2"), (6, 1): ("a1", "b1", "a1")}
+    """(cap, t net, b net) of a DAC unit at column c, row r, or None. Row 2 reads C2 C1 C1
+    C2 (BAAB), row 1 C1 C2 C2 C1 (ABBA); each cap has two units with t on a and two with t
+    on b, and the 180 degree turn maps every C1 unit onto a C2 unit with a1 -> a2, b1 -> b2."""
+    table = {(3, 2): ("C2", "b2", "a2"), (4, 2): ("C1", "a1", "b1"), (5, 2): ("C1", "b1", "a1"),
+             (6, 2): ("C2", "a2", "b2"), (3, 1): ("C1", "a1", "b1"), (4, 1): ("C2", "b2", "a2"),
+             (5, 1): ("C2", "a2", "b2"), (6, 1): ("C1", "b1", "a1")}
     return table.get((c, r))
 
 
 def bus_y(ch, net, c):
-    left = c < NC / 2
+    """y of a net's bus in a channel: DAC plates a1 b1 b2 a2 from the top of channel 12;
+    in channels 23 and 01 the summing node and the outer node, in the turned order."""
     if ch == "12":
         k = {"a1": 3, "b1": 2, "b2": 1, "a2": 0}[net]
     elif ch == "23":
@@ -552,7 +556,6 @@ for side in (ID, Tr(mx=True)):
     via("via4", xv + 0.1, VSS_PAD[1] - 0.05, xv + 1.4, VSS_PAD[3] + 1.2, side)
 label("met5", "vssa", xv + 0.75, YA0 + 1.0)
 
-# probe labels on the plates' and outer nodes' buses
 out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "capcore.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 ly.write(out)
