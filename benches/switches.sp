@@ -71,14 +71,14 @@ let ip = abs(i(Vdip))
 let ron_in = (v(vinp) - v(xcore.op))/ip
 let ron_fb = (v(xcore.op) - v(outp))/ip
 let ron_cm = 1e-3/abs(i(Vdxp))
-meas dc ron_cm_ohm find ron_cm at=0.9
-let samp = 100 + ron_in + ron_cm_ohm
-meas dc ron_samp_max_ohm max samp from=0.4 to=1.4
-meas dc ron_in_max_ohm max ron_in from=0.4 to=1.4
+meas dc rcm find ron_cm at=0.9
+let samp = 100 + ron_in + rcm
+meas dc rsamp max samp from=0.4 to=1.4
+meas dc rin max ron_in from=0.4 to=1.4
 let ron_fb_max = vecmax(ron_fb)
-set s_samp = "$&ron_samp_max_ohm"
-set s_in = "$&ron_in_max_ohm"
-set s_cm = "$&ron_cm_ohm"
+set s_samp = "$&rsamp"
+set s_in = "$&rin"
+set s_cm = "$&rcm"
 set s_fb = "$&ron_fb_max"
 * --- RST and DUMP: rst1 and dp1 on; xn -> a1 -> vcm and xp -> b1 -> vcm, vcm swept
 alter Vsmp_in dc = 0
