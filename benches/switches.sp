@@ -16,7 +16,6 @@
 *   cg_<line>_ff        gate load of each of the 22 drive lines (both switches it drives,
 *                       wiring of the drawn core included), the larger of its on and off
 *                       states, at 1 MHz
-
 Vdd vdda 0 {vdd}
 * node sources: the summing nodes sit 1 mV above vcm, the inputs 1 mV above the outputs
 Vvcm vcm 0 0.9
@@ -163,482 +162,106 @@ alter Vrefp dc = 1.4
 alter Vrefn dc = 0.4
 alter Vvcm dc = 0.9
 alter Vx dc = 0.9
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-alter Vfb dc = $vdd_s
-alter Vfb_b dc = 0
-alter @Vsmp_in[acmag] = 1
-alter Vsmp_in dc = 0
-alter Vsmp_in_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vsmp_in)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vsmp_in dc = $vdd_s
-alter Vsmp_in_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vsmp_in)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_smp_in = "$&cg"
-alter Vsmp_in dc = 0
-alter Vsmp_in_b dc = $vdd_s
-alter @Vsmp_in[acmag] = 0
-alter @Vsmp_in_b[acmag] = 1
-alter Vsmp_in dc = 0
-alter Vsmp_in_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vsmp_in_b)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vsmp_in dc = $vdd_s
-alter Vsmp_in_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vsmp_in_b)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_smp_in_b = "$&cg"
-alter Vsmp_in dc = 0
-alter Vsmp_in_b dc = $vdd_s
-alter @Vsmp_in_b[acmag] = 0
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-alter Vfb dc = $vdd_s
-alter Vfb_b dc = 0
-alter @Vsmp_cm[acmag] = 1
-alter Vsmp_cm dc = 0
-alter Vsmp_cm_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vsmp_cm)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vsmp_cm dc = $vdd_s
-alter Vsmp_cm_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vsmp_cm)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_smp_cm = "$&cg"
-alter Vsmp_cm dc = 0
-alter Vsmp_cm_b dc = $vdd_s
-alter @Vsmp_cm[acmag] = 0
-alter @Vsmp_cm_b[acmag] = 1
-alter Vsmp_cm dc = 0
-alter Vsmp_cm_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vsmp_cm_b)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vsmp_cm dc = $vdd_s
-alter Vsmp_cm_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vsmp_cm_b)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_smp_cm_b = "$&cg"
-alter Vsmp_cm dc = 0
-alter Vsmp_cm_b dc = $vdd_s
-alter @Vsmp_cm_b[acmag] = 0
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-alter Vfb dc = $vdd_s
-alter Vfb_b dc = 0
-alter @Vref[acmag] = 1
-alter Vref dc = 0
-alter Vref_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vref)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vref dc = $vdd_s
-alter Vref_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vref)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_ref = "$&cg"
-alter Vref dc = 0
-alter Vref_b dc = $vdd_s
-alter @Vref[acmag] = 0
-alter @Vref_b[acmag] = 1
-alter Vref dc = 0
-alter Vref_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vref_b)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vref dc = $vdd_s
-alter Vref_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vref_b)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_ref_b = "$&cg"
-alter Vref dc = 0
-alter Vref_b dc = $vdd_s
-alter @Vref_b[acmag] = 0
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-alter Vsmp_in dc = $vdd_s
-alter Vsmp_in_b dc = 0
-alter @Vfb[acmag] = 1
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vfb)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vfb dc = $vdd_s
-alter Vfb_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vfb)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_fb = "$&cg"
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
-alter @Vfb[acmag] = 0
-alter @Vfb_b[acmag] = 1
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vfb_b)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vfb dc = $vdd_s
-alter Vfb_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vfb_b)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_fb_b = "$&cg"
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
-alter @Vfb_b[acmag] = 0
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter Vsmp_in dc = 0
-alter Vsmp_in_b dc = $vdd_s
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-alter Vshare dc = $vdd_s
-alter Vshare_b dc = 0
-alter @Vrst1[acmag] = 1
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vrst1)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vrst1)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_rst1 = "$&cg"
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter @Vrst1[acmag] = 0
-alter @Vrst1_b[acmag] = 1
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vrst1_b)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vrst1_b)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_rst1_b = "$&cg"
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter @Vrst1_b[acmag] = 0
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter Vshare dc = 0
-alter Vshare_b dc = $vdd_s
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-alter Vshare dc = $vdd_s
-alter Vshare_b dc = 0
-alter @Vrst2[acmag] = 1
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vrst2)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vrst2)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_rst2 = "$&cg"
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter @Vrst2[acmag] = 0
-alter @Vrst2_b[acmag] = 1
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vrst2_b)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vrst2_b)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_rst2_b = "$&cg"
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter @Vrst2_b[acmag] = 0
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter Vshare dc = 0
-alter Vshare_b dc = $vdd_s
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-alter Vfb dc = $vdd_s
-alter Vfb_b dc = 0
-alter @Vshare[acmag] = 1
-alter Vshare dc = 0
-alter Vshare_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vshare)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vshare dc = $vdd_s
-alter Vshare_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vshare)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_share = "$&cg"
-alter Vshare dc = 0
-alter Vshare_b dc = $vdd_s
-alter @Vshare[acmag] = 0
-alter @Vshare_b[acmag] = 1
-alter Vshare dc = 0
-alter Vshare_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vshare_b)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vshare dc = $vdd_s
-alter Vshare_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vshare_b)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_share_b = "$&cg"
-alter Vshare dc = 0
-alter Vshare_b dc = $vdd_s
-alter @Vshare_b[acmag] = 0
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-alter Vfb dc = $vdd_s
-alter Vfb_b dc = 0
-alter @Vdp1[acmag] = 1
-alter Vdp1 dc = 0
-alter Vdp1_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vdp1)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vdp1 dc = $vdd_s
-alter Vdp1_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vdp1)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_dp1 = "$&cg"
-alter Vdp1 dc = 0
-alter Vdp1_b dc = $vdd_s
-alter @Vdp1[acmag] = 0
-alter @Vdp1_b[acmag] = 1
-alter Vdp1 dc = 0
-alter Vdp1_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vdp1_b)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vdp1 dc = $vdd_s
-alter Vdp1_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vdp1_b)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_dp1_b = "$&cg"
-alter Vdp1 dc = 0
-alter Vdp1_b dc = $vdd_s
-alter @Vdp1_b[acmag] = 0
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-alter Vfb dc = $vdd_s
-alter Vfb_b dc = 0
-alter @Vdm1[acmag] = 1
-alter Vdm1 dc = 0
-alter Vdm1_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vdm1)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vdm1 dc = $vdd_s
-alter Vdm1_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vdm1)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_dm1 = "$&cg"
-alter Vdm1 dc = 0
-alter Vdm1_b dc = $vdd_s
-alter @Vdm1[acmag] = 0
-alter @Vdm1_b[acmag] = 1
-alter Vdm1 dc = 0
-alter Vdm1_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vdm1_b)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vdm1 dc = $vdd_s
-alter Vdm1_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vdm1_b)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_dm1_b = "$&cg"
-alter Vdm1 dc = 0
-alter Vdm1_b dc = $vdd_s
-alter @Vdm1_b[acmag] = 0
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-alter Vfb dc = $vdd_s
-alter Vfb_b dc = 0
-alter @Vdp2[acmag] = 1
-alter Vdp2 dc = 0
-alter Vdp2_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vdp2)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vdp2 dc = $vdd_s
-alter Vdp2_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vdp2)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_dp2 = "$&cg"
-alter Vdp2 dc = 0
-alter Vdp2_b dc = $vdd_s
-alter @Vdp2[acmag] = 0
-alter @Vdp2_b[acmag] = 1
-alter Vdp2 dc = 0
-alter Vdp2_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vdp2_b)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vdp2 dc = $vdd_s
-alter Vdp2_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vdp2_b)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_dp2_b = "$&cg"
-alter Vdp2 dc = 0
-alter Vdp2_b dc = $vdd_s
-alter @Vdp2_b[acmag] = 0
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
-alter Vrst1 dc = $vdd_s
-alter Vrst1_b dc = 0
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
-alter Vfb dc = $vdd_s
-alter Vfb_b dc = 0
-alter @Vdm2[acmag] = 1
-alter Vdm2 dc = 0
-alter Vdm2_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vdm2)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vdm2 dc = $vdd_s
-alter Vdm2_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vdm2)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_dm2 = "$&cg"
-alter Vdm2 dc = 0
-alter Vdm2_b dc = $vdd_s
-alter @Vdm2[acmag] = 0
-alter @Vdm2_b[acmag] = 1
-alter Vdm2 dc = 0
-alter Vdm2_b dc = $vdd_s
-ac lin 1 1meg 1meg
-let c0v = abs(imag(i(Vdm2_b)))/(2*pi*1e6)*1e15
-set c0 = "$&c0v"
-alter Vdm2 dc = $vdd_s
-alter Vdm2_b dc = 0
-ac lin 1 1meg 1meg
-let c1v = abs(imag(i(Vdm2_b)))/(2*pi*1e6)*1e15
-set c1 = "$&c1v"
-let cg = max($c0, $c1)
-set s_cg_dm2_b = "$&cg"
-alter Vdm2 dc = 0
-alter Vdm2_b dc = $vdd_s
-alter @Vdm2_b[acmag] = 0
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
-alter Vfb dc = 0
-alter Vfb_b dc = $vdd_s
+foreach h rst1 rst2 fb
+  alter V$h dc = $vdd_s
+  alter V{$h}_b dc = 0
+end
+foreach n smp_in smp_cm ref share dp1 dm1 dp2 dm2
+  set nb = "{$n}_b"
+  foreach line $n $nb
+    alter @V{$line}[acmag] = 1
+    ac lin 1 1meg 1meg
+    let c0v = abs(imag(i(V$line)))/(2*pi*1e6)*1e15
+    set c0 = "$&c0v"
+    alter V$n dc = $vdd_s
+    alter V$nb dc = 0
+    ac lin 1 1meg 1meg
+    let cg = max($c0, abs(imag(i(V$line)))/(2*pi*1e6)*1e15)
+    echo "cg_{$line}_ff = $&cg"
+    alter V$n dc = 0
+    alter V$nb dc = $vdd_s
+    alter @V{$line}[acmag] = 0
+  end
+end
+foreach h rst1 rst2 fb
+  alter V$h dc = 0
+  alter V{$h}_b dc = $vdd_s
+end
+foreach h rst1 rst2 smp_in
+  alter V$h dc = $vdd_s
+  alter V{$h}_b dc = 0
+end
+foreach n fb
+  set nb = "{$n}_b"
+  foreach line $n $nb
+    alter @V{$line}[acmag] = 1
+    ac lin 1 1meg 1meg
+    let c0v = abs(imag(i(V$line)))/(2*pi*1e6)*1e15
+    set c0 = "$&c0v"
+    alter V$n dc = $vdd_s
+    alter V$nb dc = 0
+    ac lin 1 1meg 1meg
+    let cg = max($c0, abs(imag(i(V$line)))/(2*pi*1e6)*1e15)
+    echo "cg_{$line}_ff = $&cg"
+    alter V$n dc = 0
+    alter V$nb dc = $vdd_s
+    alter @V{$line}[acmag] = 0
+  end
+end
+foreach h rst1 rst2 smp_in
+  alter V$h dc = 0
+  alter V{$h}_b dc = $vdd_s
+end
+foreach h rst2 share
+  alter V$h dc = $vdd_s
+  alter V{$h}_b dc = 0
+end
+foreach n rst1
+  set nb = "{$n}_b"
+  foreach line $n $nb
+    alter @V{$line}[acmag] = 1
+    ac lin 1 1meg 1meg
+    let c0v = abs(imag(i(V$line)))/(2*pi*1e6)*1e15
+    set c0 = "$&c0v"
+    alter V$n dc = $vdd_s
+    alter V$nb dc = 0
+    ac lin 1 1meg 1meg
+    let cg = max($c0, abs(imag(i(V$line)))/(2*pi*1e6)*1e15)
+    echo "cg_{$line}_ff = $&cg"
+    alter V$n dc = 0
+    alter V$nb dc = $vdd_s
+    alter @V{$line}[acmag] = 0
+  end
+end
+foreach h rst2 share
+  alter V$h dc = 0
+  alter V{$h}_b dc = $vdd_s
+end
+foreach h rst1 share
+  alter V$h dc = $vdd_s
+  alter V{$h}_b dc = 0
+end
+foreach n rst2
+  set nb = "{$n}_b"
+  foreach line $n $nb
+    alter @V{$line}[acmag] = 1
+    ac lin 1 1meg 1meg
+    let c0v = abs(imag(i(V$line)))/(2*pi*1e6)*1e15
+    set c0 = "$&c0v"
+    alter V$n dc = $vdd_s
+    alter V$nb dc = 0
+    ac lin 1 1meg 1meg
+    let cg = max($c0, abs(imag(i(V$line)))/(2*pi*1e6)*1e15)
+    echo "cg_{$line}_ff = $&cg"
+    alter V$n dc = 0
+    alter V$nb dc = $vdd_s
+    alter @V{$line}[acmag] = 0
+  end
+end
+foreach h rst1 share
+  alter V$h dc = 0
+  alter V{$h}_b dc = $vdd_s
+end
 echo "ron_samp_max_ohm = $s_samp"
 echo "ron_in_max_ohm = $s_in"
 echo "ron_cm_ohm = $s_cm"
@@ -651,27 +274,5 @@ echo "leak_tg_pa = $s_ltg"
 echo "leak_refp_pa = $s_lrp"
 echo "leak_refn_pa = $s_lrn"
 echo "leak_plate_na = $s_lpl"
-echo "cg_smp_in_ff = $s_cg_smp_in"
-echo "cg_smp_in_b_ff = $s_cg_smp_in_b"
-echo "cg_smp_cm_ff = $s_cg_smp_cm"
-echo "cg_smp_cm_b_ff = $s_cg_smp_cm_b"
-echo "cg_ref_ff = $s_cg_ref"
-echo "cg_ref_b_ff = $s_cg_ref_b"
-echo "cg_fb_ff = $s_cg_fb"
-echo "cg_fb_b_ff = $s_cg_fb_b"
-echo "cg_rst1_ff = $s_cg_rst1"
-echo "cg_rst1_b_ff = $s_cg_rst1_b"
-echo "cg_rst2_ff = $s_cg_rst2"
-echo "cg_rst2_b_ff = $s_cg_rst2_b"
-echo "cg_share_ff = $s_cg_share"
-echo "cg_share_b_ff = $s_cg_share_b"
-echo "cg_dp1_ff = $s_cg_dp1"
-echo "cg_dp1_b_ff = $s_cg_dp1_b"
-echo "cg_dm1_ff = $s_cg_dm1"
-echo "cg_dm1_b_ff = $s_cg_dm1_b"
-echo "cg_dp2_ff = $s_cg_dp2"
-echo "cg_dp2_b_ff = $s_cg_dp2_b"
-echo "cg_dm2_ff = $s_cg_dm2"
-echo "cg_dm2_b_ff = $s_cg_dm2_b"
 .endc
 .end
