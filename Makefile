@@ -4,9 +4,10 @@
 #   make doc/capcore.png   the picture of the drawn core, from its GDS
 #   make convert    build, then convert the 8 DC inputs at typical (whole converter)
 #   make test       the project's own tests (measurement code, logic bench, reset test)
-#   make check      the test command of CI: build, test, then signoff run, whole, and
+#   make check      the test command of CI: build, test, then signoff run, whole, on both
+#                   configurations, and
 #                   the time each bench run took
-#   make signoff    signoff run signoff/adc.toml, whole
+#   make signoff    signoff run, whole, on both configurations (the drawn core, the converter)
 PYTHON ?= python3
 # the Python that has KLayout's module (klayout.db, klayout.lay)
 PYTHON_EXE ?= python3
@@ -35,12 +36,14 @@ test: all
 	sh tests/logic/run.sh
 
 signoff: all
+	signoff run signoff/capcore.toml
 	signoff run signoff/adc.toml
 
 # signoff's own exit code decides; the bench times are printed either way
 check: test
-	@status=0; signoff run signoff/adc.toml || status=$$?; \
-	$(PYTHON) scripts/bench_times.py build/signoff/adc/spec || true; \
+	@status=0; signoff run signoff/capcore.toml || status=$$?; \
+	signoff run signoff/adc.toml || status=$$?; \
+	$(PYTHON) scripts/bench_times.py build/signoff/capcore/spec build/signoff/adc/spec || true; \
 	exit $$status
 
 clean:
