@@ -1,43 +1,29 @@
-* clkgen_tb: clock and phase generator through power-down, the wake hold, a whole
-* 13-cycle conversion and the next conversion's start
-* Prints rst_ns, share_ns, strobe_delay_ns, strobe_to_dump_ns, dump_ns, smp_ns,
-* nonoverlap_min_ns, q_to_drive_ns, overlap_errors, and q_margin_ns,
-* strobe_delay_max_ns, ph_gap_ns, pd_errors, logic_errors, missing_edges.
-* Run: cd /work/main && signoff sim CONFIG clkgen_tb --corner tt
-*
-* Bench cycles n (clk rises at 20 + 125 n ns, falls 62.5 ns later):
-*   n = 0      pd = 1 (released 1 ns after the rise of n = 1), hold = 1
-*   n = 1..2   hold (wake wait): rst1, rst2, az, smp_cm, fb on
-*   n = 3      smp rises at its fall (as after cycle 12)
-*   n = 4..16  conversion cycles 0..12; smp rises again at the fall of n = 16
-*   n = 17..19 next conversion, cycles 0..2; in n = 19 q flips in the middle of
-*              DUMP (dm1 -> dp2) to measure q_to_drive_ns; overlaps are counted
-*              before that flip.
-* Selector lines: PWL sources through kit buffers, changing 0.05 to 0.25 ns after the
-* rise, so about 0.2 to 0.4 ns at the buffers' outputs: no later than the co-simulated
-* logic's 0.25 ns clock-to-output plus its bridge (smp ~1 ns after the fall).
-* cand_p = 0,1,1,0,0,1,1,0,0,1,1 over cycles 1..11,
-* cand_m its complement, so with q toggling at every strobe the DUMPs run
-* dp1 dm1 dp2 dm2 dp1 ...; rst_sel names the cap dumped in the cycle before.
-* q, qb: a kit flip-flop toggled by strobe (reset in pd), ~1.5 ns of kit delay
-* buffers, an XOR for the one flip in n = 19, a kit buffer and inverter.
-* Measures: 50 % of vdd. A transmission gate counts as on while either of its
-* gates is on (true above vdd/2 or complement below); gaps run from the end of
-* one set's "either on" to the start of the next's. Widths use the true drive.
-* Load estimates (next stage): 20 fF of switch gates on each ref, fb, rst, share,
-* dump net and on az, ph1, ph2; 40 fF on smp_in, smp_cm nets; 30 fF on strobe
-* (comparator clock). clkgen adds its own 10 fF wire estimate on each drive.
+* clkgen_tb: clock and phase generator through power-down, the wake hold, a whole 13-cycle conversion and the next conversion's start
 
+* clkgen on its own supply, so its power is read alone; the bench's cells on vddd,
+* the load switches' n-wells on vdda
+Vddc vddc 0 {vdd}
 Vdd vddd 0 {vdd}
-* clock: 50 ohm, 1 ns edges, 50 % duty
+Vdda vdda 0 {vdd}
+* the load switches' sources and drains at mid-rail through 50 ohm, as from vcm
+Vcm vcm_s 0 {vdd/2}
+Rcm vcm_s vcm 50
+* clock: 50 ohm, 1 ns edges, 50 % duty; clk rises at 20 + 125 n ns (cycle n)
 Vclk clk_s 0 pulse(0 {vdd} 19.5n 1n 1n 61.5n 125n)
 Rclk clk_s clk 50
 
-* selector lines (and pd) as the logic presents them
+* selector lines (and pd) as the logic presents them, through kit buffers, changing
+* 0.05 to 0.25 ns after the rise (0.2 to 0.4 ns at the buffers' outputs): no later
+* than the co-simulated logic's 0.25 ns clock-to-output and its bridge
+* pd = 1 in n = 0, released 1 ns after the rise of n = 1; hold = 1 until the rise of
+* n = 3 (the wake wait: rst1, rst2, az, azg, smp_cm, fb on)
 Vpd pd_s 0 pwl(0 {vdd} 145.8n {vdd} 146n 0)
 Vhold hold_s 0 pwl(0 {vdd} 395.05n {vdd} 395.25n 0)
+* n = 4..16: conversion cycles 0..12; n = 17..19: the next conversion's cycles 0..2
 Vdump_en dump_en_s 0 pwl(0 0 645.05n 0 645.25n {vdd} 2020.05n {vdd} 2020.25n 0 2270.05n 0 2270.25n
 + {vdd})
+* cand_p = 0,1,1,0,0,1,1,0,0,1,1 over cycles 1..11, cand_m its complement: with q
+* toggling at every strobe the DUMPs run dp1 dm1 dp2 dm2 dp1 ...
 Vcand_p cand_p_s 0 pwl(0 0 770.05n 0 770.25n {vdd} 1020.05n {vdd} 1020.25n 0 1270.05n 0 1270.25n
 + {vdd} 1520.05n {vdd} 1520.25n 0 1770.05n 0 1770.25n {vdd} 2020.05n {vdd} 2020.25n 0 2395.05n 0
 + 2395.25n {vdd})
@@ -46,10 +32,12 @@ Vcand_m cand_m_s 0 pwl(0 0 645.05n 0 645.25n {vdd} 770.05n {vdd} 770.25n 0 1020.
 + 2270.25n {vdd} 2395.05n {vdd} 2395.25n 0)
 Vrs_en rs_en_s 0 pwl(0 0 770.05n 0 770.25n {vdd} 2020.05n {vdd} 2020.25n 0 2395.05n 0 2395.25n
 + {vdd})
+* rst_sel names the cap dumped in the cycle before
 Vrst_sel rst_sel_s 0 pwl(0 0 1020.05n 0 1020.25n {vdd} 1270.05n {vdd} 1270.25n 0 1520.05n 0
 + 1520.25n {vdd} 1770.05n {vdd} 1770.25n 0)
 Vstrobe_en strobe_en_s 0 pwl(0 0 645.05n 0 645.25n {vdd} 2145.05n {vdd} 2145.25n 0 2270.05n 0
 + 2270.25n {vdd})
+* smp rises at the falls of n = 3 and 16 (~1 ns after the fall, as the logic's bridge)
 Vsmp smp_s 0 pwl(0 0 458.3n 0 458.5n {vdd} 583.3n {vdd} 583.5n 0 2083.3n 0 2083.5n {vdd} 2208.3n {vdd} 2208.5n 0)
 Xbpd pd_s 0 0 vddd vddd pd sky130_fd_sc_hd__buf_1
 Xbho hold_s 0 0 vddd vddd hold sky130_fd_sc_hd__buf_1
@@ -61,57 +49,77 @@ Xbsl rst_sel_s 0 0 vddd vddd rst_sel sky130_fd_sc_hd__buf_1
 Xbse strobe_en_s 0 0 vddd vddd strobe_en sky130_fd_sc_hd__buf_1
 Xbsm smp_s 0 0 vddd vddd smp sky130_fd_sc_hd__buf_1
 
-* comparator decision stand-in: toggles 1-2 ns after each strobe rise
+* comparator decision stand-in: a kit flip-flop toggled by strobe (reset in pd), ~1.5 ns
+* of kit delay buffers, an XOR for one flip of q in the middle of the DUMP of n = 19
+* (30 ns after its clk fall: q_to_drive_ns), a kit buffer and inverter
 Xpdn pd 0 0 vddd vddd pdn sky130_fd_sc_hd__inv_1
 Xqff strobe q_qn pdn 0 0 vddd vddd q_q q_qn sky130_fd_sc_hd__dfrbp_1
 Xqd1 q_q 0 0 vddd vddd q_d1 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xqd2 q_d1 0 0 vddd vddd q_d2 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xqd3 q_d2 0 0 vddd vddd q_d3 sky130_fd_sc_hd__clkdlybuf4s50_1
-* one flip of q in the middle of the DUMP of n = 19 (30 ns after its clk fall)
 Vqinj qinj_s 0 pwl(0 0 2487.3n 0 2487.5n {vdd})
 Xqx q_d3 qinj_s 0 0 vddd vddd q_x sky130_fd_sc_hd__xor2_1
 Xq q_x 0 0 vddd vddd q sky130_fd_sc_hd__buf_2
 Xqb q_x 0 0 vddd vddd qb sky130_fd_sc_hd__inv_2
 
-Xdut vddd 0 clk pd q qb smp dump_en cand_p cand_m rs_en rst_sel strobe_en hold
-+ smp_in smp_in_b smp_cm smp_cm_b az ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b
+Xdut vddc 0 clk pd q qb smp dump_en cand_p cand_m rs_en rst_sel strobe_en hold
++ smp_in smp_in_b smp_cm smp_cm_b az azg ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b
 + share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b strobe ph1 ph2 clkgen
 
-* next-stage load estimates
-Cl_smp_in smp_in 0 40f
-Cl_smp_in_b smp_in_b 0 40f
-Cl_smp_cm smp_cm 0 40f
-Cl_smp_cm_b smp_cm_b 0 40f
+* ---- loads: the gates of the capacitor core's switches (2 pF / 8 pF core), two a net,
+* sources and drains at mid-rail; clkgen adds its own 10 fF wire estimate on each drive
+.subckt ld_n g s w=1 l=0.15
+Xa s g s 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+Xb s g s 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+.ends ld_n
+.subckt ld_p g s nw w=1 l=0.35
+Xa s g s nw sky130_fd_pr__pfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+Xb s g s nw sky130_fd_pr__pfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+.ends ld_p
+* DUMP, RST, SHARE, fb: nfet_01v8_lvt 12/0.15 on the true net, pfet_01v8_lvt 24/0.35
+* on the complement
+Xl_dp1 dp1 vcm ld_n w=12 l=0.15
+Xl_dp1_b dp1_b vcm vdda ld_p w=24 l=0.35
+Xl_dp2 dp2 vcm ld_n w=12 l=0.15
+Xl_dp2_b dp2_b vcm vdda ld_p w=24 l=0.35
+Xl_dm1 dm1 vcm ld_n w=12 l=0.15
+Xl_dm1_b dm1_b vcm vdda ld_p w=24 l=0.35
+Xl_dm2 dm2 vcm ld_n w=12 l=0.15
+Xl_dm2_b dm2_b vcm vdda ld_p w=24 l=0.35
+Xl_rst1 rst1 vcm ld_n w=12 l=0.15
+Xl_rst1_b rst1_b vcm vdda ld_p w=24 l=0.35
+Xl_rst2 rst2 vcm ld_n w=12 l=0.15
+Xl_rst2_b rst2_b vcm vdda ld_p w=24 l=0.35
+Xl_share share vcm ld_n w=12 l=0.15
+Xl_share_b share_b vcm vdda ld_p w=24 l=0.35
+Xl_fb fb vcm ld_n w=12 l=0.15
+Xl_fb_b fb_b vcm vdda ld_p w=24 l=0.35
+* smp_in, smp_cm: nfet_01v8_lvt 24/0.15, pfet_01v8_lvt 48/0.35
+Xl_smp_in smp_in vcm ld_n w=24 l=0.15
+Xl_smp_in_b smp_in_b vcm vdda ld_p w=48 l=0.35
+Xl_smp_cm smp_cm vcm ld_n w=24 l=0.15
+Xl_smp_cm_b smp_cm_b vcm vdda ld_p w=48 l=0.35
+* ref: nfet_01v8_lvt 8/0.3, pfet_01v8_lvt 16/0.35
+Xl_ref ref vcm ld_n w=8 l=0.3
+Xl_ref_b ref_b vcm vdda ld_p w=16 l=0.35
+* azg: the OTA's decode inverter and its wire, ~30 fF
+Xl_azg azg 0 0 vdda vdda azg_n sky130_fd_sc_hd__inv_2
+Cl_azg azg 0 20f
+* az: the OTA's auto-zero switches (20 fF); strobe: the comparator's clock input
+* (30 fF); ph1, ph2: the CMFB switches (20 fF)
 Cl_az az 0 20f
-Cl_ref ref 0 20f
-Cl_ref_b ref_b 0 20f
-Cl_fb fb 0 20f
-Cl_fb_b fb_b 0 20f
-Cl_rst1 rst1 0 20f
-Cl_rst1_b rst1_b 0 20f
-Cl_rst2 rst2 0 20f
-Cl_rst2_b rst2_b 0 20f
-Cl_share share 0 20f
-Cl_share_b share_b 0 20f
-Cl_dp1 dp1 0 20f
-Cl_dp1_b dp1_b 0 20f
-Cl_dm1 dm1 0 20f
-Cl_dm1_b dm1_b 0 20f
-Cl_dp2 dp2 0 20f
-Cl_dp2_b dp2_b 0 20f
-Cl_dm2 dm2 0 20f
-Cl_dm2_b dm2_b 0 20f
 Cl_strobe strobe 0 30f
 Cl_ph1 ph1 0 20f
 Cl_ph2 ph2 0 20f
 
 .csparam hv={vdd/2}
+.csparam vsup={vdd}
 * trtol = 1: the default (7) let steps of 0.5 ns straddle fast edges (a toggle
 * flip-flop double-clocked at ff_hot); results agree with 0.1 ns steps within 20 ps
 .options trtol=1
 .control
-save clk q strobe ph1 ph2 az smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b
-+ rst1 rst1_b rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b
+save clk q strobe ph1 ph2 az azg smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b
++ rst1 rst1_b rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b vddc#branch
 * steps of at most 0.5 ns (smaller at edges, by truncation error), then put on
 * a 10 ps grid by linear interpolation: gaps and overlaps are resolved to 10 ps
 tran 10p 2530n 0 0.5n
@@ -123,7 +131,8 @@ let nl = length(time) - 1
 * tt: time of each sample after the first; edge vectors align with it
 let tt = time[1,nl]
 
-* ---- on-states (either gate on) and fully-on states (both gates on)
+* ---- on-states: a transmission gate is on while either of its gates is on (true
+* above vdd/2 or complement below), fully on while both are; widths use the true drive
 let p_dp1 = (v(dp1) gt h) | (v(dp1_b) lt h)
 let p_dp2 = (v(dp2) gt h) | (v(dp2_b) lt h)
 let p_dm1 = (v(dm1) gt h) | (v(dm1_b) lt h)
@@ -136,6 +145,7 @@ let p_cm = (v(smp_cm) gt h) | (v(smp_cm_b) lt h)
 let p_ref = (v(ref) gt h) | (v(ref_b) lt h)
 let p_fb = (v(fb) gt h) | (v(fb_b) lt h)
 let p_az = v(az) gt h
+let p_azg = v(azg) gt h
 let p_st = v(strobe) gt h
 let p_ph1 = v(ph1) gt h
 let p_ph2 = v(ph2) gt h
@@ -154,7 +164,6 @@ let n_dmp = p_dp1 + p_dp2 + p_dm1 + p_dm2
 let p_dmp = n_dmp gt 0.5
 let p_rst = p_rst1 | p_rst2
 let p_smp = p_si | p_cm | p_ref
-* true drives (widths)
 let w_dmp = (v(dp1) gt h) | (v(dp2) gt h) | (v(dm1) gt h) | (v(dm2) gt h)
 let w_rst = (v(rst1) gt h) | (v(rst2) gt h)
 let w_sh = v(share) gt h
@@ -177,10 +186,13 @@ let f_cm = p_cm[1,nl] lt p_cm[0,nl-1]
 let ff_cm = a_cm[1,nl] lt a_cm[0,nl-1]
 let f_az = p_az[1,nl] lt p_az[0,nl-1]
 let r_az = p_az[1,nl] gt p_az[0,nl-1]
+let f_azg = p_azg[1,nl] lt p_azg[0,nl-1]
+let r_azg = p_azg[1,nl] gt p_azg[0,nl-1]
 let r_smp = p_smp[1,nl] gt p_smp[0,nl-1]
 let r_fb = p_fb[1,nl] gt p_fb[0,nl-1]
 let f_fb = p_fb[1,nl] lt p_fb[0,nl-1]
 let r_st = p_st[1,nl] gt p_st[0,nl-1]
+let f_st = p_st[1,nl] lt p_st[0,nl-1]
 let r_ph1 = p_ph1[1,nl] gt p_ph1[0,nl-1]
 let f_ph1 = p_ph1[1,nl] lt p_ph1[0,nl-1]
 let r_ph2 = p_ph2[1,nl] gt p_ph2[0,nl-1]
@@ -198,12 +210,14 @@ let ew_q = w_q[1,nl] ne w_q[0,nl-1]
 let rw_dp2 = w_dp2[1,nl] gt w_dp2[0,nl-1]
 
 * first edge of an edge vector E in [x1, x2): vecmin(tt + (1 - E*(tt ge x1)*(tt lt x2)))
-* gives 1 s where there is none; missing_edges counts those.
+* gives 1 s where there is none; missing_edges counts those. A state is read over
+* 0.2 ns at the middle of the pulse that sets it, between that pulse's own edges.
 let missing = 0
 let gap_min = 1
 let lerr = 0
+let dt = 0.2e-9
 
-* ---- RST / SHARE / DUMP cycles (conversion cycles 2..11, and 2 of the next)
+* ---- RST / SHARE (conversion cycles 2..11, and 2 of the next)
 let rst_min = 1
 let sh_min = 1
 compose cyc_a values 6 7 8 9 10 11 12 13 14 15 19
@@ -253,22 +267,25 @@ while i lt length(cyc_a)
   if ws2 - ws1 lt sh_min
     let sh_min = ws2 - ws1
   end
-  * the right cap is reset (rst_sel = 0,0,1,1,0,0,1,1,0,0 over cycles 2..11)
+  * in the middle of RST: the right cap alone is reset (rst_sel = 0,0,1,1,0,0,1,1,0,0
+  * over cycles 2..11), SHARE and DUMP off
   let m = (k - 2) - 4*floor((k - 2)/4)
   let e1 = m lt 1.5
   if n gt 17
     let e1 = 1
   end
-  let x1 = tr + 10e-9
-  let x2 = tr + 10.2e-9
-  let v1 = vecmax(a_rst1*(time ge x1)*(time lt x2))
-  let v2 = vecmax(p_rst2*(time ge x1)*(time lt x2))
-  let v3 = vecmax(p_rst1*(time ge x1)*(time lt x2))
-  let v4 = vecmax(a_rst2*(time ge x1)*(time lt x2))
+  let x1 = (wr1 + wr2)/2
+  let w = (time ge x1)*(time lt x1 + dt)
+  let v1 = vecmax(a_rst1*w)
+  let v2 = vecmax(p_rst2*w)
+  let v3 = vecmax(p_rst1*w)
+  let v4 = vecmax(a_rst2*w)
   let lerr = lerr + (e1*((v1 lt 0.5) + (v2 gt 0.5)) + (1 - e1)*((v3 gt 0.5) + (v4 lt 0.5)))
-  let x1 = tr + 45e-9
-  let x2 = tr + 45.2e-9
-  let lerr = lerr + (vecmax(a_sh*(time ge x1)*(time lt x2)) lt 0.5)
+  let lerr = lerr + (vecmax(p_sh*w) gt 0.5) + (vecmax(p_dmp*w) gt 0.5)
+  * in the middle of SHARE: SHARE fully on, RST and DUMP off
+  let x1 = (ws1 + ws2)/2
+  let w = (time ge x1)*(time lt x1 + dt)
+  let lerr = lerr + (vecmax(a_sh*w) lt 0.5) + (vecmax(p_rst*w) gt 0.5) + (vecmax(p_dmp*w) gt 0.5)
   let i = i + 1
 end
 
@@ -289,13 +306,23 @@ while i lt length(cyc_b)
   let x2 = tr + 3e-9
   let t_clk = vecmin(tt + (1 - rw_clk*(tt ge x1)*(tt lt x2)))
   let t_st = vecmin(tt + (1 - r_st*(tt ge tr)*(tt lt tf)))
-  let missing = missing + (t_clk gt 0.5) + (t_st gt 0.5)
+  let x2 = tf + 10e-9
+  let t_stf = vecmin(tt + (1 - f_st*(tt ge t_st)*(tt lt x2)))
+  let missing = missing + (t_clk gt 0.5) + (t_st gt 0.5) + (t_stf gt 0.5)
   if t_st - t_clk lt sd_min
     let sd_min = t_st - t_clk
   end
   if t_st - t_clk gt sd_max
     let sd_max = t_st - t_clk
   end
+  * one strobe a cycle; while it is high, RST and DUMP are off
+  let x1 = tr - 2e-9
+  let x2 = tr + tc - 2e-9
+  let e = r_st*(tt ge x1)*(tt lt x2)
+  let lerr = lerr + abs(floor(mean(e)*length(e) + 0.5) - 1)
+  let x1 = (t_st + t_stf)/2
+  let w = (time ge x1)*(time lt x1 + dt)
+  let lerr = lerr + (vecmax(p_rst*w) gt 0.5) + (vecmax(p_dmp*w) gt 0.5)
   if n ne 16
     let x1 = tf - 2e-9
     let x2 = tf + 40e-9
@@ -320,24 +347,31 @@ while i lt length(cyc_b)
     if wd2 - wd1 lt dmp_min
       let dmp_min = wd2 - wd1
     end
-    * the right drive dumps: dp1 dm1 dp2 dm2 in turn from cycle 1
+    * in the middle of DUMP the right drive alone is on: dp1 dm1 dp2 dm2 in turn
+    * from cycle 1; RST, SHARE, SMP and the strobe off
     let m = (k - 1) - 4*floor((k - 1)/4)
-    let x1 = tf + 30e-9
-    let x2 = tf + 30.2e-9
-    let v1 = vecmax(a_dp1*(time ge x1)*(time lt x2))
-    let v2 = vecmax(a_dm1*(time ge x1)*(time lt x2))
-    let v3 = vecmax(a_dp2*(time ge x1)*(time lt x2))
-    let v4 = vecmax(a_dm2*(time ge x1)*(time lt x2))
+    let x1 = (wd1 + wd2)/2
+    let w = (time ge x1)*(time lt x1 + dt)
+    let v1 = vecmax(a_dp1*w)
+    let v2 = vecmax(a_dm1*w)
+    let v3 = vecmax(a_dp2*w)
+    let v4 = vecmax(a_dm2*w)
     let lerr = lerr + (v1 ne (m eq 0)) + (v2 ne (m eq 1)) + (v3 ne (m eq 2)) + (v4 ne (m eq 3))
+    let lerr = lerr + (vecmax(p_rst*w) gt 0.5) + (vecmax(p_sh*w) gt 0.5)
+    let lerr = lerr + (vecmax(p_smp*w) gt 0.5) + (vecmax(p_st*w) gt 0.5)
   end
-  let x1 = tr + 45e-9
-  let x2 = tr + 45.2e-9
-  let lerr = lerr + (vecmax(p_st*(time ge x1)*(time lt x2)) lt 0.5)
   let i = i + 1
 end
 
 * ---- SMP end (falls of n = 4, 17) and start (falls of n = 3, 16)
 let smp_min = 1
+let g_azcm = 1
+let g_cmazg = 1
+let g_azgfb = 1
+let g_sifb = 1
+let g_azgsi = 1
+let g_azglead = 1
+let ord_err = 0
 compose cyc_c values 4 17
 let i = 0
 while i lt 2
@@ -348,6 +382,7 @@ while i lt 2
   let t_az = vecmin(tt + (1 - f_az*(tt ge x1)*(tt lt x2)))
   let t_cmf = vecmin(tt + (1 - ff_cm*(tt ge x1)*(tt lt x2)))
   let t_cm = vecmin(tt + (1 - f_cm*(tt ge x1)*(tt lt x2)))
+  let t_azg = vecmin(tt + (1 - f_azg*(tt ge x1)*(tt lt x2)))
   let t_sif = vecmin(tt + (1 - ff_si*(tt ge x1)*(tt lt x2)))
   let t_si = vecmin(tt + (1 - f_si*(tt ge x1)*(tt lt x2)))
   let t_fbon = vecmin(tt + (1 - r_fb*(tt ge x1)*(tt lt x2)))
@@ -357,16 +392,44 @@ while i lt 2
   let t_fboff = vecmin(tt + (1 - f_fb*(tt ge x1)*(tt lt x2)))
   let t_sion = vecmin(tt + (1 - r_si*(tt ge x1)*(tt lt x2)))
   let t_azon = vecmin(tt + (1 - r_az*(tt ge x1)*(tt lt x2)))
+  let t_azgon = vecmin(tt + (1 - r_azg*(tt ge x1)*(tt lt x2)))
   let t_smpon = vecmin(tt + (1 - r_smp*(tt ge x1)*(tt lt x2)))
   let ws1 = vecmin(tt + (1 - rw_si*(tt ge x1)*(tt lt x2)))
   let missing = missing + (t_az gt 0.5) + (t_cmf gt 0.5) + (t_cm gt 0.5) + (t_sif gt 0.5)
   let missing = missing + (t_si gt 0.5) + (t_fbon gt 0.5) + (t_fboff gt 0.5) + (t_sion gt 0.5)
   let missing = missing + (t_azon gt 0.5) + (t_smpon gt 0.5) + (ws1 gt 0.5) + (ws2 gt 0.5)
-  * az, then smp_cm, then smp_in open; fb closes after smp_in; at the start fb opens first
+  let missing = missing + (t_azg gt 0.5) + (t_azgon gt 0.5)
+  * end: az opens, then smp_cm starts to open; smp_cm fully open, then smp_in starts to
+  * open and azg falls; fb closes after both smp_in and azg; at the start fb opens first
   let g1 = t_cmf - t_az
   let g2 = t_sif - t_cm
   let g3 = t_fbon - t_si
   let g4 = t_sion - t_fboff
+  let g5 = t_azg - t_cm
+  let g6 = t_fbon - t_azg
+  * azg rises with or before az, and >= 1 ns before smp_in starts to close
+  let g7 = t_sion - t_azgon
+  let g8 = t_azon - t_azgon
+  if g1 lt g_azcm
+    let g_azcm = g1
+  end
+  if g5 lt g_cmazg
+    let g_cmazg = g5
+  end
+  if g6 lt g_azgfb
+    let g_azgfb = g6
+  end
+  if g3 lt g_sifb
+    let g_sifb = g3
+  end
+  if g7 lt g_azgsi
+    let g_azgsi = g7
+  end
+  if g8 lt g_azglead
+    let g_azglead = g8
+  end
+  let ord_err = ord_err + (g1 lt 1e-9) + (g5 lt 1e-9) + (g6 lt 1e-9) + (g3 lt 1e-9)
+  let ord_err = ord_err + (g7 lt 1e-9) + (g8 lt 0)
   if g1 lt gap_min
     let gap_min = g1
   end
@@ -379,39 +442,72 @@ while i lt 2
   if g4 lt gap_min
     let gap_min = g4
   end
+  if g5 lt gap_min
+    let gap_min = g5
+  end
+  if g6 lt gap_min
+    let gap_min = g6
+  end
+  if g7 lt gap_min
+    let gap_min = g7
+  end
   let lerr = lerr + (t_azon lt t_fboff) + (t_smpon lt t_fboff)
   if ws2 - ws1 lt smp_min
     let smp_min = ws2 - ws1
   end
-  * in the middle of SMP: smp_in, smp_cm, ref, az on; fb, rst, dump off
-  let x1 = tf - 40e-9
-  let x2 = tf - 39.8e-9
-  let w = (time ge x1)*(time lt x2)
+  * in the middle of SMP: smp_in, smp_cm, ref, az, azg on; fb, rst, dump, strobe off
+  let x1 = (ws1 + ws2)/2
+  let w = (time ge x1)*(time lt x1 + dt)
   let lerr = lerr + (vecmax(a_si*w) lt 0.5) + (vecmax(a_cm*w) lt 0.5) + (vecmax(a_ref*w) lt 0.5)
-  let lerr = lerr + (vecmax(p_az*w) lt 0.5) + (vecmax(p_fb*w) gt 0.5) + (vecmax(p_rst*w) gt 0.5)
-  let lerr = lerr + (vecmax(p_dmp*w) gt 0.5) + (vecmax(p_st*w) gt 0.5)
+  let lerr = lerr + (vecmax(p_az*w) lt 0.5) + (vecmax(p_azg*w) lt 0.5) + (vecmax(p_fb*w) gt 0.5)
+  let lerr = lerr + (vecmax(p_rst*w) gt 0.5) + (vecmax(p_dmp*w) gt 0.5) + (vecmax(p_st*w) gt 0.5)
   let i = i + 1
 end
+let lerr = lerr + ord_err
 
-* ---- hold (n = 2): rst1, rst2, az, smp_cm, fb on; ph1 in clk high, ph2 in low
-let x1 = t0 + 2*tc + 20e-9
-let w = (time ge x1)*(time lt x1 + 0.2e-9)
+* ---- hold (n = 2), read in the middle of its ph1 pulse (clk high) and of its ph2 pulse
+* (clk low): rst1, rst2, az, azg, smp_cm, fb on; smp_in, SHARE, DUMP off
+let tr = t0 + 2*tc
+let x1 = tr - 2e-9
+let x2 = tr + tc - 2e-9
+let a1 = vecmin(tt + (1 - r_ph1*(tt ge x1)*(tt lt x2)))
+let a2 = vecmin(tt + (1 - f_ph1*(tt ge a1)*(tt lt x2)))
+let a3 = vecmin(tt + (1 - r_ph2*(tt ge a2)*(tt lt x2)))
+let a4 = vecmin(tt + (1 - f_ph2*(tt ge a3)*(tt lt x2 + 4e-9)))
+let missing = missing + (a1 gt 0.5) + (a2 gt 0.5) + (a3 gt 0.5) + (a4 gt 0.5)
+let x1 = (a1 + a2)/2
+let w = (time ge x1)*(time lt x1 + dt)
 let lerr = lerr + (vecmax(a_rst1*w) lt 0.5) + (vecmax(a_rst2*w) lt 0.5) + (vecmax(p_az*w) lt 0.5)
-let lerr = lerr + (vecmax(a_cm*w) lt 0.5) + (vecmax(a_fb*w) lt 0.5) + (vecmax(p_si*w) gt 0.5)
-let lerr = lerr + (vecmax(p_sh*w) gt 0.5) + (vecmax(p_ph1*w) lt 0.5) + (vecmax(p_ph2*w) gt 0.5)
-let x1 = t0 + 2.5*tc + 20e-9
-let w = (time ge x1)*(time lt x1 + 0.2e-9)
+let lerr = lerr + (vecmax(p_azg*w) lt 0.5) + (vecmax(a_cm*w) lt 0.5) + (vecmax(a_fb*w) lt 0.5)
+let lerr = lerr + (vecmax(p_si*w) gt 0.5) + (vecmax(p_sh*w) gt 0.5) + (vecmax(p_ph2*w) gt 0.5)
+let x1 = (a3 + a4)/2
+let w = (time ge x1)*(time lt x1 + dt)
 let lerr = lerr + (vecmax(a_rst1*w) lt 0.5) + (vecmax(a_rst2*w) lt 0.5) + (vecmax(p_dmp*w) gt 0.5)
-let lerr = lerr + (vecmax(p_ph1*w) gt 0.5) + (vecmax(p_ph2*w) lt 0.5)
-* ---- between samples (n = 10): fb on, every SMP drive and az off
-let x1 = t0 + 10*tc + 30e-9
-let w = (time ge x1)*(time lt x1 + 0.2e-9)
+let lerr = lerr + (vecmax(p_azg*w) lt 0.5) + (vecmax(p_ph1*w) gt 0.5)
+* fb closed without a break from the hold (n = 2) to the first SMP (fall of n = 3)
+let x1 = t0 + 2*tc
+let x2 = t0 + 3.5*tc - 2e-9
+let e = f_fb*(tt ge x1)*(tt lt x2)
+let lerr = lerr + floor(mean(e)*length(e) + 0.5)
+* ---- between samples (n = 10), in the middle of its ph1 pulse: fb on, every SMP drive,
+* az and azg off
+let tr = t0 + 10*tc
+let x1 = tr - 2e-9
+let x2 = tr + tc - 2e-9
+let a1 = vecmin(tt + (1 - r_ph1*(tt ge x1)*(tt lt x2)))
+let a2 = vecmin(tt + (1 - f_ph1*(tt ge a1)*(tt lt x2)))
+let missing = missing + (a1 gt 0.5) + (a2 gt 0.5)
+let x1 = (a1 + a2)/2
+let w = (time ge x1)*(time lt x1 + dt)
 let lerr = lerr + (vecmax(a_fb*w) lt 0.5) + (vecmax(p_smp*w) gt 0.5) + (vecmax(p_az*w) gt 0.5)
-* ---- no strobe where strobe_en = 0 (cycle 0: n = 4, 17)
-let x1 = t0 + 4*tc + 45e-9
-let lerr = lerr + (vecmax(p_st*(time ge x1)*(time lt x1 + 0.2e-9)) gt 0.5)
-let x1 = t0 + 17*tc + 45e-9
-let lerr = lerr + (vecmax(p_st*(time ge x1)*(time lt x1 + 0.2e-9)) gt 0.5)
+let lerr = lerr + (vecmax(p_azg*w) gt 0.5)
+* ---- no strobe where strobe_en = 0 (cycle 0: n = 4, 17): no strobe edge in the cycle
+let x1 = t0 + 4*tc - 2e-9
+let e = r_st*(tt ge x1)*(tt lt x1 + tc)
+let lerr = lerr + floor(mean(e)*length(e) + 0.5)
+let x1 = t0 + 17*tc - 2e-9
+let e = r_st*(tt ge x1)*(tt lt x1 + tc)
+let lerr = lerr + floor(mean(e)*length(e) + 0.5)
 
 * ---- ph1 / ph2 gaps (n = 2..19)
 let ph_min = 1
@@ -457,25 +553,31 @@ let o6 = n_dmp gt 1.5
 let o7 = p_ph1 & p_ph2
 let novl = o1[0] + o2[0] + o3[0] + o4[0] + o5[0] + o6[0] + o7[0]
 let e = (o1[1,nl] gt o1[0,nl-1])*wex
-let novl = novl + mean(e)*length(e)
+let novl = novl + floor(mean(e)*length(e) + 0.5)
 let e = (o2[1,nl] gt o2[0,nl-1])*wex
-let novl = novl + mean(e)*length(e)
+let novl = novl + floor(mean(e)*length(e) + 0.5)
 let e = (o3[1,nl] gt o3[0,nl-1])*wex
-let novl = novl + mean(e)*length(e)
+let novl = novl + floor(mean(e)*length(e) + 0.5)
 let e = (o4[1,nl] gt o4[0,nl-1])*wex
-let novl = novl + mean(e)*length(e)
+let novl = novl + floor(mean(e)*length(e) + 0.5)
 let e = (o5[1,nl] gt o5[0,nl-1])*wex
-let novl = novl + mean(e)*length(e)
+let novl = novl + floor(mean(e)*length(e) + 0.5)
 let e = (o6[1,nl] gt o6[0,nl-1])*wex
-let novl = novl + mean(e)*length(e)
+let novl = novl + floor(mean(e)*length(e) + 0.5)
 let e = (o7[1,nl] gt o7[0,nl-1])*wex
-let novl = novl + mean(e)*length(e)
+let novl = novl + floor(mean(e)*length(e) + 0.5)
 
 * ---- power-down (until pd is released 1 ns after the rise of n = 1): no drive on
 let x2 = t0 + tc
 let w = (time ge 1e-9)*(time lt x2)
-let anyon = p_dmp | p_rst | p_sh | p_smp | p_fb | p_az | p_st | p_ph1 | p_ph2
+let anyon = p_dmp | p_rst | p_sh | p_smp | p_fb | p_az | p_azg | p_st | p_ph1 | p_ph2
 let pderr = vecmax(anyon*w)
+
+* ---- clkgen's power over one whole conversion (n = 4..16, 13 clocks), its own supply
+let x1 = t0 + 4*tc
+let x2 = t0 + 17*tc
+let w = (time ge x1)*(time lt x2)
+let p_mw = -1e3*vsup*mean(vddc#branch*w)/mean(w)
 
 let rst_ns = rst_min*1e9
 let share_ns = sh_min*1e9
@@ -488,6 +590,12 @@ let nonoverlap_min_ns = gap_min*1e9
 let q_to_drive_ns = q2d*1e9
 let q_margin_ns = qm_min*1e9
 let ph_gap_ns = ph_min*1e9
+let az_cm_ns = g_azcm*1e9
+let cm_azg_ns = g_cmazg*1e9
+let azg_fb_ns = g_azgfb*1e9
+let smpin_fb_ns = g_sifb*1e9
+let azg_smpin_ns = g_azgsi*1e9
+let azg_lead_ns = g_azglead*1e9
 echo "rst_ns = $&rst_ns"
 echo "share_ns = $&share_ns"
 echo "strobe_delay_ns = $&strobe_delay_ns"
@@ -496,9 +604,17 @@ echo "strobe_to_dump_ns = $&strobe_to_dump_ns"
 echo "dump_ns = $&dump_ns"
 echo "smp_ns = $&smp_ns"
 echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
+echo "az_cm_ns = $&az_cm_ns"
+echo "cm_azg_ns = $&cm_azg_ns"
+echo "azg_fb_ns = $&azg_fb_ns"
+echo "smpin_fb_ns = $&smpin_fb_ns"
+echo "azg_smpin_ns = $&azg_smpin_ns"
+echo "azg_lead_ns = $&azg_lead_ns"
+echo "order_errors = $&ord_err"
 echo "q_to_drive_ns = $&q_to_drive_ns"
 echo "q_margin_ns = $&q_margin_ns"
 echo "ph_gap_ns = $&ph_gap_ns"
+echo "p_mw = $&p_mw"
 echo "overlap_errors = $&novl"
 echo "pd_errors = $&pderr"
 echo "logic_errors = $&lerr"
