@@ -1,4 +1,5 @@
-* clkgen_tb: clock and phase generator through power-down, the wake hold, a whole 13-cycle conversion and the next conversion's start
+* clkgen_tb: clock and phase generator through power-down, the wake hold, a whole
+* 13-cycle conversion and the next conversion's start
 
 * clkgen on its own supply, so its power is read alone; the bench's cells on vddd,
 * the load switches' n-wells on vdda
@@ -102,7 +103,7 @@ Xl_smp_cm_b smp_cm_b vcm vdda ld_p w=48 l=0.35
 * ref: nfet_01v8_lvt 8/0.3, pfet_01v8_lvt 16/0.35
 Xl_ref ref vcm ld_n w=8 l=0.3
 Xl_ref_b ref_b vcm vdda ld_p w=16 l=0.35
-* azg: the OTA's decode inverter and its wire, ~30 fF
+* azg: the OTA's decode inverter and its switches' gates, ~30 fF
 Xl_azg azg 0 0 vdda vdda azg_n sky130_fd_sc_hd__inv_2
 Cl_azg azg 0 20f
 * az: the OTA's auto-zero switches (20 fF); strobe: the comparator's clock input

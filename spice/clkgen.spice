@@ -8,7 +8,8 @@
 * from it, so the true net is the later one at turn-off and is the one fed back as
 * confirmation. The switch gates load the _b nets about three times the true nets
 * (pfet_01v8_lvt 24/0.35 against nfet_01v8_lvt 12/0.15): the gates of the _b nets
-* are x4 and the true inverters x4, so an edge at ss_cold stays under about 1 ns.
+* are x4 (x8 on the sampling nets) and the true inverters x4, so every width and gap
+* holds at these loads at every corner.
 * Long delays: res_high_po (w = 0.35: 0.93 kohm/um + 0.7 kohm head) into the gate of
 * a pfet_01v8 whose source, drain and body sit on vddd. Between 0 V and the inverter's
 * threshold that gate is inverted, so C ~ Cox W L, and Cox falls where R rises (tox
@@ -51,9 +52,9 @@ Xd3a n3 vssd vssd vddd vddd hw3n sky130_fd_sc_hd__inv_1
 * hw3 feeds the RST-end RC, its reset and both RST gates
 Xd3b hw3n vssd vssd vddd vddd hw3 sky130_fd_sc_hd__inv_1
 
-* ---- end of RST: n17b falls ~16 ns after hw3 rises (RST 15 to 18 ns over the
-* corners): >= 12 ns everywhere, and SHARE keeps >= 30 ns of the ~51 ns that the
-* slow corners leave between hw3 and DUMP for RST, SHARE and their pads.
+* ---- end of RST: n17b falls ~14 ns after hw3 rises (RST 14.5 to 18.1 ns over the
+* corners): >= 12 ns everywhere, and SHARE keeps >= 30 ns (35 at ss_hot) of the ~53 ns
+* that the slow corners leave after hw3 for RST, SHARE and their pads.
 * l = 100 um: 0.93 kohm/um x 100.25 um + 0.7 kohm = 94 kohm
 XR17 hw3 n17 vssd sky130_fd_pr__res_high_po w=0.35 l=100
 * pfet gate 6 x 5.3 um (~220 fF in inversion)
@@ -62,13 +63,14 @@ XM17 vddd n17 vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=5.3 ad=1.74 as=1.74 pd=12.
 Xz17 vddd hw3 vssd vssd vddd vddd n17 sky130_fd_sc_hd__einvn_1
 Xd17 n17 vssd vssd vddd vddd n17b sky130_fd_sc_hd__inv_1
 
-* ---- strobe time: n35b falls ~33 ns (32.8 to 39.7 over the corners) after hw rises,
-* hw ~0.8 ns after clk: the strobe lands >= 30 ns after the clock rise at the fast
-* end and >= 20 ns before DUMP (~67 ns after the rise) at the slow end.
+* ---- strobe time: n35b falls ~34 ns (33.5 to 41 over the corners) after hw rises,
+* hw ~0.8 ns after clk: the strobe lands >= 30 ns after the clock rise where this RC is
+* fastest (ss_cold, ff_hot) and >= 20 ns before DUMP (~68 ns after the rise) where it is
+* slowest (ss_hot), with about 5 ns to spare at each end.
 * l = 122 um: 0.93 kohm/um x 122.25 um + 0.7 kohm = 114 kohm
 XR35 hw n35 vssd sky130_fd_pr__res_high_po w=0.35 l=122
-* pfet gate 10 x 6.6 um (~460 fF in inversion)
-XM35 vddd n35 vddd vddd sky130_fd_pr__pfet_01v8 w=10 l=6.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pfet gate 10 x 6.9 um (~480 fF in inversion)
+XM35 vddd n35 vddd vddd sky130_fd_pr__pfet_01v8 w=10 l=6.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * empties n35 while hw = 0
 Xz35 vddd hw vssd vssd vddd vddd n35 sky130_fd_sc_hd__einvn_1
 Xd35 n35 vssd vssd vddd vddd n35b sky130_fd_sc_hd__inv_1

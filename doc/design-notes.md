@@ -154,3 +154,43 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Fix: codes rounded with floor(x + 0.5) and each code pin read as a bit against half the
   supply (an MSB 0.1 mV below the rail had read as 2048.875), v(vdda) and v(vcm) saved,
   the transient run to 14.65 us. Each control section was first tried on a saved raw file.
+
+## 2026-12-22
+
+### Clock generator: strobe and RST end spread 1.6:1 over the corners (R16)
+- Seen: clkgen_tb before this change (schematic): SHARE 28.18 ns at ss_cold and 28.38 ns
+  at ss_hot (>= 30), strobe 18.96 ns before DUMP at ss_hot (>= 20), 14 wrong states at
+  ss_hot; strobe 30.24 (ff_hot) to 48.57 ns (ss_hot) after the rise, RST 13.83 to 23.24.
+- Cause: res_high_po and MIM are both high at ss and low at ff (277 to 370 ohm/sq, 1.78
+  to 2.23 fF/um2), so their RC spreads 1.6:1 where the strobe's window allows about 1.5:1.
+  The wrong states were the bench's reads at a fixed 45 ns after the rise, before a late
+  strobe.
+- Fix: scratch runs of one step into R + C + inv_1 at the four corners: MIM 33.4 to
+  53.3 ns (1.60:1), pfet_01v8 gate 29.1 to 35.1 ns (1.21:1), pfet_01v8_hvt 1.22:1,
+  pfet_01v8_lvt 1.25:1, nfet_01v8 gate 1.39:1, res_generic_po + MIM 1.94:1. The strobe,
+  RST-end and hw3 delays now charge a pfet_01v8 gate (source, drain and body on vddd,
+  inverted over the swing), whose Cox falls where R rises. clkgen_tb reads each state
+  between the edges of the pulse that sets it. clkgen_tb at the four corners: strobe
+  34.7 (ss_cold) to 42.4 ns (ss_hot) after the rise, >= 25.3 ns before DUMP (ss_hot),
+  SHARE >= 35.1 ns, RST 14.5 to 18.1 ns, no wrong state.
+
+### Clock generator: fb opened through the wake hold by the azg interlock
+- Seen: clkgen_tb with azg added, every corner: one wrong state, read from a scratch copy
+  of the tt run with its waveforms written out: fb open in the hold (n = 2).
+- Cause: fb waited for azg confirmed low, and azg is high through the hold, like az; an
+  open fb in the hold is the old kick of the summing nodes to 0.3 V.
+- Fix: the azg interlock of fb is masked while l_ho is high and about 7 ns after it
+  falls (res_high_po + MIM), longer than azg takes to fall after the hold; clkgen_tb
+  now also checks that fb stays closed without a break from the hold to the first SMP.
+  clkgen_tb at the four corners: logic_errors 0.
+
+### Clock generator: azg rose 30 ps after az
+- Seen: clkgen_tb, every corner: azg_lead_ns -0.02 to -0.03 (azg must rise no later
+  than az at the start of SMP).
+- Cause: the same gate depth (or2, or3) and the larger load on azg.
+- Fix: azg from or3_4, az from or2_1: azg_lead_ns 0.11 to 0.20 (clkgen_tb, four corners).
+
+### Clock generator bench: a rounding residue in an error count
+- Seen: the count of strobe edges a cycle (mean times length) left 1.6e-15 in
+  logic_errors, which a row at most 0 would read as a miss.
+- Fix: every count of edges is rounded with floor(x + 0.5).
