@@ -5,16 +5,17 @@
 #   make convert    build, then convert the 8 DC inputs at typical (whole converter)
 #   make test       the project's own tests (measurement code, logic bench, reset test)
 #   make check      the test command of CI: build, test, then signoff run, whole, on both
-#                   configurations, and
-#                   the time each bench run took
+#                   configurations, and the time each bench run took
 #   make signoff    signoff run, whole, on both configurations (the drawn core, the converter)
+#   make crossings  each block's shortest bench at the crossings of the ranges that the
+#                   locked corners leave out (crossings/crossings.toml; outside CI)
 PYTHON ?= python3
 # the Python that has KLayout's module (klayout.db, klayout.lay)
 PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 RTL := rtl/selector.sv rtl/adc_ctrl.sv
 
-.PHONY: all convert test logic signoff check clean
+.PHONY: all convert test logic signoff crossings check clean
 all: build/adc_cosim.vvp build/capcore.gds
 
 build/adc_cosim.vvp: sim/adc_cosim.sv $(RTL)
@@ -38,6 +39,9 @@ test: all
 signoff: all
 	signoff run signoff/capcore.toml
 	signoff run signoff/adc.toml
+
+crossings: all
+	signoff run crossings/crossings.toml
 
 # signoff's own exit code decides; the bench times are printed either way
 check: test
