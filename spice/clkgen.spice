@@ -1,15 +1,125 @@
 * clkgen: clock and phase generator of the converter
 
+* ---- own static gates for the drivers: each MOSFET one instance of the summed
+* width of a kit cell's fingers (the kit's 0.65 um nfet and 1.0 um pfet_01v8_hvt
+* unit, L = 0.15), so a multi-finger drive costs one device per input and stack
+* position; junctions as elsewhere in this block: ad = as = 0.29 W,
+* pd = ps = 2 (W + 0.29).
+* The pfets stay pfet_01v8_hvt, the kit cells' own pfet, so every drive keeps the
+* strength and input threshold that the timing was set with.
+.subckt clkgen_inv a y vdd vss wn=0.65 wp=1
+* wn, wp: the summed fingers of the kit inverter this replaces (see each instance)
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clkgen_inv
+
+.subckt clkgen_nand3 a b c y vdd vss wn=0.65 wp=1
+* n stack y - a - b - c - vss as in the kit's nand3 (a next to the output);
+* wn, wp: one input's summed fingers (see each instance)
+XMna y a s1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnc s2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpc y c vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clkgen_nand3
+
+.subckt clkgen_nand4 a b c d y vdd vss wn=0.65 wp=1
+* n stack y - a - b - c - d - vss as in the kit's nand4b (a next to the output)
+XMna y a s1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnc s2 c s3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnd s3 d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpc y c vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpd y d vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clkgen_nand4
+
+.subckt clkgen_nor2 a b y vdd vss wn=0.65 wp=1
+* p stack vdd - a - b - y as in the kit's nor2b (b next to the output)
+XMna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMpa s1 a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpb y b s1 vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clkgen_nor2
+
+.subckt clkgen_nor3 a b c y vdd vss wn=0.65 wp=1
+* p stack vdd - a - b - c - y as in the kit's nor3 and or3 (c next to the output)
+XMna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMpa s1 a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpb s2 b s1 vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpc y c s2 vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clkgen_nor3
+
+.subckt clkgen_a41oi a1 a2 a3 a4 b1 y vdd vss wn=0.65 wp=1
+* y = !(a1 & a2 & a3 & a4 | b1), as the kit's a41oi: n stack y - a1 - a2 - a3 - a4
+* - vss, b1's nfet across it; the a pfets in parallel from vdd, b1's pfet on to y
+XMn1 y a1 s1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMn2 s1 a2 s2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMn3 s2 a3 s3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMn4 s3 a4 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnb y b1 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMp1 t a1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMp2 t a2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMp3 t a3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMp4 t a4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMpb y b1 t vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clkgen_a41oi
+
 .subckt clkgen vddd vssd clk pd q qb smp dump_en cand_p cand_m rs_en rst_sel
 + strobe_en hold smp_in smp_in_b smp_cm smp_cm_b az azg ref ref_b fb fb_b rst1 rst1_b
 + rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b strobe ph1 ph2
 
-* Drives: a logic gate makes the complement (_b) net and a kit inverter the true net
+* Drives: a logic gate makes the complement (_b) net and an inverter the true net
 * from it, so the true net is the later one at turn-off and is the one fed back as
 * confirmation. The switch gates load the _b nets about three times the true nets
 * (pfet_01v8_lvt 24/0.35 against nfet_01v8_lvt 12/0.15): the gates of the _b nets
 * are x4 (x8 on the sampling nets) and the true inverters x4, so every width and gap
-* holds at these loads at every corner.
+* holds at these loads at every corner. Every drive of two or more fingers is one of
+* the own gates above with the fingers' summed widths (x2: 1.3 / 2.0 um, x4: 2.6 /
+* 4.0 um, x8: 5.2 / 8.0 um, nfet / pfet), stage by stage as the kit's x2 / x4 / x8
+* cell of that function; a 0.65 / 1.0 um input stage is a kit inv_1, a narrower one
+* (0.42 um) an own gate of that width. The latches and single-finger gates stay kit
+* _1 cells.
 * Long delays: res_high_po (w = 0.35: 0.93 kohm/um + 0.7 kohm head) into the gate of
 * a pfet_01v8 whose source, drain and body sit on vddd. Between 0 V and the inverter's
 * threshold that gate is inverted, so C ~ Cox W L, and Cox falls where R rises (tox
@@ -21,17 +131,22 @@
 * from 0 V whatever the last one did.
 
 * ---- power-down: pdb resets the 7 latches and gates hw, fb and smp (fanout 10: x2)
-Xpdb pd vssd vssd vddd vddd pdb sky130_fd_sc_hd__inv_2
+Xpdb pd pdb vddd vssd clkgen_inv wn=1.3 wp=2
 
 * ---- high window base and CMFB clocks
 * dumpoff = 1 once all four DUMP drives are low (feedback from the drive nets)
 Xdoff dp1 dp2 dm1 dm2 vssd vssd vddd vddd dumpoff sky130_fd_sc_hd__nor4_1
-* hw = clk & pdb & dumpoff & !ph2; drives 7 latch gates, 2 RCs, 4 gates: x2
-Xhw ph2 clk pdb dumpoff vssd vssd vddd vddd hw sky130_fd_sc_hd__and4b_2
-* ph1 = hw: in clk high, whenever pd = 0; 30 fF of CMFB switches and wire: x2
-Xph1 hw vssd vssd vddd vddd ph1 sky130_fd_sc_hd__buf_2
+* hw = clk & pdb & dumpoff & !ph2; drives 7 latch gates, 2 RCs, 4 gates: x2.
+* As the kit's and4b: 0.42 um input inverter and nand4, then the x2 output stage
+Xhwi ph2 ph2n vddd vssd clkgen_inv wn=0.42 wp=0.42
+Xhwn ph2n clk pdb dumpoff hwb vddd vssd clkgen_nand4 wn=0.42 wp=0.42
+Xhw hwb hw vddd vssd clkgen_inv wn=1.3 wp=2
+* ph1 = hw: in clk high, whenever pd = 0; 30 fF of CMFB switches and wire: x2,
+* after the kit buf's 0.42 / 0.64 um first stage
+Xph1i hw ph1b vddd vssd clkgen_inv wn=0.42 wp=0.64
+Xph1 ph1b ph1 vddd vssd clkgen_inv wn=1.3 wp=2
 * ph2 = !clk & !ph1 & !pd: waits for ph1 low; hw waits for ph2 low; x2 for 30 fF
-Xph2 clk ph1 pd vssd vssd vddd vddd ph2 sky130_fd_sc_hd__nor3_2
+Xph2 clk ph1 pd ph2 vddd vssd clkgen_nor3 wn=1.3 wp=2
 
 * ---- latches of the posedge lines: open only while hw = 1 (DUMP confirmed off),
 * closed through the low half; reset by pd. Q_N where the complement is used.
@@ -76,11 +191,11 @@ Xz35 vddd hw vssd vssd vddd vddd n35 sky130_fd_sc_hd__einvn_1
 Xd35 n35 vssd vssd vddd vddd n35b sky130_fd_sc_hd__inv_1
 
 * ---- RST: rst1 = l_ho | (l_rs & !l_sl & hw3 & n17b); rst2 the same with l_sl.
-* a41oi_4 pulls the ~190 fF complement net; inv_4 for the ~65 fF true net
-Xr1 l_rs l_sln hw3 n17b l_ho vssd vssd vddd vddd rst1_b sky130_fd_sc_hd__a41oi_4
-Xr1i rst1_b vssd vssd vddd vddd rst1 sky130_fd_sc_hd__inv_4
-Xr2 l_rs l_sl hw3 n17b l_ho vssd vssd vddd vddd rst2_b sky130_fd_sc_hd__a41oi_4
-Xr2i rst2_b vssd vssd vddd vddd rst2 sky130_fd_sc_hd__inv_4
+* an x4 a41oi pulls the ~190 fF complement net; an x4 inverter the ~65 fF true net
+Xr1 l_rs l_sln hw3 n17b l_ho rst1_b vddd vssd clkgen_a41oi wn=2.6 wp=4
+Xr1i rst1_b rst1 vddd vssd clkgen_inv wn=2.6 wp=4
+Xr2 l_rs l_sl hw3 n17b l_ho rst2_b vddd vssd clkgen_a41oi wn=2.6 wp=4
+Xr2i rst2_b rst2 vddd vssd clkgen_inv wn=2.6 wp=4
 
 * ---- SHARE: after both RST drives are confirmed low, plus a 1.4 ns pad
 Xrso rst1 rst2 vssd vssd vddd vddd rsany sky130_fd_sc_hd__or2_1
@@ -90,13 +205,18 @@ XRrs rsany nrs vssd sky130_fd_pr__res_high_po w=0.35 l=37
 * 6 x 6 um: 2 fF/um2 x 6.15^2 um2 = 76 fF
 XCrs nrs vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Xdrs nrs vssd vssd vddd vddd rsoff sky130_fd_sc_hd__inv_1
-* share = hw & !n17b & l_rs & rsoff; nand4b_4 for the ~190 fF complement net
-Xsh n17b hw l_rs rsoff vssd vssd vddd vddd share_b sky130_fd_sc_hd__nand4b_4
-Xshi share_b vssd vssd vddd vddd share sky130_fd_sc_hd__inv_4
+* share = hw & !n17b & l_rs & rsoff; an x4 nand4 for the ~190 fF complement net,
+* after a kit inv_1 (the kit nand4b's own 0.65 / 1.0 um input stage)
+Xshn n17b vssd vssd vddd vddd n17i sky130_fd_sc_hd__inv_1
+Xsh n17i hw l_rs rsoff share_b vddd vssd clkgen_nand4 wn=2.6 wp=4
+Xshi share_b share vddd vssd clkgen_inv wn=2.6 wp=4
 
 * ---- strobe = hw & !n35b & l_se: rises ~33 ns after hw, falls at the clk fall;
-* and3b_2 drives the comparator's clock input (~30 fF estimate)
-Xst n35b hw l_se vssd vssd vddd vddd strobe sky130_fd_sc_hd__and3b_2
+* an x2 and3b drives the comparator's clock input (~30 fF estimate): as the kit's,
+* 0.42 um input inverter and nand3, then the x2 output stage
+Xsti n35b n35i vddd vssd clkgen_inv wn=0.42 wp=0.42
+Xstn n35i hw l_se stb vddd vssd clkgen_nand3 wn=0.42 wp=0.42
+Xst stb strobe vddd vssd clkgen_inv wn=1.3 wp=2
 
 * ---- DUMP: low window after share, rst1/2 and strobe are confirmed low + pad
 Xsro share rst1 rst2 strobe vssd vssd vddd vddd hsany sky130_fd_sc_hd__or4_1
@@ -104,18 +224,21 @@ Xsro share rst1 rst2 strobe vssd vssd vddd vddd hsany sky130_fd_sc_hd__or4_1
 XRsr hsany nsr vssd sky130_fd_pr__res_high_po w=0.35 l=37
 XCsr nsr vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Xdsr nsr vssd vssd vddd vddd hsoff sky130_fd_sc_hd__inv_1
-* lwd = !clk & hsoff & l_de: feeds four nand3_4 inputs (~40 fF): x4
-Xlw clk hsoff l_de vssd vssd vddd vddd lwd sky130_fd_sc_hd__and3b_4
-* q picks cand_p's cap, qb cand_m's (l_cp = 0: C1, 1: C2); nand3_4 for the ~190 fF
-* complement net, inv_4 for the true net
-Xdp1 lwd q l_cpn vssd vssd vddd vddd dp1_b sky130_fd_sc_hd__nand3_4
-Xdp1i dp1_b vssd vssd vddd vddd dp1 sky130_fd_sc_hd__inv_4
-Xdp2 lwd q l_cp vssd vssd vddd vddd dp2_b sky130_fd_sc_hd__nand3_4
-Xdp2i dp2_b vssd vssd vddd vddd dp2 sky130_fd_sc_hd__inv_4
-Xdm1 lwd qb l_cmn vssd vssd vddd vddd dm1_b sky130_fd_sc_hd__nand3_4
-Xdm1i dm1_b vssd vssd vddd vddd dm1 sky130_fd_sc_hd__inv_4
-Xdm2 lwd qb l_cm vssd vssd vddd vddd dm2_b sky130_fd_sc_hd__nand3_4
-Xdm2i dm2_b vssd vssd vddd vddd dm2 sky130_fd_sc_hd__inv_4
+* lwd = !clk & hsoff & l_de: feeds four x4 nand3 inputs (~40 fF): x4 output stage
+* after the kit and3b's 0.42 um input inverter and 0.65 / 1.0 um nand3
+Xlwi clk clkn vddd vssd clkgen_inv wn=0.42 wp=0.42
+Xlwn clkn hsoff l_de lwdb vddd vssd clkgen_nand3 wn=0.65 wp=1
+Xlw lwdb lwd vddd vssd clkgen_inv wn=2.6 wp=4
+* q picks cand_p's cap, qb cand_m's (l_cp = 0: C1, 1: C2); an x4 nand3 for the ~190 fF
+* complement net, an x4 inverter for the true net
+Xdp1 lwd q l_cpn dp1_b vddd vssd clkgen_nand3 wn=2.6 wp=4
+Xdp1i dp1_b dp1 vddd vssd clkgen_inv wn=2.6 wp=4
+Xdp2 lwd q l_cp dp2_b vddd vssd clkgen_nand3 wn=2.6 wp=4
+Xdp2i dp2_b dp2 vddd vssd clkgen_inv wn=2.6 wp=4
+Xdm1 lwd qb l_cmn dm1_b vddd vssd clkgen_nand3 wn=2.6 wp=4
+Xdm1i dm1_b dm1 vddd vssd clkgen_inv wn=2.6 wp=4
+Xdm2 lwd qb l_cm dm2_b vddd vssd clkgen_nand3 wn=2.6 wp=4
+Xdm2i dm2_b dm2 vddd vssd clkgen_inv wn=2.6 wp=4
 
 * ---- fb: closes when smp = 0, pd = 0 and both smp_in and azg are confirmed low + pad,
 * so the outer plates leave vin and the main gates are back on the summing nodes before
@@ -134,20 +257,27 @@ Xsio azg l_hon hodn smp_in vssd vssd vddd vddd sianz sky130_fd_sc_hd__a31o_1
 XRsi sianz nsi vssd sky130_fd_pr__res_high_po w=0.35 l=37
 XCsi nsi vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Xdsi nsi vssd vssd vddd vddd sioff sky130_fd_sc_hd__inv_1
-* fb_b = !(!smp & pdb & sioff); nand3b_4 for the ~190 fF complement net
-Xfb smp pdb sioff vssd vssd vddd vddd fb_b sky130_fd_sc_hd__nand3b_4
-Xfbi fb_b vssd vssd vddd vddd fb sky130_fd_sc_hd__inv_4
+* fb_b = !(!smp & pdb & sioff); an x4 nand3 for the ~190 fF complement net, after a
+* kit inv_1 (the kit nand3b's own 0.65 / 1.0 um input stage)
+Xfbn smp vssd vssd vddd vddd smpn sky130_fd_sc_hd__inv_1
+Xfb smpn pdb sioff fb_b vddd vssd clkgen_nand3 wn=2.6 wp=4
+Xfbi fb_b fb vddd vssd clkgen_inv wn=2.6 wp=4
 
 * ---- SMP drives: smp_g = smp & pdb & fb confirmed low
-Xsg fb smp pdb vssd vssd vddd vddd smp_g sky130_fd_sc_hd__and3b_2
+* x2 and3b as the kit's: 0.42 um input inverter and nand3, x2 output stage
+Xsgi fb fbn vddd vssd clkgen_inv wn=0.42 wp=0.42
+Xsgn fbn smp pdb smp_gb vddd vssd clkgen_nand3 wn=0.42 wp=0.42
+Xsg smp_gb smp_g vddd vssd clkgen_inv wn=1.3 wp=2
 * az opens first at the end of smp; on through hold; or2_1 for 30 fF (x1: azg, x4,
 * rises ahead of it)
 Xaz smp_g l_ho vssd vssd vddd vddd az sky130_fd_sc_hd__or2_1
 * azg = smp_g | l_ho | cmd: rises with az (before smp_in closes, two pads later), so
 * the outer plates' slew to vin never reaches the main gates; on through hold; falls
-* once smp_cm is confirmed low plus a pad; ~40 fF with the OTA's decode inverter: or3_4,
-* so that it rises ahead of az (or2_1, 30 fF; the same gate depth)
-Xazg smp_g l_ho cmd vssd vssd vddd vddd azg sky130_fd_sc_hd__or3_4
+* once smp_cm is confirmed low plus a pad; ~40 fF with the OTA's decode inverter: x4
+* output stage after the kit or3's 0.65 / 1.0 um nor3, so that it rises ahead of az
+* (or2_1, 30 fF; the same gate depth)
+Xazgn smp_g l_ho cmd azgb vddd vssd clkgen_nor3 wn=0.65 wp=1
+Xazg azgb azg vddd vssd clkgen_inv wn=2.6 wp=4
 * cmany = smp_cm | !smp_cm_b: either gate of the smp_cm switches still on
 Xcma smp_cm smp_cm_b vssd vssd vddd vddd cmany sky130_fd_sc_hd__or2b_1
 * pad 3: cmd falls 1.4 ns (>= 1 ns at ff_hot) after cmany; 35 kohm x 76 fF
@@ -159,22 +289,24 @@ Xds3b cmdn vssd vssd vddd vddd cmd sky130_fd_sc_hd__inv_1
 XRs1 smp_g ns1 vssd sky130_fd_pr__res_high_po w=0.35 l=37
 XCs1 ns1 vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Xds1 ns1 vssd vssd vddd vddd s1n sky130_fd_sc_hd__inv_1
-* smp_cm_b = !(s1 | l_ho) = s1n & !l_ho; nor2b_4 for the ~370 fF complement net,
-* inv_4 for the ~120 fF true net
-Xcm l_ho s1n vssd vssd vddd vddd smp_cm_b sky130_fd_sc_hd__nor2b_4
-Xcmi smp_cm_b vssd vssd vddd vddd smp_cm sky130_fd_sc_hd__inv_4
+* smp_cm_b = !(s1 | l_ho) = s1n & !l_ho; an x4 nor2 for the ~370 fF complement net
+* after a kit inv_1 (the kit nor2b's own 0.65 / 1.0 um input stage), an x4 inverter
+* for the ~120 fF true net
+Xcmn s1n vssd vssd vddd vddd s1 sky130_fd_sc_hd__inv_1
+Xcm l_ho s1 smp_cm_b vddd vssd clkgen_nor2 wn=2.6 wp=4
+Xcmi smp_cm_b smp_cm vddd vssd clkgen_inv wn=2.6 wp=4
 * pad 2: smp_in and ref follow 1.4 ns after smp_cm
 XRs2 s1n ns2 vssd sky130_fd_pr__res_high_po w=0.35 l=37
 XCs2 ns2 vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* inv_2: s2 feeds inv_8 and inv_4 (~30 fF)
-Xds2 ns2 vssd vssd vddd vddd s2 sky130_fd_sc_hd__inv_2
-* smp_in: ~370 fF complement net (inv_8), ~120 fF true net (inv_4)
-Xsib s2 vssd vssd vddd vddd smp_in_b sky130_fd_sc_hd__inv_8
-Xsii smp_in_b vssd vssd vddd vddd smp_in sky130_fd_sc_hd__inv_4
+* x2: s2 feeds the x8 and x4 inverters (~30 fF)
+Xds2 ns2 s2 vddd vssd clkgen_inv wn=1.3 wp=2
+* smp_in: ~370 fF complement net (x8), ~120 fF true net (x4)
+Xsib s2 smp_in_b vddd vssd clkgen_inv wn=5.2 wp=8
+Xsii smp_in_b smp_in vddd vssd clkgen_inv wn=2.6 wp=4
 * ref: C1 and C2 to the references while smp_in samples; ~130 fF complement net
-* (inv_4), ~40 fF true net (inv_2)
-Xrfb s2 vssd vssd vddd vddd ref_b sky130_fd_sc_hd__inv_4
-Xrfi ref_b vssd vssd vddd vddd ref sky130_fd_sc_hd__inv_2
+* (x4), ~40 fF true net (x2)
+Xrfb s2 ref_b vddd vssd clkgen_inv wn=2.6 wp=4
+Xrfi ref_b ref vddd vssd clkgen_inv wn=1.3 wp=2
 
 * ---- wire load estimates (removed once drawn): 10 fF on each drive and on hw
 Cw_smp_in smp_in vssd 10f
