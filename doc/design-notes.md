@@ -244,3 +244,29 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Seen: the count of strobe edges a cycle (mean times length) left 1.6e-15 in
   logic_errors, which a row at most 0 would read as a miss.
 - Fix: every count of edges is rounded with floor(x + 0.5).
+
+### Clock generator: own gates for the multi-finger drivers
+- Seen: clkgen simulated as 697 MOSFETs (694 inside kit cells, finger by finger: an
+  inv_4 is 8, a41oi_4 40, nand4b_4 34, nand3_4 24), most of the converter's transistor
+  count and of its simulation time.
+- Fix: every x2 / x4 / x8 drive is an own static gate (clkgen_inv, clkgen_nand3,
+  clkgen_nand4, clkgen_nor2, clkgen_nor3, clkgen_a41oi) with one MOSFET per input and
+  stack position at the summed finger width, stage by stage as the kit cell (the same
+  stack order, pfet_01v8_hvt as the kit cells, the 0.42 um and 0.65 / 1.0 um input
+  stages at their widths); latches and single-finger gates stay kit _1 cells. clkgen is
+  now 399 MOSFETs (244 in kit cells). clkgen_tb at tt, both versions side by side:
+  378 s before, 196 s after. clkgen_tb at the four corners: every row met, every width
+  and delay within 0.1 ns of the kit-cell version except at ff_hot (RST 14.51 to 14.81
+  ns, SHARE 42.04 to 41.63 ns, smallest gap 1.51 to 1.27 ns).
+- The ff_hot gap: a scratch copy of the ff_hot run printing each gap alone: the
+  smp_cm-open to smp_in-opening gap (pad 2) went 1.51 to 1.27 ns, az to smp_cm 2.70 to
+  2.92 ns: the smp_cm turn-off (inv_1, x4 nor2 with its two-pfet stack, x4 inverter) is
+  ~0.2 ns later at ff_hot with one wide device per stack position and junction areas on
+  each, where the kit cells' fingers carry none. Still >= 1 ns (clk_gap); pad 2 is the
+  place to add time if that margin is wanted back.
+- Seen on the way: the first run drew 19 mA from vddc at the operating point (0.6 nA
+  before); the op listing showed two nets near 1.43 V.
+- Cause: the three kit inv_1 cells added as input stages were written with the own
+  gates' port order (input, output, supplies), so their output sat on the VGND pin.
+- Fix: the kit's port order (A VGND VNB VPB VPWR Y) on those three; the op current is
+  0.4 nA and clkgen_tb at tt meets every row.
