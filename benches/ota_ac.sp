@@ -1,34 +1,54 @@
-* ota_ac: OTA open-loop gain, loop margins in DUMP, hold and AZ feedback, CM loop margin
+* ota_ac: OTA gain, loop margins in DUMP, hold and auto-zero, CM loop margin, gm1, DUMP step
 *
 * Prints: gain_db (DC differential gain from the pins, outputs at vcm), gain_swing_db
 * (outputs held at vcm +/-0.3 V a side), pm_dump_deg, pm_hold_deg, pm_az_deg, pm_deg
 * (lowest of the three), cm_pm_deg, the crossover frequencies f_*_mhz, the low-frequency
-* loop gains t0_*_db, and idd_ma (vdda current of one OTA).
-* Run: signoff sim signoff/adc.toml ota_ac --corner tt
+* loop gains t0_*_db, idd_ma (vdda current of one OTA at ib = 10 uA); with ib from the
+* bias block at the corner: ib_ua and gm1_ms (transconductance, outputs held).
 *
 * Method.
 * - Nodes with no DC path in the converter get one here only for the operating point,
-*   through 1e15 H inductors that are open at every frequency read (>= 10 Hz):
-*   the floating gates behind Caz go to the opposite output (what AZ leaves them at);
+*   through 1e15 H inductors that are open at every frequency read (>= 10 Hz): the
+*   auxiliary (auto-zero) gates go to the opposite output (the state AZ leaves them in);
 *   the summing nodes go to vcm (what SMP leaves them at); the SC CMFB node xN.cmfb goes
-*   to cmset = Vocm + vbref - vcm, the steady state of the refresh caps (the CMFB
-*   makes v(cmfb) - Vocm = vbref - vcm). ngspice flattens xN's nodes to xN.gp, xN.cmfb;
-*   top-level elements reach them by those names.
+*   to cmset = Vocm + vbref - vcm, the steady state of the refresh caps. ngspice flattens
+*   xN's nodes to xN.ap, xN.cmfb; top-level elements reach them by those names.
 * - Loop gain by Tian's double injection (voltage in series, then current into the
 *   node; T = (Tv*Ti - 1)/(Tv + Ti + 2)), applied differentially (antisymmetric on the
 *   two halves, so only the DM loop is excited) or in common mode for the CMFB loop.
-*   DUMP and hold: break between each summing node and the OTA's input pin.
-*   AZ: the OTA's own AZ switches are held open (az = 0) and the loop is closed by a
-*   bench copy of the same transmission gate from each output to the opposite gate,
-*   broken at the gate (the open switches' capacitance is counted twice: pessimistic).
+*   DUMP and hold: az = azg = 0, break between each summing node and the OTA's input pin.
+*   AZ: azg = 1 (main gates on vcm); the OTA's own AZ switches are held open (az = 0) and
+*   the loop is closed by a bench copy of the same transmission gate from each output to
+*   the opposite aux gate, broken at that gate (the open switches' capacitance is counted
+*   twice: pessimistic).
 *   CMFB: ph1 = 1 (refresh caps on vcm and vbref); the loop is broken between the
 *   sense caps and the bottom-source gates: a negative capacitor equal to Cs (read from
 *   the kit model at run time) cancels each internal Cs, an equal positive one is
 *   placed from the output to the break node.
-* - Loads: comparator preamp input 30 fF a side (estimate until the comparator exists);
-*   Ci 4 pF, DAC cap 1 pF (DUMP) from kit MIM caps; 0.3 pF parasitic per summing node
-*   (estimate); in AZ the core holds the summing nodes at vcm through ~1 kohm
-*   (estimate of its switch). The CM loop is taken in hold, the lightest CM load.
+* - Loads from kit MIM: stacked units (cap_mim_m3_1 with cap_mim_m3_2 over it, 0.5 pF);
+*   Ci 16 units a side, the DAC cap 4 units (DUMP); 0.5 pF of switch and wire parasitic
+*   on each summing node (estimate); comparator preamp 30 fF a side (estimate). In AZ the
+*   core holds the summing nodes at vcm through ~1 kohm (its smp_cm switch) and Ci's
+*   outer plates are on the inputs, so only the comparator loads the outputs. The CM
+*   loop is taken in hold, the lightest CM load.
+
+* ---- load cells: one stacked MIM unit, Ci (16 units), DAC cap (4 units)
+.subckt cunit a b
+XC1 a b sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+XC2 a b sky130_fd_pr__cap_mim_m3_2 w=11.2 l=11.2
+.ends
+.subckt cdac a b
+X1 a b cunit
+X2 a b cunit
+X3 a b cunit
+X4 a b cunit
+.ends
+.subckt cint a b
+X1 a b cdac
+X2 a b cdac
+X3 a b cdac
+X4 a b cdac
+.ends
 
 * ---- supplies and references
 Vdd vdda 0 {vdd}
@@ -45,15 +65,15 @@ Razl az00 azl 50
 Vazh az10 0 {vdd}
 Razh az10 azh 50
 
-* ---- gain: open loop, inputs driven +/-0.5 (AC) from vcm, gates held (DC) at the
+* ---- gain: open loop, inputs driven +/-0.5 (AC) from vcm, aux gates held (DC) at the
 * opposite output; outputs at vcm
 Iibg vddg ibg 10u
 Rcmg vcm0 cmg 50
 Vig sgp cmg dc 0 ac 0.5
 Eig sgn cmg sgp cmg -1
-Xg vddg 0 pd ibg sgp sgn gop gon cmg azl ph1 ph2 ota
-Lg1 xg.gp gon 1e15
-Lg2 xg.gn gop 1e15
+Xg vddg 0 pd ibg sgp sgn gop gon cmg azl azl ph1 ph2 ota
+Lg1 xg.ap gon 1e15
+Lg2 xg.an gop 1e15
 Ecg csg 0 vol='0.5*(v(gop)+v(gon))+v(xg.vbref)-v(cmg)'
 Lcg csg xg.cmfb 1e15
 Cg1 gop 0 30f
@@ -64,31 +84,31 @@ Iibw vdda ibw 10u
 Rcmw vcm0 cmw 50
 Viw swp cmw dc 0 ac 0.5
 Eiw swn cmw swp cmw -1
-Xw vdda 0 pd ibw swp swn wop won cmw azl ph1 ph2 ota
+Xw vdda 0 pd ibw swp swn wop won cmw azl azl ph1 ph2 ota
 Vw1 gw1 won 0.3
-Lw1 xw.gp gw1 1e15
+Lw1 xw.ap gw1 1e15
 Vw2 gw2 wop -0.3
-Lw2 xw.gn gw2 1e15
+Lw2 xw.an gw2 1e15
 Ecw csw 0 vol='0.5*(v(wop)+v(won))+v(xw.vbref)-v(cmw)'
 Lcw csw xw.cmfb 1e15
 Cw1 wop 0 30f
 Cw2 won 0 30f
 
-* ---- DUMP: Ci 4 pF outn->sp and outp->sn, DAC cap 1 pF sp-sn, 0.3 pF per node
+* ---- DUMP: Ci outn->sp and outp->sn, DAC cap sp-sn, 0.5 pF per node
 Iibd vdda ibd 10u
 Rcmd vcm0 cmd 50
-Xd vdda 0 pd ibd dip din dop don cmd azl ph1 ph2 ota
-XCid1 don dsp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-XCid2 dop dsn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-XCdac dsp dsn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Cpd1 dsp 0 0.3p
-Cpd2 dsn 0 0.3p
+Xd vdda 0 pd ibd dip din dop don cmd azl azl ph1 ph2 ota
+XCid1 don dsp cint
+XCid2 dop dsn cint
+XCdac dsp dsn cdac
+Cpd1 dsp 0 0.5p
+Cpd2 dsn 0 0.5p
 Cld1 dop 0 30f
 Cld2 don 0 30f
 Ld1 dsp cmd 1e15
 Ld2 dsn cmd 1e15
-Ld3 xd.gp don 1e15
-Ld4 xd.gn dop 1e15
+Ld3 xd.ap don 1e15
+Ld4 xd.an dop 1e15
 Ecd csd 0 vol='0.5*(v(dop)+v(don))+v(xd.vbref)-v(cmd)'
 Lcd csd xd.cmfb 1e15
 * injection: dip = dsp + vt, din = dsn - vt; current into dip, out of din
@@ -100,17 +120,17 @@ Itd2 din 0 dc 0 ac 0
 * ---- hold: as DUMP without the DAC cap
 Iibh vdda ibh 10u
 Rcmh vcm0 cmh 50
-Xh vdda 0 pd ibh hip hin hop hon cmh azl ph1 ph2 ota
-XCih1 hon hsp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-XCih2 hop hsn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-Cph1 hsp 0 0.3p
-Cph2 hsn 0 0.3p
+Xh vdda 0 pd ibh hip hin hop hon cmh azl azl ph1 ph2 ota
+XCih1 hon hsp cint
+XCih2 hop hsn cint
+Cph1 hsp 0 0.5p
+Cph2 hsn 0 0.5p
 Clh1 hop 0 30f
 Clh2 hon 0 30f
 Lh1 hsp cmh 1e15
 Lh2 hsn cmh 1e15
-Lh3 xh.gp hon 1e15
-Lh4 xh.gn hop 1e15
+Lh3 xh.ap hon 1e15
+Lh4 xh.an hop 1e15
 Ech csh 0 vol='0.5*(v(hop)+v(hon))+v(xh.vbref)-v(cmh)'
 Lch csh xh.cmfb 1e15
 Vth1 hip hsp dc 0 ac 0
@@ -118,57 +138,73 @@ Vth2 hsn hin dc 0 ac 0
 Ith1 0 hip dc 0 ac 0
 Ith2 hin 0 dc 0 ac 0
 
-* ---- AZ: internal switches open, bench copies of the AZ gates close the loop
+* ---- AZ: main gates on vcm, internal AZ switches open, bench copies close the loop
 Iiba vdda iba 10u
 Rcma vcm0 cma 50
-Xa vdda 0 pd iba aip ain aop aon cma azl ph1 ph2 ota
+Xa vdda 0 pd iba aip ain aop aon cma azl azh ph1 ph2 ota
 Rsa1 aip cma 1k
 Rsa2 ain cma 1k
-Cpa1 aip 0 0.3p
-Cpa2 ain 0 0.3p
+Cpa1 aip 0 0.5p
+Cpa2 ain 0 0.5p
 Cla1 aop 0 30f
 Cla2 aon 0 30f
-Xsa1n ara azh aon 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsa1p ara azl aon vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsa2n arb azh aop 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsa2p arb azl aop vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsa1n ara azh aon 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsa1p ara azl aon vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsa2n arb azh aop 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsa2p arb azl aop vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Eca csa 0 vol='0.5*(v(aop)+v(aon))+v(xa.vbref)-v(cma)'
 Lca csa xa.cmfb 1e15
-* break at the gates: xa.gp = ara + vt, xa.gn = arb - vt
-Vta1 xa.gp ara dc 0 ac 0
-Vta2 arb xa.gn dc 0 ac 0
-Ita1 0 xa.gp dc 0 ac 0
-Ita2 xa.gn 0 dc 0 ac 0
+* break at the aux gates: xa.ap = ara + vt, xa.an = arb - vt
+Vta1 xa.ap ara dc 0 ac 0
+Vta2 arb xa.an dc 0 ac 0
+Ita1 0 xa.ap dc 0 ac 0
+Ita2 xa.an 0 dc 0 ac 0
 
 * ---- CMFB loop, in hold feedback
 Iibc vdda ibc 10u
 Rcmc vcm0 cmc 50
-Xc vdda 0 pd ibc cip cin cop con cmc azl ph1 ph2 ota
-XCic1 con csp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-XCic2 cop csn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-Cpc1 csp 0 0.3p
-Cpc2 csn 0 0.3p
+Xc vdda 0 pd ibc cip cin cop con cmc azl azl ph1 ph2 ota
+XCic1 con csp cint
+XCic2 cop csn cint
+Cpc1 csp 0 0.5p
+Cpc2 csn 0 0.5p
 Clc1 cop 0 30f
 Clc2 con 0 30f
 Lc1 csp cmc 1e15
 Lc2 csn cmc 1e15
-Lc3 xc.gp con 1e15
-Lc4 xc.gn cop 1e15
+Lc3 xc.ap con 1e15
+Lc4 xc.an cop 1e15
 Vc1 cip csp 0
 Vc2 cin csn 0
 Ecc csc 0 vol='0.5*(v(cop)+v(con))+v(xc.vbref)-v(cmc)'
 Lcc csc xc.cmfb 1e15
 * move the sense caps outside the block: -Cs cancels each, +Cs goes to the break node
-Cneg1 cop xc.cmfb -0.5p
-Cneg2 con xc.cmfb -0.5p
-Cpos1 cop crt 0.5p
-Cpos2 con crt 0.5p
+Cneg1 cop xc.cmfb -1p
+Cneg2 con xc.cmfb -1p
+Cpos1 cop crt 1p
+Cpos2 con crt 1p
 Vtc xc.cmfb crt dc 0 ac 0
 Itc 0 xc.cmfb dc 0 ac 0
 
+* ---- gm1: ib from the bias block at the corner, outputs held at vcm by sources whose
+* currents are read; aux gates held (DC) at vcm, CMFB node at vbref
+Vddb vddb 0 {vdd}
+Xbias vddb 0 pd ibm ibc2 bias
+XMdc ibc2 ibc2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vibm ibm ibmx 0
+Rcmm vcm0 cmm 50
+Vim smp cmm dc 0 ac 0.5
+Eim smn cmm smp cmm -1
+Xm vdda 0 pd ibmx smp smn mop mon cmm azl azl ph1 ph2 ota
+Vmo1 mop cmm 0
+Vmo2 mon cmm 0
+Lm1 xm.ap cmm 1e15
+Lm2 xm.an cmm 1e15
+Lcm xm.vbref xm.cmfb 1e15
+
 .save v(gop) v(gon) v(sgp) v(sgn) v(wop) v(won) v(swp) v(swn)
-+ v(dsp) v(dip) v(hsp) v(hip) v(ara) v(xa.gp) v(crt) v(xc.cmfb)
-+ i(vtd1) i(vth1) i(vta1) i(vtc) i(vddg)
++ v(dsp) v(dip) v(hsp) v(hip) v(ara) v(xa.ap) v(crt) v(xc.cmfb)
++ i(vtd1) i(vth1) i(vta1) i(vtc) i(vddg) i(vmo1) i(vmo2) i(vibm) v(smp) v(smn)
 
 .control
 * the sense cap of the block, as the kit model computes it
@@ -180,7 +216,9 @@ alter @cneg2[capacitance] = $&ncs
 alter @cpos1[capacitance] = $&cs
 alter @cpos2[capacitance] = $&cs
 let idd_ma = -1000*i(vddg)
+let ib_ua = 1e6*i(vibm)
 echo "idd_ma = $&idd_ma"
+echo "ib_ua = $&ib_ua"
 * run 1: voltage injection
 alter vtd1 acmag = 1
 alter vtd2 acmag = 1
@@ -192,11 +230,13 @@ alter vtc acmag = 1
 ac dec 40 10 10g
 let gdb = db((v(gop)-v(gon))/(v(sgp)-v(sgn)))
 let gwdb = db((v(wop)-v(won))/(v(swp)-v(swn)))
+let gmv = abs((i(vmo1)-i(vmo2))/(v(smp)-v(smn)))*1000
 meas ac gain_db find gdb at=10
 meas ac gain_swing_db find gwdb at=10
+meas ac gm1_ms find gmv at=1e4
 let tvd = -v(dsp)/v(dip)
 let tvh = -v(hsp)/v(hip)
-let tva = -v(ara)/v(xa.gp)
+let tva = -v(ara)/v(xa.ap)
 let tvc = -v(crt)/v(xc.cmfb)
 * run 2: current injection
 alter vtd1 acmag = 0
