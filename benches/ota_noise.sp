@@ -35,7 +35,8 @@
 *   dumps: flicker_inband = 5.5 * sqrt(that).
 * - Nodes with no DC path get one for the operating point through 1e15 H inductors, open
 *   at every frequency read (>= 1 Hz), as in the ac bench; the CMFB node goes to its
-*   steady state cmset = Vocm + vbref - vcm. ib = 10 uA.
+*   steady state cmset = Vocm + vbref - vcm. Each OTA's ib comes from a bias block at
+*   the corner (the converter's 5 to 15 uA), since gm1 and with it every term follows it.
 
 * ---- load cells: one stacked MIM unit, Ci (16 units), DAC cap (4 units)
 .subckt cunit a b
@@ -71,8 +72,13 @@ Razh az10 azh 50
 * reads the corner's temperature for kT
 Rtk vcm0 0 1meg
 
+* ---- bias blocks: ib_ota and ib_cmp of each feed one OTA
+Xb1 vdda 0 pd iba ibm bias
+Xb2 vdda 0 pd ibg ibd bias
+Xb3 vdda 0 pd ibh ibx bias
+XMdx ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * ---- AZ loop closed (az = azg = 1); Iza injects a differential current at the outputs
-Iiba vdda iba 10u
 Rcma vcm0 cma 50
 Xa vdda 0 pd iba aip ain aop aon cma azh azh ph1 ph2 ota
 Rsa1 aip cma 1k
@@ -87,7 +93,6 @@ Iza1 0 aop dc 0 ac 0
 Iza2 aon 0 dc 0 ac 0
 
 * ---- transconductances: outputs held at vcm, main inputs and aux gates driven
-Iibm vdda ibm 10u
 Rcmm vcm0 cmm 50
 Vim1 smp cmm dc 0 ac 0
 Vim2 smn cmm dc 0 ac 0
@@ -99,7 +104,6 @@ Vax2 xm.an cmm dc 0 ac 0
 Lcm xm.vbref xm.cmfb 1e15
 
 * ---- open loop (input-referred density): aux gates held (DC) at the opposite output
-Iibg vdda ibg 10u
 Rcmg vcm0 cmg 50
 Vig sgp cmg dc 0 ac 0
 Eig sgn cmg sgp cmg -1
@@ -112,7 +116,6 @@ Cg1 gop 0 30f
 Cg2 gon 0 30f
 
 * ---- DUMP feedback: Ci outn->sp and outp->sn, DAC cap sp-sn, 0.5 pF per node
-Iibd vdda ibd 10u
 Rcmd vcm0 cmd 50
 Xd vdda 0 pd ibd dsp dsn dop don cmd azl azl ph1 ph2 ota
 XCid1 don dsp cint
@@ -130,7 +133,6 @@ Ecd csd 0 vol='0.5*(v(dop)+v(don))+v(xd.vbref)-v(cmd)'
 Lcd csd xd.cmfb 1e15
 
 * ---- hold feedback: as DUMP without the DAC cap
-Iibh vdda ibh 10u
 Rcmh vcm0 cmh 50
 Xh vdda 0 pd ibh hsp hsn hop hon cmh azl azl ph1 ph2 ota
 XCih1 hon hsp cint

@@ -8,7 +8,9 @@
 * ib_ota at the end); from a separate OTA in DUMP feedback: slew_vus (fastest output
 * edge a side), dump_step_v (the differential output step, 0.5 V) and dump_err_ppm (the
 * DAC cap's charge still on it 55 ns after DUMP closes, in ppm of its 1 V charge: the
-* fraction of the step not transferred).
+* fraction of the step not transferred); dump_small_ppm, the same for a 31.25 mV charge
+* (a late step) on a third OTA, and dump_dx_ppm, the difference of the two fractions
+* (what makes the MSB's weight differ from the others'; review finding R21 allows 500).
 *
 * Method.
 * - Wake, as the top sequences it (clock rises at multiples of 125 ns, ph1 in clk high):
@@ -115,8 +117,7 @@ Vax2 xr.an vcm dc 0 ac 0
 Rrc xr.vbref xr.cmfb 1g
 
 * ---- DUMP 1: second bias block, DUMP loads, the DAC cap's 1 V stepping in at 313 ns
-Xbias2 vdda 0 lo ibs ibc2 bias
-XMdc2 ibc2 ibc2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbias2 vdda 0 lo ibs ibt bias
 Xs vdda 0 lo ibs ssp ssn sop son vcm lo lo ph1 ph2 ota
 XCis1 son ssp cint
 XCis2 sop ssn cint
@@ -135,7 +136,26 @@ Rxb xs.an sop 1g
 Ecs css 0 vol='0.5*(v(sop)+v(son))+v(xs.vbref)-v(vcm)'
 Rcs css xs.cmfb 1g
 
-.save v(xw.ap) v(xw.an) v(sop) v(son) v(sdp) v(sdn) i(vddw) i(vibw) i(vro1) i(vro2)
+* ---- a late, small DUMP (31.25 mV on the DAC cap) on a third OTA, alike otherwise
+Xt vdda 0 lo ibt tsp tsn top ton vcm lo lo ph1 ph2 ota
+XCit1 ton tsp cint
+XCit2 top tsn cint
+Cpt1 tsp 0 0.5p
+Cpt2 tsn 0 0.5p
+Clt1 top 0 30f
+Clt2 ton 0 30f
+Rst1 tsp tdp 1k
+Vstept tdp tdq pwl(0 0 313n 0 314n 31.25m)
+XCdact tdq tdn cdac
+Rst2 tdn tsn 1k
+Rlt1 tsp vcm 1g
+Rlt2 tsn vcm 1g
+Rxc xt.ap ton 1g
+Rxd xt.an top 1g
+Ect cst 0 vol='0.5*(v(top)+v(ton))+v(xt.vbref)-v(vcm)'
+Rct cst xt.cmfb 1g
+
+.save v(xw.ap) v(xw.an) v(sop) v(son) v(sdp) v(sdn) v(tdp) v(tdn) i(vddw) i(vibw) i(vro1) i(vro2)
 
 .control
 op
@@ -175,6 +195,8 @@ let dvn = deriv(v(son))
 let vleft = v(sdp)-v(sdn)
 meas tran vo0 find vod at=310n
 meas tran vl55 find vleft at=369n
+let vlt = v(tdp)-v(tdn)
+meas tran vt55 find vlt at=369n
 meas tran vofin find vod at=410n
 meas tran srp max dvp from=313n to=353n
 meas tran srn min dvn from=313n to=353n
@@ -184,6 +206,8 @@ if -srn/1e6 < slew_vus
 end
 let dump_step_v = vofin-vo0
 let dump_err_ppm = 1e6*abs(vl55)
+let dump_small_ppm = 1e6*abs(vt55)/0.03125
+let dump_dx_ppm = abs(dump_err_ppm-dump_small_ppm)
 echo "aux_ratio = $aux_ratio"
 echo "az_stored_mv = $&az_stored_mv"
 echo "az_settled_mv = $&az_settled_mv"
@@ -194,5 +218,7 @@ echo "ib_ua = $&ib_ua"
 echo "slew_vus = $&slew_vus"
 echo "dump_step_v = $&dump_step_v"
 echo "dump_err_ppm = $&dump_err_ppm"
+echo "dump_small_ppm = $&dump_small_ppm"
+echo "dump_dx_ppm = $&dump_dx_ppm"
 .endc
 .end

@@ -69,9 +69,9 @@ XM1nb fp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.5
 * auxiliary (auto-zero) tail 30 uA, MNd's density
 XMTx taux ib vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMswx tauxs pdb taux vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* auxiliary pair: low-Vt, narrow and long, strong inversion: gm_aux ~gm1/20, so its
-* caps' kT/C reaches the main input divided by 20, and a linear range of about
-* +/-0.1 V at its gates covers the main offset times 20
+* auxiliary pair: low-Vt, 1 um / 1, strong inversion: gm_aux ~gm1/40, so its caps'
+* kT/C reaches the main input divided by 40, and its linear range (Vov ~0.3 V) at its
+* gates covers the main offset times 40 (about 45 mV a mV of offset)
 XMApa fn ap tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAna fp an tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * top sources 275 uA (150 pair + 15 aux + 110 cascode branch): 800 um / 1 a side,
@@ -136,7 +136,10 @@ XSgvnp gn azgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.5
 * output (unity feedback through the aux pair); when az opens the gates keep the
 * correction on Caux, 3 pF a side (cap_mim_m3_1 with cap_mim_m3_2 stacked over it).
 * Caux sits on the output while az is closed, so with gm_aux it sets tau_a = C/gm_aux,
-* the AZ loop's noise bandwidth; 3 pF keeps tau_a near 40 ns and the residue in budget
+* the AZ loop's noise bandwidth: 80 to 120 ns over the corners, longer than the quarter
+* window of the plan, since the OTA's input-referred thermal noise (gamma_eff ~5 in the
+* kit's models, folded branches and the gate switches included) left 36 uV in band at
+* ff_hot with tau_a near 50 ns; the wake's 4 clocks of AZ cover the slower settling
 XCxp1 ap vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCxp2 ap vssa sky130_fd_pr__cap_mim_m3_2 w=27.4 l=27.4
 XCxn1 an vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
@@ -155,19 +158,22 @@ XCsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCrp rap rbp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 XCrn ran rbn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-* minimum low-Vt switches: 0.75 pF over a 60 ns phase needs only ~8 kohm
-XS1ap rap p1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS1app rap p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS1bp rbp p1 vbref vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2ap rap p2 outp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2app rap p2b outp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2bp rbp p2 cmfb vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS1an ran p1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS1anp ran p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS1bn rbn p1 vbref vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2an ran p2 outn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2anp ran p2b outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2bn rbn p2 cmfb vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* refresh switches 2/0.15 n, 2/0.35 p (about 2 kohm): in ph2 the refresh caps take a
+* differential charge Cr*vout from the outputs; through minimum switches (~10 kohm)
+* that charge flowed for ~15 ns and DUMP settled late (a 1 V DUMP kept 0.18 % at
+* 55 ns, 0.06 % with the clocks stopped); at 2 kohm it flows within a few ns
+XS1ap rap p1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1app rap p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1bp rbp p1 vbref vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2ap rap p2 outp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2app rap p2b outp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2bp rbp p2 cmfb vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1an ran p1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1anp ran p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1bn rbn p1 vbref vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2an ran p2 outn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2anp ran p2b outn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2bn rbn p2 cmfb vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * preset in power-down: cmfb to vbref, outputs to vcm, so Cs holds vcm - vbref at wake
 XSpc cmfb pd vbref vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSpop outp pd vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -175,10 +181,15 @@ XSpopp outp pdb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0
 XSpon outn pd vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSponp outn pdb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- compensation: with Cs (a ground for the differential signal) it sets the
-* hold-feedback crossover (the lightest load) below the folding-node pole
-XCcp outp vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCcn outn vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* ---- compensation: 1.2 pF a side behind 0.9 kohm (res_generic_po, 48 ohm/sq). With Cs
+* (a ground for the differential signal) Cc sets the hold-feedback crossover (the
+* lightest load) below the folding-node pole; Rz puts a zero near 150 MHz, which gave
+* the hold loop about 10 deg at ss_cold and let Cc shrink from 2 pF, so DUMP settles
+* sooner. A smaller Cc also shortens tau_a (Cc loads the outputs in AZ too).
+XCcp ccp vssa sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCcn ccn vssa sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XRzp outp ccp sky130_fd_pr__res_generic_po w=1 l=18.75
+XRzn outn ccn sky130_fd_pr__res_generic_po w=1 l=18.75
 
 * ---- wire load estimates (removed once drawn)
 Cw_fp fp vssa 20f
