@@ -1,4 +1,4 @@
-* ota_ac: OTA gain, loop margins in DUMP, hold and auto-zero, CM loop margin, gm1, DUMP step
+* ota_ac: OTA gain, loop margins in DUMP, hold and auto-zero, CM loop margin, gm1
 *
 * Prints: gain_db (DC differential gain from the pins, outputs at vcm), gain_swing_db
 * (outputs held at vcm +/-0.3 V a side), pm_dump_deg, pm_hold_deg, pm_az_deg, pm_deg

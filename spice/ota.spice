@@ -59,7 +59,7 @@ XMTb tailx ib vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.
 * pd switch, 60 um / 0.15 at Vgs ~1.5 V: ~10 ohm
 XMswt tail pdb tailx vssa sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * main pair: low-Vt, 200 um / 1 a side at 150 uA, weak inversion (gm/Id ~18 at 27 C):
-* gm1 ~3 mS, >= 2 mS at ss_hot; L = 1 for ro, which loads the folding node beside the
+* gm1 ~2.7 mS, >= 2 mS at ss_hot; L = 1 for ro, which loads the folding node beside the
 * top source (at L = 0.5 it halved the gain; L = 2 cost gm1 more than it gave in ro);
 * two 100 um instances a side
 XM1pa fn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -71,7 +71,7 @@ XMTx taux ib vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58
 XMswx tauxs pdb taux vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * auxiliary pair: low-Vt, 1 um / 1, strong inversion: gm_aux ~gm1/40, so its caps'
 * kT/C reaches the main input divided by 40, and its linear range (Vov ~0.3 V) at its
-* gates covers the main offset times 40 (about 45 mV a mV of offset)
+* gates covers the main offset times 40 (about 40 mV a mV of offset)
 XMApa fn ap tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAna fp an tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * top sources 275 uA (150 pair + 15 aux + 110 cascode branch): 800 um / 1 a side,
@@ -121,7 +121,7 @@ XMswbn xn pdb xnx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80
 
 * ---- main gates: on the summing nodes (azg = 0) or held at vcm (azg = 1), so the
 * sampling transient on the summing plates is never stored. Low-Vt transmission gates,
-* 32/0.15 n with 64/0.35 p: about 0.2 kohm at vcm at ss_cold; in series with the
+* 32/0.15 n with 64/0.35 p: 0.22 kohm at vcm at ss_cold; in series with the
 * gate their noise adds to the pair's (4kT R against about 4kT/gm1)
 XSgip gp azgb inp vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSgipp gp azg inp vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -144,7 +144,9 @@ XCxp1 ap vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCxp2 ap vssa sky130_fd_pr__cap_mim_m3_2 w=27.4 l=27.4
 XCxn1 an vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCxn2 an vssa sky130_fd_pr__cap_mim_m3_2 w=27.4 l=27.4
-* AZ switches, low-Vt transmission gates at mid-rail, matched so injection is common mode
+* AZ switches, low-Vt transmission gates at mid-rail (4.5 kohm at ss_cold: with Caux a pole
+* near 12 MHz, far above the AZ loop's 1 to 2 MHz crossover), matched so injection is
+* common mode
 XSazpn ap az outn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSazpp ap azb outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSaznn an az outp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -158,10 +160,10 @@ XCsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCrp rap rbp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 XCrn ran rbn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-* refresh switches 2/0.15 n, 2/0.35 p (about 2 kohm): in ph2 the refresh caps take a
+* refresh switches 2/0.15 n, 2/0.35 p (a few kohm): in ph2 the refresh caps take a
 * differential charge Cr*vout from the outputs; through minimum switches (~10 kohm)
 * that charge flowed for ~15 ns and DUMP settled late (a 1 V DUMP kept 0.18 % at
-* 55 ns, 0.06 % with the clocks stopped); at 2 kohm it flows within a few ns
+* 55 ns, 0.06 % with the clocks stopped); now it flows within a few ns
 XS1ap rap p1 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1app rap p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1bp rbp p1 vbref vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -181,13 +183,13 @@ XSpopp outp pdb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0
 XSpon outn pd vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSponp outn pdb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- compensation: 1.2 pF a side behind 0.9 kohm (res_generic_po, 48 ohm/sq). With Cs
+* ---- compensation: 1.3 pF a side behind 0.9 kohm (res_generic_po, 48 ohm/sq). With Cs
 * (a ground for the differential signal) Cc sets the hold-feedback crossover (the
-* lightest load) below the folding-node pole; Rz puts a zero near 150 MHz, which gave
-* the hold loop about 10 deg at ss_cold and let Cc shrink from 2 pF, so DUMP settles
-* sooner. A smaller Cc also shortens tau_a (Cc loads the outputs in AZ too).
-XCcp ccp vssa sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-XCcn ccn vssa sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+* lightest load) below the folding-node pole; Rz puts a zero near 140 MHz, which gave
+* the hold loop about 10 deg at ss_cold and let Cc shrink from 2 to 1.3 pF, so DUMP
+* settles sooner. A smaller Cc also shortens tau_a (Cc loads the outputs in AZ too).
+XCcp ccp vssa sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+XCcn ccn vssa sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 XRzp outp ccp sky130_fd_pr__res_generic_po w=1 l=18.75
 XRzn outn ccn sky130_fd_pr__res_generic_po w=1 l=18.75
 

@@ -154,3 +154,75 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Fix: codes rounded with floor(x + 0.5) and each code pin read as a bit against half the
   supply (an MSB 0.1 mV below the rail had read as 2048.875), v(vdda) and v(vcm) saved,
   the transient run to 14.65 us. Each control section was first tried on a saved raw file.
+
+## OTA (integrator), second cut: auxiliary-pair auto-zero, heavier core
+
+### 2026-12-22: top sources at Vsd 0.15 V have no output resistance
+- Seen: scratch DC runs at tt, PMOS top sources of 400 to 800 um / 1 to 2 at 390 uA
+  with Vsd 0.15 V: Vdsat 0.12 to 0.24 V, ro 0.7 to 3 kohm (gm*ro 2 to 15).
+- Cause: at these currents sky130's PMOS is in moderate inversion; 0.15 V is at or
+  below Vdsat, so the device is at the edge of triode.
+- Fix: top sources 800 um / 1 at Vsd about 0.25 V (ro 230 kohm a 100 um copy at ss_hot),
+  the PMOS cascode keeps 0.25 V at a 1.2 V output at 1.71 V; bottom sources at about
+  0.3 V, where the NMOS side has room (ota_ac, every corner, below).
+
+### 2026-12-22: auto-zero residue above budget with a fast AZ loop
+- Seen: ota_noise at tt, az_inband_uv 46 with the aux pair 5/0.5 and 2 pF caps
+  (tau_a 17 ns, gm1/gm_aux 14); 36 uV at ff_hot with tau_a 49 ns (aux 1/0.5, 3 pF).
+- Cause: the OTA's own noise in the AZ loop's bandwidth dominates, and its
+  input-referred thermal density is about 5 times 4kT/gm1 (gamma_eff 4.3 to 5.5 from
+  .noise: the kit's thermal noise, the folded branches' current sources and the gate
+  switches); the hand formula agrees with .noise within 1.5 uV.
+- Fix: aux pair 1/1 (gm1/gm_aux about 40), Caux 3 pF stacked MIM, so tau_a is 80 to
+  125 ns; each OTA of the bench fed by a bias block at the corner: az_inband_uv 24.0,
+  21.1, 24.1, 27.2 at tt, ss_cold, ss_hot, ff_hot (ota_noise). The plan's quarter-window
+  tau_a (29 ns) is not kept; the wake's 4 clocks with az closed cover the slower loop
+  (ota_wake at tt, 5 samples: az_missing_mv at most 0.075).
+
+### 2026-12-22: gain at swing below 70 dB at ss_hot
+- Seen: ota_ac at ss_hot, gain_swing_db 66.6 (pair 200/0.5, cascode branch 150 uA).
+- Cause: the pair's ro (30 kohm a side at L = 0.5) loaded the folding node as much as the
+  top sources; at 105 C the replica's triode drops rose (top Vsd 0.30 to 0.35 V, bottom
+  Vds 0.38 V), squeezing the cascodes at the 1.2 V and 0.6 V outputs (gm*ro 33 to 45).
+- Fix: pair L = 1; replica drops retuned (MPcp2 2.8/1, MNcn2 0.75/1); cascode branch
+  150 to 110 uA (output resistance goes as 1/I^2): 70.1 dB at ss_hot, 72.9 to 73.3
+  elsewhere (ota_ac). Tried and dropped: pair L = 2 (gm1 2.0 mS, 67.6 dB) and 1000 um
+  top sources (+0.1 dB, -1 deg). Still 3 to 6 dB under the 76 dB budget (open).
+
+### 2026-12-22: hold margin fell with the lighter cascode branch
+- Seen: ota_ac at ss_cold, pm_hold_deg 54.6 (Cc 0.8 pF, cascode branch 110 uA).
+- Cause: the folding-node pole follows the cascodes' gm; 2 pF of Cc gave 62.3 deg but
+  slowed DUMP.
+- Fix: Cc 1.3 pF behind a 0.9 kohm res_generic_po (a zero near 140 MHz): 65.5 deg at
+  ss_cold, 69 to 70 deg elsewhere (ota_ac).
+
+### 2026-12-22: DUMP settled late behind the CMFB refresh
+- Seen: ota_wake at tt, the 1 V DUMP kept 1786 ppm of its charge 55 ns after closing
+  (1371 to 2071 ppm over the 5 samples); 609 ppm with the CMFB clocks stopped (scratch
+  copy of the same deck).
+- Cause: in ph2 the refresh caps take a differential charge from the outputs through
+  minimum switches (about 15 ns); behind that, the two 1 kohm DUMP switches with the
+  DAC cap (4 ns) in series with the OTA's closed loop (4 ns).
+- Fix, partial: refresh switches 2 um (917 ppm), Cc 1.3 pF with Rz (353 to 669 ppm over
+  the samples; the 31 mV step 309 to 480 ppm, difference 64 to 360 ppm against the 500
+  of review finding R21). The 100 ppm aim is still open: slew is 16 to 19 V/us a side,
+  not 30, since the cascode branch (110 uA) limits the output current.
+
+### 2026-12-22: bench slips of the new decks (not of the circuit)
+- Seen: a DUMP transient in ota_ac stopped at its first time point ("timestep too
+  small"), and ran for minutes once past it; ota_noise printed no figures.
+- Cause: the 1e15 H inductors that give the ac instances their operating point, and the
+  open-loop instances drifting in a transient; in ota_noise, vectors made in one plot are
+  not seen from the next, `meas` does not run on noise plots and the noise plots are
+  not named noise1/noise2 after earlier analyses.
+- Fix: the DUMP transient moved to ota_wake with 1 Gohm DC paths; ota_noise carries
+  scalars as variables, reads the white floor by index and uses `setplot previous`.
+
+### 2026-12-22: output CM after the power-down release (open)
+- Seen: ota_wake at tt (scratch copy, sample 1, netlist of the first commit of this cut):
+  the output CM at 1.21 V 50 ns after pd falls, 32 mV above its final value (0.892 V)
+  at the end of the first AZ window, 5 mV above it 0.6 us later.
+- Probable cause: at the release the folding nodes, cut from the top sources in
+  power-down, take a charge burst that lands on the outputs, and the SC refresh mends
+  the sense caps' charge over several clocks. Not traced further.
+- Fix: open; the converter's cm_dev row and its wake bench will show what it costs.
