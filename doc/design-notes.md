@@ -226,3 +226,16 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   power-down, take a charge burst that lands on the outputs, and the SC refresh mends
   the sense caps' charge over several clocks. Not traced further.
 - Fix: open; the converter's cm_dev row and its wake bench will show what it costs.
+
+### 2026-12-22: slew and DUMP settling at the slow corners (open)
+- Seen: ota_wake, 5 samples each, ib from the bias block: slew 9.2 to 11.8 V/us a side
+  at ss_cold (ib 5.9 to 7.0 uA), 14.5 to 16.3 at ss_hot, 16.2 to 18.6 at tt, 23.4 to 25.2
+  at ff_hot; the 1 V DUMP keeps 1020 to 41202 ppm of its charge 55 ns after closing at
+  ss_cold, 2309 to 2860 at ss_hot, 369 to 701 at tt, about 213 at ff_hot; az_missing_mv
+  reaches 0.103 at ss_cold and 0.131 at ss_hot (its row holds at tt: 0.076).
+- Cause: every current follows ib, which is 35 % low at ss_cold; the cascode branch
+  (110 uA at ib = 10 uA) is below half the tail (150 uA), so on a large step the
+  folding node of the starved side collapses (to about 1.0 V at tt) and must recover;
+  the cascode branch cannot grow without losing the gain at swing (70.1 dB at ss_hot).
+- Fix: open. A gain-boosted PMOS cascode would free the branch current for slew; a bias
+  with a smaller spread over the corners would help all three figures.
