@@ -354,3 +354,32 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   the cascode branch cannot grow without losing the gain at swing (70.1 dB at ss_hot).
 - Fix: open. A gain-boosted PMOS cascode would free the branch current for slew; a bias
   with a smaller spread over the corners would help all three figures.
+
+## Converter: decks and wake, 2026-12-22
+
+### Converter deck: ngspice's XSPICE time-step tolerance kept
+- Seen: convert at tt on the first converter (scratch copies of the deck, one each): with
+  `set xtrtol=7` (the time-step tolerance of circuits without XSPICE devices) and KLU the
+  run took 15 min against 39 min, but the codes moved by up to 5 (225 1063 1560 2046 2050
+  2540 3027 3836 against 225 1067 1558 2047 2049 2538 3027 3831) and err_lsb rose from 0.36
+  to 5.3 LSB; settle_uv read 691 uV against 102 uV.
+- Cause: ngspice lowers trtol from 7 to 1 when a circuit holds XSPICE devices (the bridges
+  and d_cosim); at 7 the truncation-error control lets the charge on the summing nodes
+  drift by more than an LSB over twelve dumps.
+- Fix: none taken; the decks keep ngspice's own choice (trtol 1). KLU alone gave 0.71 LSB
+  (a code one step over a quantisation edge, within the decks' recorded numerical error);
+  a largest step of 2 ns instead of 1 ns gave the reference codes again but saved only
+  6 %, and was not taken. The decks were made cheaper instead: the clock generator's
+  multi-finger kit drivers became own gates (697 to 399 MOSFETs), the code pins lost
+  their kit buffers, KLU.
+
+### Converter: the first code after a wake would carry a settling correction (R22)
+- Seen (plan, from the auxiliary-pair storage's loop time constant of 80 to 130 ns): the
+  OTA, held in power-down until the wake hold ended, would settle its correction only
+  in the first sampling (about 120 ns), leaving part of it missing in the first code.
+- Fix: rtl/adc_ctrl.sv drives a new line, pre, which holds the OTA in power-down (core
+  cut, CMFB preset) through power-down and the first part of the wait and releases it
+  4.5 clocks (562 ns) before the first sampling, with az and azg closed; the logic bench
+  checks the lead at every wake (pre falls >= 4 clocks before smp; with a lead of 2 the
+  check fails, a scratch copy). ota_wake prints the correction still missing at the end
+  of the first auto-zero: 0.014 to 0.076 mV over the five samples at tt (row az_wake).
