@@ -94,7 +94,9 @@ reset
 tran 0.2n 2130n 0 0.5n
 meas tran z0 find v(xcore.a1) at=2124.5n
 meas tran z1 find v(xcore.b1) at=2124.5n
+* each tran makes a new plot, where vectors of the last are not seen: carry zl as a variable
 let zl = z0 - z1
+set zlv = "$&zl"
 alterparam vstep=1.0
 reset
 tran 0.2n 2130n 0 0.5n
@@ -102,7 +104,8 @@ meas tran s0 find v(xcore.a1) at=2068n
 meas tran s1 find v(xcore.b1) at=2068n
 meas tran e0 find v(xcore.a1) at=2124.5n
 meas tran e1 find v(xcore.b1) at=2124.5n
-let left_big = (e0 - e1 - zl)/(s0 - s1)
+let left_big = (e0 - e1 - ($zlv))/(s0 - s1)
+set lbv = "$&left_big"
 alterparam vstep=0.03125
 reset
 tran 0.2n 2130n 0 0.5n
@@ -110,13 +113,13 @@ meas tran t0 find v(xcore.a1) at=2068n
 meas tran t1 find v(xcore.b1) at=2068n
 meas tran f0 find v(xcore.a1) at=2124.5n
 meas tran f1 find v(xcore.b1) at=2124.5n
-let left_small = (f0 - f1 - zl)/(t0 - t1)
-let left_1v_pct = left_big*100
+let left_small = (f0 - f1 - ($zlv))/(t0 - t1)
+let left_1v_pct = ($lbv)*100
 let left_31mv_pct = left_small*100
-let left_diff_pct = abs(left_big - left_small)*100
+let left_diff_pct = abs(($lbv) - left_small)*100
 echo "left_1v_pct = $&left_1v_pct"
 echo "left_31mv_pct = $&left_31mv_pct"
-let zero_uv = zl*1e6
+let zero_uv = ($zlv)*1e6
 echo "left_diff_pct = $&left_diff_pct"
 echo "zero_uv = $&zero_uv"
 .endc

@@ -383,3 +383,24 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   checks the lead at every wake (pre falls >= 4 clocks before smp; with a lead of 2 the
   check fails, a scratch copy). ota_wake prints the correction still missing at the end
   of the first auto-zero: 0.014 to 0.076 mV over the five samples at tt (row az_wake).
+
+### OTA: folding branches above the half tail (an attempt, not in this converter)
+- Seen: slew 9 to 25 V/us a side and a 1 V DUMP leaving 0.1 to 4 % of its charge at
+  ss_cold (ota_wake, five samples; the OTA of this converter, whose cascode branch,
+  110 uA, lies below the half tail, so a full step starves a folding node).
+- Tried (a scratch branch of the OTA, block benches only): cascode branch 190 uA (1.27
+  times the half tail), top sources at L = 2 (eleven 93.6 um units a side), PMOS
+  cascodes L = 0.75, the vbp replica at 40 uA so the first auto-zero after power-down
+  still settles; 1.39 mW at tt. ota_ac met every row at the four corners (gain at swing
+  70.3 dB at ss_hot, pm 61.3 deg at ss_cold), az_inband 21.3 to 26.2 uV, az_wake 0.031 to
+  0.061 mV at tt; dump left_diff_pct 0.0044 tt, 0.343 ss_cold, 0.060 ss_hot, 0.0021
+  ff_hot (0.0015, 0.595, -, - with this converter's OTA); slew still 10.2 to 18.2 V/us.
+- Cause of what is left: the rising output only gets top minus bottom current, the half
+  tail and the aux half (165 uA at ib = 10 uA), and the summing nodes jump 0.26 V a side
+  when DUMP closes, which the OTA then slews out for about 28 ns at ss_hot (scratch
+  waveforms of the dump deck). 30 V/us a side at ss_cold (ib 6.5 uA) in class A needs
+  about 3.7 mW at tt against the 1.5 mW budget.
+- Not taken into this converter: it came after the whole run of the converter had
+  started, and it closes neither slew nor dump_match at the slow corners. What is left:
+  an output stage whose current follows the input (class AB), or a bias with a smaller
+  corner spread than 5.9 to 15.5 uA.
