@@ -8,7 +8,7 @@ reading of the plan (S1 to S4). Each entry gives the failing case, its severity,
 Severity: *high*, a limit of the specification would be missed; *medium*, a budget or the
 margin to a limit; *low*, a weakness of a bench or of the plan's words.
 
-Runs named here: **run A** is ``bash .ci/run`` on a clean clone of commit @COMMIT@
+Runs named here: **run A** is ``bash .ci/run`` on a clean clone of commit f106bb5
 (``make check``: ``signoff run signoff/capcore.toml`` and ``signoff run signoff/adc.toml``,
 whole: the four locked corners tt, ss_cold, ss_hot, ff_hot and the five fixed-seed
 mismatch samples at tt); **sim BENCH CORNER** is one bench at one corner with ``signoff
@@ -17,4 +17,340 @@ sim``; **crossings** is ``make crossings`` (doc/crossings.md). The converter's b
 with the schematics of bias, OTA, comparator and clock generator; the block benches
 simulate schematics. 'Not run yet' gives the reason.
 
-@ROWS@
+R1. The per-dump residue of an OTA offset
+-----------------------------------------
+:Case: Each DUMP leaves C(xp-xn) on the dumped cap, which RST throws away; an OTA offset
+  shifts the threshold between steps (missing codes near major transitions).
+:Severity: high
+:Fix: offset stored at an auxiliary input pair during sampling (R13); the per-dump
+  difference budget is 40 uV.
+:Test or run: convert prints the largest end-of-DUMP xp-xn (dump_dx_uv) with inputs at
+  -0.0004/+0.0006, +/-0.25 and +/-0.5 V; dc_err at every corner and dc_err_mismatch over
+  five samples (run A).
+:Showed: dump_dx_uv 86.9 uV at tt, 125 uV at ff_hot, 164 uV at ss_hot, 13125 uV at ss_cold
+  (run A; at ss_cold the OTA is still slewing when DUMP ends, R21). dc_err 2.11 LSB at tt,
+  2.08 ss_hot, 2.13 ff_hot, 10.96 LSB at ss_cold (open); dc_err_mismatch 3.08 and 3.02 LSB
+  in samples 1 and 4 (open), 1.94 and 2.34 in samples 2 and 3. The offset part is small
+  (az_wake below); what is left is the MSB's weight (R21).
+
+R2. The decision arrives after the rise
+---------------------------------------
+:Case: A selector on the clock alone uses a stale decision or changes lines inside the
+  non-overlap.
+:Severity: high
+:Fix: both candidate line sets from the selector; the latched q picks one in clkgen's
+  cells, gated by DUMP.
+:Test or run: clkgen_tb at every corner (q_to_drive_ns, q_margin_ns, overlaps with the
+  lines moving 0.05 to 0.25 ns after the rise); logic bench (decisions toggling every step).
+:Showed: q to the new DUMP drive 0.24 to 0.42 ns, margin to DUMP 23.1 ns or more (sim
+  clkgen_tb at each corner, before the drivers became own gates; the own gates moved no
+  figure by more than 0.3 ns); overlap_errors 0 at every corner (run A); logic bench
+  133008 steps, 0 differ from the rule.
+
+R3. A loop that picks t(1) alone runs away
+------------------------------------------
+:Case: The conversion's error has the sign of p(1) t(1); a second-order loop that only
+  picks t(1) runs away for negative inputs and near a -3 dBFS sine's peaks.
+:Severity: high
+:Fix: every step steers the eq. 1 estimate toward T = -(I2 + I1); t(1) = p(1) sign(T).
+:Test or run: logic bench: a negative DC input and a -3 dBFS sine, 3000 conversions each,
+  loop states bounded; the error spectrum and the model's SNDR.
+:Showed: \|I1\| <= 4426, \|I2\| <= 4034 (units alpha FS/4096) on the sine, failures 0
+  (run A). Not run yet: the error spectrum and the model's shaped and unshaped SNDR, as
+  the model is not built (signoff/pending).
+
+R4. agree compares unlike models
+--------------------------------
+:Case: A noisy model with alpha inflated to 0.1 % against a noiseless circuit diverges in
+  t(1) and differs by 2 to 3 LSB while both are right.
+:Severity: medium
+:Fix: for the agreement the measured signed alpha, noise off, the same loop reset; the
+  convert bench runs the model on its own 8 inputs (convert.agree_lsb).
+:Test or run: model_agree at every corner.
+:Showed: not run yet: the model is not built (signoff/pending, model_agree).
+
+R5. Phase margin only in DUMP feedback
+--------------------------------------
+:Case: Hold and auto-zero feedback have 2 to 4 times the crossover of DUMP feedback.
+:Severity: high
+:Fix: ota_ac measures DUMP, hold and the auxiliary pair's AZ loop; pm_deg is the lowest;
+  1.3 pF behind 0.9 kohm on each output.
+:Test or run: ota_ac at every corner (run A).
+:Showed: pm_deg 70.2 (tt), 65.5 (ss_cold, hold), 70.4 (ss_hot), 70.6 (ff_hot) deg; the AZ
+  loop 85.6 to 89.3 deg, DUMP 76.8 to 79.4 deg; cm_pm_deg 94.3 to 99.0 deg (run A, ota_ac,
+  sch).
+
+R6. Standard-Vt switches at mid-rail
+------------------------------------
+:Case: A standard-Vt pair is 106 kohm at 0.9 V at ss_cold.
+:Severity: high
+:Fix: low-Vt transmission gates, sized for the 2 pF / 8 pF core.
+:Test or run: switches (on the extracted core) at every corner: rows sw_ron_vcm,
+  sw_ron_mid, sw_ron_range (<= 1 kohm) and sw_ron_samp (<= 1.6 kohm).
+:Showed: DUMP/RST gate at vcm 183 (tt), 614 (ss_cold), 372 (ss_hot), 130 (ff_hot) ohm;
+  worst over 0.35 to 1.45 V 689 ohm at ss_cold; sampling path 352 to 751 ohm (run A,
+  switches on the extracted core). Crossings: 459 and 516 ohm worst (doc/crossings.md).
+
+R7. Wake at ss_cold
+-------------------
+:Case: Mirror lines parked on a rail in power-down slew back too late.
+:Severity: high
+:Fix: series power-down switches, no parked gates; bias lines settle <= 0.6 us.
+:Test or run: wake at every corner, pd released 2 ns after a rise; bias_wake.
+:Showed: wake_time 1.317 (ff_hot) to 1.322 us (ss_cold); bias lines settle in 0.115 to
+  0.163 us (run A, wake on the extracted core, bias_wake).
+
+R8. The CMFB's charge after power-down
+--------------------------------------
+:Case: The sense caps hold a wrong charge after a long sleep; the first conversion runs
+  with its output CM 100 mV or more off.
+:Severity: high
+:Fix: CMFB caps preset across vcm and the CMFB reference in power-down; the preset now
+  ends 4.5 clocks before the first sampling (R22), while the CMFB clocks run.
+:Test or run: wake (first conversion's cm_mv, wake_code) at every corner; convert cm_mv.
+:Showed: wake_code 0 LSB at every corner; the first conversion's output CM, read
+  continuously with the DUMP kicks, 37 to 77 mV (wake, reported); convert's cm_mv 4.8 to
+  16.2 mV at tt, ss_hot and ff_hot and 87.9 mV at ss_cold, where the OTA leaves vcm by 138
+  mV at its release and settles to -21.6 mV (open: cm_dev; run A).
+
+R9. Leakage into a held plate
+-----------------------------
+:Case: A held plate's leakage at ff_hot gives non-binary weights.
+:Severity: medium
+:Fix: low-Vt gates driven beyond the node, L >= 0.3 um facing refn; row sw_leak_plate
+  0.4 nA (the plan's 4 nA tightened after S2).
+:Test or run: switches on the extracted core at ff_hot; dc_err at ff_hot.
+:Showed: a held plate leaks 0.072 nA at ff_hot (run A, switches, extracted core); dc_err
+  2.13 LSB at ff_hot. Crossings: 7.7 nA at ff 1.71 V 105 C, where the refp switch has only
+  0.31 V of gate beyond refp (open, crossing_leak; doc/crossings.md).
+
+R10. DUMP 1 settling before the strobe
+--------------------------------------
+:Case: A strobe at the rise would decide on an unsettled output.
+:Severity: high
+:Fix: strobe about 35 ns into the high half, when the integrator is isolated.
+:Test or run: convert: settle_uv, the change of the differential output over the 10 ns
+  after each strobe, at every corner.
+:Showed: settle_uv 34 (tt), 199 (ss_hot), 40 (ff_hot), 375 uV (ss_cold): at most 0.8 LSB;
+  961 uV in mismatch sample 3 (run A, convert).
+
+R11. The OTA's power against its slew
+-------------------------------------
+:Case: A budget of 0.7 mW contradicts the slew line and the bias spread.
+:Severity: medium
+:Fix: OTA budget 1.5 mW of 2.05 mW; slew >= 30 V/us a side on 5 pF (R21).
+:Test or run: power at tt (convert); slew in ota_wake's DUMP pair.
+:Showed: power 1.23 mW at tt (run A, convert; OTA 0.59 mA, 1.06 mW, ota_ac); slew 9 to 25
+  V/us a side over the corners (ota_wake's DUMP pair, five samples each, sim), below the
+  30 V/us of R21 (open through dump_match and dc_err).
+
+R12. The noise budget at 105 C
+------------------------------
+:Case: The DAC's kT/C carried through every event and the shaped residue leave about 1 dB
+  of margin to 74 dB at 105 C.
+:Severity: high
+:Fix: every term from .noise or kT/C at the corner, in the model.
+:Test or run: model at every corner, each noise term and the SNDR.
+:Showed: not run yet: the model is not built (signoff/pending, model_sndr). The OTA's own
+  terms are printed by ota_noise (R13, R23).
+
+R13. Auto-zero kT/C recurs at all 11 dumps
+------------------------------------------
+:Case: The frozen AZ error recurs at every dump (about 5.5 times); 2 pF series storage
+  left 126 uV in band, and dropping AZ leaves the OTA's flicker.
+:Severity: high
+:Fix: offset stored at an auxiliary pair (gm_aux about gm1/40, 3 pF stacked MIM on each
+  aux gate), the main gates switched to vcm during AZ (R20); the loop's own noise counted
+  (R23).
+:Test or run: ota_noise at every corner (own row az_inband <= 30 uV in band, estimate
+  from .noise of the closed AZ loop, the formula beside it); ota_wake (R22); ota_pm.
+:Showed: az_inband 24.0 (tt), 20.9 (ss_cold), 24.0 (ss_hot), 27.1 uV (ff_hot) against 30,
+  the formula beside it within 1.3 uV (run A, ota_noise, estimates); az_wake 0.014 to
+  0.076 mV over the five samples (run A); ota_pm above. The earlier open item (series
+  storage) is closed.
+
+R14. Gain over the residue swing
+--------------------------------
+:Case: 56 dB at +/-0.3 V a side at ss_hot against a 76 dB budget with no row; the
+  per-dump loss reached 5 mV at ss_cold and dc_err 5.66 LSB there.
+:Severity: high
+:Fix: top sources near 0.25 V of Vsd (800 um at L = 1), replica drops retuned, cascode
+  branch re-biased; own row gain_swing >= 70 dB at every corner; own row dc_err_spare
+  (<= 4.5 LSB: 1.5 LSB to spare to 6).
+:Test or run: ota_ac gain_swing_db at every corner; dump_dx_uv and dc_err (run A).
+:Showed: gain_swing_db 72.9 (tt), 73.3 (ss_cold), 70.1 (ss_hot), 71.9 (ff_hot) dB; gain_db
+  72.7 to 74.5 dB (run A); below the 76 dB budget at every corner. dump_dx_uv 87 to 164 uV
+  except ss_cold (R1); dc_err_spare met at tt, ss_hot, ff_hot, missed at ss_cold (open).
+  Crossings: gain_swing 49.8 dB at ff 1.71 V 105 C (open, crossing_gain_swing).
+
+R15. DAC matching
+-----------------
+:Case: The plan took the kit's MIM mismatch as 0.47 %/sqrt(area); R15 read 2.8 %, which
+  gives 4.3 LSB in a sample against 3.
+:Severity: high
+:Fix: C1 = C2 = 2 pF of four stacked units (cap_mim_m3_1 with cap_mim_m3_2 over it),
+  Ci = 8 pF, two C1/C2 units reversed; 1000 um2 of MIM a DAC cap.
+:Test or run: dc_err_mismatch over five samples (run A); capcore_alpha over the five
+  samples (sim capcore_alpha tt --samples 5).
+:Showed: capcore_alpha over the five samples at tt: -78 to 224 ppm (rms 113 ppm) on the
+  extracted core (sim). The simulated models draw MIM mismatch at 0.47 %/sqrt(um2) a unit,
+  not 2.8 %, so sigma(alpha) is near 0.01 %; dc_err_mismatch still misses in two samples
+  by 0.08 LSB and 0.02 LSB (run A), from the MSB's weight (R21), not from alpha. Which
+  figure the model takes is open (doc/design-notes.md).
+
+R16. The clock generator's RC spread
+------------------------------------
+:Case: RC delays spread 1.6:1 from ff_hot to ss_hot against a 1.42:1 strobe window:
+  SHARE 28.2 ns, strobe-to-DUMP 19 ns, 14 wrong states at ss_hot.
+:Severity: high
+:Fix: the strobe, RST-end and hw3 delays are a res_high_po into a pfet_01v8 gate, whose
+  capacitance falls where the resistor rises (1.21:1, measured against 1.60:1 for MIM);
+  clkgen_tb reads each state between its own pulse's edges.
+:Test or run: clkgen_tb at every corner (run A).
+:Showed: every clk row met at every corner (run A, clkgen_tb): SHARE 35.1 ns or more,
+  strobe 34.8 to 42.5 ns after the rise, strobe to DUMP 25.2 ns or more, 0 wrong states;
+  crossings: strobe to DUMP 19.81 ns at ff 1.89 V 105 C with high passives (open,
+  crossing_strobe).
+
+R17. Matched devices drawn with m=
+----------------------------------
+:Case: Copies made with m share one mismatch draw; the samples misstate every spread.
+:Severity: medium
+:Fix: no m= in any block: one instance of the full width or a few wide repeated
+  instances.
+:Test or run: reading every file in spice/ (no m= left); offset_lsb over the samples (run A);
+  ota_wake's settled correction (the OTA's own offset) over the samples.
+:Showed: no m= in spice/ (grep); offset_lsb -7.66 to +7.35 LSB over the samples (run A,
+  reported); the OTA's own offset 0.09 to 1.17 mV over the samples (ota_wake, sim).
+
+R18. One gain figure in the model
+---------------------------------
+:Case: A model with one OTA gain misses the integrator's distortion over the swing.
+:Severity: medium
+:Fix: the model takes the OTA's static transfer from a DC sweep at the corner.
+:Test or run: model_sfdr, model_sndr and agree at every corner.
+:Showed: not run yet: the model is not built.
+
+R19. Two review tables
+----------------------
+:Case: Two tables in two folders, neither with severity.
+:Severity: low
+:Fix: this one table in doc/, with every finding and case; docs/ is gone, the design
+  notes are doc/design-notes.md.
+:Test or run: reading this table.
+:Showed: one table, R1 to R24 and S1 to S4, each with severity, fix, test and result.
+
+R20. The sampling transient stored by auto-zero
+-----------------------------------------------
+:Case: With the main gates on the summing nodes during AZ the outer plates' slew to vin
+  kicks the summing plates and the AZ loop stores part of the kick: about 2.5 LSB after
+  endpoint removal at tt, 17 LSB at ss_cold.
+:Severity: high
+:Fix: the main gates switched off the summing nodes and held at vcm during AZ (azg,
+  low-Vt gates of 0.22 kohm at ss_cold); clkgen raises azg with az, drops it once smp_cm
+  is confirmed open and closes fb only once azg and smp_in are confirmed open.
+:Test or run: clkgen_tb's order checks at every corner (row clk_order); convert's end
+  inputs at tt and ss_cold (run A). The SMP bench of the plan (stored correction against
+  vin) is not built: the convert bench's end inputs carry the case.
+:Showed: clk_order 0 at every corner: az to smp_cm 2.7 to 6.2 ns, smp_cm to azg 2.5 to 5.2
+  ns, azg to fb 2.5 to 5.4 ns (clkgen_tb, sim at each corner before the own drivers; 0
+  errors in run A); convert's end inputs: codes 239 and 3817 at tt, 238 and 3817 at
+  ss_cold (run A), no sign of a stored kick; the ss_cold DC error is the MSB's weight
+  (R21).
+
+R21. Budgets of the heavier core
+--------------------------------
+:Case: The 2 pF / 8 pF core kept budgets sized for 1 pF / 4 pF: a 5 pF DUMP load, step 1
+  slewing for 17 ns of 55; 12 to 15 LSB with the sign of p(1) at ss_hot.
+:Severity: high
+:Fix: gm1 >= 2 mS at ss_hot; DUMP and RST gates <= 1 kohm at ss_cold; slew >= 30 V/us a
+  side on 5 pF; a DUMP bench.
+:Test or run: dump at every corner (own row dump_match: the 1 V and 31 mV steps leave
+  the same fraction to 1e-4); ota_ac gm1; switches; convert at ss_hot and ss_cold.
+:Showed: gm1 2.29 mS at ss_cold, 2.38 at ss_hot (run A, ota_ac); DUMP/RST gates 689 ohm
+  worst at ss_cold; dump_match 0.0015 % (tt), 0.595 % (ss_cold), 0.0020 % (ss_hot), 0.0028
+  % (ff_hot) (sim dump at each corner); slew 9 to 12 V/us at ss_cold. Open: dump_match and
+  dc_err at ss_cold; an OTA cut with 190 uA folding branches gave 0.343 % there
+  (doc/design-notes.md).
+
+R22. The auto-zero after power-down
+-----------------------------------
+:Case: The aux loop would settle from its preset only in the first sampling: 8 % of the
+  correction missing, 2.3 LSB in the first code.
+:Severity: high
+:Fix: the logic releases the OTA's power-down (pre) 4.5 clocks before the first
+  sampling, with az and azg closed, CMFB preset kept through power-down.
+:Test or run: ota_wake over the five samples at tt (own row az_wake <= 0.1 mV);
+  logic bench (pre's lead at every wake); wake at every corner.
+:Showed: az_wake 0.014 to 0.076 mV over the five samples at tt (run A); the logic bench
+  checks pre's lead of at least 4 clocks at every wake (failures 0); wake_code 0 LSB at
+  every corner.
+
+R23. The AZ loop's own noise and the per-dump OTA noise
+-------------------------------------------------------
+:Case: The AZ line counted only the aux caps' kT/C; the loop freezes the OTA's noise in
+  its bandwidth, and each dumped cap keeps the OTA's noise at the end of DUMP.
+:Severity: high
+:Fix: the AZ term from .noise of the closed loop (the formula beside it); a per-dump line.
+:Test or run: ota_noise at every corner.
+:Showed: ota_noise, estimates: dump_inband 26.7 to 41.2 uV (budget 22), thermal at the
+  strobe 31.5 to 48.4 uV (budget 17), flicker after AZ 3.3 to 4.2 uV, az_inband as R13
+  (sim at each corner). The OTA's white noise is about 5 times 4kT/gm1 in the kit's
+  models; the budget's lines for the OTA are exceeded, and the model's total at 105 C
+  waits for the model.
+
+R24. The sampling time constant on 8 pF
+---------------------------------------
+:Case: 1.2 to 1.35 kohm gates and a 100 ohm source on 8 pF: tau 20 ns, the sampled
+  difference 0.3 % short in 120 ns.
+:Severity: high
+:Fix: source, input gate and smp_cm together <= 1.6 kohm at ss_cold (24/0.15 n with
+  48/0.35 p low-Vt gates).
+:Test or run: switches, row sw_ron_samp, at every corner; convert's end inputs at
+  ss_cold; the model's sampler gain waits for the model.
+:Showed: sampling path 751 ohm at ss_cold, 352 at tt (run A, switches); tracking tau about
+  6 ns on 8 pF; convert's end inputs at ss_cold: codes 238 and 3817 against 239 and 3817
+  at tt (run A).
+
+S1. Auto-zero noise recurs at every dump
+----------------------------------------
+:Case: The kT/C error frozen on the auto-zero storage is an offset for the whole
+  conversion; every DUMP leaves C times it on the dumped cap, so the 11 dumps add it up
+  (about 5.5 times), new at every conversion.
+:Severity: high
+:Fix: as R13 (the aux pair), the model to apply it at every dump (model/README.md).
+:Test or run: ota_noise, own row az_inband, at every corner.
+:Showed: as R13: az_inband 20.9 to 27.1 uV at the four corners (run A, estimate).
+
+S2. Leakage into a held DAC plate sets an in-band error
+-------------------------------------------------------
+:Case: A drooping plate makes every later step's weight wrong by about the same amount;
+  at 4 nA a plate SNDR falls near 67 dB at ff_hot.
+:Severity: medium
+:Fix: row sw_leak_plate at 0.4 nA; droop a term of the model's budget.
+:Test or run: switches at ff_hot (extracted core).
+:Showed: 0.072 nA a held plate at ff_hot (run A, switches, extracted core); 7.7 nA at the
+  ff 1.71 V 105 C crossing (open, crossing_leak). The in-band figure waits for the model
+  (signoff/pending, droop_inband).
+
+S3. Selector lines and the opening of DUMP start at the same edge
+-----------------------------------------------------------------
+:Case: The still-enabled drives could follow lines that move a fraction of a nanosecond
+  after the rise.
+:Severity: high
+:Fix: every selector line held in a kit latch that opens only once the four DUMP drives
+  are seen low.
+:Test or run: clkgen_tb moves the lines 0.05 to 0.25 ns after the rise (no later than the
+  co-simulation's 0.25 ns) at every corner; the routed logic's own timing waits for the
+  flow.
+:Showed: overlap_errors 0 and logic_errors 0 at every corner (run A). Not run yet: the
+  routed logic's clock-to-output against this window (flow rows, signoff/pending).
+
+S4. A short pd pulse stops the analog blocks but not the logic
+--------------------------------------------------------------
+:Case: A synchroniser can miss a pulse between two edges; the analog blocks lose their
+  state and the logic carries on.
+:Severity: high
+:Fix: adc_ctrl sets power-down asynchronously (pre too) and synchronises only the release.
+:Test or run: logic bench: an 80 ns pulse between two rising edges.
+:Showed: the conversion under way is dropped and the wait restarts; failures 0 (run A).

@@ -41,7 +41,51 @@ Benches are plain ngspice decks in `benches/`.
 
 ## Results
 
-@RESULTS@
+Figures from one whole run, `bash .ci/run` on a clean clone (`make check`: `signoff run`
+on signoff/capcore.toml and on signoff/adc.toml), commit f106bb5, 2026-12-22, at the four
+locked corners (tt 1.8 V 27 C; ss_cold 1.71 V -40 C; ss_hot 1.71 V 105 C; ff_hot 1.89 V
+105 C) and five fixed-seed mismatch samples at tt. Source: **ext** = the converter with the
+extracted capacitor core (C only) and the schematics of the other blocks; **sch** = a block
+bench on schematics; **layout** = the drawn core alone. "open" marks a row on the list of
+open items (signoff/pending). The dump row's figures come from `signoff sim signoff/adc.toml
+dump --corner X` on the same netlists (that run's dump deck printed no figure; fixed since).
+
+| row | limit | tt | worst corner or sample | source, bench |
+|---|---|---|---|---|
+| dc_err_tt, DC error of 8 inputs after endpoint removal | <= 3 LSB at tt | 2.11 LSB | - | ext, convert |
+| dc_err, the same at every corner | <= 6 LSB | 2.11 LSB | 10.96 LSB, ss_cold (open) | ext, convert |
+| dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 2.11 LSB | 10.96 LSB, ss_cold (open) | ext, convert |
+| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 3.08 LSB, sample 1; 3.02, sample 4 (open) | ext, convert |
+| offset, untrimmed (reported) | - | -0.15 LSB | -7.66 LSB, sample 2 | ext, convert |
+| ota_gain, OTA DC gain | >= 70 dB | 74.0 dB | 72.7 dB, ss_hot | sch, ota_ac |
+| gain_swing, at +/-0.3 V a side (own row) | >= 70 dB | 72.9 dB | 70.1 dB, ss_hot | sch, ota_ac |
+| ota_pm, lowest of DUMP, hold and auto-zero loops | >= 60 deg | 70.2 deg | 65.5 deg, ss_cold | sch, ota_ac |
+| ota_cm_pm, CM loop | >= 45 deg | 96.4 deg | 94.3 deg, ff_hot | sch, ota_ac |
+| az_inband, auto-zero residue in band (own row, estimate from .noise) | <= 30 uV | 24.0 uV | 27.1 uV, ff_hot | sch, ota_noise |
+| az_wake, correction missing after the first auto-zero (own row) | <= 0.1 mV | - | 0.076 mV, sample 3 | sch, ota_wake |
+| cm_dev, output CM from vcm through the conversions | <= 20 mV | 11.9 mV | 87.9 mV, ss_cold (open) | ext, convert |
+| dump_match, 1 V against 31 mV DUMP (own row) | <= 0.01 % | 0.0015 % | 0.595 %, ss_cold (open) | ext, dump |
+| cmp_noise, comparator input noise (estimate from .noise) | <= 150 uV | 71 uV | 88 uV, ff_hot | sch, cmp_noise |
+| wake_time, pd release to the first sampling | <= 1.5 us | 1.319 us | 1.322 us, ss_cold | ext, wake |
+| wake_code, first code against a settled one | <= 2 LSB | 0 LSB | 0 LSB at every corner | ext, wake |
+| bias_startup, bias current after a 100 us ramp | >= 2 uA | 9.6 uA | 6.5 uA, ss_cold | sch, startup |
+| power, converting | <= 2.4 mW at tt | 1.23 mW | - | ext, convert |
+| pd_current, analog blocks in power-down | <= 2 uA at ff_hot | - | 0.014 uA, ff_hot | ext, pd |
+| switches: DUMP/RST Ron, sampling path, held-plate leakage (own rows) | <= 1000 ohm, 1600 ohm, 0.4 nA | 321, 352 ohm | 689, 751 ohm, ss_cold; 0.072 nA, ff_hot | ext, switches |
+| clock generator rows (own: widths, gaps, order, states) | see signoff/adc.toml | met | strobe to DUMP 25.2 ns, ss_hot; gap 1.27 ns, ff_hot | sch, clkgen_tb |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | - | logic (Icarus) |
+| core_alpha, systematic C1/C2 mismatch of the drawn core (own row) | <= 100 ppm | 4.9 ppm | 6.9 ppm, ss_cold | layout, capcore_alpha |
+| the drawn core: DRC (KLayout and Magic), LVS, area | 0, match | 0, match, 26881 um2 | - | layout, signoff/capcore.toml |
+| model_sndr (74 dB), model_agree, flow rows | | not built (open) | | |
+
+The misses at ss_cold share one cause: on the 2 pF / 8 pF core the OTA slews at 9 to 12
+V/us there (its bias current is 6.5 uA against 9.6 at tt), so a 1 V DUMP is not settled
+within its 55 ns and the MSB's weight falls short (doc/design-notes.md). The crossings
+outside the locked corners miss three rows (doc/crossings.md). The mismatch shaping itself
+is in the logic that the convert deck co-simulates (codes with shaping on); its effect on
+SNDR needs long spectra, which wait for the real-number model.
+
+Bench run times: @TIMES@
 
 ## Use
 
