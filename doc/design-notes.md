@@ -404,3 +404,18 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   started, and it closes neither slew nor dump_match at the slow corners. What is left:
   an output stage whose current follows the input (class AB), or a bias with a smaller
   corner spread than 5.9 to 15.5 uA.
+
+### Converter: output CM at ss_cold (open)
+- Seen: convert at ss_cold, run of commit f106bb5 (`bash .ci/run`, extracted core): cm_mv
+  87.9 mV against 20. Read from its waveforms (convert.raw): the output CM from vcm is
+  +190 mV at 0.95 us, just after the OTA leaves power-down, +29 mV at the end of the first
+  sampling (1.44 us), and a steady -21.6 mV from 3 us on; the same reads +42, +0.9 and
+  -8.9 mV at tt, +96, +9.9 and -11.6 mV at ss_hot, -5.6, +0.7 and +3.0 mV at ff_hot.
+- Cause, in part: the CMFB node starts from its preset while the core's currents come up,
+  and the SC CMFB recovers a fraction Cr/(Cs + Cr) a clock, so the first conversion still
+  carries the release's step; the steady offset grows toward the cold corner, which
+  points at charge injection of the CMFB's refresh switches (widened to 2 um for DUMP
+  settling) onto the 0.5 pF refresh caps (a few mV a switch; an estimate, not yet
+  shown by a run).
+- Fix: open (signoff/pending, cm_dev). Next: refresh switches in complementary pairs or
+  dummies, and a preset that tracks the output CM of the running core.
