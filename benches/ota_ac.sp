@@ -1,11 +1,5 @@
 * ota_ac: OTA gain, loop margins in DUMP, hold and auto-zero, CM loop margin, gm1
 *
-* Prints: gain_db (DC differential gain from the pins, outputs at vcm), gain_swing_db
-* (outputs held at vcm +/-0.3 V a side), pm_dump_deg, pm_hold_deg, pm_az_deg, pm_deg
-* (lowest of the three), cm_pm_deg, the crossover frequencies f_*_mhz, the low-frequency
-* loop gains t0_*_db, idd_ma (vdda current of one OTA at ib = 10 uA); with ib from the
-* bias block at the corner: ib_ua and gm1_ms (transconductance, outputs held).
-*
 * Method.
 * - Nodes with no DC path in the converter get one here only for the operating point,
 *   through 1e15 H inductors that are open at every frequency read (>= 10 Hz): the

@@ -1,12 +1,5 @@
 * ota_noise: in-band input-referred noise terms of the OTA at the corner (estimates)
 *
-* Prints (each an estimate from .noise; ngspice has no periodic noise): az_inband_uv (the
-* auto-zero residue in band), az_formula_uv (the hand formula beside it), dump_inband_uv
-* (noise frozen on a dumped cap at the end of DUMP), thermal_inband_uv (the OTA's noise
-* at the strobe, in band), flicker_inband_uv (flicker left after auto-zero, in band),
-* and the quantities they use: gm1_ms, aux_ratio (gm_aux/gm1), gamma_eff, tau_a_ns,
-* caux_pf, az_rms_uv, dump_rms_uv, hold_rms_uv.
-*
 * Method.
 * - A conversion is T = 13 clocks = 1.625 us from one auto-zero to the next. What AZ
 *   stores from slow noise the main pair still has when the value is used, so a noise

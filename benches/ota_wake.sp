@@ -1,17 +1,5 @@
 * ota_wake: the OTA from power-down through its first auto-zero, and a DUMP 1 step
 *
-* Prints: az_missing_mv (the auto-zero correction still missing when the first SMP's
-* AZ window ends, against its settled value, referred to the main input), az_stored_mv
-* and az_settled_mv (the correction then and settled, referred to the main input: the
-* circuit's own offset, nonzero in the mismatch samples), aux_ratio (gm_aux/gm1),
-* idd_pd_ua (vdda current of the OTA in power-down, bias off, 20 to 200 ns), ib_ua (the bias block's
-* ib_ota at the end); from a separate OTA in DUMP feedback: slew_vus (fastest output
-* edge a side), dump_step_v (the differential output step, 0.5 V) and dump_err_ppm (the
-* DAC cap's charge still on it 55 ns after DUMP closes, in ppm of its 1 V charge: the
-* fraction of the step not transferred); dump_small_ppm, the same for a 31.25 mV charge
-* (a late step) on a third OTA, and dump_dx_ppm, the difference of the two fractions
-* (what makes the MSB's weight differ from the others'; review finding R21 allows 500).
-*
 * Method.
 * - Wake, as the top sequences it (clock rises at multiples of 125 ns, ph1 in clk high):
 *   the bias block is released at 212.5 ns; the OTA's pd stays high 600 ns more (the
