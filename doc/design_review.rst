@@ -132,7 +132,7 @@ R10. DUMP 1 settling before the strobe
 :Test or run: convert: settle_uv, the change of the differential output over the 10 ns
   after each strobe, at every corner.
 :Showed: settle_uv 34 (tt), 199 (ss_hot), 40 (ff_hot), 375 uV (ss_cold): at most 0.8 LSB;
-  961 uV in mismatch sample 3 (run A, convert).
+  961 uV in mismatch sample 3 and 1092 uV in sample 5 (run A, convert).
 
 R11. The OTA's power against its slew
 -------------------------------------

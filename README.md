@@ -55,7 +55,7 @@ dump --corner X` on the same netlists (that run's dump deck printed no figure; f
 | dc_err_tt, DC error of 8 inputs after endpoint removal | <= 3 LSB at tt | 2.11 LSB | - | ext, convert |
 | dc_err, the same at every corner | <= 6 LSB | 2.11 LSB | 10.96 LSB, ss_cold (open) | ext, convert |
 | dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 2.11 LSB | 10.96 LSB, ss_cold (open) | ext, convert |
-| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 3.08 LSB, sample 1; 3.02, sample 4 (open) | ext, convert |
+| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 3.11 LSB, sample 5; 3.08, sample 1; 3.02, sample 4 (open) | ext, convert |
 | offset, untrimmed (reported) | - | -0.15 LSB | -7.66 LSB, sample 2 | ext, convert |
 | ota_gain, OTA DC gain | >= 70 dB | 74.0 dB | 72.7 dB, ss_hot | sch, ota_ac |
 | gain_swing, at +/-0.3 V a side (own row) | >= 70 dB | 72.9 dB | 70.1 dB, ss_hot | sch, ota_ac |
