@@ -29,9 +29,9 @@ R1. The per-dump residue of an OTA offset
   five samples (run A).
 :Showed: dump_dx_uv 86.9 uV at tt, 125 uV at ff_hot, 164 uV at ss_hot, 13125 uV at ss_cold
   (run A; at ss_cold the OTA is still slewing when DUMP ends, R21). dc_err 2.11 LSB at tt,
-  2.08 ss_hot, 2.13 ff_hot, 10.96 LSB at ss_cold (open); dc_err_mismatch 3.08 and 3.02 LSB
-  in samples 1 and 4 (open), 1.94 and 2.34 in samples 2 and 3. The offset part is small
-  (az_wake below); what is left is the MSB's weight (R21).
+  2.08 ss_hot, 2.13 ff_hot, 10.96 LSB at ss_cold (open); dc_err_mismatch 3.08, 3.02 and
+  3.11 LSB in samples 1, 4 and 5 (open), 1.94 and 2.34 in samples 2 and 3. The offset part
+  is small (az_wake below); what is left is the MSB's weight (R21).
 
 R2. The decision arrives after the rise
 ---------------------------------------
@@ -55,9 +55,9 @@ R3. A loop that picks t(1) alone runs away
 :Fix: every step steers the eq. 1 estimate toward T = -(I2 + I1); t(1) = p(1) sign(T).
 :Test or run: logic bench: a negative DC input and a -3 dBFS sine, 3000 conversions each,
   loop states bounded; the error spectrum and the model's SNDR.
-:Showed: \|I1\| <= 4426, \|I2\| <= 4034 (units alpha FS/4096) on the sine, failures 0
-  (run A). Not run yet: the error spectrum and the model's shaped and unshaped SNDR, as
-  the model is not built (signoff/pending).
+:Showed: \|I1\| <= 4426, \|I2\| <= 4034 (units alpha FS/4096) on the sine, failures 0 (run
+  A). Not run yet: the error spectrum and the model's shaped and unshaped SNDR, as the
+  model is not built (signoff/pending).
 
 R4. agree compares unlike models
 --------------------------------
@@ -194,9 +194,9 @@ R15. DAC matching
   samples (sim capcore_alpha tt --samples 5).
 :Showed: capcore_alpha over the five samples at tt: -78 to 224 ppm (rms 113 ppm) on the
   extracted core (sim). The simulated models draw MIM mismatch at 0.47 %/sqrt(um2) a unit,
-  not 2.8 %, so sigma(alpha) is near 0.01 %; dc_err_mismatch still misses in two samples
-  by 0.08 LSB and 0.02 LSB (run A), from the MSB's weight (R21), not from alpha. Which
-  figure the model takes is open (doc/design-notes.md).
+  not 2.8 %, so sigma(alpha) is near 0.01 %; dc_err_mismatch still misses in three samples
+  by 0.02 to 0.11 LSB (run A), from the MSB's weight (R21), not from alpha. Which figure
+  the model takes is open (doc/design-notes.md).
 
 R16. The clock generator's RC spread
 ------------------------------------
@@ -354,3 +354,4 @@ S4. A short pd pulse stops the analog blocks but not the logic
 :Fix: adc_ctrl sets power-down asynchronously (pre too) and synchronises only the release.
 :Test or run: logic bench: an 80 ns pulse between two rising edges.
 :Showed: the conversion under way is dropped and the wait restarts; failures 0 (run A).
+
