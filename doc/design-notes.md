@@ -270,6 +270,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   gates' port order (input, output, supplies), so their output sat on the VGND pin.
 - Fix: the kit's port order (A VGND VNB VPB VPWR Y) on those three; the op current is
   0.4 nA and clkgen_tb at tt meets every row.
+
 ## OTA (integrator), second cut: auxiliary-pair auto-zero, heavier core
 
 ### 2026-12-22: top sources at Vsd 0.15 V have no output resistance
