@@ -8,7 +8,7 @@ reading of the plan (S1 to S4). Each entry gives the failing case, its severity,
 Severity: *high*, a limit of the specification would be missed; *medium*, a budget or the
 margin to a limit; *low*, a weakness of a bench or of the plan's words.
 
-Runs named here: **run A** is ``bash .ci/run`` on a clean clone of commit f106bb5
+Runs named here: **run A** is ``bash .ci/run`` on a clean clone of commit e2bb567
 (``make check``: ``signoff run signoff/capcore.toml`` and ``signoff run signoff/adc.toml``,
 whole: the four locked corners tt, ss_cold, ss_hot, ff_hot and the five fixed-seed
 mismatch samples at tt); **sim BENCH CORNER** is one bench at one corner with ``signoff
@@ -269,7 +269,7 @@ R21. Budgets of the heavier core
   the same fraction to 1e-4); ota_ac gm1; switches; convert at ss_hot and ss_cold.
 :Showed: gm1 2.29 mS at ss_cold, 2.38 at ss_hot (run A, ota_ac); DUMP/RST gates 689 ohm
   worst at ss_cold; dump_match 0.0015 % (tt), 0.595 % (ss_cold), 0.0020 % (ss_hot), 0.0028
-  % (ff_hot) (sim dump at each corner); slew 9 to 12 V/us at ss_cold. Open: dump_match and
+  % (ff_hot) (run A, dump); slew 9 to 12 V/us at ss_cold. Open: dump_match and
   dc_err at ss_cold; an OTA cut with 190 uA folding branches gave 0.343 % there
   (doc/design-notes.md).
 

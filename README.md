@@ -41,14 +41,16 @@ Benches are plain ngspice decks in `benches/`.
 
 ## Results
 
-Figures from one whole run, `bash .ci/run` on a clean clone (`make check`: `signoff run`
-on signoff/capcore.toml and on signoff/adc.toml), commit f106bb5, 2026-12-22, at the four
+Figures from one whole run, `bash .ci/run` on a clean clone with an empty HOME (`make
+check`: `signoff run` on signoff/capcore.toml, SIGNOFF PASS, and on signoff/adc.toml,
+SIGNOFF OPEN), commit e2bb567, 2026-12-22, at the four
 locked corners (tt 1.8 V 27 C; ss_cold 1.71 V -40 C; ss_hot 1.71 V 105 C; ff_hot 1.89 V
 105 C) and five fixed-seed mismatch samples at tt. Source: **ext** = the converter with the
 extracted capacitor core (C only) and the schematics of the other blocks; **sch** = a block
 bench on schematics; **layout** = the drawn core alone. "open" marks a row on the list of
-open items (signoff/pending). The dump row's figures come from `signoff sim signoff/adc.toml
-dump --corner X` on the same netlists (that run's dump deck printed no figure; fixed since).
+open items (signoff/pending). An earlier whole run on commit f106bb5 (the same netlists)
+gave the same figures to the last digit, but for the dump deck, which printed no figure
+there.
 
 | row | limit | tt | worst corner or sample | source, bench |
 |---|---|---|---|---|
@@ -86,7 +88,11 @@ outside the locked corners miss three rows (doc/crossings.md). The mismatch shap
 is in the logic that the convert deck co-simulates (codes with shaping on); its effect on
 SNDR needs long spectra, which wait for the real-number model.
 
-Bench run times: @TIMES@
+Bench run times (scripts/bench_times.py, the same run, 8 cores, nothing else running):
+convert 28.2 min a run (nine runs), wake 11.7, pd 4.4, clkgen_tb 3.5, the rest under
+2.2; the sum of all runs' times is 320.7 min, against the 90 minutes aimed at (open,
+signoff/pending), and the wall time of the converter's runs 48.6 min; `.ci/run` took about
+55 minutes in all.
 
 ## Use
 
