@@ -69,7 +69,8 @@ module adc_ctrl #(
     assign hold = !run;
 
     // cnt counts WAKE down to 0 and run rises one edge after 0; sampling starts in the low
-    // half after that edge. pre falls at the edge where cnt leaves AZ_LEAD + 1.
+    // half after that edge. pre falls at the edge where cnt steps from AZ_LEAD to
+    // AZ_LEAD - 1, AZ_LEAD edges before run rises.
     always_ff @(posedge clk or posedge asleep) begin
         if (asleep) pre <= 1'b1;
         else        pre <= sync[1] || (!run && cnt > 4'(AZ_LEAD));
