@@ -9,6 +9,7 @@
 * left = ((a1 - b1) at the end of DUMP less that of the third run) over (a1 - b1) before it:
 * a linear integrator leaves the same fraction for both steps, and the difference is the
 * MSB's weight error against the small steps (slew and incomplete settling of 0.5 V).
+* slew_vus: the slower side's fastest output edge in the 1 V DUMP (outp falls, outn rises).
 .param vstep=1.0
 Vdda vdda 0 {vdd}
 Vref_p refp_s 0 {0.9 + vstep/2}
@@ -88,7 +89,7 @@ Rph2 ph2_s ph2 50
 
 .options reltol=1e-4 klu
 .control
-save v(xcore.a1) v(xcore.b1)
+save v(xcore.a1) v(xcore.b1) v(outp) v(outn)
 alterparam vstep=0
 reset
 tran 0.2n 2130n 0 0.5n
@@ -106,6 +107,16 @@ meas tran e0 find v(xcore.a1) at=2124.5n
 meas tran e1 find v(xcore.b1) at=2124.5n
 let left_big = (e0 - e1 - ($zlv))/(s0 - s1)
 set lbv = "$&left_big"
+let dvp = deriv(v(outp))
+let dvn = deriv(v(outn))
+meas tran srp min dvp from=2070n to=2110n
+meas tran srn max dvn from=2070n to=2110n
+let slew = -srp
+if srn < slew
+  let slew = srn
+end
+let slew_vus = slew/1e6
+set slv = "$&slew_vus"
 alterparam vstep=0.03125
 reset
 tran 0.2n 2130n 0 0.5n
@@ -122,5 +133,6 @@ echo "left_31mv_pct = $&left_31mv_pct"
 let zero_uv = ($zlv)*1e6
 echo "left_diff_pct = $&left_diff_pct"
 echo "zero_uv = $&zero_uv"
+echo "slew_vus = $slv"
 .endc
 .end

@@ -1,4 +1,4 @@
-* ota_wake: the OTA from power-down through its first auto-zero, and a DUMP 1 step
+* ota_wake: the OTA from power-down through its first auto-zero
 *
 * Method.
 * - Wake, as the top sequences it (clock rises at multiples of 125 ns, ph1 in clk high):
@@ -16,15 +16,8 @@
 *   with its outputs held (gm ratios do not depend on the samples' mismatch).
 * - Bench switches are kit low-Vt transmission gates (6/0.15 n, 12/0.35 p) driven from
 *   the supply through 50 ohm with 1 ns edges.
-* - DUMP 1: a second OTA, ib from a second bias block, Ci 8 pF a side, 0.5 pF per summing
-*   node, 30 fF comparator load, the CMFB clocked; at 313 ns, as ph2 closes (DUMP and
-*   ph2 both fill clk low), the 2 pF DAC cap, charged to 1 V, closes across the summing
-*   nodes through two 1 kohm plate switches (the DUMP budget) with a 1 ns edge (a 1 V
-*   source stepping in series with the cap). What the cap keeps at the end of DUMP is
-*   C times the voltage across its plates' switches and itself, v(sdp) - v(sdn), read
-*   55 ns after it closes. The output step is read against the output in the next
-*   clk-high half (ph1), away from the refresh caps' kick in ph2. Nodes without a DC
-*   path in the converter get one through 1 Gohm for the operating point.
+* - Nodes without a DC path in the converter get one through 1 Gohm for the operating
+*   point.
 
 .options klu reltol=1e-4
 
@@ -104,46 +97,7 @@ Vax1 xr.ap vcm dc 0 ac 0
 Vax2 xr.an vcm dc 0 ac 0
 Rrc xr.vbref xr.cmfb 1g
 
-* ---- DUMP 1: second bias block, DUMP loads, the DAC cap's 1 V stepping in at 313 ns
-Xbias2 vdda 0 lo ibs ibt bias
-Xs vdda 0 lo ibs ssp ssn sop son vcm lo lo ph1 ph2 ota
-XCis1 son ssp cint
-XCis2 sop ssn cint
-Cps1 ssp 0 0.5p
-Cps2 ssn 0 0.5p
-Cls1 sop 0 30f
-Cls2 son 0 30f
-Rss1 ssp sdp 1k
-Vstep sdp sdq pwl(0 0 313n 0 314n 1)
-XCdacs sdq sdn cdac
-Rss2 sdn ssn 1k
-Rls1 ssp vcm 1g
-Rls2 ssn vcm 1g
-Rxa xs.ap son 1g
-Rxb xs.an sop 1g
-Ecs css 0 vol='0.5*(v(sop)+v(son))+v(xs.vbref)-v(vcm)'
-Rcs css xs.cmfb 1g
-
-* ---- a late, small DUMP (31.25 mV on the DAC cap) on a third OTA, alike otherwise
-Xt vdda 0 lo ibt tsp tsn top ton vcm lo lo ph1 ph2 ota
-XCit1 ton tsp cint
-XCit2 top tsn cint
-Cpt1 tsp 0 0.5p
-Cpt2 tsn 0 0.5p
-Clt1 top 0 30f
-Clt2 ton 0 30f
-Rst1 tsp tdp 1k
-Vstept tdp tdq pwl(0 0 313n 0 314n 31.25m)
-XCdact tdq tdn cdac
-Rst2 tdn tsn 1k
-Rlt1 tsp vcm 1g
-Rlt2 tsn vcm 1g
-Rxc xt.ap ton 1g
-Rxd xt.an top 1g
-Ect cst 0 vol='0.5*(v(top)+v(ton))+v(xt.vbref)-v(vcm)'
-Rct cst xt.cmfb 1g
-
-.save v(xw.ap) v(xw.an) v(sop) v(son) v(sdp) v(sdn) v(tdp) v(tdn) i(vddw) i(vibw) i(vro1) i(vro2)
+.save v(xw.ap) v(xw.an) i(vddw) i(vibw) i(vro1) i(vro2)
 
 .control
 op
@@ -177,25 +131,6 @@ meas tran ipd avg iw from=20n to=200n
 let idd_pd_ua = 1e6*ipd
 meas tran ibe find i(vibw) at=2677n
 let ib_ua = 1e6*ibe
-let vod = v(sop)-v(son)
-let dvp = deriv(v(sop))
-let dvn = deriv(v(son))
-let vleft = v(sdp)-v(sdn)
-meas tran vo0 find vod at=310n
-meas tran vl55 find vleft at=369n
-let vlt = v(tdp)-v(tdn)
-meas tran vt55 find vlt at=369n
-meas tran vofin find vod at=410n
-meas tran srp max dvp from=313n to=353n
-meas tran srn min dvn from=313n to=353n
-let slew_vus = srp/1e6
-if -srn/1e6 < slew_vus
-  let slew_vus = -srn/1e6
-end
-let dump_step_v = vofin-vo0
-let dump_err_ppm = 1e6*abs(vl55)
-let dump_small_ppm = 1e6*abs(vt55)/0.03125
-let dump_dx_ppm = abs(dump_err_ppm-dump_small_ppm)
 echo "aux_ratio = $aux_ratio"
 echo "az_stored_mv = $&az_stored_mv"
 echo "az_settled_mv = $&az_settled_mv"
@@ -203,10 +138,5 @@ echo "az_missing_mv = $&az_missing_mv"
 echo "az_drift_mv = $&az_drift_mv"
 echo "idd_pd_ua = $&idd_pd_ua"
 echo "ib_ua = $&ib_ua"
-echo "slew_vus = $&slew_vus"
-echo "dump_step_v = $&dump_step_v"
-echo "dump_err_ppm = $&dump_err_ppm"
-echo "dump_small_ppm = $&dump_small_ppm"
-echo "dump_dx_ppm = $&dump_dx_ppm"
 .endc
 .end

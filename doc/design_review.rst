@@ -139,10 +139,12 @@ R11. The OTA's power against its slew
 :Case: A budget of 0.7 mW contradicts the slew line and the bias spread.
 :Severity: medium
 :Fix: OTA budget 1.5 mW of 2.05 mW; slew >= 30 V/us a side on 5 pF (R21).
-:Test or run: power at tt (convert); slew in ota_wake's DUMP pair.
-:Showed: power 1.23 mW at tt (run A, convert; OTA 0.59 mA, 1.06 mW, ota_ac); slew 9 to 25
-  V/us a side over the corners (ota_wake's DUMP pair, five samples each, sim), below the
-  30 V/us of R21 (open through dump_match and dc_err).
+:Test or run: power at tt (convert); slew in the dump bench (slew_vus, the slower
+  output's fastest edge in the 1 V DUMP, on the extracted core).
+:Showed: power 1.23 mW at tt (run A, convert; OTA 0.59 mA, 1.06 mW, ota_ac); slew 18.7
+  (tt), 12.8 (ss_cold), 17.1 (ss_hot), 33.5 V/us (ff_hot) a side (sim dump at each corner,
+  after the whole run; the same netlists), below the 30 V/us of R21 (open through
+  dump_match and dc_err).
 
 R12. The noise budget at 105 C
 ------------------------------
@@ -269,8 +271,8 @@ R21. Budgets of the heavier core
   the same fraction to 1e-4); ota_ac gm1; switches; convert at ss_hot and ss_cold.
 :Showed: gm1 2.29 mS at ss_cold, 2.38 at ss_hot (run A, ota_ac); DUMP/RST gates 689 ohm
   worst at ss_cold; dump_match 0.0015 % (tt), 0.595 % (ss_cold), 0.0020 % (ss_hot), 0.0028
-  % (ff_hot) (run A, dump); slew 9 to 12 V/us at ss_cold. Open: dump_match and
-  dc_err at ss_cold; an OTA cut with 190 uA folding branches gave 0.343 % there
+  % (ff_hot) (run A, dump); slew 9 to 12 V/us at ss_cold. Open: dump_match and dc_err at
+  ss_cold; an OTA cut with 190 uA folding branches gave 0.343 % there
   (doc/design-notes.md).
 
 R22. The auto-zero after power-down
@@ -354,4 +356,5 @@ S4. A short pd pulse stops the analog blocks but not the logic
 :Fix: adc_ctrl sets power-down asynchronously (pre too) and synchronises only the release.
 :Test or run: logic bench: an 80 ns pulse between two rising edges.
 :Showed: the conversion under way is dropped and the wait restarts; failures 0 (run A).
+
 

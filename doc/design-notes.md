@@ -420,3 +420,13 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   shown by a run).
 - Fix: open (signoff/pending, cm_dev). Next: refresh switches in complementary pairs or
   dummies, and a preset that tracks the output CM of the running core.
+
+### Benches: the DUMP question asked twice
+- Seen (reading the benches after the whole run): ota_wake carried two extra OTAs in
+  DUMP feedback with bench capacitors, 1 kohm stand-ins for the core's switches and a
+  controlled source on each CMFB node, to print the fraction a 1 V and a 31 mV DUMP
+  leave, the same question that the dump bench answers on the extracted core.
+- Fix: the pair left ota_wake (its rows unchanged: az_wake 0.014 to 0.076 mV over the
+  five samples at tt, as in the whole run); the dump bench prints slew_vus, the slower
+  output's fastest edge in its 1 V DUMP: 18.7 (tt), 12.8 (ss_cold), 17.1 (ss_hot),
+  33.5 V/us (ff_hot), with dump_match unchanged (sim dump at each corner).
