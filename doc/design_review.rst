@@ -271,7 +271,7 @@ R21. Budgets of the heavier core
   the same fraction to 1e-4); ota_ac gm1; switches; convert at ss_hot and ss_cold.
 :Showed: gm1 2.29 mS at ss_cold, 2.38 at ss_hot (run A, ota_ac); DUMP/RST gates 689 ohm
   worst at ss_cold; dump_match 0.0015 % (tt), 0.595 % (ss_cold), 0.0020 % (ss_hot), 0.0028
-  % (ff_hot) (run A, dump); slew 9 to 12 V/us at ss_cold. Open: dump_match and dc_err at
+  % (ff_hot) (run A, dump); slew 12.8 V/us at ss_cold (dump). Open: dump_match and dc_err at
   ss_cold; an OTA cut with 190 uA folding branches gave 0.343 % there
   (doc/design-notes.md).
 

@@ -80,8 +80,8 @@ there.
 | the drawn core: DRC (KLayout and Magic), LVS, area | 0, match | 0, match, 26881 um2 | - | layout, signoff/capcore.toml |
 | model_sndr (74 dB), model_agree, flow rows | | not built (open) | | |
 
-The DC-error misses at ss_cold share one cause: on the 2 pF / 8 pF core the OTA slews at 9
-to 12 V/us there (its bias current is 6.5 uA against 9.6 at tt), so a 1 V DUMP is not
+The DC-error misses at ss_cold share one cause: on the 2 pF / 8 pF core the OTA slews at 12.8
+V/us there (dump) (its bias current is 6.5 uA against 9.6 at tt), so a 1 V DUMP is not
 settled within its 55 ns and the MSB's weight falls short; the CM miss there comes from the
 OTA's release from power-down and a steady CMFB offset of -21.6 mV (doc/design-notes.md). The crossings
 outside the locked corners miss three rows (doc/crossings.md). The mismatch shaping itself
