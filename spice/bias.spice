@@ -22,8 +22,8 @@ XMswo so pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 
 XMswc sc pd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * --- loop A: PMOS mirror W/L = 20 for a low Vov, L = 1 for matching of the copies
-XMpa pa vgp sa vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMpb pb vgp sb vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMpa pa vgp sa vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMpb pb vgp sb vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * cascodes: same size; Rc * IA (0.14 to 0.26 V) sets every mirror's Vsd above its Vdsat
 XMca vgp vgc pa vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMcb nb vgc pb vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -54,8 +54,8 @@ XMs4 vst pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 * g at Vgs(MB1), the lvt mirror returns IB to MB1. lvt PMOS: their Vsg (0.74 V at
 * ss_cold) leaves MB2 0.3 V of Vds above g at 1.71 V, where a standard-Vt diode (1.2 V)
 * would leave none
-XMpe vgq vgq se vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMpf d1 vgq sf vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMpe vgq vgq se vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMpf d1 vgq sf vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * MB1: W/L = 20 keeps it near weak inversion, Vgs ~ 0.55 V at tt, about -1 mV/K
 XMb1 d1 g vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * MB2: the follower; wide for a small Vgs
@@ -67,11 +67,11 @@ XMpi d1 vgp si vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * --- outputs: a vgp copy (24.2/20 of IA) and a vgq copy (23.2/20 of IB) in parallel,
 * one cascode on vgc at the summed current (W = 40, the density of the reference cascodes)
-XMpoa po vgp so vdda sky130_fd_pr__pfet_01v8 w=12.56 l=1 ad=3.642 as=3.642 pd=25.7 ps=25.7
-XMpob po vgq so vdda sky130_fd_pr__pfet_01v8_lvt w=31.97 l=1 ad=9.271 as=9.271 pd=64.52 ps=64.52
+XMpoa po vgp so vdda sky130_fd_pr__pfet_01v8 w=35.79 l=2 ad=10.3791 as=10.3791 pd=72.16 ps=72.16
+XMpob po vgq so vdda sky130_fd_pr__pfet_01v8_lvt w=53.49 l=2 ad=15.5121 as=15.5121 pd=107.56 ps=107.56
 XMco ib_ota vgc po vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMpca pc vgp sc vdda sky130_fd_pr__pfet_01v8 w=12.56 l=1 ad=3.642 as=3.642 pd=25.7 ps=25.7
-XMpcb pc vgq sc vdda sky130_fd_pr__pfet_01v8_lvt w=31.97 l=1 ad=9.271 as=9.271 pd=64.52 ps=64.52
+XMpca pc vgp sc vdda sky130_fd_pr__pfet_01v8 w=35.79 l=2 ad=10.3791 as=10.3791 pd=72.16 ps=72.16
+XMpcb pc vgq sc vdda sky130_fd_pr__pfet_01v8_lvt w=53.49 l=2 ad=15.5121 as=15.5121 pd=107.56 ps=107.56
 XMcc ib_cmp vgc pc vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * wire load estimates: gate lines 30 fF each, outputs 50 fF each (run to the OTA and
