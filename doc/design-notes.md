@@ -430,3 +430,39 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   five samples at tt, as in the whole run); the dump bench prints slew_vus, the slower
   output's fastest edge in its 1 V DUMP: 18.7 (tt), 12.8 (ss_cold), 17.1 (ss_hot),
   33.5 V/us (ff_hot), with dump_match unchanged (sim dump at each corner).
+
+## Bias reference, flatter current
+
+### 2026-12-22: one beta multiplier spreads 6.5 to 14.7 uA
+- Seen: startup with the moderate-inversion beta multiplier: 6.5 / 9.6 / 14.7 uA at
+  ss_cold / tt / ff_hot; the slow corners pair slow transistors with high resistance.
+- Cause: I ~ 1/(mu*Cox*R^2) doubles R's +/-14 % corner and rises with T through 1/mu.
+- Fix: loop A in weak inversion (IA ~ T/R) plus a CTAT loop B (IB = Vgs/Rb, where the
+  slow corner's higher Vt offsets the high R), summed by parallel copies at each output.
+  Limit seen in scratch DC runs at all eight corners: ss_rc_low and ss_hot differ by R
+  alone, so any sum of 1/R currents keeps their ratio near 1.34 (1.36 here) against the
+  1.38 that the 10.5 to 14.5 uA window allows: about 0.7 % of margin each side.
+
+### 2026-12-22: loop B as a current comparator oscillated
+- Seen: bias_wake at ff_hot, ib_ota swinging 10 to 43 uA with a 0.27 us period; a scratch
+  copy with 1 to 10 pF across or at its high-impedance node still oscillated or took
+  over 1 us to come up.
+- Cause: MB1 fed from loop A compared against the Rb current at a high-impedance node,
+  then an inverter and a mirror: three poles within a loop gain of thousands.
+- Fix: the two-node threshold-referenced loop (MB2 a follower onto g, its mirror back to
+  MB1). Its headroom, Vsg of the diode plus Vgs(MB1) plus MB2's Vds, does not fit 1.71 V
+  with the kit's standard PMOS (1.2 V at ss_cold); pfet_01v8_lvt gives 0.77 V and leaves
+  MB2 0.29 V. bias_wake then settles in 0.11 to 0.17 us at the four corners.
+
+### 2026-12-22: start-up kick stayed on at ss_cold
+- Seen: startup at ss_cold, 6.7 uA with vst at 1.54 V; bias_wake at ss_cold, 9.7 uA.
+- Cause: the weak-inversion pair holds nb at 0.59 V, where the 2/1 sense device Ms2 sinks
+  less than Ms1's pull-up, so the kick kept shunting vgp into nb.
+- Fix: Ms2 10/0.5, the pair's density; vst 4 to 9 mV at all eight corners (scratch DC),
+  startup and bias_wake equal at every corner.
+
+### 2026-12-22: ib_cmp 3 % from ib_ota in a mismatch sample
+- Seen: startup at tt, 5 samples, mirror copies at L = 1: ib_cmp - ib_ota up to 3.0 %.
+- Cause: the weak-inversion copies at 13 to 32 um2 each (gm/Id near 25/V).
+- Fix: every mirror device at L = 2, widths doubled and retuned: at most 1.5 % over the
+  five samples (ib 11.49 to 11.99 uA, sigma 0.19 uA).
