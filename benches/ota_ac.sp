@@ -143,9 +143,9 @@ Cpa2 ain 0 0.5p
 Cla1 aop 0 30f
 Cla2 aon 0 30f
 Xsa1n ara azh aon 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsa1p ara azl aon vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsa1p ara azl aon vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsa2n arb azh aop 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsa2p arb azl aop vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsa2p arb azl aop vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Eca csa 0 vol='0.5*(v(aop)+v(aon))+v(xa.vbref)-v(cma)'
 Lca csa xa.cmfb 1e15
 * break at the aux gates: xa.ap = ara + vt, xa.an = arb - vt

@@ -144,13 +144,15 @@ XCxp1 ap vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCxp2 ap vssa sky130_fd_pr__cap_mim_m3_2 w=27.4 l=27.4
 XCxn1 an vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCxn2 an vssa sky130_fd_pr__cap_mim_m3_2 w=27.4 l=27.4
-* AZ switches, low-Vt transmission gates at mid-rail (4.5 kohm at ss_cold: with Caux a pole
-* near 12 MHz, far above the AZ loop's 1 to 2 MHz crossover), matched so injection is
-* common mode
+* AZ switches, low-Vt transmission gates at mid-rail (with Caux a pole far above the AZ
+* loop's 1 to 2 MHz crossover), matched so injection is common mode. PMOS L = 1, not
+* 0.35: off, its gate is only 0.51 V beyond an output at 1.2 V at 1.71 V, and at ff 105 C
+* the short device leaked enough to close the AZ loop below a few kHz (gain at swing
+* 49.8 dB read at 10 Hz); at L = 1 the storage holds (69.6 dB there, as at L = 2)
 XSazpn ap az outn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSazpp ap azb outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSazpp ap azb outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSaznn an az outp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSaznp an azb outp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSaznp an azb outp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- SC CMFB: sense caps Cs 1.5 pF from each output to cmfb (the controlled bottom
 * gates, 0.6 pF in all); refresh caps Cr = Cs/2 swapped between (vcm, vbref) in ph1 and

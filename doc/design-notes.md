@@ -430,3 +430,44 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   five samples at tt, as in the whole run); the dump bench prints slew_vus, the slower
   output's fastest edge in its 1 V DUMP: 18.7 (tt), 12.8 (ss_cold), 17.1 (ss_hot),
   33.5 V/us (ff_hot), with dump_match unchanged (sim dump at each corner).
+
+## OTA: slow-corner slew and the crossings, 2026-12-22
+
+### 2026-12-22: DUMP at ss_cold: what is missing is current (slew boosters tried, not taken)
+- Seen: dump at ss_cold, 0.595 %. Waveforms of a scratch copy of the dump deck: when DUMP
+  closes the summing nodes jump +/-0.28 V, the pair steers its whole tail (300 uA at
+  ib = 10 uA, 195 uA at the 6.5 uA of ss_cold) into one folding node, whose 275 uA of top
+  current cannot feed it; it collapses to 0.33 V for 40 ns, the falling output slews on
+  its bottom source alone, and the collapsed node recovers only after the input has
+  turned, so the DUMP overshoots (left_1v_pct -0.58 %).
+- Tried in scratch copies of the dump deck (the OTA's netlist with devices added):
+  - cross-coupled PMOS from each folding node to the opposite output (off while the node
+    sits 0.25 V under vdda): 30/0.15 left -0.018 % at ss_cold, but the kit's pfet bin at
+    that size carries a negative Pdibl1 (ngspice warns) and ota_ac read 43.5 dB of gain at
+    ff_hot; 30/0.5 and 60/0.5 turn on too late at ss_cold (-0.48, -0.38 %); 20/0.18
+    -0.074 %; low-Vt 30/0.35 0.006 % at ss_cold, but at ff_hot it conducts in quiescence,
+    and with the output's feed-through to the folding node its gm acts as a negative
+    output conductance (0.51 % left for the 31 mV step at ff_hot).
+  - a class-AB sense pair (20 uA, PMOS diode loads with 1.3x pull-ups: a dead zone with no
+    quiescent current), mirrored 20:1 onto the outputs: the diode nodes must swing about
+    1 V on a few uA, the boost arrived about 20 ns late and overshot (0.59 % at ss_cold,
+    0.12 % at tt).
+- Found: the same deck with an ideal 10.5 uA for ib at ss_cold leaves 0.0014 % (9.6 uA:
+  0.027 %; the bias's 6.5 uA: 0.595 %).
+- Fix taken: a bias whose current holds at the slow corners (bias notes below); the OTA
+  is unchanged in its currents.
+
+### 2026-12-22: gain at swing 49.8 dB at ff 1.71 V 105 C (crossing ff_hot_low)
+- Seen: `signoff sim crossings/crossings.toml ota_ac --corner ff_hot_low`: gain_swing_db
+  49.8, gain_db 72.2 (outputs at vcm); met at ff_hot (1.89 V).
+- Cause: the AZ switches' low-Vt PMOS (4/0.35, gate at vdda) sit between an output at
+  1.2 V and the aux gate; at 1.71 V the gate is only 0.51 V beyond it and the fast, hot
+  device leaks. At 10 Hz, where the bench reads the gain, Caux's 3 pF is 5 Gohm, so a
+  leakage of tens of pA closes the AZ loop (gm_aux = gm1/40) and takes the gain. At the
+  outputs' centre the gate is 0.81 V beyond, and at 1.89 V 0.69 V: no loss there.
+- Fix: PMOS 4/1: 69.6 dB at ff_hot_low (4/2 gave the same 69.6, so the rest is the
+  amplifier's own gain at swing there; PMOS refresh switches at L = 1 moved nothing).
+  ota_ac at the four corners after it: gain_swing 72.9, 73.3, 70.1, 71.9 dB, pm at least
+  65.5 deg, pm_az at least 81.4 deg (tt, ss_cold, ss_hot, ff_hot); ota_noise az_inband
+  23.9, 21.0, 24.0, 27.0 uV; ota_wake at tt over the five samples az_missing 0.014 to
+  0.075 mV. Still 0.4 dB short at ff_hot_low: listed (crossing_gain_swing).
