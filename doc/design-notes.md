@@ -490,7 +490,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
     0.12 % at tt).
 - Found: the same deck with an ideal 10.5 uA for ib at ss_cold leaves 0.0014 % (9.6 uA:
   0.027 %; the bias's 6.5 uA: 0.595 %).
-- Fix taken: a bias whose current holds at the slow corners (bias notes below); the OTA
+- Fix taken: a bias whose current holds at the slow corners (the bias reference's notes); the OTA
   is unchanged in its currents.
 
 ### 2026-12-22: gain at swing 49.8 dB at ff 1.71 V 105 C (crossing ff_hot_low)
