@@ -29,7 +29,7 @@
 * - Nodes with no DC path get one for the operating point through 1e15 H inductors, open
 *   at every frequency read (>= 1 Hz), as in the ac bench; the CMFB node goes to its
 *   steady state cmset = Vocm + vbref - vcm. Each OTA's ib comes from a bias block at
-*   the corner (the converter's 5 to 15 uA), since gm1 and with it every term follows it.
+*   the corner (10.6 to 13.5 uA over the locked corners), since gm1 and every term follow it.
 
 * ---- load cells: one stacked MIM unit, Ci (16 units), DAC cap (4 units)
 .subckt cunit a b
