@@ -93,8 +93,8 @@ def via(kind, x1, y1, x2, y2, t=ID):
 # width w, length l; the diffusion's lower left corner at (x0, y0) in the column's frame.
 # Orientation "n": gate bar below, source/drain strips 0, 2, 4 ... (terminal A) joined by a
 # metal1 bar above the device, strips 1, 3 ... (terminal B) by one below. "p" is the same
-# flipped upside down (gate bar above, A below). Implants, the low-Vt mark and, for "p",
-# the n-well (drawn for the whole row by the caller) complete it.
+# flipped upside down (gate bar above, A below). Implants, the low-Vt mark (for a low-Vt
+# device) and, for "p", the n-well (drawn for the whole row by the caller) complete it.
 SD = 0.30  # width of a source/drain region
 
 
@@ -102,7 +102,7 @@ def fet_width(l, nf):
     return nf * l + (nf + 1) * SD
 
 
-def fet(kind, x0, y0, w, l, nf, t, xa, xb):
+def fet(kind, x0, y0, w, l, nf, t, xa, xb, lvt=True):
     """Draws one FET; xa / xb are the x of the A and B lines of the column (metal2).
     Returns the y ranges of the A bar and the B bar, and the gate pad's centre."""
     wd = fet_width(l, nf)
@@ -151,7 +151,8 @@ def fet(kind, x0, y0, w, l, nf, t, xa, xb):
     b("met1", min(first_b, xb - 0.2), y0 - 1.05, max(xb + 0.2, first_b + 0.3), y0 - 0.65)
     # implants and the low-Vt mark
     b("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x0 + wd + 0.125, y0 + w + 0.125)
-    b("lvtn", x0 - 0.25, y0 - 0.25, x0 + wd + 0.25, y0 + w + 0.25)
+    if lvt:
+        b("lvtn", x0 - 0.25, y0 - 0.25, x0 + wd + 0.25, y0 + w + 0.25)
     ya = sorted((yy(y0 + w + 0.3), yy(y0 + w + 0.7)))
     yb = sorted((yy(y0 - 1.05), yy(y0 - 0.65)))
     return ya, yb, (x0 - 0.825, yy(y0 - 0.355))
@@ -173,12 +174,14 @@ SIG0 = PTRK0 + len(NCTRL) * TRK_P + 1.0   # first signal-channel track
 SIG_P = 0.8
 SIG = ["refn", "refp", "xn", "xp", "vcm", "bb", "aa", "oo", "la1", "la2", "lb1", "lb2"]
 
-# kinds: (n w, n l, n fingers, p w, p l, p fingers); None for an absent device
+# kinds: ((n w, n l, n fingers), (p w, p l, p fingers[, "std"])); None for an absent
+# device; every device low-Vt unless marked "std"
 TGS = ((WN, 0.15, 4), (WN, 0.35, 8))
 TG = ((WN, 0.15, 2), (WN, 0.35, 4))
-TGH = ((WN, 0.15, 1), (WN, 0.35, 2))   # half of a SHARE gate; the other half is its mirror
+TGP = ((WN, 0.15, 6), (WN, 0.55, 6))    # the gates on the DAC plates (capcore_tgp)
+TGH = ((WN, 0.15, 3), (WN, 0.55, 3))    # half of a SHARE gate; the other half is its mirror
 REFN = ((4.0, 0.30, 2), None)
-REFP = (None, (4.0, 0.35, 4))
+REFP = (None, (5.5, 0.18, 5, "std"))
 # left half, from the outside in: name, kind, A net, B net, gate track, control nets
 LEFT = [
     ("in_n", TGS, "on", "vinn", "smp_in", ("smp_in", "smp_in_b")),
@@ -186,12 +189,12 @@ LEFT = [
     ("cm_p", TGS, "xp", "vcm", "smp_cm", ("smp_cm", "smp_cm_b")),
     ("refn_b1", REFN, "b1", "refn", "ref", ("ref", None)),
     ("refp_a1", REFP, "a1", "refp", "ref", (None, "ref_b")),
-    ("rst_a1", TG, "a1", "vcm", "rst", ("rst1", "rst1_b")),
-    ("rst_b1", TG, "b1", "vcm", "rst", ("rst1", "rst1_b")),
-    ("dp1_a", TG, "a1", "xn", "dpA", ("dp1", "dp1_b")),
-    ("dm1_a", TG, "a1", "xp", "dmA", ("dm1", "dm1_b")),
-    ("dp1_b", TG, "b1", "xp", "dpA", ("dp1", "dp1_b")),
-    ("dm1_b", TG, "b1", "xn", "dmA", ("dm1", "dm1_b")),
+    ("rst_a1", TGP, "a1", "vcm", "rst", ("rst1", "rst1_b")),
+    ("rst_b1", TGP, "b1", "vcm", "rst", ("rst1", "rst1_b")),
+    ("dp1_a", TGP, "a1", "xn", "dpA", ("dp1", "dp1_b")),
+    ("dm1_a", TGP, "a1", "xp", "dmA", ("dm1", "dm1_b")),
+    ("dp1_b", TGP, "b1", "xp", "dpA", ("dp1", "dp1_b")),
+    ("dm1_b", TGP, "b1", "xn", "dmA", ("dm1", "dm1_b")),
     ("sh_b", TGH, "b1", "b2", "share", ("share", "share_b")),
     ("sh_a", TGH, "a1", "a2", "share", ("share", "share_b")),
 ]
@@ -231,13 +234,13 @@ def switch_column(xl, kind, net_a, net_b, ctl, mirror):
     ytop = []
     ybot = []
     if nd:
-        ya, yb, g = fet("n", x0, NMOS_Y0, nd[0], nd[1], nd[2], t, xa, xb)
+        ya, yb, g = fet("n", x0, NMOS_Y0, nd[0], nd[1], nd[2], t, xa, xb, "std" not in nd)
         gate_pins.append((t.pt(*g)[0], g[1], ctl[0], True))
         ytop.append(ya)
         ybot.append(yb)
     if pd:
         py0 = PMOS_Y0 + (WN - pd[0])
-        ya, yb, g = fet("p", x0, py0, pd[0], pd[1], pd[2], t, xa, xb)
+        ya, yb, g = fet("p", x0, py0, pd[0], pd[1], pd[2], t, xa, xb, "std" not in pd)
         gate_pins.append((t.pt(*g)[0], g[1], ctl[1], False))
         ytop.append(ya)
         ybot.append(yb)
