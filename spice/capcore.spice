@@ -22,27 +22,27 @@ XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58
 .ends capcore_tg
 * capcore_tgp (RST, SHARE, DUMP: the gates on the DAC plates). The PMOS is low-Vt at
 * L = 0.55: at 0.35 a 24 um gate leaked 1.3 nA at ff, 1.71 V, 105 C with a plate at 1.4 V
-* and 0.5 V across; at 0.55 the short-channel roll-off is gone and 36 um leak about 0.06
+* and 0.5 V across; at 0.55 the short-channel roll-off is gone and 36 um leak about 0.05
 * nA, while the low Vt still conducts at 1.0 V at ss_cold, where a standard-Vt PMOS is off
 * (8.4 kohm as a gate). The NMOS, 36/0.15, carries the plate's lower half and vcm (0.38
-* kohm at vcm at ss_cold, against 0.61 with 12 um), so the gate stays <= 0.83 kohm over
-* 0.35 to 1.45 V at ss_cold. A drive line carries two of them: about 4 times the old NMOS
-* gate load on s and 2.4 times the PMOS load on s_b.
+* kohm at vcm at ss_cold, against 0.61 with 12 um), so the gate stays <= 0.84 kohm (drawn)
+* over 0.35 to 1.45 V at ss_cold. A drive line carries two of them, with its wiring about
+* 110 fF (s) and 270 to 310 fF (s_b).
 .subckt capcore_tgp a b s s_b vdda vssa
 XN a s b vssa sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=0.55 ad=10.44 as=10.44 pd=72.58 ps=72.58
 .ends capcore_tgp
 * capcore_tgs (smp_in, smp_cm): twice capcore_tg, so that the 100 ohm source, the input
 * gate and smp_cm stay <= 1.6 kohm over 0.4 to 1.4 V at ss_cold (tracking tau <= 13 ns on
-* the 8 pF of Ci) without a bootstrap (0.75 kohm drawn); smp_in_b and smp_cm_b carry the
-* largest gate load of the core, 0.30 pF at ff_hot.
+* the 8 pF of Ci) without a bootstrap (0.75 kohm drawn); smp_in_b and smp_cm_b carry
+* 0.30 pF at ff_hot, as much as a plate gate's s_b line.
 .subckt capcore_tgs a b s s_b vdda vssa
 XN a s b vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 .ends capcore_tgs
 * capcore_refp: refp (1.4 V) to a plate, a standard-Vt PMOS alone (Vgs = -1.4 V when on).
 * Off, its gate is only 0.31 V above refp at 1.71 V: a low-Vt 16/0.35 leaked 2.4 nA at ff,
-* 1.71 V, 105 C, this one about 6 pA. 27.5/0.18 (L just above the 0.15 minimum, where the
+* 1.71 V, 105 C, this one 13 pA. 27.5/0.18 (L just above the 0.15 minimum, where the
 * standard PMOS still leaks 50 pA): 0.31 kohm at ss_cold against 0.36 for the low-Vt one,
 * so the 2 pF plate settles faster, and its channel is smaller (W*L 5.0 um2 against 5.6),
 * so it injects less: 11 fC against 14 at ss_cold.
