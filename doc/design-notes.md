@@ -430,3 +430,30 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   five samples at tt, as in the whole run); the dump bench prints slew_vus, the slower
   output's fastest edge in its 1 V DUMP: 18.7 (tt), 12.8 (ss_cold), 17.1 (ss_hot),
   33.5 V/us (ff_hot), with dump_match unchanged (sim dump at each corner).
+
+## Capacitor core, REF switch leakage
+
+### 2026-12-22: a held plate leaks 7.7 nA at ff, 1.71 V, 105 C
+- Seen: switches at the crossing ff_hot_low (crossings/crossings.toml): leak_plate_na
+  7.71 against 0.4; leak_refp_pa 2357 and leak_tg_pa 1339, so the four gates on the plate
+  (RST, SHARE, two DUMP) gave 5.36 nA of it and the refp switch 2.36 nA. At 1.89 V the
+  same core gave 0.072 nA (ff_hot, ff_rc_high).
+- Cause: off, a PMOS on a plate charged to refp = 1.4 V has its gate at vdda, only
+  0.31 V beyond its source at 1.71 V. The refp switch (pfet_01v8_lvt 16/0.35) and the
+  gates' PMOS (pfet_01v8_lvt 24/0.35, the shortest low-Vt length, where its threshold
+  rolls off most) conduct there when fast and hot: 148 pA/um for a 4 um finger at
+  L = 0.35 against 9.8 at 0.5 and 2.6 at 0.7 (scratch DC deck on the kit's models).
+- Not taken: a standard-Vt PMOS in the gates. It stops the leakage, but at ss_cold it is
+  off at 1.0 V (Vsg 1.0 V with 0.7 V of body bias), so a gate of nfet_01v8_lvt 12/0.15
+  and pfet_01v8 24/0.15 measured 8.4 kohm at 1.0 V (scratch DC deck), against 0.69 kohm.
+- Fix: the refp switch is a standard-Vt pfet_01v8 27.5/0.18 (five 5.5 um fingers):
+  0.30 kohm at ss_cold against 0.36, 13 pA at ff_hot_low, and a smaller channel (11 fC
+  injected into a 2 pF plate at ss_cold against 14 fC; scratch transient, 0.3 ns edge).
+  The RST, SHARE and DUMP gates become capcore_tgp: pfet_01v8_lvt 36/0.55 past the
+  roll-off, with nfet_01v8_lvt 36/0.15 carrying vcm and below; fb keeps capcore_tg, as it
+  faces no held plate. switches, all eight corners: leak_plate_na 0.217 at ff_hot_low,
+  0.148 at ff_hot and ff_rc_high; ron_tg_mid_max_ohm 843 at ss_cold (689 before).
+- Cost: each RST, SHARE and DUMP drive line carries about 110 fF (s, 38 before) and 270
+  to 310 fF (s_b, 135 to 141 before), as much as smp_in_b; the row under the array grew,
+  and the core with it, from 196.6 x 136.7 to 231.2 x 136.7 um. core_alpha at tt went
+  from 4.9 to 16.1 ppm (capcore_alpha, sim at tt).
