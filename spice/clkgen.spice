@@ -125,10 +125,13 @@ XMpb y b1 t vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*
 * threshold that gate is inverted, so C ~ Cox W L, and Cox falls where R rises (tox
 * +3.7 % at ss, -3.7 % at ff): measured on a step into R + C + inv_1, this delay
 * spreads 1.21:1 over the four corners (29.1 to 35.1 ns), a MIM cap 1.60:1 (33.4 to
-* 53.3 ns). Short pads keep res_high_po + MIM (c0 on the node, c1 on vssd).
+* 53.3 ns). That holds only where the resistor corner follows the transistors': at the
+* crossings (slow passives with fast transistors and the reverse) R and Cox move
+* together, so the strobe's delay also runs through a series pfet (see there).
+* Short pads keep res_high_po + MIM (c0 on the node, c1 on vssd).
 * An RC node drives one inverter, which restores a sharp edge; the long ones are
-* emptied by a tristate inverter while their window is low, so every cycle starts
-* from 0 V whatever the last one did.
+* emptied while their window is low (a tristate inverter, or an nfet on the window's
+* complement), so every cycle starts from 0 V whatever the last one did.
 
 * ---- power-down: pdb resets the 7 latches and gates hw, fb and smp (fanout 10: x2)
 Xpdb pd pdb vddd vssd clkgen_inv wn=1.3 wp=2
@@ -178,16 +181,24 @@ XM17 vddd n17 vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=5.3 ad=1.74 as=1.74 pd=12.
 Xz17 vddd hw3 vssd vssd vddd vddd n17 sky130_fd_sc_hd__einvn_1
 Xd17 n17 vssd vssd vddd vddd n17b sky130_fd_sc_hd__inv_1
 
-* ---- strobe time: n35b falls ~34 ns (33.5 to 41 over the corners) after hw rises,
-* hw ~0.8 ns after clk: the strobe lands >= 30 ns after the clock rise where this RC is
-* fastest (ss_cold, ff_hot) and >= 20 ns before DUMP (~68 ns after the rise) where it is
-* slowest (ss_hot), with about 5 ns to spare at each end.
-* l = 122 um: 0.93 kohm/um x 122.25 um + 0.7 kohm = 114 kohm
-XR35 hw n35 vssd sky130_fd_pr__res_high_po w=0.35 l=122
+* ---- strobe time: n35b falls ~35 ns after hw rises, hw ~0.8 ns after clk. The
+* charge runs through a pfet in series with the poly resistor: the res_high_po part
+* swings with the resistor corner (277 to 370 ohm/sq) whatever the transistors do, the
+* pfet part with the transistors (long at ss and hot, short at ff and cold). Where slow
+* passives meet fast gates (which open DUMP early) the pfet's share is short, and where
+* fast passives meet slow gates it is long. The pfet carries about a quarter of the
+* delay (9.3 ns at tt; 6.7 ns at ff_cold_high to 13.0 ns at ss_rc_low): the strobe then
+* spreads about 1.33:1 over the eight corners against 1.49:1 for the plain resistor,
+* and lands >= 30 ns after the clock rise and >= 20 ns before DUMP with about 3 ns to
+* spare at each end.
+* pfet 0.7 / 1, gate at vssd, source on hw: Vgs = -vddd once hw is high (~30 kohm at tt)
+XP35 n35p vssd hw vddd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* l = 89 um: 0.93 kohm/um x 89.25 um + 0.7 kohm = 84 kohm
+XR35 n35p n35 vssd sky130_fd_pr__res_high_po w=0.35 l=89
 * pfet gate 10 x 6.9 um (~480 fF in inversion)
 XM35 vddd n35 vddd vddd sky130_fd_pr__pfet_01v8 w=10 l=6.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* empties n35 while hw = 0
-Xz35 vddd hw vssd vssd vddd vddd n35 sky130_fd_sc_hd__einvn_1
+* empties n35 while hw = 0 (hwb high); off before hw rises, since hwb leads hw
+XMz35 n35 hwb vssd vssd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 Xd35 n35 vssd vssd vddd vddd n35b sky130_fd_sc_hd__inv_1
 
 * ---- RST: rst1 = l_ho | (l_rs & !l_sl & hw3 & n17b); rst2 the same with l_sl.
