@@ -188,9 +188,9 @@ Xd17 n17 vssd vssd vddd vddd n17b sky130_fd_sc_hd__inv_1
 * passives meet fast gates (which open DUMP early) the pfet's share is short, and where
 * fast passives meet slow gates it is long. The pfet carries about a quarter of the
 * delay (9.3 ns at tt; 6.7 ns at ff_cold_high to 13.0 ns at ss_rc_low): the strobe then
-* spreads about 1.33:1 over the eight corners against 1.49:1 for the plain resistor,
-* and lands >= 30 ns after the clock rise and >= 20 ns before DUMP with about 3 ns to
-* spare at each end.
+* lands 33.1 (ff_cold_high) to 44.0 ns (ss_hot) after the clock rise over the eight
+* corners, 1.33:1, where the resistor alone gave 32.4 to 47.2 ns, 1.46:1; that is
+* >= 30 ns after the rise and >= 20 ns before DUMP with about 3 ns to spare at each end.
 * pfet 0.7 / 1, gate at vssd, source on hw: Vgs = -vddd once hw is high (~30 kohm at tt)
 XP35 n35p vssd hw vddd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 * l = 89 um: 0.93 kohm/um x 89.25 um + 0.7 kohm = 84 kohm
@@ -306,8 +306,11 @@ Xds1 ns1 vssd vssd vddd vddd s1n sky130_fd_sc_hd__inv_1
 Xcmn s1n vssd vssd vddd vddd s1 sky130_fd_sc_hd__inv_1
 Xcm l_ho s1 smp_cm_b vddd vssd clkgen_nor2 wn=2.6 wp=4
 Xcmi smp_cm_b smp_cm vddd vssd clkgen_inv wn=2.6 wp=4
-* pad 2: smp_in and ref follow 1.4 ns after smp_cm
-XRs2 s1n ns2 vssd sky130_fd_pr__res_high_po w=0.35 l=37
+* pad 2: smp_in and ref follow ~2.3 ns after smp_cm: 57 kohm x 76 fF, longer than
+* the other pads since the smp_cm turn-off (inv_1, x4 nor2 with its two-pfet stack, x4
+* inverter) is the slowest edge it waits for; 35 kohm left this gap 1.26 ns at ff_hot.
+* l = 60 um: 0.93 kohm/um x 60.25 um + 0.7 kohm = 57 kohm
+XRs2 s1n ns2 vssd sky130_fd_pr__res_high_po w=0.35 l=60
 XCs2 ns2 vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * x2: s2 feeds the x8 and x4 inverters (~30 fF)
 Xds2 ns2 s2 vddd vssd clkgen_inv wn=1.3 wp=2

@@ -430,3 +430,28 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   five samples at tt, as in the whole run); the dump bench prints slew_vus, the slower
   output's fastest edge in its 1 V DUMP: 18.7 (tt), 12.8 (ss_cold), 17.1 (ss_hot),
   33.5 V/us (ff_hot), with dump_match unchanged (sim dump at each corner).
+
+## Clock generator, strobe at the crossings
+
+### 2026-12-22: strobe 19.81 ns before DUMP at ff_rc_high
+- Seen: the crossings configuration (crossings/crossings.toml, clkgen_tb, schematic):
+  clk_strobe_dump 19.81 ns at ff_rc_high (>= 20), the strobe 47.20 ns after the rise
+  there and 32.41 ns at ss_rc_low; over the eight corners the strobe spread 32.4 to
+  47.2 ns (1.46:1) in a window of about 1.5:1 (>= 30 ns after the rise, >= 20 ns before
+  DUMP at 66 to 68 ns).
+- Cause: the strobe's delay was res_high_po into a pfet_01v8 gate, whose Cox falls where
+  R rises only while the resistor corner follows the transistors' (ss with high R, ff
+  with low R). At the crossings they part: ff_rc_high has high R and the thin-oxide Cox
+  of ff (both long), while its fast gates open DUMP early; ss_rc_low has both short.
+  The resistor corner alone is 277 to 370 ohm/sq (1.34:1).
+- Fix: the charge runs through a pfet_01v8 0.7 / 1 (gate at vssd, source on hw) in
+  series with a shorter res_high_po (l = 122 to 89 um). The pfet's part follows the
+  transistors, not the passives: 6.7 ns at ff_cold_high to 13.0 ns at ss_rc_low, about
+  a quarter of the delay, so it is short where the passives are slow and the gates
+  fast. Sized from scratch runs of one step into the delay at the eight corners, the
+  series pfet's width and the resistor's length set for the largest least margin
+  (a shorter resistor alone, 4 % off, left about 1.4 ns at each end). The tristate
+  inverter that emptied n35 while hw is low became one nfet on hwb (the window's
+  complement, which leads hw): clkgen 385 to 381 MOSFETs, kit cells counted device by
+  device. clkgen_tb: strobe 33.12 (ff_cold_high) to 44.01 ns (ss_hot) after the rise,
+  >= 23.65 ns before DUMP (ff_rc_high); every other row as before within 0.05 ns.
