@@ -453,5 +453,19 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   (a shorter resistor alone, 4 % off, left about 1.4 ns at each end). The tristate
   inverter that emptied n35 while hw is low became one nfet on hwb (the window's
   complement, which leads hw): clkgen 385 to 381 MOSFETs, kit cells counted device by
-  device. clkgen_tb: strobe 33.12 (ff_cold_high) to 44.01 ns (ss_hot) after the rise,
-  >= 23.65 ns before DUMP (ff_rc_high); every other row as before within 0.05 ns.
+  device. clkgen_tb at the eight corners: strobe 33.12 (ff_cold_high) to 44.01 ns (ss_hot)
+  after the rise, >= 23.65 ns before DUMP (ff_rc_high); every other row as before within
+  0.05 ns.
+
+### 2026-12-22: smallest gap 1.26 ns at ff_hot
+- Seen: clkgen_tb at ff_hot, nonoverlap_min_ns 1.26 (>= 1; 0.26 ns over, where each ns
+  row is to keep >= 0.5 ns), 1.46 at ss_rc_low. A scratch copy of the bench printing each
+  gap alone at both corners: the gap from smp_cm fully open to smp_in starting to open
+  (pad 2) was the smallest at both; the next, 2.47 ns (cm_azg, azg_fb) and 2.52 ns (RST
+  to SHARE), at ff_hot.
+- Cause: pad 2 (35 kohm x 76 fF) is shortest where the passives are low, and the
+  smp_cm turn-off it waits for is the slowest edge of the SMP end (the note of the own
+  gates above).
+- Fix: pad 2's res_high_po 37 to 60 um (57 kohm). clkgen_tb: smallest gap 2.25 ns at
+  ff_hot, 2.51 at ss_rc_low, 2.84 to 4.37 elsewhere; strobe, widths and the error
+  counts as before within 0.02 ns (the eight corners).
