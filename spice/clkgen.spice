@@ -125,10 +125,13 @@ XMpb y b1 t vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*
 * threshold that gate is inverted, so C ~ Cox W L, and Cox falls where R rises (tox
 * +3.7 % at ss, -3.7 % at ff): measured on a step into R + C + inv_1, this delay
 * spreads 1.21:1 over the four corners (29.1 to 35.1 ns), a MIM cap 1.60:1 (33.4 to
-* 53.3 ns). Short pads keep res_high_po + MIM (c0 on the node, c1 on vssd).
+* 53.3 ns). That holds only where the resistor corner follows the transistors': at the
+* crossings (slow passives with fast transistors and the reverse) R and Cox move
+* together, so the strobe's delay also runs through a series pfet (see there).
+* Short pads keep res_high_po + MIM (c0 on the node, c1 on vssd).
 * An RC node drives one inverter, which restores a sharp edge; the long ones are
-* emptied by a tristate inverter while their window is low, so every cycle starts
-* from 0 V whatever the last one did.
+* emptied while their window is low (a tristate inverter, or an nfet on the window's
+* complement), so every cycle starts from 0 V whatever the last one did.
 
 * ---- power-down: pdb resets the 7 latches and gates hw, fb and smp (fanout 10: x2)
 Xpdb pd pdb vddd vssd clkgen_inv wn=1.3 wp=2
@@ -178,16 +181,24 @@ XM17 vddd n17 vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=5.3 ad=1.74 as=1.74 pd=12.
 Xz17 vddd hw3 vssd vssd vddd vddd n17 sky130_fd_sc_hd__einvn_1
 Xd17 n17 vssd vssd vddd vddd n17b sky130_fd_sc_hd__inv_1
 
-* ---- strobe time: n35b falls ~34 ns (33.5 to 41 over the corners) after hw rises,
-* hw ~0.8 ns after clk: the strobe lands >= 30 ns after the clock rise where this RC is
-* fastest (ss_cold, ff_hot) and >= 20 ns before DUMP (~68 ns after the rise) where it is
-* slowest (ss_hot), with about 5 ns to spare at each end.
-* l = 122 um: 0.93 kohm/um x 122.25 um + 0.7 kohm = 114 kohm
-XR35 hw n35 vssd sky130_fd_pr__res_high_po w=0.35 l=122
+* ---- strobe time: n35b falls ~35 ns after hw rises, hw ~0.8 ns after clk. The
+* charge runs through a pfet in series with the poly resistor: the res_high_po part
+* swings with the resistor corner (277 to 370 ohm/sq) whatever the transistors do, the
+* pfet part with the transistors (long at ss and hot, short at ff and cold). Where slow
+* passives meet fast gates (which open DUMP early) the pfet's share is short, and where
+* fast passives meet slow gates it is long. The pfet carries about a quarter of the
+* delay (9.3 ns at tt; 6.7 ns at ff_cold_high to 13.0 ns at ss_rc_low): the strobe then
+* lands 33.1 (ff_cold_high) to 44.0 ns (ss_hot) after the clock rise over the eight
+* corners, 1.33:1, where the resistor alone gave 32.4 to 47.2 ns, 1.46:1; that is
+* >= 30 ns after the rise and >= 20 ns before DUMP with about 3 ns to spare at each end.
+* pfet 0.7 / 1, gate at vssd, source on hw: Vgs = -vddd once hw is high (~30 kohm at tt)
+XP35 n35p vssd hw vddd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* l = 89 um: 0.93 kohm/um x 89.25 um + 0.7 kohm = 84 kohm
+XR35 n35p n35 vssd sky130_fd_pr__res_high_po w=0.35 l=89
 * pfet gate 10 x 6.9 um (~480 fF in inversion)
 XM35 vddd n35 vddd vddd sky130_fd_pr__pfet_01v8 w=10 l=6.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* empties n35 while hw = 0
-Xz35 vddd hw vssd vssd vddd vddd n35 sky130_fd_sc_hd__einvn_1
+* empties n35 while hw = 0 (hwb high); off before hw rises, since hwb leads hw
+XMz35 n35 hwb vssd vssd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 Xd35 n35 vssd vssd vddd vddd n35b sky130_fd_sc_hd__inv_1
 
 * ---- RST: rst1 = l_ho | (l_rs & !l_sl & hw3 & n17b); rst2 the same with l_sl.
@@ -295,8 +306,11 @@ Xds1 ns1 vssd vssd vddd vddd s1n sky130_fd_sc_hd__inv_1
 Xcmn s1n vssd vssd vddd vddd s1 sky130_fd_sc_hd__inv_1
 Xcm l_ho s1 smp_cm_b vddd vssd clkgen_nor2 wn=2.6 wp=4
 Xcmi smp_cm_b smp_cm vddd vssd clkgen_inv wn=2.6 wp=4
-* pad 2: smp_in and ref follow 1.4 ns after smp_cm
-XRs2 s1n ns2 vssd sky130_fd_pr__res_high_po w=0.35 l=37
+* pad 2: smp_in and ref follow ~2.3 ns after smp_cm: 57 kohm x 76 fF, longer than
+* the other pads since the smp_cm turn-off (inv_1, x4 nor2 with its two-pfet stack, x4
+* inverter) is the slowest edge it waits for; 35 kohm left this gap 1.26 ns at ff_hot.
+* l = 60 um: 0.93 kohm/um x 60.25 um + 0.7 kohm = 57 kohm
+XRs2 s1n ns2 vssd sky130_fd_pr__res_high_po w=0.35 l=60
 XCs2 ns2 vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * x2: s2 feeds the x8 and x4 inverters (~30 fF)
 Xds2 ns2 s2 vddd vssd clkgen_inv wn=1.3 wp=2

@@ -534,3 +534,42 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   to 310 fF (s_b, 135 to 141 before), as much as smp_in_b; the row under the array grew,
   and the core with it, from 196.6 x 136.7 to 231.2 x 136.7 um. core_alpha at tt went
   from 4.9 to 16.1 ppm (capcore_alpha, sim at tt).
+
+## Clock generator, strobe at the crossings
+
+### 2026-12-22: strobe 19.81 ns before DUMP at ff_rc_high
+- Seen: the crossings configuration (crossings/crossings.toml, clkgen_tb, schematic):
+  clk_strobe_dump 19.81 ns at ff_rc_high (>= 20), the strobe 47.20 ns after the rise
+  there and 32.41 ns at ss_rc_low; over the eight corners the strobe spread 32.4 to
+  47.2 ns (1.46:1) in a window of about 1.5:1 (>= 30 ns after the rise, >= 20 ns before
+  DUMP at 66 to 68 ns).
+- Cause: the strobe's delay was res_high_po into a pfet_01v8 gate, whose Cox falls where
+  R rises only while the resistor corner follows the transistors' (ss with high R, ff
+  with low R). At the crossings they part: ff_rc_high has high R and the thin-oxide Cox
+  of ff (both long), while its fast gates open DUMP early; ss_rc_low has both short.
+  The resistor corner alone is 277 to 370 ohm/sq (1.34:1).
+- Fix: the charge runs through a pfet_01v8 0.7 / 1 (gate at vssd, source on hw) in
+  series with a shorter res_high_po (l = 122 to 89 um). The pfet's part follows the
+  transistors, not the passives: 6.7 ns at ff_cold_high to 13.0 ns at ss_rc_low, about
+  a quarter of the delay, so it is short where the passives are slow and the gates
+  fast. Sized from scratch runs of one step into the delay at the eight corners, the
+  series pfet's width and the resistor's length set for the largest least margin
+  (a shorter resistor alone, 4 % off, left about 1.4 ns at each end). The tristate
+  inverter that emptied n35 while hw is low became one nfet on hwb (the window's
+  complement, which leads hw): clkgen 385 to 381 MOSFETs, kit cells counted device by
+  device. clkgen_tb at the eight corners: strobe 33.12 (ff_cold_high) to 44.01 ns (ss_hot)
+  after the rise, >= 23.65 ns before DUMP (ff_rc_high); every other row as before within
+  0.05 ns.
+
+### 2026-12-22: smallest gap 1.26 ns at ff_hot
+- Seen: clkgen_tb at ff_hot, nonoverlap_min_ns 1.26 (>= 1; 0.26 ns over, where each ns
+  row is to keep >= 0.5 ns), 1.46 at ss_rc_low. A scratch copy of the bench printing each
+  gap alone at both corners: the gap from smp_cm fully open to smp_in starting to open
+  (pad 2) was the smallest at both; the next, 2.47 ns (cm_azg, azg_fb) and 2.52 ns (RST
+  to SHARE), at ff_hot.
+- Cause: pad 2 (35 kohm x 76 fF) is shortest where the passives are low, and the
+  smp_cm turn-off it waits for is the slowest edge of the SMP end (the note of the own
+  gates above).
+- Fix: pad 2's res_high_po 37 to 60 um (57 kohm). clkgen_tb: smallest gap 2.25 ns at
+  ff_hot, 2.51 at ss_rc_low, 2.84 to 4.37 elsewhere; strobe, widths and the error
+  counts as before within 0.02 ns (the eight corners).
