@@ -38,7 +38,7 @@ XMPrc vbp vcp r1 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.5
 * cascode keeps 0.25 V at a 1.2 V output at 1.71 V)
 XMPcp2 q4 vcp vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XMPcp1 vcp vcp q4 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
-* vbref (CMFB reference and the fixed half of the bottom sources): 10 uA PMOS copy into
+* vbref (the CMFB's reference, the bottom sources' bias at Vocm = vcm): 10 uA PMOS copy into
 * a replica of a bottom source (9.1 um / 1 at 10 uA, as MNb) under a cascode replica
 XMPr2 r2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=29 l=1 ad=8.41 as=8.41 pd=58.58 ps=58.58
 XMPrc2 vbref vcp r2 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -109,12 +109,14 @@ XMPkn2 outn vcp fn vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.5
 * NMOS cascodes 110 uA: 100 um / 0.5, Vdsat ~0.1 V
 XMNkp outp vcn xp vssa sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMNkn outn vcn xn vssa sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-* bottom sources 110 uA, 100 um / 1 a side (1.1 uA/um as MNr): half on vbref, half
-* under CMFB control, so the cmfb node carries 0.3 pF of gate a side against 1.5 pF of Cs
-XMNbfp xpx vbref vssa vssa sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMNbcp xpx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMNbfn xnx vbref vssa vssa sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMNbcn xnx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* bottom sources 110 uA, 100 um / 1 a side (1.1 uA/um as MNr), all under CMFB control.
+* The SC CMFB sets cmfb - Vocm = vbref - vcm by charge, with no gain between them, so the
+* static CM error is the top/bottom current mismatch over the gm on cmfb: with half the
+* bottom on vbref it reached -16 mV at ss_cold (-24 mV at the end of a 1 V DUMP); with
+* all of it on cmfb, -8.6 (-11) mV, and -3 to +1 mV at the other corners (dump deck,
+* scratch copies). The cmfb node carries 0.6 pF of gate a side against 1.5 pF of Cs
+XMNbcp xpx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+XMNbcn xnx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 * pd switches, 40 um / 0.15 at Vgs ~1.5 V: ~30 ohm, 3 mV at 110 uA
 XMswbp xp pdb xpx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMswbn xn pdb xnx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -155,9 +157,9 @@ XSaznn an az outp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd
 XSaznp an azb outp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- SC CMFB: sense caps Cs 1.5 pF from each output to cmfb (the controlled bottom
-* gates, 0.6 pF in all); refresh caps Cr = Cs/2 swapped between (vcm, vbref) in ph1 and
+* gates, 1.2 pF in all); refresh caps Cr = Cs/2 swapped between (vcm, vbref) in ph1 and
 * (output, cmfb) in ph2. Steady state: v(cmfb) - Vocm = vbref - vcm, so Vocm = vcm
-* when cmfb = vbref, where the fixed and the controlled halves carry equal currents.
+* when cmfb = vbref, where the bottom sources carry the replica's density.
 XCsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCrp rap rbp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4

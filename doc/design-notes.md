@@ -573,3 +573,23 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Fix: pad 2's res_high_po 37 to 60 um (57 kohm). clkgen_tb: smallest gap 2.25 ns at
   ff_hot, 2.51 at ss_rc_low, 2.84 to 4.37 elsewhere; strobe, widths and the error
   counts as before within 0.02 ns (the eight corners).
+
+### 2026-12-22: static output CM of -20 mV at ss_cold
+- Seen: convert at ss_cold after the flatter bias (scratch run of the merged netlists):
+  cm_mv 22.5 mV against 20; read from its waveforms, the CM sits at -17.5 mV at every
+  FLIP and -22 mV at the end of DUMP 1, in all eight conversions (tt: -7 and -9 mV); not a
+  transient of the release.
+- Cause: the SC CMFB sets cmfb - Vocm = vbref - vcm by charge, with no gain between the
+  two, so the static CM error equals the shift of cmfb that balances the top and bottom
+  currents: their mismatch over the gm on cmfb. Half of each bottom source sat on vbref,
+  so only half of its gm answered.
+- Fix: every bottom source under cmfb (100 um / 1 a side). Dump deck, scratch copies, CM
+  at FLIP / at the end of the 1 V DUMP: ss_cold -16.0 / -24.1 mV before, -8.6 / -11.1 mV
+  after; tt -4.9 / -10.0 to -3.2 / -4.8; ss_hot -8.6 / -14.7 to -5.0 / -7.1; ff_hot +4.0 /
+  +0.3 to +1.0 / +0.1. Also tried: the vbref half cut to 45 um (the whole spread shifts by
+  +6 mV: ff_hot +10.6), and 20 um on vbref with 75 on cmfb (ss_cold -7.2 / -10.6, ff_hot
+  +6.9). After the fix: ota_ac at the four corners gain_swing 72.9, 73.3, 70.0, 71.9 dB,
+  cm_pm at least 91.7 deg; ota_noise az_inband 19.8 to 27.4 uV; dump_match 0.0009, 0.0023,
+  0.0037, 0.0029 % (tt, ss_cold, ss_hot, ff_hot); ota_wake az_missing at most 0.035 mV over
+  the five samples at tt; at the crossings gain_swing 69.6 dB at ff_hot_low (unchanged),
+  70.0 at ss_rc_low.
