@@ -11,8 +11,11 @@
 *   ron_refp_ohm        refp switch at 1.4 V;  ron_refn_ohm: refn switch at 0.4 V
 *   leak_tg_pa          off gate with 0.5 V across (either sign), worst
 *   leak_refp_pa, leak_refn_pa   off reference switch facing a plate at vcm
-*   leak_plate_na       a held plate's total: one reference switch and four gates (REF,
-*                       RST, SHARE, two DUMP), each at its worst
+*   leak_plate_na       a held plate's total: the net current out of the plates while REF
+*                       holds them at 1.4 V and at 0.4 V (the four gates' channels and every
+*                       junction on the plate: RST, SHARE, two DUMP, and the REF switch's
+*                       own, both of its sides counted), read at the reference sources, a
+*                       plate's worst, plus the off reference switch's leakage
 *   cg_<line>_ff        gate load of each of the 22 drive lines (both switches it drives,
 *                       wiring of the drawn core included), the larger of its on and off
 *                       states, at 1 MHz
@@ -145,12 +148,15 @@ alter Vrefn dc = 1.4
 op
 let lhi = abs(i(Vdxn))/4
 set s_lhi = "$&lhi"
+let phi = max(abs(i(Vrefp)), abs(i(Vrefn)))/2
+set s_phi = "$&phi"
 alter Vrefp dc = 0.4
 alter Vrefn dc = 0.4
 op
 let llo = abs(i(Vdxn))/4
+let plo = max(abs(i(Vrefp)), abs(i(Vrefn)))/2
 let leak_tg_pa = max($s_lhi, llo)*1e12
-let leak_plate_na = (max($s_lrp, $s_lrn) + 4*leak_tg_pa)*1e-3
+let leak_plate_na = max($s_phi, plo)*1e9 + max($s_lrp, $s_lrn)*1e-3
 set s_ltg = "$&leak_tg_pa"
 set s_lpl = "$&leak_plate_na"
 * --- gate loads: each pair of drive lines off, then on, with the plates held at vcm by

@@ -593,3 +593,14 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   0.0037, 0.0029 % (tt, ss_cold, ss_hot, ff_hot); ota_wake az_missing at most 0.035 mV over
   the five samples at tt; at the crossings gain_swing 69.6 dB at ff_hot_low (unchanged),
   70.0 at ss_rc_low.
+
+### 2026-12-22: the held plate's leakage was read at the summing node
+- Seen (reading the switches bench after the plate gates changed): leak_plate_na summed the
+  off reference switch and four times the worst gate's channel current read at xn; a
+  plate's own junctions (the gate NMOS's drain on a plate at 1.4 V, the REF switch's) were
+  not in it.
+- Fix: the bench reads the net current out of the plates at the reference sources while REF
+  holds them at 1.4 V and at 0.4 V (a plate's worst), plus the off reference switch:
+  ff_hot 0.148 nA by the old reading, 0.240 nA by the new one (row met); at the crossings
+  0.478 nA at ff 1.71 V 105 C (missed, listed as crossing_leak) and 0.240 at ff_rc_high
+  (signoff sim of switches on each).
