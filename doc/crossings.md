@@ -8,10 +8,14 @@ capacitor core.
 
 Runs:
 - **run X2**: `signoff run crossings/crossings.toml` on commit da9f147 (2026-12-22), verdict
-  SIGNOFF FAIL: 22 of 23 row results met, one missed (gain_swing at ff_hot_low).
+  SIGNOFF FAIL: 22 of 23 row results met, one missed (gain_swing at ff_hot_low); with the
+  leakage read at the plate (X2c) a second row misses.
 - **run X2b**: the OTA's bottom sources all under CMFB control came after X2 (commit 9492785);
   `signoff sim crossings/crossings.toml ota_ac --corner C` at the four crossings on that
   commit; its figures stand in the table where they differ.
+- **run X2c**: the switches bench reads a held plate's leakage at the plate since commit
+  462ba81; `signoff sim crossings/crossings.toml switches --corner C` at ff_hot_low and
+  ff_rc_high on that commit (run X2 read 0.217 and 0.148 nA the old way).
 - **run X1**: the same configuration on commit f106bb5, before the repairs below: 20 of 23
   met (gain_swing 49.8 dB at ff_hot_low, sw_leak_plate 7.7 nA at ff_hot_low,
   clk_strobe_dump 19.81 ns at ff_rc_high).
@@ -36,7 +40,7 @@ Runs:
 | sw_ron_mid (switches) | <= 1000 ohm | 296 | 131 | 466 | 127 |
 | sw_ron_range (switches) | <= 1000 ohm | 306 | 219 | 466 | 249 |
 | sw_ron_samp (switches) | <= 1600 ohm | 350 | 253 | 516 | 288 |
-| sw_leak_plate (switches) | <= 0.4 nA, fast and hot | 0.217 | - | - | 0.148 |
+| sw_leak_plate (switches, X2c) | <= 0.4 nA, fast and hot | **0.478, missed** | - | - | 0.240 |
 | clk_overlap, clk_states, clk_pd, clk_missing, clk_order (clkgen_tb) | 0 | 0 | 0 | 0 | 0 |
 | clk_rst (clkgen_tb) | >= 12 ns | 17.23 | 14.95 | 14.12 | 19.54 |
 | clk_share (clkgen_tb) | >= 30 ns | 37.34 | 40.45 | 40.77 | 34.17 |
@@ -54,9 +58,10 @@ What the crossings found, and what became of it (doc/design-notes.md has each ca
   still missed, listed in signoff/pending (crossing_gain_swing).
 - **sw_leak_plate at ff_hot_low**: 7.7 nA in run X1, from the low-Vt PMOS of the refp switch
   and of the four plate gates (gates 0.31 V beyond a plate at 1.4 V). Mended: a standard-Vt
-  refp switch 27.5/0.18, plate gates with a low-Vt PMOS at L = 0.55; 0.217 nA. The bench
-  reads the gates' leakage at the summing node; a reading at the plate is listed
-  (leak_reading in signoff/pending).
+  refp switch 27.5/0.18, plate gates with a low-Vt PMOS at L = 0.55: 0.217 nA as the bench
+  then read it (the gates' channels at the summing node). Read at the plate (the net
+  current out of it, junctions included), 0.478 nA: still missed, listed in
+  signoff/pending (crossing_leak); 0.240 nA at the locked ff_hot.
 - **clk_strobe_dump at ff_rc_high**: 19.81 ns in run X1. Mended: the strobe's delay charges
   through a series PMOS and a shorter res_high_po, so a quarter of it follows the
   transistors; 23.71 ns.
