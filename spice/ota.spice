@@ -51,6 +51,13 @@ XMPr3 r3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=29 l=1 ad=8.41 as=8.41 pd=58.58
 XMPrc3 vcn vcp r3 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMNcn1 vcn vcn q3 vssa sky130_fd_pr__nfet_01v8 w=9.1 l=0.5 ad=2.639 as=2.639 pd=18.78 ps=18.78
 XMNcn2 q3 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.217 as=0.217 pd=2.08 ps=2.08
+* vcasn (the pair's cascode gates): 10 uA PMOS copy into two stacked 8 um / 1 diodes,
+* about 1.35 V at ff 105 C and 1.57 V at ss -40 C, so the pair keeps Vds >= 0.25 V over
+* the corners while its cascodes keep >= 0.6 V under the folding nodes
+XMPr4 r4 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=29 l=1 ad=8.41 as=8.41 pd=58.58 ps=58.58
+XMPrc4 vcasn vcp r4 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMNq1 vcasn vcasn q5 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNq2 q5 q5 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- core
 * main tail 300 uA (30 x ib), two 60 um / 1 instances at MNd's density
@@ -59,13 +66,20 @@ XMTb tailx ib vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.
 * pd switch, 60 um / 0.15 at Vgs ~1.5 V: ~10 ohm
 XMswt tail pdb tailx vssa sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * main pair: low-Vt, 200 um / 1 a side at 150 uA, weak inversion (gm/Id ~18 at 27 C):
-* gm1 ~2.7 mS, >= 2 mS at ss_hot; L = 1 for ro, which loads the folding node beside the
-* top source (at L = 0.5 it halved the gain; L = 2 cost gm1 more than it gave in ro);
-* two 100 um instances a side
-XM1pa fn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-XM1pb fn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-XM1na fp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-XM1nb fp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+* gm1 ~2.7 mS, >= 2 mS at ss_hot; L = 1 (at L = 0.5 it halved the gain; L = 2 cost gm1
+* more than it gave in ro); two 100 um instances a side
+XM1pa dn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+XM1pb dn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+XM1na dp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+XM1nb dp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+* pair cascodes, 50 um / 0.25 at 150 uA: the pair's ro (23 uS a side beside the top
+* sources' 36 uS) no longer loads the folding node, which takes it from about 17 to
+* 28 kohm: gain at +/-0.3 V a side 69.6 to 72.3 dB at ff 1.71 V 105 C. Short and narrow:
+* their gate and the pair's drain make a pole near 1 GHz, and the folding node gets
+* less junction than the pair's 200 um drain gave it (hold margin 65.4 to 63.1 deg at
+* ss_cold; 50 / 0.5 and 100 / 0.5 gave 62.2 and 61.0)
+XMCn fn vcasn dn vssa sky130_fd_pr__nfet_01v8 w=50 l=0.25 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMCp fp vcasn dp vssa sky130_fd_pr__nfet_01v8 w=50 l=0.25 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * auxiliary (auto-zero) tail 30 uA, MNd's density
 XMTx taux ib vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMswx tauxs pdb taux vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
