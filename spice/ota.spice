@@ -52,8 +52,8 @@ XMPrc3 vcn vcp r3 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.
 XMNcn1 vcn vcn q3 vssa sky130_fd_pr__nfet_01v8 w=9.1 l=0.5 ad=2.639 as=2.639 pd=18.78 ps=18.78
 XMNcn2 q3 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.217 as=0.217 pd=2.08 ps=2.08
 * vcasn (the pair's cascode gates): 10 uA PMOS copy into two stacked 8 um / 1 diodes,
-* about 1.35 V at ff 105 C and 1.57 V at ss -40 C, so the pair keeps Vds >= 0.25 V over
-* the corners while its cascodes keep >= 0.6 V under the folding nodes
+* 1.35 V at ff 1.71 V 105 C to 1.57 V at ss -40 C: the pair keeps Vds 0.22 to 0.41 V
+* (weak inversion, 4kT/q is 0.13 V at 105 C), its cascodes >= 0.8 V under the folding nodes
 XMPr4 r4 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=29 l=1 ad=8.41 as=8.41 pd=58.58 ps=58.58
 XMPrc4 vcasn vcp r4 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMNq1 vcasn vcasn q5 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -75,7 +75,7 @@ XM1nb dp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.5
 * pair cascodes, 50 um / 0.25 at 150 uA: the pair's ro (23 uS a side beside the top
 * sources' 36 uS) no longer loads the folding node, which takes it from about 17 to
 * 28 kohm: gain at +/-0.3 V a side 69.6 to 72.3 dB at ff 1.71 V 105 C. Short and narrow:
-* their gate and the pair's drain make a pole near 1 GHz, and the folding node gets
+* their gate and the pair's drain make a pole near 1 GHz (estimate), and the folding node gets
 * less junction than the pair's 200 um drain gave it (hold margin 65.4 to 63.1 deg at
 * ss_cold; 50 / 0.5 and 100 / 0.5 gave 62.2 and 61.0)
 XMCn fn vcasn dn vssa sky130_fd_pr__nfet_01v8 w=50 l=0.25 ad=14.5 as=14.5 pd=100.58 ps=100.58

@@ -604,3 +604,36 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   ff_hot 0.148 nA by the old reading, 0.240 nA by the new one (row met); at the crossings
   0.478 nA at ff 1.71 V 105 C (missed, listed as crossing_leak) and 0.240 at ff_rc_high
   (signoff sim of switches on each).
+
+## OTA, gain at swing at the crossings
+
+### 2026-12-22: gain at swing 69.6 dB at ff 1.71 V 105 C, 70.02 dB at ss_hot
+- Seen: ota_ac gain_swing_db 69.57 dB at the crossing ff_hot_low (`signoff sim
+  crossings/crossings.toml ota_ac --corner ff_hot_low`) and 70.02 dB at ss_hot, against
+  70 dB.
+- Cause: operating point of the gain-at-swing instance at ff_hot_low (scratch copy of
+  the ota_ac deck), outputs at 1.19 / 0.60 V: the PMOS cascode under the 1.2 V output
+  keeps Vsd 0.25 V (gm/gds 51, 120 on the other side), and the folding node it
+  multiplies is only 17 kohm: the top sources' 36 uS beside the pair's own 23 uS.
+- Tried (the same scratch deck at ff_hot_low / ss_hot, hold margin at ss_cold):
+  - PMOS cascodes 400 / 1: 73.0 dB, hold margin 57.3 deg at ff_hot_low; 300 / 1 72.1 /
+    73.3 dB, 53.0 deg; 250 / 1 71.3 / 72.6 dB, 54.4 deg; 300 / 0.75 71.1 dB, 65.1 deg at
+    ff_hot_low; 250 / 0.75 70.6 / 71.7 dB, 59.5 deg (61.3 deg with Cc 1.5 pF, 59.0 and
+    58.1 with Rz 1.1 and 1.3 kohm). Their gate and source capacitance lowers the
+    folding-node pole: too little gain for the margin lost.
+  - MPcp2 2.2, 3.5, 4.5 um (top sources' Vsd up or down): 69.2, 69.2, 68.1 dB at
+    ff_hot_low; 2.8 um is the best.
+  - top sources at L = 1.5 and 2 (same widths, replicas alike): 69.8 and 69.6 dB.
+- Fix: NMOS cascodes on the main pair (50 / 0.25, gates on vcasn from a 10 uA copy into
+  two stacked 8 / 1 diodes): the pair's ro leaves the folding node, which rises to about
+  28 kohm, and the folding node carries a 50 um drain in place of the pair's 200 um.
+  100 / 0.5 and 50 / 0.5 gave 72.4 and 72.3 dB with hold margins of 61.0 and 62.2 deg
+  at ss_cold; 50 / 0.25 72.3 dB and 63.1 deg.
+- After it (signoff sim, one corner a run): gain_swing 75.8 tt, 76.4 ss_cold, 73.1
+  ss_hot, 74.3 ff_hot, 72.3 ff_hot_low, 76.4 ff_cold_high, 73.1 ss_rc_low, 74.3
+  ff_rc_high dB; ota_gain at least 74.9 dB; ota_pm at least 63.1 deg (ss_cold),
+  cm_pm at least 91.0 deg; gm1 2.57 mS at ss_hot; ota_noise az_inband 23.4, 19.9, 23.8,
+  27.9 uV (tt, ss_cold, ss_hot, ff_hot; 23.1, 19.8, 23.5, 27.4 before); ota_wake
+  az_missing at most 0.026 mV over the five samples at tt; idd 0.600 mA at tt (1.08 mW);
+  dump left_diff_pct 0.0005, 0.0015, 0.0032, 0.0011 % (tt, ss_cold, ss_hot, ff_hot;
+  0.0009, 0.0023, 0.0037, 0.0029 before), slew_vus 23.6, 20.9, 19.0, 28.4.
