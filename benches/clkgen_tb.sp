@@ -81,22 +81,22 @@ Xb s g s nw sky130_fd_pr__pfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*w} pd={
 Xa s g s nw sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 Xb s g s nw sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 .ends ld_ps
-* DUMP, RST, SHARE (the gates on the DAC plates): nfet_01v8_lvt 36/0.15 on the true net,
-* pfet_01v8_lvt 36/0.55 on the complement; fb: 12/0.15 and 24/0.35
-Xl_dp1 dp1 vcm ld_n w=36 l=0.15
-Xl_dp1_b dp1_b vcm vdda ld_p w=36 l=0.55
-Xl_dp2 dp2 vcm ld_n w=36 l=0.15
-Xl_dp2_b dp2_b vcm vdda ld_p w=36 l=0.55
-Xl_dm1 dm1 vcm ld_n w=36 l=0.15
-Xl_dm1_b dm1_b vcm vdda ld_p w=36 l=0.55
-Xl_dm2 dm2 vcm ld_n w=36 l=0.15
-Xl_dm2_b dm2_b vcm vdda ld_p w=36 l=0.55
-Xl_rst1 rst1 vcm ld_n w=36 l=0.15
-Xl_rst1_b rst1_b vcm vdda ld_p w=36 l=0.55
-Xl_rst2 rst2 vcm ld_n w=36 l=0.15
-Xl_rst2_b rst2_b vcm vdda ld_p w=36 l=0.55
-Xl_share share vcm ld_n w=36 l=0.15
-Xl_share_b share_b vcm vdda ld_p w=36 l=0.55
+* DUMP, RST, SHARE, fb: nfet_01v8_lvt 12/0.15 on the true net, pfet_01v8_lvt 24/0.35
+* on the complement
+Xl_dp1 dp1 vcm ld_n w=12 l=0.15
+Xl_dp1_b dp1_b vcm vdda ld_p w=24 l=0.35
+Xl_dp2 dp2 vcm ld_n w=12 l=0.15
+Xl_dp2_b dp2_b vcm vdda ld_p w=24 l=0.35
+Xl_dm1 dm1 vcm ld_n w=12 l=0.15
+Xl_dm1_b dm1_b vcm vdda ld_p w=24 l=0.35
+Xl_dm2 dm2 vcm ld_n w=12 l=0.15
+Xl_dm2_b dm2_b vcm vdda ld_p w=24 l=0.35
+Xl_rst1 rst1 vcm ld_n w=12 l=0.15
+Xl_rst1_b rst1_b vcm vdda ld_p w=24 l=0.35
+Xl_rst2 rst2 vcm ld_n w=12 l=0.15
+Xl_rst2_b rst2_b vcm vdda ld_p w=24 l=0.35
+Xl_share share vcm ld_n w=12 l=0.15
+Xl_share_b share_b vcm vdda ld_p w=24 l=0.35
 Xl_fb fb vcm ld_n w=12 l=0.15
 Xl_fb_b fb_b vcm vdda ld_p w=24 l=0.35
 * smp_in, smp_cm: nfet_01v8_lvt 24/0.15, pfet_01v8_lvt 48/0.35

@@ -178,8 +178,7 @@ SIG = ["refn", "refp", "xn", "xp", "vcm", "bb", "aa", "oo", "la1", "la2", "lb1",
 # device; every device low-Vt unless marked "std"
 TGS = ((WN, 0.15, 4), (WN, 0.35, 8))
 TG = ((WN, 0.15, 2), (WN, 0.35, 4))
-TGP = ((WN, 0.15, 6), (WN, 0.55, 6))    # the gates on the DAC plates (capcore_tgp)
-TGH = ((WN, 0.15, 3), (WN, 0.55, 3))    # half of a SHARE gate; the other half is its mirror
+TGH = ((WN, 0.15, 1), (WN, 0.35, 2))    # half of a SHARE gate; the other half is its mirror
 REFN = ((4.0, 0.30, 2), None)
 REFP = (None, (5.5, 0.18, 5, "std"))
 # left half, from the outside in: name, kind, A net, B net, gate track, control nets
@@ -189,12 +188,12 @@ LEFT = [
     ("cm_p", TGS, "xp", "vcm", "smp_cm", ("smp_cm", "smp_cm_b")),
     ("refn_b1", REFN, "b1", "refn", "ref", ("ref", None)),
     ("refp_a1", REFP, "a1", "refp", "ref", (None, "ref_b")),
-    ("rst_a1", TGP, "a1", "vcm", "rst", ("rst1", "rst1_b")),
-    ("rst_b1", TGP, "b1", "vcm", "rst", ("rst1", "rst1_b")),
-    ("dp1_a", TGP, "a1", "xn", "dpA", ("dp1", "dp1_b")),
-    ("dm1_a", TGP, "a1", "xp", "dmA", ("dm1", "dm1_b")),
-    ("dp1_b", TGP, "b1", "xp", "dpA", ("dp1", "dp1_b")),
-    ("dm1_b", TGP, "b1", "xn", "dmA", ("dm1", "dm1_b")),
+    ("rst_a1", TG, "a1", "vcm", "rst", ("rst1", "rst1_b")),
+    ("rst_b1", TG, "b1", "vcm", "rst", ("rst1", "rst1_b")),
+    ("dp1_a", TG, "a1", "xn", "dpA", ("dp1", "dp1_b")),
+    ("dm1_a", TG, "a1", "xp", "dmA", ("dm1", "dm1_b")),
+    ("dp1_b", TG, "b1", "xp", "dpA", ("dp1", "dp1_b")),
+    ("dm1_b", TG, "b1", "xn", "dmA", ("dm1", "dm1_b")),
     ("sh_b", TGH, "b1", "b2", "share", ("share", "share_b")),
     ("sh_a", TGH, "a1", "a2", "share", ("share", "share_b")),
 ]

@@ -13,25 +13,18 @@
 * Switch types. Low-Vt transmission gates for nodes near mid-rail (a standard-Vt pair
 * measured 106 kohm at 0.9 V at ss_cold). Off, every gate sits at the far rail; a plate
 * charged to refp = 1.4 V faces PMOS gates only 0.31 V beyond it at 1.71 V, so the PMOS
-* that touch a held plate are sized against their leakage at ff, 1.71 V, 105 C.
-* capcore_tg (fb): nfet_01v8_lvt 12/0.15 with pfet_01v8_lvt 24/0.35 (the shortest low-Vt
-* PMOS); it faces no held plate. fb_b carries about 160 fF with its wiring.
+* that touch a held plate leak most at ff, 1.71 V, 105 C.
+* capcore_tg (fb, and RST, SHARE and DUMP on the DAC plates): nfet_01v8_lvt 12/0.15 with
+* pfet_01v8_lvt 24/0.35 (the shortest low-Vt PMOS). A wider gate with a longer PMOS (NMOS
+* 36/0.15, PMOS 36/0.55) held a plate's leakage at ff, 1.71 V, 105 C to 0.48 nA against
+* 5.4 nA from these gates, but it injects more charge on the plates, and in the whole run
+* that carried it the converter's DC error over the five mismatch samples rose to 5.84 LSB
+* (doc/design-notes.md; the injection is the suspected cause, not isolated by a run): kept
+* at this size, the leakage at that crossing stays listed.
 .subckt capcore_tg a b s s_b vdda vssa
 XN a s b vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends capcore_tg
-* capcore_tgp (RST, SHARE, DUMP: the gates on the DAC plates). The PMOS is low-Vt at
-* L = 0.55: at 0.35 a 24 um gate leaked 1.3 nA at ff, 1.71 V, 105 C with a plate at 1.4 V
-* and 0.5 V across; at 0.55 the short-channel roll-off is gone and 36 um leak about 0.05
-* nA, while the low Vt still conducts at 1.0 V at ss_cold, where a standard-Vt PMOS is off
-* (8.4 kohm as a gate). The NMOS, 36/0.15, carries the plate's lower half and vcm (0.38
-* kohm at vcm at ss_cold, against 0.61 with 12 um), so the gate stays <= 0.84 kohm (drawn)
-* over 0.35 to 1.45 V at ss_cold. A drive line carries two of them, with its wiring about
-* 110 fF (s) and 270 to 310 fF (s_b).
-.subckt capcore_tgp a b s s_b vdda vssa
-XN a s b vssa sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=0.55 ad=10.44 as=10.44 pd=72.58 ps=72.58
-.ends capcore_tgp
 * capcore_tgs (smp_in, smp_cm): twice capcore_tg, so that the 100 ohm source, the input
 * gate and smp_cm stay <= 1.6 kohm over 0.4 to 1.4 V at ss_cold (tracking tau <= 13 ns on
 * the 8 pF of Ci) without a bootstrap (0.75 kohm drawn); smp_in_b and smp_cm_b carry
@@ -135,21 +128,21 @@ Xs_refp_a2 a2 refp ref_b vdda capcore_refp
 Xs_refn_b1 b1 refn ref vssa capcore_refn
 Xs_refn_b2 b2 refn ref vssa capcore_refn
 * RST: both plates of the dumped cap to vcm, so it shares from zero
-Xs_rst_a1 a1 vcm rst1 rst1_b vdda vssa capcore_tgp
-Xs_rst_b1 b1 vcm rst1 rst1_b vdda vssa capcore_tgp
-Xs_rst_a2 a2 vcm rst2 rst2_b vdda vssa capcore_tgp
-Xs_rst_b2 b2 vcm rst2 rst2_b vdda vssa capcore_tgp
+Xs_rst_a1 a1 vcm rst1 rst1_b vdda vssa capcore_tg
+Xs_rst_b1 b1 vcm rst1 rst1_b vdda vssa capcore_tg
+Xs_rst_a2 a2 vcm rst2 rst2_b vdda vssa capcore_tg
+Xs_rst_b2 b2 vcm rst2 rst2_b vdda vssa capcore_tg
 * SHARE: a to a, b to b
-Xs_sh_a a1 a2 share share_b vdda vssa capcore_tgp
-Xs_sh_b b1 b2 share share_b vdda vssa capcore_tgp
+Xs_sh_a a1 a2 share share_b vdda vssa capcore_tg
+Xs_sh_b b1 b2 share share_b vdda vssa capcore_tg
 * DUMP, p = +1 (subtract): a to xn, b to xp
-Xs_dp1_a a1 xn dp1 dp1_b vdda vssa capcore_tgp
-Xs_dp1_b b1 xp dp1 dp1_b vdda vssa capcore_tgp
-Xs_dp2_a a2 xn dp2 dp2_b vdda vssa capcore_tgp
-Xs_dp2_b b2 xp dp2 dp2_b vdda vssa capcore_tgp
+Xs_dp1_a a1 xn dp1 dp1_b vdda vssa capcore_tg
+Xs_dp1_b b1 xp dp1 dp1_b vdda vssa capcore_tg
+Xs_dp2_a a2 xn dp2 dp2_b vdda vssa capcore_tg
+Xs_dp2_b b2 xp dp2 dp2_b vdda vssa capcore_tg
 * DUMP, p = -1 (add): a to xp, b to xn
-Xs_dm1_a a1 xp dm1 dm1_b vdda vssa capcore_tgp
-Xs_dm1_b b1 xn dm1 dm1_b vdda vssa capcore_tgp
-Xs_dm2_a a2 xp dm2 dm2_b vdda vssa capcore_tgp
-Xs_dm2_b b2 xn dm2 dm2_b vdda vssa capcore_tgp
+Xs_dm1_a a1 xp dm1 dm1_b vdda vssa capcore_tg
+Xs_dm1_b b1 xn dm1 dm1_b vdda vssa capcore_tg
+Xs_dm2_a a2 xp dm2 dm2_b vdda vssa capcore_tg
+Xs_dm2_b b2 xn dm2 dm2_b vdda vssa capcore_tg
 .ends capcore

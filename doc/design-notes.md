@@ -637,3 +637,21 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   az_missing at most 0.026 mV over the five samples at tt; idd 0.600 mA at tt (1.08 mW);
   dump left_diff_pct 0.0005, 0.0015, 0.0032, 0.0011 % (tt, ss_cold, ss_hot, ff_hot;
   0.0009, 0.0023, 0.0037, 0.0029 before), slew_vus 23.6, 20.9, 19.0, 28.4.
+
+### 2026-12-22: the wider plate gates taken back
+- Seen: `bash .ci/run` on a clean clone of commit 9f4b5f9 (stopped before its end, once the
+  converter's runs had printed): with the plate gates at NMOS 36/0.15 and PMOS 36/0.55 (the
+  leakage fix at the crossing above) and, beside them, the flatter bias, the CMFB change and
+  the clock generator's strobe delay, convert gave err_lsb 2.84 at tt, 1.19 at ss_cold, 2.60
+  at ss_hot, 2.05 at ff_hot, and over the mismatch samples 4.22, 5.84, 2.06 and 4.27 LSB
+  (samples 1 to 4), the inputs near 0 V lying 3.8 to 5.8 LSB above the endpoint line (2.11 and
+  at most 3.11 on commit e2bb567); the endpoint gain fell from 0.949 to 0.932.
+- Cause (suspected, not isolated by a run): the wider gates put three to four times the
+  channel charge and more junction capacitance on each DAC plate; their injection (about -15
+  to +32 fC a gate against -3 to +20, scratch transients of the switches) and its spread
+  between mismatch samples shift the codes near mid-scale.
+- Fix: the plate gates back to NMOS 12/0.15 with PMOS 24/0.35 (capcore_tg); the standard-Vt
+  refp switch 27.5/0.18 kept. signoff run signoff/capcore.toml: SIGNOFF PASS, area 26826
+  um2; switches: sw_leak_plate 0.185 nA at ff_hot (read at the plate), 5.47 nA at the
+  crossing ff_hot_low (listed again, crossing_leak); dump_match 0.0023, 0.0065, 0.0003,
+  0.0009 % (tt, ss_cold, ss_hot, ff_hot) with the OTA's cascoded pair.
