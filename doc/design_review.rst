@@ -17,6 +17,29 @@ sim``; **crossings** is ``make crossings`` (doc/crossings.md). The converter's b
 with the schematics of bias, OTA, comparator and clock generator; the block benches
 simulate schematics. 'Not run yet' gives the reason.
 
+**Run B** is ``bash .ci/run`` on a clean clone of commit 68e3506 (the same checks as run A),
+after the flatter bias reference, the OTA's AZ switches at L = 1, its bottom sources all
+under CMFB control and its cascoded input pair, the clock generator's strobe delay, the
+standard-Vt refp switch, and the switches bench reading a held plate's leakage at the plate.
+Where run B moved a figure given below, it is:
+
+- R1, R14, R21: dc_err 2.34 (tt), 1.41 (ss_cold), 1.99 (ss_hot), 2.54 LSB (ff_hot), met with
+  1.5 LSB to spare; dump_match 0.0023, 0.0065, 0.0003, 0.0009 %, met; slew 23.9, 20.7, 19.3,
+  28.4 V/us a side (dump), still below the 30 V/us of R21, but the MSB's weight now matches;
+  gain_swing 75.8, 76.4, 73.1, 74.3 dB; dump_dx_uv 71 to 236 uV.
+- R5: pm_deg 68.3 (tt), 63.1 (ss_cold), 68.5 (ss_hot), 68.6 (ff_hot); cm_pm_deg 91.0 to 97.0.
+- R7: wake_time 1.319 to 1.325 us; bias_settle 0.106 to 0.169 us; bias current 10.6 to 13.5
+  uA over the corners (6.5 to 14.7 before).
+- R8: cm_dev 7.3 (tt), 10.7 (ss_cold), 8.9 (ss_hot), 3.9 mV (ff_hot), met; wake_code 0 LSB,
+  1 LSB at ff_hot.
+- R9, S2: a held plate leaks 0.185 nA at ff_hot, read at the plate; 5.47 nA at the crossing
+  ff 1.71 V 105 C (open, crossing_leak).
+- R11: power 1.53 mW at tt (convert).
+- R13, S1, R22: az_inband 19.9 to 27.9 uV (estimates); az_wake at most 0.026 mV.
+- R15: dc_err_mismatch 3.34, 3.96, 2.41, 3.11, 3.01 LSB (open); the cause is not traced.
+- R16: every clk row met at the four corners and the four crossings; strobe to DUMP 23.7 ns
+  or more (doc/crossings.md).
+
 R1. The per-dump residue of an OTA offset
 -----------------------------------------
 :Case: Each DUMP leaves C(xp-xn) on the dumped cap, which RST throws away; an OTA offset

@@ -30,7 +30,7 @@ extracted netlist. The real-number model, the logic's flow and the datasheet com
        |        |                                          v
        |   adc_ctrl + selector (SystemVerilog, co-simulated): eq. 1 estimate, 2nd-order loop,
        |   pd synchroniser, wake counter, OTA release (pre), code register --> code[11:0], valid
-       +--> bias (beta multiplier, start-up, power-down) --> ib_ota, ib_cmp
+       +--> bias (PTAT + CTAT loops, start-up, power-down) --> ib_ota, ib_cmp
 ```
 
 Blocks, one file each: `spice/bias.spice`, `spice/ota.spice`, `spice/comparator.spice`,
@@ -43,56 +43,53 @@ Benches are plain ngspice decks in `benches/`.
 
 Figures from one whole run, `bash .ci/run` on a clean clone with an empty HOME (`make
 check`: `signoff run` on signoff/capcore.toml, SIGNOFF PASS, and on signoff/adc.toml,
-SIGNOFF OPEN), commit e2bb567, 2026-12-22, at the four
+SIGNOFF OPEN, 39 of 45 spec items met), commit 68e3506, 2026-12-22, at the four
 locked corners (tt 1.8 V 27 C; ss_cold 1.71 V -40 C; ss_hot 1.71 V 105 C; ff_hot 1.89 V
 105 C) and five fixed-seed mismatch samples at tt. Source: **ext** = the converter with the
 extracted capacitor core (C only) and the schematics of the other blocks; **sch** = a block
 bench on schematics; **layout** = the drawn core alone. "open" marks a row on the list of
-open items (signoff/pending). An earlier whole run on commit f106bb5 (the same netlists)
-gave the same figures to the last digit, but for the dump deck, which printed no figure
-there.
+open items (signoff/pending).
 
 | row | limit | tt | worst corner or sample | source, bench |
 |---|---|---|---|---|
-| dc_err_tt, DC error of 8 inputs after endpoint removal | <= 3 LSB at tt | 2.11 LSB | - | ext, convert |
-| dc_err, the same at every corner | <= 6 LSB | 2.11 LSB | 10.96 LSB, ss_cold (open) | ext, convert |
-| dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 2.11 LSB | 10.96 LSB, ss_cold (open) | ext, convert |
-| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 3.11 LSB, sample 5; 3.08, sample 1; 3.02, sample 4 (open) | ext, convert |
-| offset, untrimmed (reported) | - | -0.15 LSB | -7.66 LSB, sample 2 | ext, convert |
-| ota_gain, OTA DC gain | >= 70 dB | 74.0 dB | 72.7 dB, ss_hot | sch, ota_ac |
-| gain_swing, at +/-0.3 V a side (own row) | >= 70 dB | 72.9 dB | 70.1 dB, ss_hot | sch, ota_ac |
-| ota_pm, lowest of DUMP, hold and auto-zero loops | >= 60 deg | 70.2 deg | 65.5 deg, ss_cold | sch, ota_ac |
-| ota_cm_pm, CM loop | >= 45 deg | 96.4 deg | 94.3 deg, ff_hot | sch, ota_ac |
-| az_inband, auto-zero residue in band (own row, estimate from .noise) | <= 30 uV | 24.0 uV | 27.1 uV, ff_hot | sch, ota_noise |
-| az_wake, correction missing after the first auto-zero (own row) | <= 0.1 mV | - | 0.076 mV, sample 3 | sch, ota_wake |
-| cm_dev, output CM from vcm through the conversions | <= 20 mV | 11.9 mV | 87.9 mV, ss_cold (open) | ext, convert |
-| dump_match, 1 V against 31 mV DUMP (own row) | <= 0.01 % | 0.0015 % | 0.595 %, ss_cold (open) | ext, dump |
-| cmp_noise, comparator input noise (estimate from .noise) | <= 150 uV | 71 uV | 88 uV, ff_hot | sch, cmp_noise |
-| wake_time, pd release to the first sampling | <= 1.5 us | 1.319 us | 1.322 us, ss_cold | ext, wake |
-| wake_code, first code against a settled one | <= 2 LSB | 0 LSB | 0 LSB at every corner | ext, wake |
-| bias_startup, bias current after a 100 us ramp | >= 2 uA | 9.6 uA | 6.5 uA, ss_cold | sch, startup |
-| power, converting | <= 2.4 mW at tt | 1.23 mW | - | ext, convert |
-| pd_current, analog blocks in power-down | <= 2 uA at ff_hot | - | 0.014 uA, ff_hot | ext, pd |
-| switches: DUMP/RST Ron, sampling path, held-plate leakage (own rows) | <= 1000 ohm, 1600 ohm, 0.4 nA | 321, 352 ohm | 689, 751 ohm, ss_cold; 0.072 nA, ff_hot | ext, switches |
-| clock generator rows (own: widths, gaps, order, states) | see signoff/adc.toml | met | strobe to DUMP 25.2 ns, ss_hot; gap 1.27 ns, ff_hot | sch, clkgen_tb |
+| dc_err_tt, DC error of 8 inputs after endpoint removal | <= 3 LSB at tt | 2.34 LSB | - | ext, convert |
+| dc_err, the same at every corner | <= 6 LSB | 2.34 LSB | 2.54 LSB, ff_hot (ss_cold 1.41) | ext, convert |
+| dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 2.34 LSB | 2.54 LSB, ff_hot | ext, convert |
+| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 3.96 LSB, sample 2; 3.34, 3.11, 3.01 in samples 1, 4, 5; 2.41 in sample 3 (open) | ext, convert |
+| offset, untrimmed (reported) | - | - | -12.6 LSB, sample 2 | ext, convert |
+| ota_gain, OTA DC gain | >= 70 dB | 77.0 dB | 75.7 dB, ff_hot | sch, ota_ac |
+| gain_swing, at +/-0.3 V a side (own row) | >= 70 dB | 75.8 dB | 73.1 dB, ss_hot | sch, ota_ac |
+| ota_pm, lowest of DUMP, hold and auto-zero loops | >= 60 deg | 68.3 deg | 63.1 deg, ss_cold | sch, ota_ac |
+| ota_cm_pm, CM loop | >= 45 deg | 93.9 deg | 91.0 deg, ff_hot | sch, ota_ac |
+| az_inband, auto-zero residue in band (own row, estimate from .noise) | <= 30 uV | 23.4 uV | 27.9 uV, ff_hot | sch, ota_noise |
+| az_wake, correction missing after the first auto-zero (own row) | <= 0.1 mV | - | 0.026 mV, sample 2 | sch, ota_wake |
+| cm_dev, output CM from vcm through the conversions | <= 20 mV | 7.3 mV | 10.7 mV, ss_cold | ext, convert |
+| dump_match, 1 V against 31 mV DUMP (own row) | <= 0.01 % | 0.0023 % | 0.0065 %, ss_cold | ext, dump |
+| cmp_noise, comparator input noise (estimate from .noise) | <= 150 uV | 66 uV | 90 uV, ff_hot | sch, cmp_noise |
+| wake_time, pd release to the first sampling | <= 1.5 us | 1.321 us | 1.325 us, ss_cold | ext, wake |
+| wake_code, first code against a settled one | <= 2 LSB | 0 LSB | 1 LSB, ff_hot | ext, wake |
+| bias_startup, bias current after a 100 us ramp | >= 2 uA | 11.9 uA | 10.6 uA, ss_hot | sch, startup |
+| bias_settle, after the power-down release (own row) | <= 0.6 us | 0.106 us | 0.169 us, ss_cold | sch, bias_wake |
+| power, converting | <= 2.4 mW at tt | 1.53 mW | - | ext, convert |
+| pd_current, analog blocks in power-down | <= 2 uA at ff_hot | - | 0.027 uA, ff_hot | ext, pd |
+| switches: DUMP/RST Ron, sampling path, held-plate leakage read at the plate (own rows) | <= 1000 ohm, 1600 ohm, 0.4 nA | 321, 352 ohm | 689, 751 ohm, ss_cold; 0.185 nA, ff_hot | ext, switches |
+| clock generator rows (own: widths, gaps, order, states) | see signoff/adc.toml | met | strobe to DUMP 23.7 ns, ss_hot; gap 2.25 ns, ff_hot | sch, clkgen_tb |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | logic (Icarus) |
-| core_alpha, systematic C1/C2 mismatch of the drawn core (own row) | <= 100 ppm | 4.9 ppm | 6.9 ppm, ss_cold | layout, capcore_alpha |
-| the drawn core: DRC (KLayout and Magic), LVS, area | 0, match | 0, match, 26881 um2 | - | layout, signoff/capcore.toml |
+| core_alpha, systematic C1/C2 mismatch of the drawn core (own row) | <= 100 ppm | 16.5 ppm | - | layout, capcore_alpha |
+| the drawn core: DRC (KLayout and Magic), LVS, area | 0, match | 0, match, 26826 um2 | - | layout, signoff/capcore.toml |
 | model_sndr (74 dB), model_agree, flow rows | | not built (open) | | |
 
-The DC-error misses at ss_cold share one cause: on the 2 pF / 8 pF core the OTA slews at 12.8
-V/us there (dump) (its bias current is 6.5 uA against 9.6 at tt), so a 1 V DUMP is not
-settled within its 55 ns and the MSB's weight falls short; the CM miss there comes from the
-OTA's release from power-down and a steady CMFB offset of -21.6 mV (doc/design-notes.md). The crossings
-outside the locked corners miss three rows (doc/crossings.md). The mismatch shaping itself
-is in the logic that the convert deck co-simulates (codes with shaping on); its effect on
-SNDR needs long spectra, which wait for the real-number model.
+The DC error over the mismatch samples bows with the input (about -2 LSB at -0.5 V, +2 LSB
+at +0.5 V at tt) and mismatch moves the codes near 0 V by up to 4 LSB; its cause is not
+traced yet (signoff/pending). The crossings outside the locked corners miss one row, a held
+plate's leakage at ff 1.71 V 105 C (doc/crossings.md). The mismatch shaping itself is in
+the logic that the convert deck co-simulates (codes with shaping on); its effect on SNDR
+needs long spectra, which wait for the real-number model.
 
-Bench run times (scripts/bench_times.py, the same run, 8 cores, nothing else running):
-convert 28.2 min a run (nine runs), wake 11.7, pd 4.4, clkgen_tb 3.5, the rest under
-2.2; the sum of all runs' times is 320.7 min, against the 90 minutes aimed at (open,
-signoff/pending), and the wall time of the converter's runs 48.6 min; `.ci/run` took about
-55 minutes in all.
+Bench run times (scripts/bench_times.py, the same run, 8 cores): convert 33.5 min at its
+longest (nine runs), wake 12.8, pd 4.4, clkgen_tb 3.9, the rest under 2.7; the sum of all
+runs' times is 373.8 min, against the 90 minutes aimed at (open, signoff/pending), and the
+wall time of the converter's runs 60.3 min; `.ci/run` took 61.5 minutes in all.
 
 ## Use
 
