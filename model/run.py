@@ -1,0 +1,388 @@
+"""The converter's command benches around the real-number model (model/adc_model.sv).
+
+    python3 model/run.py model     the model bench: block runs at the corner
+                                   (model/params.py --set model), then the model on a
+                                   -3 dBFS sine at OSR 10, shaped and unshaped
+    python3 model/run.py convert   the convert bench: the whole converter at transistor
+                                   level on 8 DC inputs (benches/convert.sp), its DC error
+                                   (benches/dcerr.py), then the model on the same inputs
+                                   with the parameters of short block runs at the same
+                                   corner and sample (model/params.py --set agree)
+
+signoff runs each from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set; everything is written in SIGNOFF_DIR. Figures are printed as
+`name = number`. Any failed simulation, missing figure or unreadable file ends the run
+with a non-zero exit and no figure for what it could not measure.
+
+The model's parameters (architecture section 6):
+  model:   alpha = max(0.1 %, |measured| + 3 sigma), every noise source on, seed fixed
+  agree:   the measured signed alpha, noise off, the same reset and input order as the
+           transistor deck (R4); nothing is fitted to the transistor codes.
+"""
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+FS = 8e6 / 13                    # conversions a second
+OSR = 10
+AMP = 10 ** (-3 / 20)            # -3 dBFS of the +/-1 V full scale, volts
+NREC = 16384                     # recorded conversions of a spectrum (26.6 ms)
+SKIP = 64                        # conversions thrown away first (the loop's start)
+KBIN = 131                       # the sine's bin: 4.92 kHz, coherent, prime
+SEED = 1                         # the Gaussian draws' seed (fixed)
+ALPHA_MIN = 1e-3                 # the specification's least alpha for model_sndr
+VREF = 1.0                       # refp - refn of the benches (1.4 V and 0.4 V)
+VINS = [-0.9301, -0.5003, -0.2498, -0.0004, 0.0006, 0.2504, 0.4997, 0.9102]
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError(f"{name} is not set: run under signoff")
+    return v
+
+
+def run(cmd, log, cwd=None, extra_env=None, timeout=3600):
+    e = dict(os.environ)
+    if extra_env:
+        e.update(extra_env)
+    with open(log, "w") as f:
+        try:
+            r = subprocess.run(cmd, cwd=cwd, env=e, stdout=f, stderr=subprocess.STDOUT,
+                               timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{' '.join(cmd)}: timed out after {timeout} s")
+    text = open(log).read()
+    if r.returncode != 0:
+        raise BenchError(f"{' '.join(cmd)} exited {r.returncode} (log {log})")
+    return text
+
+
+FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+# what benches/convert.sp echoes, printed on as the bench's own figures
+PASS = re.compile(r"^\s*(code_\d+|vin_\d+|cm_mv|cm_peak_mv|p_mw|dump_dx_uv|settle_uv|valid_n)"
+                  r"\s*=\s*\S+\s*$")
+
+
+def figures(text):
+    """name = number lines of a log, the last of each name."""
+    out = {}
+    for line in text.splitlines():
+        m = FIG.match(line)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return out
+
+
+# ---------------------------------------------------------------- the model
+def build_model(d):
+    """Compile the model with the logic as it is in this tree."""
+    vvp = os.path.join(d, "adc_model.vvp")
+    src = [os.path.join(ROOT, p) for p in
+           ("model/adc_model.sv", "rtl/selector.sv", "rtl/adc_ctrl.sv")]
+    run(["iverilog", "-g2012", "-o", vvp] + src, os.path.join(d, "iverilog_model.log"))
+    return vvp
+
+
+def block_runs(d, which):
+    """model/params.py at this corner and sample; returns its params.json."""
+    pd = os.path.join(d, "params")
+    os.makedirs(pd, exist_ok=True)
+    text = run([sys.executable, os.path.join(ROOT, "model", "params.py"), "--set", which],
+               os.path.join(d, f"params_{which}.log"), cwd=ROOT,
+               extra_env={"SIGNOFF_DIR": pd})
+    path = os.path.join(pd, "params.json")
+    try:
+        with open(path) as f:
+            p = json.load(f)
+    except (OSError, ValueError) as e:
+        raise BenchError(f"block runs wrote no readable params.json: {e}")
+    return p, text
+
+
+def need(p, *keys):
+    for k in keys:
+        if k not in p:
+            raise BenchError(f"params.json has no {k}")
+        v = p[k]
+        if isinstance(v, list):
+            if not v or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in v):
+                raise BenchError(f"params.json: {k} is no list of numbers")
+        elif not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise BenchError(f"params.json: {k} = {v!r} is no number")
+
+
+def write_par(p, path, noise):
+    """The model's +par file from the block runs' figures."""
+    need(p, "c1", "c2", "ci_p", "ci_m", "cx_p", "cx_n", "cp_a1", "cp_b1", "cp_a2", "cp_b2",
+         "temp_c", "ota_vx", "ota_vo", "samp_vin", "samp_vs", "pd_offset_v")
+    lines = [
+        f"c {(p['c1'] + p['c2']) / 2:.9e}",
+        f"cpe1 {(p['cp_a1'] + p['cp_b1']) / 4:.9e}",
+        f"cpe2 {(p['cp_a2'] + p['cp_b2']) / 4:.9e}",
+        f"ci {(p['ci_p'] + p['ci_m']) / 2:.9e}",
+        f"cx {(p['cx_p'] + p['cx_n']) / 2:.9e}",
+        f"vref {VREF:.9e}",
+        f"temp_k {p['temp_c'] + 273.15:.6f}",
+        f"v_pd {p['pd_offset_v']:.9e}",
+        "cmp_os 0",
+    ]
+    if noise:
+        need(p, "az_sigma_v", "flicker_inband_uv", "dump_rms_uv", "hold_rms_uv", "cmp_vn_v",
+             "leak_plate_a")
+        # flicker after auto-zero: like the AZ error it recurs at every dump; as a white
+        # per-conversion draw whose in-band part is ota_noise's figure over its 5.5
+        fl = p["flicker_inband_uv"] * 1e-6 * math.sqrt(OSR) / 5.5
+        lines += [
+            f"az_sigma {math.hypot(p['az_sigma_v'], fl):.9e}",
+            f"dump_sigma {p['dump_rms_uv'] * 1e-6:.9e}",
+            f"hold_sigma {p['hold_rms_uv'] * 1e-6:.9e}",
+            f"cmp_sigma {p['cmp_vn_v']:.9e}",
+            f"leak {abs(p['leak_plate_a']):.9e}",
+        ]
+    vo, vx = p["ota_vo"], p["ota_vx"]
+    if len(vo) != len(vx) or len(vo) < 2:
+        raise BenchError("the OTA table's columns differ in length or are too short")
+    lines.append(f"ota {len(vo)}")
+    lines += [f"{a:.9e} {b:.9e}" for a, b in zip(vo, vx)]
+    sv, ss = p["samp_vin"], p["samp_vs"]
+    if len(sv) != len(ss) or len(sv) < 2:
+        raise BenchError("the sampler table's columns differ in length or are too short")
+    order = sorted(range(len(sv)), key=lambda i: sv[i])
+    lines.append(f"samp {len(sv)}")
+    lines += [f"{sv[i]:.9e} {ss[i]:.9e}" for i in order]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def run_model(vvp, d, name, args):
+    out = os.path.join(d, f"{name}.txt")
+    text = run(["vvp", "-n", vvp, f"+out={out}"] + args, os.path.join(d, f"{name}.log"),
+               cwd=d, timeout=1800)
+    if "adc_model:" not in text or not os.path.exists(out):
+        raise BenchError(f"model run {name} wrote no record")
+    return out
+
+
+def read_codes(path):
+    """The code column of a model record."""
+    codes = []
+    with open(path) as f:
+        for line in f:
+            if line.startswith("#") or not line.strip():
+                continue
+            try:
+                codes.append(int(line.split()[0]))
+            except ValueError:
+                raise BenchError(f"{path}: garbled row {line.strip()!r}")
+    return codes
+
+
+def agree(model_codes, circuit_codes):
+    """The largest |model code - transistor code| over the inputs (LSB), and each
+    difference (model less transistors), in the inputs' order."""
+    if len(model_codes) != len(circuit_codes) or not model_codes:
+        raise BenchError(f"{len(model_codes)} model codes against {len(circuit_codes)} "
+                         "transistor codes")
+    for c in list(model_codes) + list(circuit_codes):
+        if not isinstance(c, int) or not 0 <= c <= 4095:
+            raise BenchError(f"{c!r} is no 12-bit code")
+    diffs = [m - c for m, c in zip(model_codes, circuit_codes)]
+    return max(abs(x) for x in diffs), diffs
+
+
+# ---------------------------------------------------------------- benches
+def bench_model():
+    d = env("SIGNOFF_DIR")
+    p, text = block_runs(d, "model")
+    sys.stdout.write(text)
+    need(p, "alpha_meas", "sigma_alpha")
+    alpha = max(ALPHA_MIN, abs(p["alpha_meas"]) + 3 * p["sigma_alpha"])
+    vvp = build_model(d)
+    par_on = os.path.join(d, "noise.par")
+    par_off = os.path.join(d, "quiet.par")
+    write_par(p, par_on, noise=True)
+    write_par(p, par_off, noise=False)
+    common = ["+mode=sine", f"+n={NREC}", f"+bin={KBIN}", f"+amp={AMP:.9f}", f"+skip={SKIP}",
+              f"+alpha={alpha:.9e}", f"+seed={SEED}"]
+    runs = {
+        "shaped": run_model(vvp, d, "shaped", common + [f"+par={par_on}", "+noise=1", "+shape=1"]),
+        "unshaped": run_model(vvp, d, "unshaped", common + [f"+par={par_on}", "+noise=1", "+shape=0"]),
+        "quiet": run_model(vvp, d, "quiet", common + [f"+par={par_off}", "+noise=0", "+shape=1"]),
+    }
+    import decimate
+    res = {k: decimate.measure_file(v, KBIN, level_dbfs=-3.0) for k, v in runs.items()}
+    sig_rms = AMP / math.sqrt(2)
+    print(f"alpha_used_pct = {alpha * 100:.5f}")
+    print(f"sndr_db = {res['shaped']['sndr_db']:.3f}")
+    print(f"sfdr_dbc = {res['shaped']['sfdr_dbc']:.3f}")
+    print(f"signal_dbfs = {res['shaped']['signal_dbfs']:.3f}")
+    print(f"sndr_unshaped_db = {res['unshaped']['sndr_db']:.3f}")
+    print(f"sfdr_unshaped_dbc = {res['unshaped']['sfdr_dbc']:.3f}")
+    print(f"sndr_quiet_db = {res['quiet']['sndr_db']:.3f}")
+    # the in-band noise terms, input-referred, uV (estimates): those that enter the
+    # island's charge from the model's own accounting, the quantisation with the shaped
+    # mismatch and the distortion from the noiseless run, the comparator's and the hold
+    # noise from their sigmas (they enter no charge)
+    terms = {
+        "quant": sig_rms / 10 ** (res["quiet"]["sndr_db"] / 20) * 1e6,
+        "samp": res["shaped"]["e_samp_inband_uv"],
+        "dac": res["shaped"]["e_dac_inband_uv"],
+        "az": res["shaped"]["e_az_inband_uv"],
+        "dump": res["shaped"]["e_dump_inband_uv"],
+        "droop": res["shaped"]["e_droop_inband_uv"],
+        "cmp": p["cmp_vn_v"] * 1e6 / math.sqrt(OSR),
+        "hold": p["hold_rms_uv"] / math.sqrt(OSR),
+    }
+    for k, v in terms.items():
+        print(f"n_{k}_uv = {v:.3f}")
+    total = math.sqrt(sum(v * v for v in terms.values()))
+    print(f"n_total_uv = {total:.3f}")
+    print(f"sndr_budget_db = {20 * math.log10(sig_rms / (total * 1e-6)):.3f}")
+
+
+KIT_HD = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_cells(text, netlist, d):
+    """The kit's standard cells that the deck's own levels use (the top's boundary buffers)
+    and the cells' netlist does not define, copied at run time from the kit's SPICE into
+    the run folder."""
+    want = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text))
+    have = set(re.findall(r"(?im)^\.subckt\s+(\S+)", open(netlist).read()))
+    want -= have
+    out = []
+    if want:
+        lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_HD)
+        try:
+            kit = open(lib).read()
+        except OSError as e:
+            raise BenchError(f"the kit's standard cells: {e}")
+        for name in sorted(want):
+            m = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", kit)
+            if not m:
+                raise BenchError(f"the kit has no cell {name}")
+            out.append(m.group(0))
+    path = os.path.join(d, "kitcells.spice")
+    with open(path, "w") as f:
+        f.write("* kit standard cells of the deck's own levels (copied at run time)\n")
+        f.writelines(out)
+    return path
+
+
+def compose_convert(d):
+    """benches/convert.sp as signoff composes a deck: its title, the corner's header and
+    the cells' netlist, then the deck with the project's includes written in."""
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    vvp = os.path.join(d, "adc_cosim.vvp")
+    run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, p) for p in
+        ("sim/adc_cosim.sv", "rtl/selector.sv", "rtl/adc_ctrl.sv")],
+        os.path.join(d, "iverilog_cosim.log"))
+
+    def inline(path, depth=0):
+        if depth > 4:
+            raise BenchError(f"includes nested too deep at {path}")
+        out = []
+        for line in open(os.path.join(ROOT, path)):
+            m = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+            if m and not os.path.isabs(m.group(1)):
+                out += inline(m.group(1), depth + 1)
+            else:
+                out.append(line.replace("$ROOT/build/adc_cosim.vvp", "adc_cosim.vvp"))
+        return out
+
+    body = inline("benches/convert.sp")
+    kit = kit_cells("".join(body), netlist, d)
+    deck = [body[0], f".include {header}\n", f".include {netlist}\n", f".include {kit}\n"] + body[1:]
+    path = os.path.join(d, "convert.sp")
+    with open(path, "w") as f:
+        f.writelines(deck)
+    return path
+
+
+def spiceinit(d):
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                "set ngbehavior=hsa\n"
+                f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
+def ngspice(deck, d, name):
+    text = run(["ngspice", "-b", deck], os.path.join(d, f"{name}.log"), cwd=d, timeout=7200)
+    if re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|cannot open|unknown subckt", text):
+        raise BenchError(f"ngspice reported an error (log {name}.log)")
+    return text
+
+
+def bench_convert():
+    import dcerr
+    d = env("SIGNOFF_DIR")
+    spiceinit(d)
+    # 1. the transistors
+    text = ngspice(compose_convert(d), d, "convert")
+    for line in text.splitlines():
+        if PASS.match(line):
+            print(line.strip())
+    try:
+        pts = dcerr.parse(text)
+        err, offset, gain = dcerr.measure(text)
+    except dcerr.MeasureError as e:
+        raise BenchError(f"the transistor codes: {e}")
+    print(f"err_lsb = {err:.4f}")
+    print(f"offset_lsb = {offset:.4f}")
+    print(f"gain_rel = {gain:.6f}")
+    # 2. the model on the same inputs, from short block runs at this corner and sample
+    p, _ = block_runs(d, "agree")
+    need(p, "alpha_meas")
+    vvp = build_model(d)
+    par = os.path.join(d, "agree.par")
+    write_par(p, par, noise=False)
+    vins = [v for v, _ in pts]
+    inp = os.path.join(d, "agree_in.txt")
+    with open(inp, "w") as f:
+        f.write("\n".join(f"{v:.6f}" for v in vins) + "\n")
+    out = run_model(vvp, d, "agree", [f"+par={par}", "+mode=dc", f"+in={inp}", "+noise=0",
+                                      "+shape=1", f"+alpha={p['alpha_meas']:.9e}"])
+    mcodes = read_codes(out)
+    worst, diffs = agree(mcodes, [c for _, c in pts])
+    for i, (m, df) in enumerate(zip(mcodes, diffs), 1):
+        print(f"model_code_{i} = {m}")
+        print(f"agree_diff_{i} = {df}")
+    print(f"alpha_meas_ppm = {p['alpha_meas'] * 1e6:.3f}")
+    print(f"agree_lsb = {worst}")
+
+
+def main(argv):
+    try:
+        if argv[1:] == ["model"]:
+            bench_model()
+        elif argv[1:] == ["convert"]:
+            bench_convert()
+        else:
+            print(__doc__, file=sys.stderr)
+            return 2
+    except BenchError as e:
+        print(f"run.py: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
