@@ -1,0 +1,611 @@
+#!/usr/bin/env python3
+"""params: the real-number model's parameters at one corner, from transistor-level runs.
+
+Runs the block decks one after the other (one ngspice thread each) on the models, corner
+and cells that signoff hands a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST), writes
+$SIGNOFF_DIR/params.json and prints every figure as `name = number`.
+
+    python3 model/params.py --set agree   caps, ota_dc, sample, dump
+    python3 model/params.py --set model   those, then ota_noise, cmp_noise, switches
+
+Decks: model/decks/caps.sp, ota_dc.sp, sample.sp (own); benches/dump.sp, ota_noise.sp,
+cmp_noise.sp, switches.sp rerun as they stand. A deck is composed as its title, the
+header, the netlist, any kit standard cell it names that the netlist lacks (copied from
+the kit's library), then its lines after the title; ngspice runs it in batch in
+$SIGNOFF_DIR/params/. Any ngspice error, a missing, repeated or non-numeric figure, or a
+figure out of its physical range exits non-zero, and no params.json is left.
+
+Keys of params.json (SI units unless the name says otherwise), each from:
+  corner, temp_c, vdd            the environment (SIGNOFF_CORNER, _TEMP, _VDD)
+  c1 c2 ci_p ci_m cp_a1 cp_b1 cp_a2 cp_b2 cx_p cx_n alpha_meas
+                                 caps.sp: the capacitance matrix of a1 b1 a2 b2 xp xn op on
+  sigma_alpha                    the kit's MIM mismatch formula on the MIM instances
+                                 between a1 and b1 and between a2 and b2 in the netlist
+                                 (mim_mm, mim_dw_m, mim_units: the figures used)
+  ota_vx ota_vo ota_gain_db      ota_dc.sp (ota_vo_min, ota_vo_max: where the table ends)
+  samp_vin samp_vs samp_gain     sample.sp (samp_offset_v: the intercept of the same fit)
+  left_1v_pct left_31mv_pct zero_uv left_diff_pct pd_offset_v
+                                 benches/dump.sp
+  az_rms_uv aux_ratio dump_rms_uv hold_rms_uv flicker_inband_uv az_inband_uv az_sigma_v
+                                 benches/ota_noise.sp (model only)
+  cmp_vn_v                       benches/cmp_noise.sp (model only)
+  leak_plate_a ron_samp_ohm      benches/switches.sp (model only)
+  t_<deck>_s, t_total_s          the wall time of each deck and of all of them
+"""
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# The .spiceinit of signoff's own deck runs; the last line is filled with the root.
+SPICEINIT = [
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+]
+
+# deck name -> path from the project's root
+DECKS = {
+    "caps": "model/decks/caps.sp",
+    "ota_dc": "model/decks/ota_dc.sp",
+    "sample": "model/decks/sample.sp",
+    "dump": "benches/dump.sp",
+    "ota_noise": "benches/ota_noise.sp",
+    "cmp_noise": "benches/cmp_noise.sp",
+    "switches": "benches/switches.sp",
+}
+SETS = {
+    "agree": ["caps", "ota_dc", "sample", "dump"],
+    "model": ["caps", "ota_dc", "sample", "dump", "ota_noise", "cmp_noise", "switches"],
+}
+
+# the nodes of the capacitance matrix, as caps.sp names them
+CAP_NODES = ["a1", "b1", "a2", "b2", "xp", "xn", "op", "on"]
+# the inputs of sample.sp, in its order
+SAMP_VIN = [-0.93, -0.5, -0.25, 0.25, 0.5, 0.91]
+# the kit's standard-cell library, for cells a deck names that the netlist lacks
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# SIGNOFF_CAP -> the kit's capacitor parameter file
+CAP_FILES = {"typ": "parameters_cap_nom.spice", "nom": "parameters_cap_nom.spice",
+             "high": "parameters_cap_high.spice", "low": "parameters_cap_low.spice"}
+MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
+
+
+class ParamError(Exception):
+    """A run or a figure that cannot be trusted."""
+
+
+# ---------------------------------------------------------------- ngspice output
+
+# lines that void a run: ngspice's errors, aborted analyses, failed measures
+LOG_ERRORS = re.compile(
+    r"(^|\W)error\b|aborted|timestep too small|failed!|no such vector|"
+    r"singular matrix|can't find|cannot find|unknown subckt|not converge|"
+    r"source stepping failed",
+    re.IGNORECASE)
+# "name = value", where ngspice's print, echo and meas write figures
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$")
+
+
+def log_errors(text):
+    """The lines of an ngspice log that void the run (warnings of a redefined kit cell
+    and of gmin or source stepping that then converged are not among them)."""
+    bad = []
+    for line in text.splitlines():
+        if "redefinition of .subckt" in line:
+            continue
+        if LOG_ERRORS.search(line):
+            bad.append(line.strip())
+    return bad
+
+
+def parse_figures(text):
+    """Every `name = value` line of an ngspice log: name -> list of the value strings,
+    in the order printed (a name printed once per point gives a list)."""
+    out = {}
+    for line in text.splitlines():
+        m = FIGURE_LINE.match(line)
+        if m:
+            out.setdefault(m.group(1), []).append(m.group(2))
+    return out
+
+
+def to_number(name, s):
+    """A printed value as a finite float; anything else raises."""
+    try:
+        x = float(s)
+    except ValueError:
+        raise ParamError(f"{name}: '{s}' is not a number") from None
+    if not math.isfinite(x):
+        raise ParamError(f"{name}: {s} is not finite")
+    return x
+
+
+def figure(figs, name):
+    """The one value printed as name."""
+    vals = figs.get(name)
+    if not vals:
+        raise ParamError(f"{name}: not printed")
+    if len(vals) != 1:
+        raise ParamError(f"{name}: printed {len(vals)} times, once expected")
+    return to_number(name, vals[0])
+
+
+def series(figs, name):
+    """Every value printed as name, in order."""
+    vals = figs.get(name)
+    if not vals:
+        raise ParamError(f"{name}: not printed")
+    return [to_number(name, v) for v in vals]
+
+
+# ---------------------------------------------------------------- figures of each deck
+
+def caps_figures(figs):
+    """caps.sp: cap_D_M is Im(I of node M's source)/w with node D driven: C(D, M) for
+    M != D, -Ctot(D) for M = D. The matrix is reciprocal; each coupling is the mean of its
+    two reads, which must agree within 1e-6 relative (1 aF on 2 pF)."""
+    c = {}
+    for d in CAP_NODES:
+        for m in CAP_NODES:
+            c[d, m] = figure(figs, f"cap_{d}_{m}")
+    tot = {}
+    for d in CAP_NODES:
+        tot[d] = -c[d, d]
+        if tot[d] <= 0:
+            raise ParamError(f"caps: node {d} total capacitance {tot[d]:g} F is not positive")
+
+    def cc(i, j):
+        a, b = c[i, j], c[j, i]
+        if abs(a - b) > 1e-6 * max(abs(a), abs(b)) + 1e-19:
+            raise ParamError(f"caps: C({i},{j}) = {a:g} and C({j},{i}) = {b:g} differ")
+        return 0.5 * (a + b)
+
+    r = {}
+    r["c1"] = cc("a1", "b1")
+    r["c2"] = cc("a2", "b2")
+    r["ci_p"] = cc("xn", "op")
+    r["ci_m"] = cc("xp", "on")
+    r["cp_a1"] = tot["a1"] - r["c1"]
+    r["cp_b1"] = tot["b1"] - r["c1"]
+    r["cp_a2"] = tot["a2"] - r["c2"]
+    r["cp_b2"] = tot["b2"] - r["c2"]
+    r["cx_p"] = tot["xp"] - r["ci_m"]
+    r["cx_n"] = tot["xn"] - r["ci_p"]
+    for k, v in r.items():
+        if v <= 0:
+            raise ParamError(f"caps: {k} = {v:g} F is not positive")
+    r["alpha_meas"] = (r["c1"] - r["c2"]) / (r["c1"] + r["c2"])
+    return r
+
+
+def ota_dc_figures(figs):
+    """ota_dc.sp: the table vo(vx), vo increasing; the gain at vo = 0 from the two points
+    either side of the point nearest 0 (central difference); where the table ends."""
+    vx = series(figs, "ota_vx")
+    vo = series(figs, "ota_vo")
+    if len(vx) != len(vo):
+        raise ParamError(f"ota_dc: {len(vx)} vx against {len(vo)} vo")
+    if len(vo) < 100:
+        raise ParamError(f"ota_dc: {len(vo)} points, at least 100 expected")
+    for k in range(1, len(vo)):
+        if not (vo[k] > vo[k - 1] and vx[k] > vx[k - 1]):
+            raise ParamError(f"ota_dc: the table does not increase at point {k} "
+                             f"(vx {vx[k - 1]:g} -> {vx[k]:g}, vo {vo[k - 1]:g} -> {vo[k]:g})")
+    j = min(range(len(vo)), key=lambda k: abs(vo[k]))
+    if j == 0 or j == len(vo) - 1:
+        raise ParamError("ota_dc: vo = 0 is at an end of the table")
+    gain = (vo[j + 1] - vo[j - 1]) / (vx[j + 1] - vx[j - 1])
+    if gain <= 0:
+        raise ParamError(f"ota_dc: gain {gain:g} at vo = 0 is not positive")
+    return {
+        "ota_vx": vx, "ota_vo": vo,
+        "ota_gain_db": 20 * math.log10(gain),
+        "ota_vo_min": vo[0], "ota_vo_max": vo[-1],
+        "az_vo_v": figure(figs, "az_vo_v"),
+    }
+
+
+def fit_line(x, y):
+    """Least-squares slope and intercept."""
+    n = len(x)
+    if n < 2 or n != len(y):
+        raise ParamError("fit: needs two or more pairs")
+    mx, my = sum(x) / n, sum(y) / n
+    sxx = sum((a - mx) ** 2 for a in x)
+    if sxx == 0:
+        raise ParamError("fit: every x is the same")
+    slope = sum((a - mx) * (b - my) for a, b in zip(x, y)) / sxx
+    return slope, my - slope * mx
+
+
+def sample_figures(figs):
+    """sample.sp: the sampled difference at each vin, and the line through them."""
+    vin = series(figs, "samp_vin")
+    vs = series(figs, "samp_vs")
+    if len(vin) != len(SAMP_VIN) or len(vs) != len(SAMP_VIN):
+        raise ParamError(f"sample: {len(vin)} vin and {len(vs)} vs, {len(SAMP_VIN)} expected")
+    for a, b in zip(vin, SAMP_VIN):
+        if abs(a - b) > 1e-9:
+            raise ParamError(f"sample: vin {a:g} where {b:g} expected")
+    gain, off = fit_line(vin, vs)
+    if not 0.9 < gain < 1.1:
+        raise ParamError(f"sample: gain {gain:g} is not near 1")
+    return {"samp_vin": vin, "samp_vs": vs, "samp_gain": gain, "samp_offset_v": off}
+
+
+def dump_figures(figs):
+    """benches/dump.sp as printed; pd_offset_v from its zero run. The deck dumps C1 with
+    dp1, which puts plate a1 on xn and b1 on xp, so at the end of DUMP a1 - b1 = xn - xp:
+    what the zero run leaves (zero_uv = a1 - b1) is the summing-node difference
+    xp - xn = -zero."""
+    r = {k: figure(figs, k) for k in ("left_1v_pct", "left_31mv_pct", "zero_uv", "left_diff_pct")}
+    r["pd_offset_v"] = -r["zero_uv"] * 1e-6
+    return r
+
+
+def ota_noise_figures(figs):
+    """benches/ota_noise.sp as printed; az_sigma_v = the AZ error at the main input."""
+    keys = ("az_rms_uv", "aux_ratio", "dump_rms_uv", "hold_rms_uv", "flicker_inband_uv",
+            "az_inband_uv")
+    r = {k: figure(figs, k) for k in keys}
+    for k in keys:
+        if r[k] <= 0:
+            raise ParamError(f"ota_noise: {k} = {r[k]:g} is not positive")
+    r["az_sigma_v"] = r["az_rms_uv"] * 1e-6 * r["aux_ratio"]
+    return r
+
+
+def cmp_noise_figures(figs):
+    vn = figure(figs, "vn_uv")
+    if vn <= 0:
+        raise ParamError(f"cmp_noise: vn_uv = {vn:g} is not positive")
+    return {"cmp_vn_v": vn * 1e-6}
+
+
+def switches_figures(figs):
+    leak = figure(figs, "leak_plate_na")
+    ron = figure(figs, "ron_samp_max_ohm")
+    if ron <= 0:
+        raise ParamError(f"switches: ron_samp_max_ohm = {ron:g} is not positive")
+    return {"leak_plate_a": leak * 1e-9, "ron_samp_ohm": ron}
+
+
+FIGURES = {
+    "caps": caps_figures,
+    "ota_dc": ota_dc_figures,
+    "sample": sample_figures,
+    "dump": dump_figures,
+    "ota_noise": ota_noise_figures,
+    "cmp_noise": cmp_noise_figures,
+    "switches": switches_figures,
+}
+
+
+# ---------------------------------------------------------------- MIM mismatch
+
+def join_continuations(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:].strip()
+        else:
+            lines.append(s)
+    return lines
+
+
+def subckt_lines(text, name):
+    """The lines inside .subckt NAME ... .ends."""
+    out, inside, found = [], False, False
+    for s in join_continuations(text):
+        low = s.lower()
+        if low.startswith(".subckt"):
+            parts = s.split()
+            inside = len(parts) > 1 and parts[1].lower() == name.lower()
+            found = found or inside
+            continue
+        if low.startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            out.append(s)
+    if not found:
+        raise ParamError(f"netlist: no .subckt {name}")
+    return out
+
+
+def mim_instances(text, cell="capcore"):
+    """The MIM instances of a cell: (name, node1, node2, model, w, l, mult), w and l in
+    um. An instance with m = k stands for k units that share one draw."""
+    out = []
+    for s in subckt_lines(text, cell):
+        if not s or s[0] not in "xX":
+            continue
+        toks = s.split()
+        params = {}
+        plain = []
+        for t in toks[1:]:
+            if "=" in t:
+                k, v = t.split("=", 1)
+                params[k.lower()] = v
+            else:
+                plain.append(t)
+        if not plain or plain[-1] not in MIM_MODELS:
+            continue
+        if len(plain) != 3:
+            raise ParamError(f"netlist: MIM instance '{s}' has {len(plain) - 1} nodes, 2 expected")
+        try:
+            w = float(params["w"])
+            l = float(params["l"])
+            mult = float(params.get("mult", "1"))
+            m = float(params.get("m", "1"))
+        except (KeyError, ValueError):
+            raise ParamError(f"netlist: MIM instance '{s}' lacks a numeric w or l") from None
+        out.append((toks[0], plain[0], plain[1], plain[2], w, l, mult, m))
+    return out
+
+
+def kit_param(text, name, corner_factor):
+    """A `.param name = {a+corner_factor*b} + ...` of the kit's files at the corner: the
+    braced part, evaluated with corner_factor (the rest is the process Monte Carlo term,
+    off in the headers used here). A bare number is taken as it stands."""
+    m = re.search(r"^\s*\.param\s+" + re.escape(name) + r"\s*=\s*(\{[^}]*\}|[-+0-9.eE]+)",
+                  text, re.MULTILINE)
+    if not m:
+        m = re.search(r"^\s*\+\s*" + re.escape(name) + r"\s*=\s*(\{[^}]*\}|[-+0-9.eE]+)",
+                      text, re.MULTILINE)
+    if not m:
+        raise ParamError(f"kit: no .param {name}")
+    expr = m.group(1).strip("{}").replace(" ", "")
+    if not re.fullmatch(r"[-+0-9.eE*]*(corner_factor)?[-+0-9.eE*]*", expr):
+        raise ParamError(f"kit: {name} = {expr} is not of the form a+corner_factor*b")
+    try:
+        val = eval(expr, {"__builtins__": {}}, {"corner_factor": corner_factor})
+    except Exception:
+        raise ParamError(f"kit: {name} = {expr} does not evaluate") from None
+    return float(val)
+
+
+def header_includes(text):
+    return re.findall(r"^\s*\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+
+
+def header_param(text, name):
+    m = re.search(r"^\s*\.param\s+" + re.escape(name) + r"\s*=\s*([-+0-9.eE]+)\s*$",
+                  text, re.MULTILINE | re.IGNORECASE)
+    if not m:
+        raise ParamError(f"header: no .param {name}")
+    return float(m.group(1))
+
+
+def kit_mim_figures(header_text, cap_corner):
+    """sw_mm_cmim, sw_cap_mim_dw (m) and sw_cap_mim_ca (F/um2) from the kit files that
+    the header includes: the capacitor parameter file of the corner (parameters_cap_*)
+    and models_global.spice, where sw_mm_cmim is set."""
+    if cap_corner not in CAP_FILES:
+        raise ParamError(f"SIGNOFF_CAP = '{cap_corner}' is none of {sorted(CAP_FILES)}")
+    want = CAP_FILES[cap_corner]
+    inc = header_includes(header_text)
+    capf = [p for p in inc if os.path.basename(p).startswith("parameters_cap_")]
+    glob = [p for p in inc if os.path.basename(p) == "models_global.spice"]
+    if len(capf) != 1 or len(glob) != 1:
+        raise ParamError("header: includes no single parameters_cap_* and models_global.spice")
+    if os.path.basename(capf[0]) != want:
+        raise ParamError(f"header includes {os.path.basename(capf[0])} where SIGNOFF_CAP = "
+                         f"{cap_corner} names {want}")
+    cf = header_param(header_text, "corner_factor")
+    try:
+        with open(capf[0]) as f:
+            ctext = f.read()
+        with open(glob[0]) as f:
+            gtext = f.read()
+    except OSError as e:
+        raise ParamError(f"kit: {e}") from None
+    return {
+        "mm": kit_param(gtext, "sw_mm_cmim", cf),
+        "dw": kit_param(ctext, "sw_cap_mim_dw", cf),
+        "ca": kit_param(ctext, "sw_cap_mim_ca", cf),
+        "files": (capf[0], glob[0]),
+    }
+
+
+def sigma_alpha(instances, mm, dw, c_total=None, ca=None):
+    """sigma of alpha = (C1 - C2)/(C1 + C2) from the kit's MIM mismatch: each instance
+    draws sigma(C)/C = mm/sqrt(wc*lc*mult), wc = w + dw*1e6 (um), C = ca*wc*lc (times m
+    copies, which share the draw). sigma(alpha) = sqrt(var(C1) + var(C2))/(C1 + C2), to
+    first order; C1 + C2 is c_total (F, measured: MIM and wiring) if given, else the MIM
+    alone. Returns (sigma_alpha, units of C1, units of C2)."""
+    var = {1: 0.0, 2: 0.0}
+    cmim = {1: 0.0, 2: 0.0}
+    count = {1: 0, 2: 0}
+    k = 1.0 if ca is None else ca
+    for name, n1, n2, model, w, l, mult, m in instances:
+        pair = {n1, n2}
+        if pair == {"a1", "b1"}:
+            j = 1
+        elif pair == {"a2", "b2"}:
+            j = 2
+        else:
+            continue
+        wc = w + dw * 1e6
+        lc = l + dw * 1e6
+        if wc <= 0 or lc <= 0 or mult <= 0 or m <= 0:
+            raise ParamError(f"MIM {name}: w, l, mult or m not positive")
+        c = k * wc * lc * m
+        var[j] += (c * mm / math.sqrt(wc * lc * mult)) ** 2
+        cmim[j] += c
+        count[j] += 1
+    if count[1] == 0 or count[2] == 0:
+        raise ParamError(f"netlist: {count[1]} MIM instances between a1 and b1, "
+                         f"{count[2]} between a2 and b2")
+    if c_total is not None and ca is None:
+        raise ParamError("sigma_alpha: a measured total needs ca")
+    total = c_total if c_total is not None else cmim[1] + cmim[2]
+    return math.sqrt(var[1] + var[2]) / total, count[1], count[2]
+
+
+# ---------------------------------------------------------------- running decks
+
+def kit_cell_defs(deck_text, netlist_text, kit_lib):
+    """Definitions, from the kit's library, of the sky130_fd_sc_hd cells that the deck
+    names and neither it nor the netlist defines."""
+    defined = set(n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)",
+                                                  netlist_text + "\n" + deck_text,
+                                                  re.MULTILINE | re.IGNORECASE))
+    used = []
+    for line in deck_text.splitlines():
+        s = line.strip()
+        if s.startswith("*") or not s:
+            continue
+        for n in re.findall(r"\b(sky130_fd_sc_hd__\w+)", s):
+            if n.lower() not in defined and n not in used:
+                used.append(n)
+    if not used:
+        return ""
+    try:
+        with open(kit_lib) as f:
+            lib = f.read()
+    except OSError as e:
+        raise ParamError(f"kit cells {used}: {e}") from None
+    out = [f"* kit cells that this deck uses, from {kit_lib}"]
+    for n in used:
+        m = re.search(r"^\.subckt\s+" + re.escape(n) + r"\s.*?^\.ends.*?$", lib,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not m:
+            raise ParamError(f"kit cell {n} not in {kit_lib}")
+        out.append(m.group(0))
+    return "\n".join(out) + "\n"
+
+
+def compose(name, deck_path, header, netlist, netlist_text, kit_lib):
+    """The deck as run: its title, the header, the netlist, kit cells it needs, then its
+    lines after the title."""
+    with open(deck_path) as f:
+        lines = f.read().splitlines(keepends=True)
+    if not lines:
+        raise ParamError(f"{deck_path} is empty")
+    body = "".join(lines[1:])
+    title = lines[0].rstrip("\n")
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
+            + kit_cell_defs(body, netlist_text, kit_lib) + body)
+
+
+def run_deck(name, text, workdir):
+    """ngspice in batch on one deck in workdir; returns its log and the wall time."""
+    cir = os.path.join(workdir, name + ".cir")
+    log = os.path.join(workdir, name + ".log")
+    with open(cir, "w") as f:
+        f.write(text)
+    t0 = time.monotonic()
+    try:
+        with open(log, "w") as f:
+            p = subprocess.run(["ngspice", "-b", name + ".cir"], cwd=workdir,
+                               stdout=f, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise ParamError("ngspice not found") from None
+    dt = time.monotonic() - t0
+    with open(log) as f:
+        out = f.read()
+    bad = log_errors(out)
+    if p.returncode != 0 or bad:
+        shown = "; ".join(bad[:5]) or "no error line"
+        raise ParamError(f"{name}: ngspice exit {p.returncode}: {shown} (log {log})")
+    return out, dt
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None or v == "":
+        raise ParamError(f"{name} is not set")
+    return v
+
+
+def fmt(x):
+    return f"{x:.10g}"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--set", choices=sorted(SETS), required=True)
+    args = ap.parse_args(argv)
+    try:
+        header = env("SIGNOFF_HEADER")
+        netlist = env("SIGNOFF_NETLIST")
+        outdir = env("SIGNOFF_DIR")
+        res = {"corner": env("SIGNOFF_CORNER"),
+               "temp_c": to_number("SIGNOFF_TEMP", env("SIGNOFF_TEMP")),
+               "vdd": to_number("SIGNOFF_VDD", env("SIGNOFF_VDD"))}
+        cap_corner = env("SIGNOFF_CAP")
+        kit_lib = os.path.join(env("PDK_ROOT"), KIT_CELLS)
+        out_json = os.path.join(outdir, "params.json")
+        if os.path.exists(out_json):
+            os.remove(out_json)
+        with open(header) as f:
+            header_text = f.read()
+        with open(netlist) as f:
+            netlist_text = f.read()
+        kit = kit_mim_figures(header_text, cap_corner)
+        mims = mim_instances(netlist_text)
+
+        workdir = os.path.join(outdir, "params")
+        os.makedirs(workdir, exist_ok=True)
+        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+            f.write("\n".join(SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n")
+
+        t_all = 0.0
+        for name in SETS[args.set]:
+            text = compose(name, os.path.join(ROOT, DECKS[name]), header, netlist,
+                           netlist_text, kit_lib)
+            out, dt = run_deck(name, text, workdir)
+            figs = FIGURES[name](parse_figures(out))
+            res.update(figs)
+            res[f"t_{name}_s"] = dt
+            t_all += dt
+            print(f"t_{name}_s = {dt:.1f}", flush=True)
+        res["t_total_s"] = t_all
+
+        sa, n1, n2 = sigma_alpha(mims, kit["mm"], kit["dw"],
+                                 c_total=res["c1"] + res["c2"], ca=kit["ca"])
+        res["sigma_alpha"] = sa
+        res["mim_mm"] = kit["mm"]
+        res["mim_dw_m"] = kit["dw"]
+        res["mim_units"] = float(n1 + n2)
+    except ParamError as e:
+        print(f"params: {e}", file=sys.stderr)
+        return 1
+    except OSError as e:
+        print(f"params: {e}", file=sys.stderr)
+        return 1
+
+    print(f"note: sigma_alpha from sigma(C)/C = {kit['mm']:g}/sqrt(wc*lc um2) per MIM "
+          f"instance (sw_mm_cmim, {kit['files'][1]}), wc = w + {kit['dw'] * 1e6:g} um "
+          f"(sw_cap_mim_dw, {kit['files'][0]}), {n1} + {n2} instances, over the measured "
+          f"c1 + c2")
+    for k, v in res.items():
+        if isinstance(v, list):
+            if k in ("samp_vin", "samp_vs"):
+                for i, x in enumerate(v, 1):
+                    print(f"{k}_{i} = {fmt(x)}")
+            continue
+        if isinstance(v, str):
+            continue
+        print(f"{k} = {fmt(v)}")
+    print(f"ota_points = {len(res['ota_vo'])}")
+    with open(out_json, "w") as f:
+        json.dump(res, f, indent=1)
+        f.write("\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,290 @@
+"""Short tests of model/params.py: ngspice output, the figures of each deck, the netlist's
+MIM instances and the kit's mismatch formula, each with a known answer."""
+import importlib.util
+import math
+import os
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
+spec = importlib.util.spec_from_file_location("params", os.path.join(ROOT, "model", "params.py"))
+params = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(params)
+ParamError = params.ParamError
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+# ---------------------------------------------------------------- ngspice output
+
+def test_dump_log_figures_and_sign():
+    figs = params.parse_figures(case("params_dump.log"))
+    r = params.dump_figures(figs)
+    assert r["left_1v_pct"] == pytest.approx(-0.00283938)
+    assert r["left_diff_pct"] == pytest.approx(0.00226284)
+    # zero run: a1 - b1 = xn - xp = +0.4 uV, so xp - xn = -0.4 uV (not +0.4, not 0.4 V)
+    assert r["pd_offset_v"] == pytest.approx(-0.4e-6)
+
+
+def test_log_with_only_warnings_is_clean():
+    assert params.log_errors(case("params_dump.log")) == []
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: xbpd pdi 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.55e-07, timestep = 6.25e-22",
+    "tran simulation(s) aborted",
+    "Warning: source stepping failed",
+    "Error: measure  tx  :  failed!",
+])
+def test_error_lines_void_the_run(line):
+    assert params.log_errors("Circuit: * x\n" + line + "\nleft_1v_pct = 1\n") != []
+
+
+@pytest.mark.parametrize("text", [
+    "left_1v_pct = 0.0.1\n",          # garbled
+    "left_1v_pct = nan\n",            # not finite
+    "left_1v_pct = \n",               # empty
+    "left_1v_pct = 1\nleft_1v_pct = 2\n",   # printed twice
+    "left_31mv_pct = 1\n",            # missing
+])
+def test_bad_or_missing_figure_fails(text):
+    with pytest.raises(ParamError):
+        params.figure(params.parse_figures(text), "left_1v_pct")
+
+
+def test_dump_missing_figure_fails():
+    text = case("params_dump.log").replace("zero_uv = 0.4\n", "")
+    with pytest.raises(ParamError):
+        params.dump_figures(params.parse_figures(text))
+
+
+def test_print_format_of_eleven_digits_is_read():
+    figs = params.parse_figures("cap_a1_b1 = 2.0611500000e-12\nsamp_vs = -9.299887235e-01\n")
+    assert params.figure(figs, "cap_a1_b1") == 2.06115e-12
+    assert params.figure(figs, "samp_vs") == pytest.approx(-0.9299887235, abs=1e-12)
+
+
+# ---------------------------------------------------------------- caps
+
+def caps_log(c, tot, swap=()):
+    """A caps.sp log from a symmetric coupling table c[(i, j)] and totals tot[i]."""
+    lines = []
+    for d in params.CAP_NODES:
+        for m in params.CAP_NODES:
+            if d == m:
+                v = -tot[d]
+            else:
+                v = c.get((d, m), c.get((m, d), 1e-15))
+            if (d, m) in swap:
+                v *= 1.01
+            lines.append(f"cap_{d}_{m} = {v:.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def caps_case():
+    c = {("a1", "b1"): 2.0e-12, ("a2", "b2"): 2.002e-12,
+         ("xn", "op"): 8.0e-12, ("xp", "on"): 8.1e-12}
+    tot = {"a1": 2.1e-12, "b1": 2.2e-12, "a2": 2.3e-12, "b2": 2.4e-12,
+           "xp": 8.3e-12, "xn": 8.25e-12, "op": 8.5e-12, "on": 8.6e-12}
+    return c, tot
+
+
+def test_caps_known_matrix():
+    c, tot = caps_case()
+    r = params.caps_figures(params.parse_figures(caps_log(c, tot)))
+    assert r["c1"] == pytest.approx(2.0e-12)
+    assert r["c2"] == pytest.approx(2.002e-12)
+    assert r["ci_p"] == pytest.approx(8.0e-12)      # xn - op, not xp - on
+    assert r["ci_m"] == pytest.approx(8.1e-12)
+    assert r["cp_a1"] == pytest.approx(0.1e-12)
+    assert r["cp_b2"] == pytest.approx(2.4e-12 - 2.002e-12)
+    assert r["cx_p"] == pytest.approx(8.3e-12 - 8.1e-12)   # xp less its Ci- (on)
+    assert r["cx_n"] == pytest.approx(8.25e-12 - 8.0e-12)  # xn less its Ci+ (op)
+    # C1 < C2: alpha negative, -0.05 %
+    assert r["alpha_meas"] == pytest.approx(-0.002e-12 / 4.002e-12)
+
+
+def test_caps_swapped_caps_give_opposite_alpha():
+    c, tot = caps_case()
+    c[("a1", "b1")], c[("a2", "b2")] = c[("a2", "b2")], c[("a1", "b1")]
+    r = params.caps_figures(params.parse_figures(caps_log(c, tot)))
+    assert r["alpha_meas"] == pytest.approx(+0.002e-12 / 4.002e-12)
+
+
+def test_caps_non_reciprocal_read_fails():
+    c, tot = caps_case()
+    with pytest.raises(ParamError):
+        params.caps_figures(params.parse_figures(caps_log(c, tot, swap={("a1", "b1")})))
+
+
+def test_caps_missing_entry_fails():
+    c, tot = caps_case()
+    text = caps_log(c, tot).replace("cap_xp_on", "cap_xp_om")
+    with pytest.raises(ParamError):
+        params.caps_figures(params.parse_figures(text))
+
+
+# ---------------------------------------------------------------- ota_dc and sample
+
+def ota_log(gain=7000.0, n=113, flip=None):
+    lines = ["az_vo_v = 1e-12"]
+    for k in range(n):
+        vo = -1.12 + 2.24 * k / (n - 1)
+        vx = vo / gain
+        if flip == k:
+            vo = -vo
+        lines.append(f"ota_vx = {vx:.10e}")
+        lines.append(f"ota_vo = {vo:.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_ota_gain_known():
+    r = params.ota_dc_figures(params.parse_figures(ota_log(7000.0)))
+    assert r["ota_gain_db"] == pytest.approx(20 * math.log10(7000.0), abs=1e-6)
+    assert len(r["ota_vx"]) == 113
+    assert r["ota_vo_max"] == pytest.approx(1.12)
+
+
+def test_ota_not_increasing_fails():
+    with pytest.raises(ParamError):
+        params.ota_dc_figures(params.parse_figures(ota_log(flip=80)))
+
+
+def test_ota_short_table_fails():
+    with pytest.raises(ParamError):
+        params.ota_dc_figures(params.parse_figures(ota_log(n=50)))
+
+
+def samp_log(vins, g=1.001, off=1e-4):
+    out = []
+    for v in vins:
+        out += [f"samp_vin = {v:.10e}", f"samp_vs = {g * v + off:.10e}"]
+    return "\n".join(out) + "\n"
+
+
+def test_sample_gain_and_offset_known():
+    r = params.sample_figures(params.parse_figures(samp_log(params.SAMP_VIN)))
+    assert r["samp_gain"] == pytest.approx(1.001, abs=1e-9)
+    assert r["samp_offset_v"] == pytest.approx(1e-4, abs=1e-12)
+
+
+def test_sample_reordered_inputs_fail():
+    with pytest.raises(ParamError):
+        params.sample_figures(params.parse_figures(samp_log(params.SAMP_VIN[::-1])))
+
+
+def test_sample_missing_point_fails():
+    with pytest.raises(ParamError):
+        params.sample_figures(params.parse_figures(samp_log(params.SAMP_VIN[:5])))
+
+
+# ---------------------------------------------------------------- MIM mismatch
+
+def test_mim_instances_of_the_core_only():
+    inst = params.mim_instances(case("params_mim_two.spice"))
+    names = [i[0] for i in inst]
+    assert names == ["X1", "X2", "X3", "X4"]          # X9 is in another cell
+    x2 = inst[1]
+    assert (x2[1], x2[2], x2[3], x2[4], x2[5]) == ("b2", "a2", "sky130_fd_pr__cap_mim_m3_2", 10.0, 10.0)
+
+
+def test_sigma_alpha_two_instances():
+    # one 10 x 10 um instance a cap, dw 0.15 um: sigma(C)/C = 4.7e-3/10.15 each;
+    # sigma(alpha) = sqrt(2) sigma(C)/(2 C) = 4.7e-3/10.15/sqrt(2)
+    inst = params.mim_instances(case("params_mim_two.spice"))
+    sa, n1, n2 = params.sigma_alpha(inst, 4.7e-3, 1.5e-7)
+    assert (n1, n2) == (1, 1)
+    assert sa == pytest.approx(4.7e-3 / 10.15 / math.sqrt(2), rel=1e-9)
+
+
+def test_sigma_alpha_over_measured_total():
+    # wiring doubles the total: half the sigma
+    inst = params.mim_instances(case("params_mim_two.spice"))
+    ca = 2e-15
+    cmim = 2 * ca * 10.15 ** 2
+    sa, _, _ = params.sigma_alpha(inst, 4.7e-3, 1.5e-7, c_total=2 * cmim, ca=ca)
+    assert sa == pytest.approx(4.7e-3 / 10.15 / math.sqrt(2) / 2, rel=1e-9)
+
+
+def test_sigma_alpha_unequal_caps():
+    # C1 one unit of 10 x 10, C2 one of 20 x 20 (dw 0): var = (100 s1)^2 + (400 s2)^2,
+    # s1 = mm/10, s2 = mm/20, total 500
+    inst = [("X1", "a1", "b1", "m", 10.0, 10.0, 1.0, 1.0), ("X2", "b2", "a2", "m", 20.0, 20.0, 1.0, 1.0)]
+    sa, _, _ = params.sigma_alpha(inst, 1e-2, 0.0)
+    want = math.sqrt((100 * 1e-3) ** 2 + (400 * 5e-4) ** 2) / 500
+    assert sa == pytest.approx(want, rel=1e-12)
+    inst_r = [("X1", "a1", "b1", "m", 20.0, 20.0, 1.0, 1.0), ("X2", "b2", "a2", "m", 10.0, 10.0, 1.0, 1.0)]
+    assert params.sigma_alpha(inst_r, 1e-2, 0.0)[0] == pytest.approx(want, rel=1e-12)
+
+
+def test_sigma_alpha_without_c2_fails():
+    inst = [i for i in params.mim_instances(case("params_mim_two.spice")) if i[0] != "X2"]
+    with pytest.raises(ParamError):
+        params.sigma_alpha(inst, 4.7e-3, 1.5e-7)
+
+
+def test_netlist_without_core_fails():
+    with pytest.raises(ParamError):
+        params.mim_instances(case("params_mim_two.spice"), cell="nocell")
+
+
+KIT = os.path.join(CASES, "params_kit")
+
+
+def header(tmp_path, cf="1"):
+    """A header in the form signoff writes, on the typed kit files of tests/cases."""
+    h = tmp_path / "header.spice"
+    h.write_text("* ss_hot\n"
+                 f".param corner_factor={cf}\n"
+                 f".include {os.path.join(KIT, 'parameters_cap_high.spice')}\n"
+                 f".include {os.path.join(KIT, 'models_global.spice')}\n"
+                 ".temp 105\n")
+    return h.read_text()
+
+
+def test_kit_figures_from_the_header(tmp_path):
+    k = params.kit_mim_figures(header(tmp_path), "high")
+    assert k["mm"] == pytest.approx(4.0e-3)
+    assert k["dw"] == pytest.approx(2.5e-7)           # 1.5e-7 + 1 x 1e-7
+    assert k["ca"] == pytest.approx(2.25e-15)
+    k0 = params.kit_mim_figures(header(tmp_path, cf="0"), "high")
+    assert k0["dw"] == pytest.approx(1.5e-7)
+
+
+def test_kit_file_of_another_corner_fails(tmp_path):
+    # the header includes parameters_cap_high, SIGNOFF_CAP = typ names parameters_cap_nom
+    with pytest.raises(ParamError):
+        params.kit_mim_figures(header(tmp_path), "typ")
+
+
+def test_unknown_cap_corner_fails(tmp_path):
+    with pytest.raises(ParamError):
+        params.kit_mim_figures(header(tmp_path), "nokit")
+
+
+# ---------------------------------------------------------------- composing decks
+
+def test_kit_cell_copied_when_the_netlist_lacks_it():
+    deck = "Xb a 0 0 vdd vdd y sky130_fd_sc_hd__buf_2\nXi a 0 0 vdd vdd z sky130_fd_sc_hd__inv_1\n"
+    net = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+    out = params.kit_cell_defs(deck, net, os.path.join(CASES, "params_cells.spice"))
+    assert ".subckt sky130_fd_sc_hd__buf_2" in out
+    assert "sky130_fd_sc_hd__inv_1 A" not in out
+
+
+def test_kit_cell_missing_from_library_fails():
+    deck = "Xb a 0 0 vdd vdd y sky130_fd_sc_hd__nand2_1\n"
+    with pytest.raises(ParamError):
+        params.kit_cell_defs(deck, "", os.path.join(CASES, "params_cells.spice"))
+
+
+def test_missing_environment_fails(monkeypatch):
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(k, raising=False)
+    assert params.main(["--set", "agree"]) == 1
