@@ -9,13 +9,19 @@
 #   make signoff    signoff run, whole, on both configurations (the drawn core, the converter)
 #   make crossings  each block's shortest bench at the crossings of the ranges that the
 #                   locked corners leave out (crossings/crossings.toml; outside CI)
+#   make doc/dcerr.png     the DC error of the 8 inputs at each corner, from the convert
+#                   bench's logs of a whole signoff run (build/signoff/adc/spec/convert)
+#   make doc/spectrum.png SPECTRUM_BIN=K   the decimated spectra of two model records,
+#                   shaping on and off (SHAPED=, UNSHAPED=; by default build/model/shaped.txt
+#                   and build/model/unshaped.txt), the tone at bin K
+#   make plots      both plots; they read build outputs, so they are not part of make test
 PYTHON ?= python3
 # the Python that has KLayout's module (klayout.db, klayout.lay)
 PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 RTL := rtl/selector.sv rtl/adc_ctrl.sv
 
-.PHONY: all convert test logic signoff crossings check clean
+.PHONY: all convert test logic signoff crossings check clean plots doc/dcerr.png doc/spectrum.png
 all: build/adc_cosim.vvp build/capcore.gds
 
 build/adc_cosim.vvp: sim/adc_cosim.sv $(RTL)
@@ -49,6 +55,22 @@ check: test
 	signoff run signoff/adc.toml || status=$$?; \
 	$(PYTHON) scripts/bench_times.py build/signoff/capcore/spec build/signoff/adc/spec || true; \
 	exit $$status
+
+# datasheet plots from build outputs (remade each time: the outputs are not tracked here)
+SHAPED ?= build/model/shaped.txt
+UNSHAPED ?= build/model/unshaped.txt
+SPECTRUM_BIN ?=
+SPECTRUM_LEVEL ?= -3
+
+plots: doc/dcerr.png doc/spectrum.png
+
+doc/dcerr.png:
+	$(PYTHON) doc/plot_dcerr.py --spec build/signoff/adc/spec/convert --out $@
+
+doc/spectrum.png:
+	@test -n "$(SPECTRUM_BIN)" || { echo "make: name the tone's bin, SPECTRUM_BIN=K" >&2; exit 1; }
+	$(PYTHON) model/plot_spectrum.py $(SHAPED) $(UNSHAPED) --bin $(SPECTRUM_BIN) \
+	    --level $(SPECTRUM_LEVEL) --out $@
 
 clean:
 	rm -rf build
