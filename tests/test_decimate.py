@@ -38,8 +38,8 @@ def test_filter_band_and_stopband():
     w, h = sps.freqz(dec.lowpass(), worN=2 ** 18, fs=dec.FS)
     db = 20 * np.log10(np.abs(h) + 1e-30)
     assert dec.FB == pytest.approx(30769.23, abs=0.01)
-    assert np.max(np.abs(db[w <= dec.FB])) < 1e-3          # flat to fs/20
-    assert np.max(db[w >= dec.F_STOP]) < -90                # >= 90 dB from 31.54 kHz
+    assert np.max(np.abs(db[w <= dec.FB])) < 1e-4          # flat to fs/20
+    assert np.max(db[w >= dec.F_STOP]) < -99.8              # >= 90 dB (99.9) from 31.54 kHz
     assert db[np.argmin(np.abs(w - 2 * dec.FB))] < -90      # a band edge twice too high fails
 
 
