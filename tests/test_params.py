@@ -288,3 +288,15 @@ def test_missing_environment_fails(monkeypatch):
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(k, raising=False)
     assert params.main(["--set", "agree"]) == 1
+
+
+def test_compose_order(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("* d: a deck\nXb a 0 0 vdd vdd y sky130_fd_sc_hd__buf_2\n.end\n")
+    out = params.compose("d", str(deck), "/h/header.spice", "/n/cells.spice", "",
+                         os.path.join(CASES, "params_cells.spice")).splitlines()
+    assert out[0] == "* d: a deck"
+    assert out[1] == ".include /h/header.spice"
+    assert out[2] == ".include /n/cells.spice"
+    assert out.index(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X") < out.index(".end")
+    assert out.count("* d: a deck") == 1
