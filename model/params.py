@@ -12,8 +12,9 @@ Decks: model/decks/caps.sp, ota_dc.sp, sample.sp (own); benches/dump.sp, ota_noi
 cmp_noise.sp, switches.sp rerun as they stand. A deck is composed as its title, the
 header, the netlist, any kit standard cell it names that the netlist lacks (copied from
 the kit's library), then its lines after the title; ngspice runs it in batch in
-$SIGNOFF_DIR/params/. Any ngspice error, a missing, repeated or non-numeric figure, or a
-figure out of its physical range exits non-zero, and no params.json is left.
+$SIGNOFF_DIR/params/. Any ngspice error, a missing, repeated or non-numeric figure, a
+figure out of its physical range, or a header whose vdd, temperature or capacitor file is
+not the environment's corner exits non-zero, and no params.json is left.
 
 Keys of params.json (SI units unless the name says otherwise), each from:
   corner, temp_c, vdd            the environment (SIGNOFF_CORNER, _TEMP, _VDD)
@@ -388,6 +389,18 @@ def header_param(text, name):
     return float(m.group(1))
 
 
+def check_header(header_text, vdd, temp_c):
+    """The header's .param vdd and .temp must be the environment's corner."""
+    hv = header_param(header_text, "vdd")
+    m = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", header_text, re.MULTILINE | re.IGNORECASE)
+    if not m:
+        raise ParamError("header: no .temp")
+    ht = float(m.group(1))
+    if abs(hv - vdd) > 1e-9 or abs(ht - temp_c) > 1e-9:
+        raise ParamError(f"header: vdd {hv:g} V, {ht:g} C where the environment says "
+                         f"{vdd:g} V, {temp_c:g} C")
+
+
 def kit_mim_figures(header_text, cap_corner):
     """sw_mm_cmim, sw_cap_mim_dw (m) and sw_cap_mim_ca (F/um2) from the kit files that
     the header includes: the capacitor parameter file of the corner (parameters_cap_*)
@@ -554,6 +567,7 @@ def main(argv=None):
             header_text = f.read()
         with open(netlist) as f:
             netlist_text = f.read()
+        check_header(header_text, res["vdd"], res["temp_c"])
         kit = kit_mim_figures(header_text, cap_corner)
         mims = mim_instances(netlist_text)
 

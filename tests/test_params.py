@@ -300,3 +300,14 @@ def test_compose_order(tmp_path):
     assert out[2] == ".include /n/cells.spice"
     assert out.index(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X") < out.index(".end")
     assert out.count("* d: a deck") == 1
+
+
+def test_header_against_environment():
+    h = "* ss_hot\n.temp 105\n.param vdd=1.71\n"
+    params.check_header(h, 1.71, 105.0)
+    with pytest.raises(ParamError):
+        params.check_header(h, 1.8, 105.0)          # another supply
+    with pytest.raises(ParamError):
+        params.check_header(h, 1.71, 27.0)          # another temperature
+    with pytest.raises(ParamError):
+        params.check_header("* x\n.param vdd=1.71\n", 1.71, 105.0)   # no .temp
