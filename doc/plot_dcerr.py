@@ -3,6 +3,7 @@ corner, after endpoint offset and gain removal, from a signoff run's logs.
 
     python3 doc/plot_dcerr.py [--spec build/signoff/adc/spec/convert]
                               [--corners tt,ss_cold,...] [--out doc/dcerr.png]
+                              [--source "the run the logs come from"]
 
 For each corner (by default the [[corner]] names of signoff/adc.limits.toml) it reads the
 `code_N = ..` and `vin_N = ..` lines of SPEC/<corner>/run.log or command.log, whichever
@@ -81,7 +82,7 @@ def corner_errors(spec_dir, corners):
     return out
 
 
-def plot(errors, out):
+def plot(errors, out, source=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -93,7 +94,8 @@ def plot(errors, out):
     ax.axhline(0, color="k", lw=0.5)
     ax.set_xlabel("vin (V, differential)")
     ax.set_ylabel("error after endpoint fit (LSB)")
-    ax.set_title("DC error of the 8 inputs, convert bench", fontsize=10)
+    title = "DC error of the 8 inputs, convert bench"
+    ax.set_title(title + (f"\n{source}" if source else ""), fontsize=9 if source else 10)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
@@ -108,6 +110,7 @@ def main(argv=None):
                     help="the convert bench's folder of a signoff run")
     ap.add_argument("--corners", help="comma-separated; default: the locked corners")
     ap.add_argument("--out", default=os.path.join(ROOT, "doc", "dcerr.png"))
+    ap.add_argument("--source", help="the run the logs come from, a second title line")
     a = ap.parse_args(argv)
     try:
         corners = a.corners.split(",") if a.corners else locked_corners()
@@ -117,7 +120,7 @@ def main(argv=None):
         return 1
     for corner, series in errors.items():
         print(f"err_lsb_{corner} = {max(abs(e) for _, e in series):.4f}")
-    plot(errors, a.out)
+    plot(errors, a.out, a.source)
     print(f"wrote {a.out}")
     return 0
 
