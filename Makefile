@@ -11,9 +11,10 @@
 #                   locked corners leave out (crossings/crossings.toml; outside CI)
 #   make doc/dcerr.png     the DC error of the 8 inputs at each corner, from the convert
 #                   bench's logs of a whole signoff run (build/signoff/adc/spec/convert)
-#   make doc/spectrum.png SPECTRUM_BIN=K   the decimated spectra of two model records,
-#                   shaping on and off (SHAPED=, UNSHAPED=; by default build/model/shaped.txt
-#                   and build/model/unshaped.txt), the tone at bin K
+#   make doc/spectrum.png  the decimated spectra of the model bench's two records at
+#                   ss_hot, shaping on and off (SHAPED=, UNSHAPED=, SPECTRUM_CORNER=), from a
+#                   whole signoff run
+#   make model      the model bench at typical (block runs, then the model's spectra)
 #   make plots      both plots; they read build outputs, so they are not part of make test
 PYTHON ?= python3
 # the Python that has KLayout's module (klayout.db, klayout.lay)
@@ -21,7 +22,7 @@ PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 RTL := rtl/selector.sv rtl/adc_ctrl.sv
 
-.PHONY: all convert test logic signoff crossings check clean plots doc/dcerr.png doc/spectrum.png
+.PHONY: all convert model test logic signoff crossings check clean plots doc/dcerr.png doc/spectrum.png
 all: build/adc_cosim.vvp build/capcore.gds
 
 build/adc_cosim.vvp: sim/adc_cosim.sv $(RTL)
@@ -37,6 +38,9 @@ doc/capcore.png: build/capcore.gds layout/plot_capcore.py
 
 convert: all
 	signoff sim signoff/adc.toml convert --corner tt --samples 0
+
+model: all
+	signoff sim signoff/adc.toml model --corner tt
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -57,9 +61,11 @@ check: test
 	exit $$status
 
 # datasheet plots from build outputs (remade each time: the outputs are not tracked here)
-SHAPED ?= build/model/shaped.txt
-UNSHAPED ?= build/model/unshaped.txt
-SPECTRUM_BIN ?=
+# the model bench's records at the hot corner of least mobility (model/run.py: bin 131)
+SPECTRUM_CORNER ?= ss_hot
+SHAPED ?= build/signoff/adc/spec/model/$(SPECTRUM_CORNER)/shaped.txt
+UNSHAPED ?= build/signoff/adc/spec/model/$(SPECTRUM_CORNER)/unshaped.txt
+SPECTRUM_BIN ?= 131
 SPECTRUM_LEVEL ?= -3
 
 plots: doc/dcerr.png doc/spectrum.png

@@ -84,7 +84,8 @@ module adc_model;
         longint unsigned x;
         rs = rs ^ (rs >> 12); rs = rs ^ (rs << 25); rs = rs ^ (rs >> 27);
         x = rs * 64'h2545F4914F6CDD1D;
-        return ($itor(x >> 11) + 0.5) / 9007199254740992.0;
+        x = x >> 11;                           // 53 bits
+        return (real'(x) + 0.5) / 9007199254740992.0;
     endfunction
     function automatic real randn();
         return $sqrt(-2.0 * $ln(urand())) * $cos(6.283185307179586 * urand());

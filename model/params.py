@@ -6,7 +6,8 @@ and cells that signoff hands a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST), 
 $SIGNOFF_DIR/params.json and prints every figure as `name = number`.
 
     python3 model/params.py --set agree   caps, ota_dc, sample, dump
-    python3 model/params.py --set model   those, then ota_noise, cmp_noise, switches
+    python3 model/params.py --set model   those, then ota_noise, cmp_noise, switches,
+                                          strobe_noise
 
 Decks: model/decks/caps.sp, ota_dc.sp, sample.sp (own); benches/dump.sp, ota_noise.sp,
 cmp_noise.sp, switches.sp rerun as they stand. A deck is composed as its title, the
@@ -25,11 +26,14 @@ Keys of params.json (SI units unless the name says otherwise), each from:
                                  (mim_mm, mim_dw_m, mim_units: the figures used)
   ota_vx ota_vo ota_gain_db      ota_dc.sp (ota_vo_min, ota_vo_max: where the table ends)
   samp_vin samp_vs samp_gain     sample.sp (samp_offset_v: the intercept of the same fit)
+  vref_eff                       sample.sp: what C1 and C2 hold once REF has opened, mean
   left_1v_pct left_31mv_pct zero_uv left_diff_pct pd_offset_v
                                  benches/dump.sp
   az_rms_uv aux_ratio dump_rms_uv hold_rms_uv flicker_inband_uv az_inband_uv az_sigma_v
                                  benches/ota_noise.sp (model only)
-  cmp_vn_v                       benches/cmp_noise.sp (model only)
+  cmp_vn_v cmp_latch_v           benches/cmp_noise.sp (model only): vn_uv, vn_latch_uv
+  strobe_v strobe_gain           model/decks/strobe_noise.sp (model only): the OTA in hold
+                                 and the preamp together, at the comparator input
   leak_plate_a ron_samp_ohm      benches/switches.sp (model only)
   t_<deck>_s, t_total_s          the wall time of each deck and of all of them
 """
@@ -62,10 +66,12 @@ DECKS = {
     "ota_noise": "benches/ota_noise.sp",
     "cmp_noise": "benches/cmp_noise.sp",
     "switches": "benches/switches.sp",
+    "strobe_noise": "model/decks/strobe_noise.sp",
 }
 SETS = {
     "agree": ["caps", "ota_dc", "sample", "dump"],
-    "model": ["caps", "ota_dc", "sample", "dump", "ota_noise", "cmp_noise", "switches"],
+    "model": ["caps", "ota_dc", "sample", "dump", "ota_noise", "cmp_noise", "switches",
+              "strobe_noise"],
 }
 
 # the nodes of the capacitance matrix, as caps.sp names them
@@ -240,7 +246,11 @@ def sample_figures(figs):
     gain, off = fit_line(vin, vs)
     if not 0.9 < gain < 1.1:
         raise ParamError(f"sample: gain {gain:g} is not near 1")
-    return {"samp_vin": vin, "samp_vs": vs, "samp_gain": gain, "samp_offset_v": off}
+    vr = series(figs, "samp_vref1") + series(figs, "samp_vref2")
+    if len(vr) != 2 * len(SAMP_VIN) or not all(0.9 < v < 1.1 for v in vr):
+        raise ParamError(f"sample: the DAC caps hold {vr} after REF, not near 1 V")
+    return {"samp_vin": vin, "samp_vs": vs, "samp_gain": gain, "samp_offset_v": off,
+            "vref_eff": sum(vr) / len(vr)}
 
 
 def dump_figures(figs):
@@ -269,7 +279,19 @@ def cmp_noise_figures(figs):
     vn = figure(figs, "vn_uv")
     if vn <= 0:
         raise ParamError(f"cmp_noise: vn_uv = {vn:g} is not positive")
-    return {"cmp_vn_v": vn * 1e-6}
+    latch = figure(figs, "vn_latch_uv")
+    if latch <= 0 or latch > vn:
+        raise ParamError(f"cmp_noise: vn_latch_uv = {latch:g} is not within (0, vn_uv]")
+    return {"cmp_vn_v": vn * 1e-6, "cmp_latch_v": latch * 1e-6}
+
+
+def strobe_noise_figures(figs):
+    """strobe_noise.sp: the OTA in hold and the preamp together, at the comparator input."""
+    v = figure(figs, "strobe_uv")
+    g = figure(figs, "strobe_gain")
+    if v <= 0 or g <= 1:
+        raise ParamError(f"strobe_noise: strobe_uv = {v:g}, strobe_gain = {g:g}")
+    return {"strobe_v": v * 1e-6, "strobe_gain": g}
 
 
 def switches_figures(figs):
@@ -288,6 +310,7 @@ FIGURES = {
     "ota_noise": ota_noise_figures,
     "cmp_noise": cmp_noise_figures,
     "switches": switches_figures,
+    "strobe_noise": strobe_noise_figures,
 }
 
 

@@ -39,7 +39,6 @@ SKIP = 64                        # conversions thrown away first (the loop's sta
 KBIN = 131                       # the sine's bin: 4.92 kHz, coherent, prime
 SEED = 1                         # the Gaussian draws' seed (fixed)
 ALPHA_MIN = 1e-3                 # the specification's least alpha for model_sndr
-VREF = 1.0                       # refp - refn of the benches (1.4 V and 0.4 V)
 VINS = [-0.9301, -0.5003, -0.2498, -0.0004, 0.0006, 0.2504, 0.4997, 0.9102]
 
 
@@ -132,20 +131,20 @@ def need(p, *keys):
 def write_par(p, path, noise):
     """The model's +par file from the block runs' figures."""
     need(p, "c1", "c2", "ci_p", "ci_m", "cx_p", "cx_n", "cp_a1", "cp_b1", "cp_a2", "cp_b2",
-         "temp_c", "ota_vx", "ota_vo", "samp_vin", "samp_vs", "pd_offset_v")
+         "temp_c", "ota_vx", "ota_vo", "samp_vin", "samp_vs", "pd_offset_v", "vref_eff")
     lines = [
         f"c {(p['c1'] + p['c2']) / 2:.9e}",
         f"cpe1 {(p['cp_a1'] + p['cp_b1']) / 4:.9e}",
         f"cpe2 {(p['cp_a2'] + p['cp_b2']) / 4:.9e}",
         f"ci {(p['ci_p'] + p['ci_m']) / 2:.9e}",
         f"cx {(p['cx_p'] + p['cx_n']) / 2:.9e}",
-        f"vref {VREF:.9e}",
+        f"vref {p['vref_eff']:.9e}",
         f"temp_k {p['temp_c'] + 273.15:.6f}",
         f"v_pd {p['pd_offset_v']:.9e}",
         "cmp_os 0",
     ]
     if noise:
-        need(p, "az_sigma_v", "flicker_inband_uv", "dump_rms_uv", "hold_rms_uv", "cmp_vn_v",
+        need(p, "az_sigma_v", "flicker_inband_uv", "dump_rms_uv", "strobe_v", "cmp_latch_v",
              "leak_plate_a")
         # flicker after auto-zero: like the AZ error it recurs at every dump; as a white
         # per-conversion draw whose in-band part is ota_noise's figure over its 5.5
@@ -153,8 +152,11 @@ def write_par(p, path, noise):
         lines += [
             f"az_sigma {math.hypot(p['az_sigma_v'], fl):.9e}",
             f"dump_sigma {p['dump_rms_uv'] * 1e-6:.9e}",
-            f"hold_sigma {p['hold_rms_uv'] * 1e-6:.9e}",
-            f"cmp_sigma {p['cmp_vn_v']:.9e}",
+            # a decision sees the OTA in hold and the preamp through the preamp's band
+            # (strobe_noise), and the latch's own noise (cmp_noise); ota_noise's hold_rms
+            # and cmp_noise's vn_uv, each over its own band, are printed beside them
+            f"hold_sigma {p['strobe_v']:.9e}",
+            f"cmp_sigma {p['cmp_latch_v']:.9e}",
             f"leak {abs(p['leak_plate_a']):.9e}",
         ]
     vo, vx = p["ota_vo"], p["ota_vx"]
@@ -248,8 +250,8 @@ def bench_model():
         "az": res["shaped"]["e_az_inband_uv"],
         "dump": res["shaped"]["e_dump_inband_uv"],
         "droop": res["shaped"]["e_droop_inband_uv"],
-        "cmp": p["cmp_vn_v"] * 1e6 / math.sqrt(OSR),
-        "hold": p["hold_rms_uv"] / math.sqrt(OSR),
+        "strobe": p["strobe_v"] * 1e6 / math.sqrt(OSR),
+        "latch": p["cmp_latch_v"] * 1e6 / math.sqrt(OSR),
     }
     for k, v in terms.items():
         print(f"n_{k}_uv = {v:.3f}")

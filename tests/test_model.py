@@ -136,10 +136,12 @@ def test_parameter_file_needs_every_figure(tmp_path):
     p = {"c1": 2e-12, "c2": 2e-12, "ci_p": 8e-12, "ci_m": 8e-12, "cx_p": 0.3e-12,
          "cx_n": 0.3e-12, "cp_a1": 0.1e-12, "cp_b1": 0.1e-12, "cp_a2": 0.1e-12,
          "cp_b2": 0.1e-12, "temp_c": 27.0, "ota_vx": [-1e-4, 1e-4], "ota_vo": [-1.0, 1.0],
-         "samp_vin": [0.5, -0.5], "samp_vs": [0.499, -0.499], "pd_offset_v": 1e-5}
+         "samp_vin": [0.5, -0.5], "samp_vs": [0.499, -0.499], "pd_offset_v": 1e-5,
+         "vref_eff": 1.004}
     run.write_par(p, str(tmp_path / "ok.par"), noise=False)
     text = (tmp_path / "ok.par").read_text()
     assert "cpe1 5.000000000e-14" in text           # (Cpa + Cpb)/4
+    assert "vref 1.004" in text                      # what the caps hold after REF
     assert "samp 2\n-5.0" in text                   # the sampler's rows sorted by vin
     for k in ("c1", "ota_vo", "pd_offset_v"):
         q = dict(p)

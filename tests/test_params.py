@@ -161,10 +161,12 @@ def test_ota_short_table_fails():
         params.ota_dc_figures(params.parse_figures(ota_log(n=50)))
 
 
-def samp_log(vins, g=1.001, off=1e-4):
+def samp_log(vins, g=1.001, off=1e-4, vref=(1.004, 1.006)):
     out = []
     for v in vins:
         out += [f"samp_vin = {v:.10e}", f"samp_vs = {g * v + off:.10e}"]
+        if vref:
+            out += [f"samp_vref1 = {vref[0]:.10e}", f"samp_vref2 = {vref[1]:.10e}"]
     return "\n".join(out) + "\n"
 
 
@@ -172,6 +174,14 @@ def test_sample_gain_and_offset_known():
     r = params.sample_figures(params.parse_figures(samp_log(params.SAMP_VIN)))
     assert r["samp_gain"] == pytest.approx(1.001, abs=1e-9)
     assert r["samp_offset_v"] == pytest.approx(1e-4, abs=1e-12)
+    assert r["vref_eff"] == pytest.approx(1.005, abs=1e-12)
+
+
+def test_sample_reference_missing_or_far_fails():
+    with pytest.raises(ParamError):
+        params.sample_figures(params.parse_figures(samp_log(params.SAMP_VIN, vref=None)))
+    with pytest.raises(ParamError):
+        params.sample_figures(params.parse_figures(samp_log(params.SAMP_VIN, vref=(0.5, 1.0))))
 
 
 def test_sample_reordered_inputs_fail():

@@ -38,6 +38,9 @@
 * - Read at 300 ns: vs = (op - xn) - (on - xp), ideally vin. One run for each
 *   vin = vinp - vinn (inputs at vcm +/- vin/2): -0.93, -0.5, -0.25, 0.25, 0.5, 0.91 V
 *   (the convert deck's range). Printed as samp_vin and samp_vs pairs, 11 digits.
+* - C1 and C2 charge to refp - refn through REF in the same run; what each holds once REF
+*   has opened (a1 - b1 and a2 - b2 at 300 ns, with the REF switches' injection) is
+*   printed as samp_vref1 and samp_vref2: the reference that every step scales.
 * - reltol 1e-5: the slope is read to about 1e-5 (a 12-bit gain error is 2.4e-4); 1e-6
 *   moved vs by 0.3 uV at 0.5 V.
 * - Seen while writing this deck (tt): the ideal OTA as a controlled voltage source
@@ -118,7 +121,7 @@ Rdm2b hi dm2_b 1
 
 .options reltol=1e-5 klu
 .control
-save v(xcore.op) v(xcore.on) v(xp) v(xn)
+save v(xcore.op) v(xcore.on) v(xp) v(xn) v(xcore.a1) v(xcore.b1) v(xcore.a2) v(xcore.b2)
 foreach v -0.93 -0.5 -0.25 0.25 0.5 0.91
   alterparam vin=$v
   reset
@@ -127,8 +130,14 @@ foreach v -0.93 -0.5 -0.25 0.25 0.5 0.91
   let n = length(d)
   let samp_vin = $v
   let samp_vs = d[n-1]
+  let vr1 = v(xcore.a1) - v(xcore.b1)
+  let vr2 = v(xcore.a2) - v(xcore.b2)
+  let samp_vref1 = vr1[n-1]
+  let samp_vref2 = vr2[n-1]
   print samp_vin
   print samp_vs
+  print samp_vref1
+  print samp_vref2
   destroy all
 end
 .endc

@@ -1,26 +1,59 @@
-# The real-number model (not built yet)
+# The real-number model
 
-`model/adc_model.sv` will be the converter as real numbers around the same RTL
-(rtl/selector.sv, rtl/adc_ctrl.sv), for long spectra that the transistor decks can't
-reach; `model/decimate.py` will decimate by 10 and give SNDR and SFDR in the 30 kHz band.
-Until they exist the rows model_sndr, model_agree and their stretch rows are pending
-(signoff/pending). Rules that the model must keep, each from a case found in review:
+`model/adc_model.sv` is the converter's analog part as real numbers around the same logic
+(rtl/adc_ctrl.sv with rtl/selector.sv, unchanged), in Icarus Verilog: long spectra that
+the transistor decks can't reach, and the same 8 DC inputs as the transistors for the
+agreement. Its header gives every equation; in short, with differential voltages about
+vcm and S the summing-node island's charge:
 
-- C1 = C(1 + alpha), C2 = C(1 - alpha); for `model`, alpha = max(0.1 %, |measured| +
-  3 sigma), noise on; for `agree`, the measured signed alpha, noise off, the loop reset as
-  in the transistor deck (Coe and Moon, "Mismatch-Shaping Successive-Approximation ADC",
-  sections 2 and 3, for the technique).
-- Auto-zero noise: the error frozen on the auxiliary pair's storage at the end of each
-  sampling (its caps' kT/C over gm1/gm_aux and the OTA's own noise in the loop's
-  bandwidth, from benches/ota_noise.sp at the corner) is drawn anew for every conversion
-  and applied at every one of its 11 dumps (each dump leaves C times the summing-node
-  offset on the dumped cap), so its weight in the code is about 5.5 times the offset.
-- Mismatch of C1 and C2: the models that signoff simulates draw MIM mismatch at
-  0.47 %/sqrt(um2) a unit, where the plan assumed 2.8 %; alpha's sigma comes from the
-  formula of the models in use, on the units of the extracted core, and the figure used
-  is stated beside the result.
-- Droop: a held plate loses charge at the leakage that benches/switches.sp measures at the
-  corner (leak_plate_na), with its fixed sign, at every step that holds a plate; it is a
-  line of the in-band noise budget beside the DAC's kT/C, the comparator and the OTA.
-- At each DUMP the dumped cap keeps C times the end-of-DUMP summing-node difference
-  (convert prints its largest value, dump_dx_uv).
+- C1 = C(1 + alpha), C2 = C(1 - alpha); each plate's parasitic to fixed nodes (Cpa, Cpb)
+  rides with it, so a cap charged to V weighs Ce = C + (Cpa + Cpb)/4 when it shares and
+  when it dumps. Charged to the references, these parasitics make every step larger
+  together: the converter's gain is about Ci/(4 Ce) of the ideal (0.955 at tt).
+- SMP: S = Ci vs, vs the sampler's own transfer from a transient of the extracted core
+  (R24), plus kT/C of 2 kT/Ci; REF leaves each cap at the reference it holds once REF has
+  opened (vref_eff, the same run), plus kT/Ce.
+- Hold: Ci vo + (Ci + Cx) vx = S with vx = g(vo) + e_az, g the inverse of the OTA's static
+  transfer from a DC sweep at the corner with its auto-zero correction held (R18), e_az
+  the auto-zero error, drawn anew each conversion (R13, R23).
+- DUMP of cap t with decision p: Ci vo + (Ci + Cx + 2 Ce) vx = S - 2 p Ce V_t, vx = g(vo) +
+  e_az + v_pd (the per-dump offset that a DUMP with no step leaves, benches/dump.sp); the
+  cap leaves with vx plus the OTA's noise frozen on it (R23), and the island keeps the
+  rest (R1). RST: V_t = 0 plus kT/Ce; SHARE: the Ce-weighted mean plus kT/(Ce1 + Ce2).
+- Droop: a cap that holds through a cycle loses I_leak T/Ce, a fixed sign, I_leak the
+  leakage into a held plate from benches/switches.sp.
+- Strobe: q = (vo + offset + n > 0); n is Gaussian, of the noise that a decision sees: the
+  OTA in hold with the comparator's preamp (model/decks/strobe_noise.sp, .noise of the
+  preamp's output over its band, referred back by its gain) and the latch's own part
+  (benches/cmp_noise.sp). The corners carry no mismatch, so the offset is 0 there.
+- Every Gaussian draw comes from one seeded generator (xorshift64*, Box-Muller): runs
+  repeat exactly. Each noise term from .noise or kT/C is an estimate, since ngspice has no
+  periodic noise analysis.
+
+`model/params.py` runs the block decks at the corner and sample (on $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, the capacitor core extracted) and writes params.json: the capacitance
+matrix of the core's plates, summing nodes and outer plates (model/decks/caps.sp), the
+OTA's transfer (model/decks/ota_dc.sp), the sampler and the reference held
+(model/decks/sample.sp), the per-dump offset (benches/dump.sp), and for the noise
+benches/ota_noise.sp, benches/cmp_noise.sp, benches/switches.sp and
+model/decks/strobe_noise.sp. alpha's sigma comes from the kit's MIM mismatch formula
+(sw_mm_cmim / sqrt(area) a unit, 0.47 %/sqrt(um2) in the models in use) on the units of
+the extracted core: about 100 ppm.
+
+`model/run.py` holds the two command benches that use it (signoff/adc.toml):
+
+- `model`: the block runs, then the model on a -3 dBFS sine at bin 131 of 16384
+  conversions (4.92 kHz) with alpha = max(0.1 %, |measured| + 3 sigma) and every noise
+  term on: sndr_db and sfdr_dbc (shaped), sndr_unshaped_db, sndr_quiet_db (noise off),
+  and each term in band (n_*_uv), from the model's own accounting of where each source
+  enters the island's charge, decimated as the codes are.
+- `convert`: the transistor deck benches/convert.sp, its DC error, then the model on the
+  same 8 inputs with the parameters of the short block runs at the same corner and
+  sample: the measured signed alpha, noise off, the same reset and input order (R4).
+  agree_lsb is the largest |model code - transistor code|. Nothing of the model is fitted
+  to the transistor codes.
+
+`model/decimate.py` decimates by 10 (a linear-phase FIR, scipy.signal) and gives SNDR,
+SFDR and the signal's level in the 30.77 kHz band; `model/plot_spectrum.py` draws the
+shaped and unshaped spectra (doc/spectrum.png). Coe and Moon, "Mismatch-Shaping
+Successive-Approximation ADC", sections 2 and 3, for the technique.
