@@ -9,13 +9,16 @@
 #   make signoff    signoff run, whole, on both configurations (the drawn core, the converter)
 #   make crossings  each block's shortest bench at the crossings of the ranges that the
 #                   locked corners leave out (crossings/crossings.toml; outside CI)
+#   make flow       the logic (adc_ctrl with its selector) through the kit's stock OpenROAD
+#                   flow on sky130hd in build/flow, then its figures (flow/run.sh; about
+#                   3.5 minutes; signoff run runs it too, as the bench flow)
 PYTHON ?= python3
 # the Python that has KLayout's module (klayout.db, klayout.lay)
 PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 RTL := rtl/selector.sv rtl/adc_ctrl.sv
 
-.PHONY: all convert test logic signoff crossings check clean
+.PHONY: all convert test logic signoff crossings flow check clean
 all: build/adc_cosim.vvp build/capcore.gds
 
 build/adc_cosim.vvp: sim/adc_cosim.sv $(RTL)
@@ -42,6 +45,9 @@ signoff: all
 
 crossings: all
 	signoff run crossings/crossings.toml
+
+flow:
+	sh flow/run.sh
 
 # signoff's own exit code decides; the bench times are printed either way
 check: test

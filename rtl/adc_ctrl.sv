@@ -18,6 +18,7 @@
 // The code is the SAR's own bits, so an input beyond full scale gives the end code.
 `timescale 1ns/1ps
 module adc_ctrl #(
+    parameter int NBITS = 12,         // bits a code (the selector's N)
     parameter int WAKE = 7,           // cycles of wait after the synchronised release
     parameter int AZ_LEAD = 4         // cycles of the OTA's auto-zero before the first sampling
 ) (
@@ -36,14 +37,14 @@ module adc_ctrl #(
     output logic        hold,
     output logic        pre,
     output logic        valid,
-    output logic [11:0] code
+    output logic [NBITS-1:0] code
 );
     logic       asleep;               // asynchronous power-down state
     logic [1:0] sync;                 // release synchroniser
     logic [3:0] cnt;                  // wake counter
     logic       run;
     logic       sel_done;
-    logic [11:0] sel_bits;
+    logic [NBITS-1:0] sel_bits;
 
     assign asleep = pd | !rst_n;
 
@@ -76,7 +77,7 @@ module adc_ctrl #(
         else        pre <= sync[1] || (!run && cnt > 4'(AZ_LEAD));
     end
 
-    selector u_sel (
+    selector #(.NBITS(NBITS)) u_sel (
         .clk, .rst_n, .run, .shape_en, .q,
         .smp, .dump_en, .cand_p, .cand_m, .rs_en, .rst_sel, .strobe_en,
         .done(sel_done), .bits(sel_bits)
@@ -84,7 +85,7 @@ module adc_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code  <= 12'd0;
+            code  <= '0;
             valid <= 1'b0;
         end else begin
             valid <= sel_done && run;

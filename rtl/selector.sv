@@ -4,7 +4,7 @@
 // charge each step and one of them dumps it into the integrator. The selector keeps E,
 // the first-order estimate of this conversion's mismatch error (Coe and Moon,
 // "Mismatch-Shaping Successive-Approximation ADC", section 3, eq. 1):
-//     E = sum_k p(k) 2^(12-k) [ t(k) - sum_{j<k} t(j) ]      (units alpha*FS*2^-12)
+//     E = sum_k p(k) 2^(N-k) [ t(k) - sum_{j<k} t(j) ]       (units alpha*FS*2^-N)
 // with t = +1 for C1, -1 for C2, and a second-order digital loop over past conversions:
 //     I1 += E ; I2 += I1 ; T = -(I2 + I1)   (the target of the next conversion).
 // At every step k and for each possible decision p(k) = +/-1 it picks the cap whose E
@@ -14,17 +14,20 @@
 // logic between the strobe and DUMP.
 // shape_en = 0: unshaped operation, C1 dumps at every step (a fixed sequence).
 //
+// N = NBITS bits a code (12 in this converter). Every step weight, cycle number and width
+// below follows N; at N = 12 the logic is the converter's.
 // Timing: all is registered at the rising edge of clk, where q (the decision strobed in
-// the high half of the cycle that ends) is stable. A conversion is 13 cycles:
-//   cycle 0: FLIP (low half); 1..11: DUMP k (low half); 2..11: RST + SHARE (high half);
-//   1..12: strobe (high half); smp spans the low half of 12 and the high half of 0 and
+// the high half of the cycle that ends) is stable. A conversion is N + 1 cycles (13):
+//   cycle 0: FLIP (low half); 1..N-1: DUMP k (low half); 2..N-1: RST + SHARE (high half);
+//   1..N: strobe (high half); smp spans the low half of N and the high half of 0 and
 //   is registered at the falling edge.
-// run = 0 holds the sequence (wake wait, power-down) in a cycle 12 without strobe; the
+// run = 0 holds the sequence (wake wait, power-down) in a cycle N without strobe; the
 // low half of the first cycle after run rises starts the first sampling.
 `timescale 1ns/1ps
 module selector #(
-    parameter int EW = 16,            // E: |E| < 1.4 alpha*FS = 5734 units: 16 bits signed
-    parameter int IW = 18             // I1, I2: bounded near 1 alpha*FS; saturating
+    parameter int NBITS = 12,         // bits a code, N
+    parameter int EW = NBITS + 4,     // E: |E| < 1.4 alpha*FS = 1.4 2^N units (5734 at N = 12)
+    parameter int IW = NBITS + 6      // I1, I2: bounded near 1 alpha*FS; saturating
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -39,17 +42,22 @@ module selector #(
     output logic        rst_sel,      // the cap to reset (the one that dumped last)
     output logic        strobe_en,    // comparator strobe in this cycle's high half
     output logic        done,         // one cycle: bits hold a new conversion
-    output logic [11:0] bits          // p(1..12) as 1/0, MSB first (offset binary code)
+    output logic [NBITS-1:0] bits     // p(1..N) as 1/0, MSB first (offset binary code)
 );
-    logic [3:0]           cyc;        // the current cycle, 0..12
-    logic                 nocode;     // no complete conversion behind cycle 12 yet
+    localparam int CW = $clog2(NBITS + 1);   // cycle counter: 0..N (4 bits at N = 12)
+    localparam int SW = $clog2(NBITS) + 1;   // S: -(N-1)..N-1 signed (5 bits at N = 12)
+    localparam logic [CW-1:0] LAST = CW'(NBITS);      // cycle N: the last strobe, smp
+    localparam logic [CW-1:0] LASTD = CW'(NBITS - 1); // cycle N-1: the last DUMP
+
+    logic [CW-1:0]        cyc;        // the current cycle, 0..N
+    logic                 nocode;     // no complete conversion behind cycle N yet
     logic signed [EW-1:0] e;          // eq. 1 estimate of this conversion
-    logic signed [4:0]    s;          // sum of t(j) so far, -11..11
+    logic signed [SW-1:0] s;          // sum of t(j) so far, -(N-1)..N-1
     logic signed [IW-1:0] i1, i2;     // loop integrators
     logic                 t1;         // t(1): 0 = C1, 1 = C2
-    logic [11:0]          pb;         // decisions of this conversion, p(1) at bit 11
+    logic [NBITS-1:0]     pb;         // decisions of this conversion, p(1) at bit N-1
 
-    // --- at the rise that ends cycle c: q = p(c), and step c (1..11) dumped t(c) --------
+    // --- at the rise that ends cycle c: q = p(c), and step c (1..N-1) dumped t(c) -------
     logic t_c;                        // the cap that dumped in cycle c
     assign t_c = q ? cand_p : cand_m;
 
@@ -57,80 +65,91 @@ module selector #(
         return cap ? -1 : 1;
     endfunction
 
-    int e_nx, s_nx, tgt;
+    // Widths that hold every sum below exactly (the estimate never leaves EW bits: |E| <
+    // sum_k k 2^(N-k) < 2 FS, and S 2^(N-k) < 2^(N+SW-1))
+    localparam int TW = IW + 2;                                // T = -(I2 + I1)
+    localparam int AW = ((EW > IW) ? EW : IW) + 2;             // I + E before saturation
+    localparam int MW = (EW > TW) ? EW : TW;
+    localparam int XW = ((MW > NBITS + SW) ? MW : NBITS + SW) + 2;   // X in pick()
+
+    logic signed [EW-1:0] e_nx;       // E after the step of cycle c
+    logic signed [SW-1:0] s_nx;       // S after the step of cycle c
+    logic signed [EW-1:0] de;         // 2^(N-c) (t(c) - S)
+    logic signed [TW-1:0] tgt;        // T
     always_comb begin
         e_nx = e;
         s_nx = s;
-        if (cyc >= 4'd1 && cyc <= 4'd11) begin
-            // E += p(c) * 2^(12-c) * (t(c) - S)
-            e_nx = e + (q ? 1 : -1) * (1 << (12 - cyc)) * (tv(t_c) - s);
-            s_nx = s + tv(t_c);
+        de = (EW'(tv(t_c)) - EW'(s)) <<< (NBITS - int'(cyc));
+        if (cyc >= CW'(1) && cyc <= LASTD) begin
+            // E += p(c) * 2^(N-c) * (t(c) - S)
+            e_nx = q ? e + de : e - de;
+            s_nx = s + SW'(tv(t_c));
         end
-        tgt = -(int'(i2) + int'(i1));
+        tgt = -(TW'(i2) + TW'(i1));
     end
 
     // The cap for decision p at step k: E after the step nearest T; a tie keeps t(1).
-    function automatic logic pick(input logic p, input int k, input int ec, input int sc,
-                                  input int tg, input logic tie);
-        int w, d1, d2;
-        w  = (p ? 1 : -1) * (1 << (12 - k));
-        d1 = ec + w * (1 - sc) - tg;      // t = +1 (C1)
-        d2 = ec + w * (-1 - sc) - tg;     // t = -1 (C2)
-        if (d1 < 0) d1 = -d1;
-        if (d2 < 0) d2 = -d2;
-        if (d1 < d2)      return 1'b0;
-        else if (d2 < d1) return 1'b1;
-        else              return tie;
+    // With w = p 2^(N-k) and X = E - w S - T, E after the step is T + X + w for C1
+    // (t = +1) and T + X - w for C2: C1 is nearer when X and w differ in sign, C2 when
+    // they share it, and X = 0 is the tie.
+    function automatic logic pick(input logic p, input int k,
+                                  input logic signed [EW-1:0] ec,
+                                  input logic signed [SW-1:0] sc,
+                                  input logic signed [TW-1:0] tg, input logic tie);
+        logic signed [XW-1:0] ws, x;
+        ws = XW'(sc) <<< (NBITS - k);     // 2^(N-k) S
+        x  = XW'(ec) - (p ? ws : -ws) - XW'(tg);
+        if (x == '0) return tie;
+        return p ? (x > 0) : (x < 0);
     endfunction
 
-    function automatic logic signed [IW-1:0] sat(input int x);
-        int hi, lo;
-        hi = (1 << (IW - 1)) - 1;
-        lo = -(1 << (IW - 1));
-        return (x > hi) ? IW'(hi) : ((x < lo) ? IW'(lo) : IW'(x));
+    // I + E saturated to IW bits
+    function automatic logic signed [IW-1:0] sat(input logic signed [AW-1:0] x);
+        if (x[AW-1:IW-1] == '0 || x[AW-1:IW-1] == '1) return x[IW-1:0];
+        return x[AW-1] ? {1'b1, {(IW-1){1'b0}}} : {1'b0, {(IW-1){1'b1}}};
     endfunction
 
     logic tie_now;                    // t(1), also at the rise where it is decided
-    assign tie_now = (cyc == 4'd1) ? t_c : t1;
-    logic [3:0] n;                    // the coming cycle
-    assign n = (cyc == 4'd12) ? 4'd0 : cyc + 4'd1;
+    assign tie_now = (cyc == CW'(1)) ? t_c : t1;
+    logic [CW-1:0] n;                 // the coming cycle
+    assign n = (cyc == LAST) ? '0 : cyc + CW'(1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cyc <= 4'd12; nocode <= 1'b1;
+            cyc <= LAST; nocode <= 1'b1;
             e <= '0; s <= '0; i1 <= '0; i2 <= '0; t1 <= 1'b0; pb <= '0;
             dump_en <= 1'b0; cand_p <= 1'b0; cand_m <= 1'b0; rs_en <= 1'b0;
             rst_sel <= 1'b0; strobe_en <= 1'b0; done <= 1'b0; bits <= '0;
         end else if (!run) begin
-            // held in cycle 12: the first cycle after run rises is this cycle 12,
+            // held in cycle N: the first cycle after run rises is this cycle N,
             // without strobe, whose low half starts the first sampling
-            cyc <= 4'd12; nocode <= 1'b1;
+            cyc <= LAST; nocode <= 1'b1;
             e <= '0; s <= '0; pb <= '0; done <= 1'b0;
             dump_en <= 1'b0; rs_en <= 1'b0; strobe_en <= 1'b0;
         end else begin
             done <= 1'b0;
             cyc  <= n;
-            if (cyc >= 4'd1) pb[4'd12 - cyc] <= q;
-            if (cyc == 4'd1) t1 <= t_c;
-            if (cyc == 4'd12) begin
+            if (cyc >= CW'(1)) pb[NBITS - int'(cyc)] <= q;
+            if (cyc == CW'(1)) t1 <= t_c;
+            if (cyc == LAST) begin
                 // the conversion is complete: code out, loop update, a fresh estimate
                 nocode <= 1'b0;
                 if (!nocode) begin
-                    bits <= {pb[11:1], q};
+                    bits <= {pb[NBITS-1:1], q};
                     done <= 1'b1;
                     if (shape_en) begin
-                        i1 <= sat(int'(i1) + int'(e));
-                        i2 <= sat(int'(i2) + int'(sat(int'(i1) + int'(e))));
+                        i1 <= sat(AW'(i1) + AW'(e));
+                        i2 <= sat(AW'(i2) + AW'(sat(AW'(i1) + AW'(e))));
                     end
                 end
                 e <= '0; s <= '0;
             end else begin
-                e <= EW'(e_nx); s <= 5'(s_nx);
+                e <= e_nx; s <= s_nx;
             end
             // lines of the coming cycle n
-            dump_en   <= (n >= 4'd1) && (n <= 4'd11);
-            rs_en     <= (n >= 4'd2) && (n <= 4'd11);
-            strobe_en <= (n >= 4'd1) && (n <= 4'd12);
+            dump_en   <= (n >= CW'(1)) && (n <= LASTD);
+            rs_en     <= (n >= CW'(2)) && (n <= LASTD);
+            strobe_en <= (n >= CW'(1)) && (n <= LAST);
             rst_sel   <= t_c;
             if (!shape_en) begin
                 cand_p <= 1'b0; cand_m <= 1'b0;
@@ -143,9 +162,9 @@ module selector #(
         end
     end
 
-    // smp: from the fall of cycle 12 to the fall of cycle 0
+    // smp: from the fall of cycle N to the fall of cycle 0
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) smp <= 1'b0;
-        else        smp <= run && (cyc == 4'd12);
+        else        smp <= run && (cyc == LAST);
     end
 endmodule

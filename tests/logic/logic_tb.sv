@@ -14,17 +14,23 @@
 // a -3 dBFS sine and a negative DC input for many conversions with the loop bounded;
 // a pd pulse shorter than a clock period between two edges; pd released at every phase;
 // the OTA's power-down (pre) released at least 4 clocks before the first sampling.
+// NBITS = N bits a code: 12 is the converter; another N (run.sh runs 10) checks that the
+// selector's cycles, widths and weights follow N, with NLONG conversions in the long runs.
 `timescale 1ns/1ps
-module logic_tb;
+module logic_tb #(
+    parameter int NBITS = 12,
+    parameter int NLONG = 3000
+);
     localparam real TCLK = 125.0;
-    localparam real LSB = 2.0 / 4096.0;
+    localparam int  FS = 1 << NBITS;              // 2^N codes; E and I in alpha*FS*2^-N units
+    localparam real LSB = 2.0 / FS;
     localparam int  WAKE = 7;
 
     logic clk = 1'b0, rst_n = 1'b0, pd = 1'b0, shape_en = 1'b1, q = 1'b0;
     logic smp, dump_en, cand_p, cand_m, rs_en, rst_sel, strobe_en, hold, pre, valid;
-    logic [11:0] code;
+    logic [NBITS-1:0] code;
 
-    adc_ctrl #(.WAKE(WAKE)) dut (.*);
+    adc_ctrl #(.NBITS(NBITS), .WAKE(WAKE)) dut (.*);
 
     always #(TCLK/2) clk = ~clk;
 
@@ -45,12 +51,12 @@ module logic_tb;
     real r = 0.0;            // integrator residue, volts
     real v1 = 1.0, v2 = 1.0; // DAC cap voltages, units of Vref = 1 V
     int  step = 0;           // DUMP step of this conversion
-    logic [11:0] used;       // caps used by the steps, 1 = C2, bit 11 = step 1
-    logic [11:0] pdec;       // decisions seen at the strobes, bit 11 = p(1)
+    logic [NBITS-1:0] used;  // caps used by the steps, 1 = C2, bit N-1 = step 1
+    logic [NBITS-1:0] pdec;  // decisions seen at the strobes, bit N-1 = p(1)
     int  nstrobe = 0;
     real t_smp_rise = -1.0;
 
-    logic [11:0] pdec_prev, used_prev;
+    logic [NBITS-1:0] pdec_prev, used_prev;
     always @(posedge smp) t_smp_rise = $realtime;
     // the end of sampling: the previous conversion is complete
     always @(negedge smp) if (!pd) begin
@@ -76,11 +82,11 @@ module logic_tb;
         step = 0; e_ref = 0; s_ref = 0; pd_since = 1'b1;
     end
     always @(negedge clk) begin hold_mid = hold; pd_since = pd; end
-    // the rise after the 12th strobe ends the conversion: the loop takes its estimate
+    // the rise after the Nth strobe ends the conversion: the loop takes its estimate
     always @(posedge clk) begin
-        if (nstrobe == 12 && step == 11 && !hold_mid && !pd_since) begin
+        if (nstrobe == NBITS && step == NBITS - 1 && !hold_mid && !pd_since) begin
             ref_end_of_conversion();
-            nstrobe = 13;
+            nstrobe = NBITS + 1;
         end
     end
 
@@ -96,7 +102,7 @@ module logic_tb;
             r = r - (q ? 1.0 : -1.0) * 0.5 * c * v;
             if (cap) v2 = 0.0; else v1 = 0.0;
             step++;
-            if (step <= 11) used[12 - step] = cap;
+            if (step <= NBITS - 1) used[NBITS - step] = cap;
             ref_step(step, q, cap);
         end
     end
@@ -115,7 +121,7 @@ module logic_tb;
         if (strobe_en && !pd) begin
             q = (r > 0.0);
             nstrobe++;
-            if (nstrobe <= 12) pdec[12 - nstrobe] = q;
+            if (nstrobe <= NBITS) pdec[NBITS - nstrobe] = q;
         end
     end
 
@@ -126,7 +132,7 @@ module logic_tb;
         logic want;
         nsteps++;
         p  = pq ? 1 : -1;
-        w  = longint'(1) << (12 - k);
+        w  = longint'(1) << (NBITS - k);
         tg = -(i2_ref + i1_ref);
         if (!shape_en) want = 1'b0;
         else if (k == 1) want = (p * (tg >= 0 ? 1 : -1)) < 0;   // t(1) = p sign(T)
@@ -158,12 +164,12 @@ module logic_tb;
         real x;
         x = (v + 1.0) / LSB;
         if (x < 0.0) return 0;
-        if (x > 4095.0) return 4095;
+        if (x > FS - 1.0) return FS - 1;
         return $rtoi(x);
     endfunction
 
     int nvalid = 0;
-    logic [11:0] last_code;
+    logic [NBITS-1:0] last_code;
     always @(posedge clk) if (valid) begin nvalid++; last_code = code; end
 
     // One conversion of vin: the next sampling takes vin; its code comes with the valid
@@ -198,7 +204,7 @@ module logic_tb;
         alpha = 0.0;
         foreach (dc_in[i]) convert(dc_in[i], 1, got);
         convert(1.2, 0, got);
-        if (got != 4095) fail($sformatf("+1.2 V gave %0d, not the end code 4095", got));
+        if (got != FS - 1) fail($sformatf("+1.2 V gave %0d, not the end code %0d", got, FS - 1));
         convert(-1.3, 0, got);
         if (got != 0) fail($sformatf("-1.3 V gave %0d, not the end code 0", got));
 
@@ -208,31 +214,31 @@ module logic_tb;
         alpha = -0.001;
         foreach (dc_in[i]) convert(dc_in[i], 8, got);
 
-        // 3. a negative DC input and a -3 dBFS sine, 3000 conversions each: the loop's
-        //    integrators stay bounded (|I| < 4 alpha FS = 16384 units)
+        // 3. a negative DC input and a -3 dBFS sine, NLONG conversions each: the loop's
+        //    integrators stay bounded (|I| < 4 alpha FS = 4 FS units, 16384 at N = 12)
         alpha = 0.001;
         imax1 = 0; imax2 = 0;
-        for (int n = 0; n < 3000; n++) begin
+        for (int n = 0; n < NLONG; n++) begin
             convert(-0.3721, 8, got);
             if (absl(dut.u_sel.i1) > imax1) imax1 = absl(dut.u_sel.i1);
             if (absl(dut.u_sel.i2) > imax2) imax2 = absl(dut.u_sel.i2);
         end
-        if (imax1 > 16384 || imax2 > 16384)
+        if (imax1 > 4 * FS || imax2 > 4 * FS)
             fail($sformatf("negative DC: loop states reached %0d, %0d", imax1, imax2));
         imax1 = 0; imax2 = 0;
-        for (int n = 0; n < 3000; n++) begin
-            convert(0.7071 * $sin(2.0 * 3.14159265358979 * n * 7.0 / 3000.0), 8, got);
+        for (int n = 0; n < NLONG; n++) begin
+            convert(0.7071 * $sin(2.0 * 3.14159265358979 * n * 7.0 / NLONG), 8, got);
             if (absl(dut.u_sel.i1) > imax1) imax1 = absl(dut.u_sel.i1);
             if (absl(dut.u_sel.i2) > imax2) imax2 = absl(dut.u_sel.i2);
         end
-        if (imax1 > 16384 || imax2 > 16384)
+        if (imax1 > 4 * FS || imax2 > 4 * FS)
             fail($sformatf("sine: loop states reached %0d, %0d", imax1, imax2));
-        $display("loop states, sine: |I1| <= %0d, |I2| <= %0d (units alpha*FS/4096)", imax1, imax2);
+        $display("loop states, sine: |I1| <= %0d, |I2| <= %0d (units alpha*FS/%0d)", imax1, imax2, FS);
 
         // 4. shaping off: C1 at every step (shape_en changes between conversions)
         @(negedge smp) shape_en = 1'b0;
         convert(0.4321, 8, got);
-        if (used_prev[11:1] !== 11'b0) fail($sformatf("shape_en = 0 used caps %b", used_prev));
+        if (used_prev[NBITS-1:1] !== '0) fail($sformatf("shape_en = 0 used caps %b", used_prev));
         convert(-0.1234, 8, got);
         @(negedge smp) shape_en = 1'b1;
 

@@ -112,6 +112,20 @@ converter), and prints the time each bench run took, their sum and the wall time
 each block's shortest bench at the crossings of the ranges that the locked corners leave
 out (outside CI; doc/crossings.md records the results).
 
+`make flow` takes the logic (adc_ctrl with its selector, 12 bits) through the kit's stock
+OpenROAD flow ($FLOW_HOME, platform sky130hd; flow/config.mk, flow/constraint.sdc: the
+125 ns clock, a 5 % derate, repair at ss 100 C 1.60 V and ff -40 C 1.95 V) in build/flow,
+runs KLayout's DRC on its GDS and times the routed block with its parasitics at both corners
+(flow/sta.tcl). flow/figures.py then prints, from the flow's reports, the routing, DRC and
+antenna violations and their sum, the worst setup and hold slack at each corner, the core
+and cell area, the flow's power estimate at 8 MHz (its default switching activity) and each
+line's clock-to-output into the clock generator. signoff runs it once as the bench `flow`.
+Here it took 3.4 to 3.6 minutes with two threads and printed 0 violations, a worst slack of
+0.67 ns at the slow corner and 0.22 ns at the fast one (both hold), a 33616 um2 core with
+13506 um2 of cells, 0.17 mW, and lines that change 0.67 to 2.93 ns after their clock edge:
+outside the 0.05 to 0.25 ns that benches/clkgen_tb.sp proves the clock generator with
+(c2q_errors = 9, row flow_c2q missed).
+
 ## Tools it needs
 
 - `signoff`, the sign-off command of this machine (`signoff help`): it runs the benches at

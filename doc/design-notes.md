@@ -655,3 +655,23 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   um2; switches: sw_leak_plate 0.185 nA at ff_hot (read at the plate), 5.47 nA at the
   crossing ff_hot_low (listed again, crossing_leak); dump_match 0.0023, 0.0065, 0.0003,
   0.0009 % (tt, ss_cold, ss_hot, ff_hot) with the OTA's cascoded pair.
+
+## Logic, through the stock OpenROAD flow
+
+### 2026-12-22: the selector's estimate arithmetic synthesised to 4158 cells
+- Seen: flow/run.sh's first run (ORFS, sky130hd, 125 ns clock): Yosys mapped adc_ctrl to
+  4158 cells, 35001 um2 (386 full and 653 half adders), 38110 um2 of cells after routing in
+  a 98707 um2 core, 0.59 mW from the flow's report_power at ff -40 C 1.95 V; synthesis took
+  405 s and detailed routing 432 s of a 16.5-minute flow.
+- Cause: rtl/selector.sv computed E's step and the pick rule in 32-bit int: two
+  32 x 32 products for E += p 2^(N-k) (t - S) and four more in pick(), for d = E + w (+/-1 -
+  S) - T with w = p 2^(N-k), then two absolute values and a compare.
+- Fix: the same results in widths that hold them exactly: E's step as (t - S) shifted by
+  N - k in EW bits, and pick() from the sign of X = E - w S - T alone (the step puts E at
+  T + X + w for C1 and T + X - w for C2, so C1 is nearer when X and w differ in sign, and
+  X = 0 is the tie); the saturating sums in IW + 2 bits. The outputs of the two versions
+  were compared in Icarus and matched bit for bit at every clock edge: tests/logic/logic_tb.sv
+  (314671 half cycles) and 1.6 million cycles of random q, pd, rst_n and shape_en with the
+  loop integrators forced to random and saturated values every 64 cycles (scratch bench).
+  flow/run.sh then: 1332 cells (11981 um2 from Yosys), 13506 um2 of cells in a 33616 um2
+  core, 0.167 mW, the flow in 3.4 minutes.
