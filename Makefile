@@ -16,13 +16,16 @@
 #                   whole signoff run
 #   make model      the model bench at typical (block runs, then the model's spectra)
 #   make plots      both plots; they read build outputs, so they are not part of make test
+#   make flow       the logic (adc_ctrl with its selector) through the kit's stock OpenROAD
+#                   flow on sky130hd in build/flow, then its figures (flow/run.sh; about
+#                   3.5 minutes; signoff run runs it too, as the bench flow)
 PYTHON ?= python3
 # the Python that has KLayout's module (klayout.db, klayout.lay)
 PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 RTL := rtl/selector.sv rtl/adc_ctrl.sv
 
-.PHONY: all convert model test logic signoff crossings check clean plots doc/dcerr.png doc/spectrum.png
+.PHONY: all convert model test logic signoff crossings flow check clean plots doc/dcerr.png doc/spectrum.png
 all: build/adc_cosim.vvp build/capcore.gds
 
 build/adc_cosim.vvp: sim/adc_cosim.sv $(RTL)
@@ -52,6 +55,9 @@ signoff: all
 
 crossings: all
 	signoff run crossings/crossings.toml
+
+flow:
+	sh flow/run.sh
 
 # signoff's own exit code decides; the bench times are printed either way
 check: test
