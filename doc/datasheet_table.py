@@ -1,14 +1,19 @@
 """Writes the performance table of doc/datasheet.md from a signoff run's values.
 
-    python3 doc/datasheet_table.py RUN_NAME [build/signoff/adc/spec/values.csv ...]
+    python3 doc/datasheet_table.py RUN_NAME [build/signoff/adc/spec]
 
-Reads each values.csv (row, where, value, unit, netlist: one line a row, corner or
-mismatch sample) that `signoff run` leaves, and replaces the part of doc/datasheet.md
-between the lines '<!-- table: begin -->' and '<!-- table: end -->' with one table: a line
-a row, a column a corner, the mismatch samples' worst, and where the figure comes from
-(model, schematic or extracted core, as signoff's netlist column says, and the bench).
-RUN_NAME names the run in the table's heading. Fails on a missing file, a garbled line, or
-a row that the table lists and the run does not hold.
+Reads what `signoff run signoff/adc.toml` leaves in its spec folder and rewrites three
+parts of doc/datasheet.md, each between '<!-- NAME: begin -->' and '<!-- NAME: end -->':
+  table  the performance table from values.csv (row, where, value, unit, netlist: one line
+         a row, corner or mismatch sample): a line a row, a column a corner, the mismatch
+         samples' worst, and where the figure comes from (the model, or the schematic or
+         extracted netlist as signoff's netlist column says, and the bench)
+  noise  the model bench's in-band terms at each corner (model/CORNER/command.log)
+  power  power at tt by block from the blocks' own benches and the converter's
+  area   the drawn core's (signoff/capcore.toml's values.csv beside), the logic's from
+         the flow bench, the other blocks estimated from their schematics
+RUN_NAME names the run in each heading. Fails on a missing file or figure, a garbled
+line, or a row that the table lists and the run does not hold.
 """
 import csv
 import os
@@ -18,7 +23,6 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DOC = os.path.join(ROOT, "doc", "datasheet.md")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-BEGIN, END = "<!-- table: begin -->", "<!-- table: end -->"
 
 # (row, words, limit, source bench, True where a larger figure is worse)
 ROWS = [
@@ -97,18 +101,133 @@ def table(values, run_name):
     return "\n".join(lines) + "\n"
 
 
+NOISE = [("quant", "quantisation, shaped mismatch residue (alpha 0.1 %) and distortion: the noiseless run", 48),
+         ("samp", "sampling kT/C on Ci", 11),
+         ("dac", "DAC kT/C: REF, RST, SHARE", 40),
+         ("az", "auto-zero error, drawn a conversion, at every dump", 30),
+         ("dump", "OTA noise frozen on each dumped cap", 22),
+         ("droop", "droop of held plates (leakage)", 5),
+         ("strobe", "OTA in hold and comparator preamp at the strobe", 17),
+         ("latch", "comparator latch", 19)]
+
+
+def bench_log(spec, bench, corner):
+    """The log of one bench run of a signoff run: command.log (command benches) or
+    run.log (decks)."""
+    for name in ("command.log", "run.log"):
+        path = os.path.join(spec, bench, corner, name)
+        if os.path.exists(path):
+            return open(path).read()
+    raise TableError(f"no log of {bench} at {corner} under {spec}")
+
+
+def log_figure(text, name, where):
+    vals = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not vals:
+        raise TableError(f"{where}: no figure {name}")
+    try:
+        return float(vals[-1])
+    except ValueError:
+        raise TableError(f"{where}: {name} = {vals[-1]!r} is no number")
+
+
+def noise_table(spec, run_name):
+    """The model's in-band terms at each corner against the plan's budget (uV)."""
+    logs = {c: bench_log(spec, "model", c) for c in CORNERS}
+    lines = [f"In-band terms at OSR 10, input-referred, uV rms (model bench of {run_name}; "
+             "estimates from .noise and kT/C at each corner, architecture section 4's budget "
+             "at 105 C beside them).", "",
+             "| term | budget | " + " | ".join(CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    for key, words, budget in NOISE:
+        vals = [log_figure(logs[c], f"n_{key}_uv", f"model {c}") for c in CORNERS]
+        lines.append(f"| {words} | {budget} | " + " | ".join(f"{v:.1f}" for v in vals) + " |")
+    tot = [log_figure(logs[c], "n_total_uv", f"model {c}") for c in CORNERS]
+    lines.append("| total (power sum) | 78 | " + " | ".join(f"{v:.1f}" for v in tot) + " |")
+    for name, words in (("sndr_budget_db", "SNDR from the total, dB"),
+                        ("sndr_db", "SNDR of the model's record, dB"),
+                        ("sndr_unshaped_db", "the same with shaping off, dB")):
+        vals = [log_figure(logs[c], name, f"model {c}") for c in CORNERS]
+        lines.append(f"| {words} | | " + " | ".join(f"{v:.2f}" for v in vals) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def power_table(spec, flow_log, run_name):
+    """Power at tt by block, from each block's own bench of the same run (schematic), the
+    whole converter's from convert (extracted core); what is left is bias and core."""
+    vdd = 1.8
+    total = log_figure(bench_log(spec, "convert", "tt"), "p_mw", "convert tt")
+    ota = vdd * log_figure(bench_log(spec, "ota_ac", "tt"), "idd_ma", "ota_ac tt")
+    cmp_ = vdd * 1e-3 * log_figure(bench_log(spec, "cmp_tran", "tt"), "i_ua", "cmp_tran tt")
+    clk = log_figure(bench_log(spec, "clkgen_tb", "tt"), "p_mw", "clkgen_tb tt")
+    rest = total - ota - cmp_ - clk
+    logic = log_figure(open(flow_log).read(), "power_mw", "flow") if flow_log else None
+    lines = [f"Power at tt, 1.8 V, converting, mW ({run_name}):", "",
+             "| block | mW | budget | from |", "|---|---|---|---|",
+             f"| OTA | {ota:.3f} | 1.5 | ota_ac, idd_ma (schematic) |",
+             f"| comparator | {cmp_:.3f} | 0.25 | cmp_tran, i_ua (schematic) |",
+             f"| clock generator | {clk:.3f} | 0.2 | clkgen_tb, p_mw (schematic) |",
+             f"| bias, core and boundary buffers (the rest) | {rest:.3f} | 0.1 | convert less the above (estimate) |",
+             f"| whole converter, analog and clock | {total:.3f} | 2.05 (limit 2.4) | convert, p_mw (extracted core) |"]
+    if logic is not None:
+        lines.append(f"| logic (reported apart) | {logic:.3f} | 0.2 | the flow's estimate, default activity |")
+    return "\n".join(lines) + "\n"
+
+
+def area_table(spec, flow_log, run_name):
+    """The drawn core's area (capcore configuration's values.csv beside the adc's), the
+    logic's from the flow, the other blocks estimated from their schematics."""
+    import importlib.util
+    core_csv = os.path.join(os.path.dirname(os.path.dirname(spec)), "capcore", "spec", "values.csv")
+    core = read_values([core_csv]).get("core_area", {})
+    if not core:
+        raise TableError(f"{core_csv} holds no core_area")
+    core_um2 = next(iter(core.values()))[0]
+    flow = open(flow_log).read() if flow_log else None
+    if flow is None:
+        raise TableError("no log of the flow bench")
+    logic_core = log_figure(flow, "area_um2", "flow")
+    logic_cells = log_figure(flow, "cell_area_um2", "flow")
+    sp = importlib.util.spec_from_file_location("area_estimate", os.path.join(ROOT, "doc", "area_estimate.py"))
+    ae = importlib.util.module_from_spec(sp)
+    sp.loader.exec_module(ae)
+    lef = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), ae.KIT_LEF)
+    cells = ae.kit_cell_areas(open(lef).read())
+    est = {b: ae.block_area(open(os.path.join(ROOT, f"spice/{b}.spice")).read(), cells)
+           for b in ("ota", "comparator", "bias", "clkgen")}
+    total = core_um2 + logic_core + sum(est.values())
+    lines = [f"Area, um2 ({run_name}; estimates marked):", "",
+             "| block | um2 | from |", "|---|---|---|",
+             f"| capacitor core (C1, C2, Ci+, Ci-, switches), drawn | {core_um2:.0f} | capcore.area_um2, signoff/capcore.toml |",
+             f"| logic, placed and routed (core area; cells {logic_cells:.0f}) | {logic_core:.0f} | the flow bench (sky130hd, 35 % utilisation) |"]
+    for b, words in (("ota", "OTA with its auto-zero and CMFB caps"), ("comparator", "comparator"),
+                     ("bias", "bias reference"), ("clkgen", "clock generator")):
+        lines.append(f"| {words} | {est[b]:.0f} | estimate from the schematic (doc/area_estimate.py) |")
+    lines.append(f"| total | {total:.0f} | estimate: the sum, before floorplanning |")
+    return "\n".join(lines) + "\n"
+
+
+def replace(text, tag, body):
+    b, e = f"<!-- {tag}: begin -->", f"<!-- {tag}: end -->"
+    m = re.search(re.escape(b) + r".*?" + re.escape(e), text, re.S)
+    if not m:
+        raise TableError(f"{DOC} has no {tag} markers")
+    return text[:m.start()] + b + "\n" + body + e + text[m.end():]
+
+
 def main(argv):
     if len(argv) < 2:
         print(__doc__, file=sys.stderr)
         return 2
-    paths = argv[2:] or [os.path.join(ROOT, "build", "signoff", "adc", "spec", "values.csv")]
+    spec = argv[2] if len(argv) > 2 else os.path.join(ROOT, "build", "signoff", "adc", "spec")
+    flow_log = os.path.join(spec, "flow", "tt", "command.log")
     try:
-        t = table(read_values(paths), argv[1])
         text = open(DOC).read()
-        m = re.search(re.escape(BEGIN) + r".*?" + re.escape(END), text, re.S)
-        if not m:
-            raise TableError(f"{DOC} has no table markers")
-        text = text[:m.start()] + BEGIN + "\n" + t + END + text[m.end():]
+        text = replace(text, "table", table(read_values([os.path.join(spec, "values.csv")]), argv[1]))
+        text = replace(text, "noise", noise_table(spec, argv[1]))
+        fl = flow_log if os.path.exists(flow_log) else None
+        text = replace(text, "power", power_table(spec, fl, argv[1]))
+        text = replace(text, "area", area_table(spec, fl, argv[1]))
         with open(DOC, "w") as f:
             f.write(text)
     except (OSError, TableError) as e:
