@@ -39,6 +39,7 @@
 // Plusargs: +par=FILE +out=FILE +mode=dc|sine +in=FILE (dc: one vin a line, in volts)
 //   +n=N +bin=K +amp=A +skip=M (sine: N recorded codes of A sin(2 pi K n / N) after M
 //   conversions that are thrown away) +shape=0|1 +noise=0|1 +alpha=X +seed=S
+//   +trace=1 (prints the output and both caps' voltages at every strobe)
 `timescale 1ns/1ps
 module adc_model;
     localparam real TCLK = 125.0;              // ns, 8 MHz
@@ -65,7 +66,7 @@ module adc_model;
 
     // ---------------- run options (+plusargs) ----------------
     real alpha = 0.0, amp = 0.0;
-    int  noise = 0, shape = 1, nrec = 0, skip = 0, kbin = 1, seed = 1;
+    int  noise = 0, shape = 1, nrec = 0, skip = 0, kbin = 1, seed = 1, trace = 0;
     string mode, parfile, outfile, infile;
     real vin_list[MAXN];
     int  n_in = 0;
@@ -229,8 +230,11 @@ module adc_model;
             d1[SRC_DAC] += n; d2[SRC_DAC] = d1[SRC_DAC];
         end
         #30;
-        if (strobe_en && !pd)
+        if (strobe_en && !pd) begin
             q = (vo + cmp_os + draw($sqrt(cmp_sigma * cmp_sigma + hold_sigma * hold_sigma)) > 0.0);
+            if (trace) $display("trace conv %0d t %0.1f ns vo %.7f v1 %.7f v2 %.7f q %0d",
+                                nconv, $realtime, vo, v1, v2, q);
+        end
     end
 
     always @(posedge clk) if (valid && ncode < MAXN) begin
@@ -316,6 +320,7 @@ module adc_model;
         void'($value$plusargs("noise=%d", noise));
         void'($value$plusargs("shape=%d", shape));
         void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("trace=%d", trace));
         rs = rs ^ (64'(seed) * 64'hD1B54A32D192ED03);
         repeat (4) void'(urand());
         read_par(parfile);

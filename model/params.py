@@ -5,7 +5,7 @@ Runs the block decks one after the other (one ngspice thread each) on the models
 and cells that signoff hands a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST), writes
 $SIGNOFF_DIR/params.json and prints every figure as `name = number`.
 
-    python3 model/params.py --set agree   caps, ota_dc, sample, dump
+    python3 model/params.py --set agree   caps, ota_dc, sample, dump, flip
     python3 model/params.py --set model   those, then ota_noise, cmp_noise, switches,
                                           strobe_noise
 
@@ -27,6 +27,9 @@ Keys of params.json (SI units unless the name says otherwise), each from:
   ota_vx ota_vo ota_gain_db      ota_dc.sp (ota_vo_min, ota_vo_max: where the table ends)
   samp_vin samp_vs samp_gain     sample.sp (samp_offset_v: the intercept of the same fit)
   vref_eff                       sample.sp: what C1 and C2 hold once REF has opened, mean
+  flip_vin flip_vo flip_gain vref_flip
+                                 flip.sp: the output after SMP and FLIP with the OTA and
+                                 bias, at each vin; what C1 and C2 hold then, mean
   left_1v_pct left_31mv_pct zero_uv left_diff_pct pd_offset_v
                                  benches/dump.sp
   az_rms_uv aux_ratio dump_rms_uv hold_rms_uv flicker_inband_uv az_inband_uv az_sigma_v
@@ -67,11 +70,12 @@ DECKS = {
     "cmp_noise": "benches/cmp_noise.sp",
     "switches": "benches/switches.sp",
     "strobe_noise": "model/decks/strobe_noise.sp",
+    "flip": "model/decks/flip.sp",
 }
 SETS = {
-    "agree": ["caps", "ota_dc", "sample", "dump"],
-    "model": ["caps", "ota_dc", "sample", "dump", "ota_noise", "cmp_noise", "switches",
-              "strobe_noise"],
+    "agree": ["caps", "ota_dc", "sample", "dump", "flip"],
+    "model": ["caps", "ota_dc", "sample", "dump", "flip", "ota_noise", "cmp_noise",
+              "switches", "strobe_noise"],
 }
 
 # the nodes of the capacitance matrix, as caps.sp names them
@@ -285,6 +289,25 @@ def cmp_noise_figures(figs):
     return {"cmp_vn_v": vn * 1e-6, "cmp_latch_v": latch * 1e-6}
 
 
+def flip_figures(figs):
+    """flip.sp: the output after SMP and FLIP at each vin, and the references held."""
+    vin = series(figs, "flip_vin")
+    vo = series(figs, "flip_vo")
+    if len(vin) != len(SAMP_VIN) or len(vo) != len(SAMP_VIN):
+        raise ParamError(f"flip: {len(vin)} vin and {len(vo)} vo, {len(SAMP_VIN)} expected")
+    for a, b in zip(vin, SAMP_VIN):
+        if abs(a - b) > 1e-9:
+            raise ParamError(f"flip: vin {a:g} where {b:g} expected")
+    for a, b in zip(vin, vo):
+        if abs(b - a) > 0.05 * abs(a):
+            raise ParamError(f"flip: vo = {b:g} at vin = {a:g}: not the sampled input")
+    vr = series(figs, "flip_vref1") + series(figs, "flip_vref2")
+    if len(vr) != 2 * len(SAMP_VIN) or not all(0.9 < v < 1.1 for v in vr):
+        raise ParamError(f"flip: the DAC caps hold {vr} after REF, not near 1 V")
+    gain, off = fit_line(vin, vo)
+    return {"flip_vin": vin, "flip_vo": vo, "flip_gain": gain, "vref_flip": sum(vr) / len(vr)}
+
+
 def strobe_noise_figures(figs):
     """strobe_noise.sp: the OTA in hold and the preamp together, at the comparator input."""
     v = figure(figs, "strobe_uv")
@@ -311,6 +334,7 @@ FIGURES = {
     "cmp_noise": cmp_noise_figures,
     "switches": switches_figures,
     "strobe_noise": strobe_noise_figures,
+    "flip": flip_figures,
 }
 
 

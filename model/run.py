@@ -131,14 +131,16 @@ def need(p, *keys):
 def write_par(p, path, noise):
     """The model's +par file from the block runs' figures."""
     need(p, "c1", "c2", "ci_p", "ci_m", "cx_p", "cx_n", "cp_a1", "cp_b1", "cp_a2", "cp_b2",
-         "temp_c", "ota_vx", "ota_vo", "samp_vin", "samp_vs", "pd_offset_v", "vref_eff")
+         "temp_c", "ota_vx", "ota_vo", "flip_vin", "flip_vo", "pd_offset_v", "vref_flip")
+    ci = (p["ci_p"] + p["ci_m"]) / 2
+    cx = (p["cx_p"] + p["cx_n"]) / 2
     lines = [
         f"c {(p['c1'] + p['c2']) / 2:.9e}",
         f"cpe1 {(p['cp_a1'] + p['cp_b1']) / 4:.9e}",
         f"cpe2 {(p['cp_a2'] + p['cp_b2']) / 4:.9e}",
-        f"ci {(p['ci_p'] + p['ci_m']) / 2:.9e}",
-        f"cx {(p['cx_p'] + p['cx_n']) / 2:.9e}",
-        f"vref {p['vref_eff']:.9e}",
+        f"ci {ci:.9e}",
+        f"cx {cx:.9e}",
+        f"vref {p['vref_flip']:.9e}",
         f"temp_k {p['temp_c'] + 273.15:.6f}",
         f"v_pd {p['pd_offset_v']:.9e}",
         "cmp_os 0",
@@ -164,14 +166,26 @@ def write_par(p, path, noise):
         raise BenchError("the OTA table's columns differ in length or are too short")
     lines.append(f"ota {len(vo)}")
     lines += [f"{a:.9e} {b:.9e}" for a, b in zip(vo, vx)]
-    sv, ss = p["samp_vin"], p["samp_vs"]
-    if len(sv) != len(ss) or len(sv) < 2:
-        raise BenchError("the sampler table's columns differ in length or are too short")
+    # the sampler and FLIP as the transistors show them (flip.sp): the output after FLIP
+    # at each vin, turned into the island's charge over Ci, which the model's hold
+    # equation turns back into that output
+    sv, fo = p["flip_vin"], p["flip_vo"]
+    if len(sv) != len(fo) or len(sv) < 2:
+        raise BenchError("the FLIP table's columns differ in length or are too short")
+    ss = [v + (ci + cx) / ci * interp(v, vo, vx) for v in fo]
     order = sorted(range(len(sv)), key=lambda i: sv[i])
     lines.append(f"samp {len(sv)}")
     lines += [f"{sv[i]:.9e} {ss[i]:.9e}" for i in order]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
+
+
+def interp(x, xs, ys):
+    """Piecewise-linear y(x) through the table (xs rising), the end segments extended."""
+    i = 1
+    while i < len(xs) - 1 and xs[i] < x:
+        i += 1
+    return ys[i - 1] + (ys[i] - ys[i - 1]) * (x - xs[i - 1]) / (xs[i] - xs[i - 1])
 
 
 def run_model(vvp, d, name, args):

@@ -136,18 +136,23 @@ def test_parameter_file_needs_every_figure(tmp_path):
     p = {"c1": 2e-12, "c2": 2e-12, "ci_p": 8e-12, "ci_m": 8e-12, "cx_p": 0.3e-12,
          "cx_n": 0.3e-12, "cp_a1": 0.1e-12, "cp_b1": 0.1e-12, "cp_a2": 0.1e-12,
          "cp_b2": 0.1e-12, "temp_c": 27.0, "ota_vx": [-1e-4, 1e-4], "ota_vo": [-1.0, 1.0],
-         "samp_vin": [0.5, -0.5], "samp_vs": [0.499, -0.499], "pd_offset_v": 1e-5,
-         "vref_eff": 1.004}
+         "flip_vin": [0.5, -0.5], "flip_vo": [0.5, -0.5], "pd_offset_v": 1e-5,
+         "vref_flip": 1.004}
     run.write_par(p, str(tmp_path / "ok.par"), noise=False)
     text = (tmp_path / "ok.par").read_text()
     assert "cpe1 5.000000000e-14" in text           # (Cpa + Cpb)/4
     assert "vref 1.004" in text                      # what the caps hold after REF
-    assert "samp 2\n-5.0" in text                   # the sampler's rows sorted by vin
-    for k in ("c1", "ota_vo", "pd_offset_v"):
+    # the FLIP table's rows sorted by vin, each output turned into charge over Ci: vo plus
+    # (Ci + Cx)/Ci g(vo) = 0.5 + 8.3/8 * 0.5e-4
+    assert "samp 2\n-5.000000000e-01 -5.000518750e-01\n5.000000000e-01 5.000518750e-01" in text
+    for k in ("c1", "ota_vo", "pd_offset_v", "flip_vo", "vref_flip"):
         q = dict(p)
         del q[k]
         with pytest.raises(run.BenchError):
             run.write_par(q, str(tmp_path / "x.par"), noise=False)
+    q = dict(p, flip_vo=[0.5])
+    with pytest.raises(run.BenchError):
+        run.write_par(q, str(tmp_path / "x.par"), noise=False)
     q = dict(p, ota_vx=[0.0, float("nan")])
     with pytest.raises(run.BenchError):
         run.write_par(q, str(tmp_path / "x.par"), noise=False)

@@ -321,3 +321,32 @@ def test_header_against_environment():
         params.check_header(h, 1.71, 27.0)          # another temperature
     with pytest.raises(ParamError):
         params.check_header("* x\n.param vdd=1.71\n", 1.71, 105.0)   # no .temp
+
+
+# ---------------------------------------------------------------- flip.sp
+
+def flip_log(vins, g=1.004, vref=(1.007, 1.009)):
+    out = []
+    for v in vins:
+        out += [f"flip_vin = {v:.10e}", f"flip_vo = {g * v:.10e}"]
+        if vref:
+            out += [f"flip_vref1 = {vref[0]:.10e}", f"flip_vref2 = {vref[1]:.10e}"]
+    return "\n".join(out) + "\n"
+
+
+def test_flip_known():
+    r = params.flip_figures(params.parse_figures(flip_log(params.SAMP_VIN)))
+    assert r["flip_gain"] == pytest.approx(1.004, abs=1e-9)
+    assert r["vref_flip"] == pytest.approx(1.008, abs=1e-12)
+    assert r["flip_vo"][0] == pytest.approx(1.004 * params.SAMP_VIN[0])
+
+
+def test_flip_bad_inputs_fail():
+    with pytest.raises(ParamError):                     # a point missing
+        params.flip_figures(params.parse_figures(flip_log(params.SAMP_VIN[:5])))
+    with pytest.raises(ParamError):                     # inputs in another order
+        params.flip_figures(params.parse_figures(flip_log(params.SAMP_VIN[::-1])))
+    with pytest.raises(ParamError):                     # output of the wrong sign
+        params.flip_figures(params.parse_figures(flip_log(params.SAMP_VIN, g=-1.0)))
+    with pytest.raises(ParamError):                     # no references
+        params.flip_figures(params.parse_figures(flip_log(params.SAMP_VIN, vref=None)))
