@@ -168,16 +168,27 @@ def write_par(p, path, noise):
     lines += [f"{a:.9e} {b:.9e}" for a, b in zip(vo, vx)]
     # the sampler and FLIP as the transistors show them (flip.sp): the output after FLIP
     # at each vin, turned into the island's charge over Ci, which the model's hold
-    # equation turns back into that output
+    # equation turns back into that output; a least-squares cubic through the points gives
+    # a smooth transfer (straight segments between six points would add kinks, and with
+    # them harmonics, that no circuit has), tabulated every 50 mV over +/-1.1 V
     sv, fo = p["flip_vin"], p["flip_vo"]
-    if len(sv) != len(fo) or len(sv) < 2:
-        raise BenchError("the FLIP table's columns differ in length or are too short")
+    if len(sv) != len(fo) or len(sv) < 6:
+        raise BenchError("the FLIP table's columns differ in length or hold under 6 points")
     ss = [v + (ci + cx) / ci * interp(v, vo, vx) for v in fo]
-    order = sorted(range(len(sv)), key=lambda i: sv[i])
-    lines.append(f"samp {len(sv)}")
-    lines += [f"{sv[i]:.9e} {ss[i]:.9e}" for i in order]
+    coef = cubic_fit(sv, ss)
+    grid = [-1.1 + 0.05 * i for i in range(45)]
+    lines.append(f"samp {len(grid)}")
+    lines += [f"{v:.9e} {sum(c * v ** k for k, c in enumerate(coef)):.9e}" for v in grid]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
+
+
+def cubic_fit(x, y):
+    """Least-squares c0 + c1 x + c2 x^2 + c3 x^3 through the points: [c0, c1, c2, c3]."""
+    import numpy as np
+    a = np.vander(np.asarray(x, dtype=float), 4, increasing=True)
+    c, *_ = np.linalg.lstsq(a, np.asarray(y, dtype=float), rcond=None)
+    return [float(t) for t in c]
 
 
 def interp(x, xs, ys):

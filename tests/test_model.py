@@ -136,21 +136,27 @@ def test_parameter_file_needs_every_figure(tmp_path):
     p = {"c1": 2e-12, "c2": 2e-12, "ci_p": 8e-12, "ci_m": 8e-12, "cx_p": 0.3e-12,
          "cx_n": 0.3e-12, "cp_a1": 0.1e-12, "cp_b1": 0.1e-12, "cp_a2": 0.1e-12,
          "cp_b2": 0.1e-12, "temp_c": 27.0, "ota_vx": [-1e-4, 1e-4], "ota_vo": [-1.0, 1.0],
-         "flip_vin": [0.5, -0.5], "flip_vo": [0.5, -0.5], "pd_offset_v": 1e-5,
+         "flip_vin": [-0.93, -0.5, -0.25, 0.25, 0.5, 0.91],
+         "flip_vo": [v + 0.001 * v ** 3 for v in (-0.93, -0.5, -0.25, 0.25, 0.5, 0.91)],
+         "pd_offset_v": 1e-5,
          "vref_flip": 1.004}
     run.write_par(p, str(tmp_path / "ok.par"), noise=False)
     text = (tmp_path / "ok.par").read_text()
     assert "cpe1 5.000000000e-14" in text           # (Cpa + Cpb)/4
     assert "vref 1.004" in text                      # what the caps hold after REF
-    # the FLIP table's rows sorted by vin, each output turned into charge over Ci: vo plus
-    # (Ci + Cx)/Ci g(vo) = 0.5 + 8.3/8 * 0.5e-4
-    assert "samp 2\n-5.000000000e-01 -5.000518750e-01\n5.000000000e-01 5.000518750e-01" in text
+    # the FLIP table: vo = v + 0.001 v^3 turned into charge over Ci, vo plus (Ci + Cx)/Ci
+    # g(vo) with g = 1e-4 vo: at 0.5 V, 0.500125 * (1 + 8.3/8 * 1e-4) = 0.500176888; the
+    # cubic fit holds it exactly, tabulated from -1.1 V every 50 mV (0.5 V is row 33)
+    rows = text.split("samp 45\n")[1].splitlines()
+    assert float(rows[32].split()[0]) == pytest.approx(0.5)
+    assert float(rows[32].split()[1]) == pytest.approx(0.500176888, abs=1e-9)
+    assert float(rows[0].split()[0]) == pytest.approx(-1.1)
     for k in ("c1", "ota_vo", "pd_offset_v", "flip_vo", "vref_flip"):
         q = dict(p)
         del q[k]
         with pytest.raises(run.BenchError):
             run.write_par(q, str(tmp_path / "x.par"), noise=False)
-    q = dict(p, flip_vo=[0.5])
+    q = dict(p, flip_vo=p["flip_vo"][:5])
     with pytest.raises(run.BenchError):
         run.write_par(q, str(tmp_path / "x.par"), noise=False)
     q = dict(p, ota_vx=[0.0, float("nan")])

@@ -13,8 +13,10 @@ Every analog block is hand-written transistor-level SPICE on the sky130 kit; the
 and controller are synthesisable SystemVerilog, co-simulated in ngspice (d_cosim with
 Icarus). The capacitor core (C1, C2, the integrating capacitors and their switches) is
 drawn in common centroid by a klayout.db script, and every converter bench simulates its
-extracted netlist. The real-number model, the logic's flow and the datasheet come next
-(signoff/pending lists what is open).
+extracted netlist. A real-number SystemVerilog model of the analog part runs with the same
+logic for long spectra, its parameters from block runs at the same corner, and is held
+against the transistor codes; the logic goes through the kit's stock OpenROAD flow. The
+datasheet is doc/datasheet.md; signoff/pending lists what is open.
 
 ```
  vinp,vinn --+                     +-----------------------------+
@@ -135,8 +137,10 @@ outside the 0.05 to 0.25 ns that benches/clkgen_tb.sp proves the clock generator
   items, signoff/pending, which CI prints.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (iverilog, vvp), the sky130A kit
   under $PDK_ROOT, KLayout's Python module (the machine's $PYTHON_EXE, or the klayout
-  package from PyPI), GNU make, and Python 3 with pytest, scipy and numpy (a venv, which
-  `.ci/run` makes).
+  package from PyPI), GNU make, and Python 3 with pytest, scipy, numpy and matplotlib (a
+  venv, which `.ci/run` makes).
+- For the logic's flow: OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD, Yosys and
+  KLayout on PATH (the machine's).
 
 ## Where things are
 
@@ -149,6 +153,7 @@ outside the 0.05 to 0.25 ns that benches/clkgen_tb.sp proves the clock generator
 | signoff/ | adc.toml (cells, benches, own rows, faults), capcore.toml (the drawn core), the locked limits, pending |
 | crossings/ | the configuration of the crossings, outside CI |
 | tests/ | measurement tests, logic benches, planted faults (tests/faults/, each a patch) |
-| doc/ | design_review.rst (the review table), design-notes.md (each design failure, cause and fix), crossings.md, capcore.png |
-| model/ | the real-number model's rules (the model is not built yet) |
+| doc/ | datasheet.md (and datasheet_table.py, which writes its tables from a signoff run; area_estimate.py), design_review.rst (the review table), design-notes.md (each design failure, cause and fix), crossings.md, the plots (capcore.png, dcerr.png, spectrum.png) and their scripts |
+| model/ | the real-number model (adc_model.sv), its block runs (params.py, decks/), the model and convert benches (run.py), decimation (decimate.py), the spectrum plot; model/README.md |
+| flow/ | the logic through the stock OpenROAD flow (run.sh, config.mk, constraint.sdc, sta.tcl, figures.py) |
 | scripts/ | bench_times.py (the time of each bench run) |

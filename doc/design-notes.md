@@ -675,3 +675,62 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   loop integrators forced to random and saturated values every 64 cycles (scratch bench).
   flow/run.sh then: 1332 cells (11981 um2 from Yosys), 13506 um2 of cells in a 33616 um2
   core, 0.167 mW, the flow in 3.4 minutes.
+
+## The real-number model
+
+### 2026-12-22: every noise draw came out nan
+- Seen: the first `signoff sim signoff/adc.toml model --corner tt`: decimate.py refused the
+  shaped record, whose error columns read nan from the third conversion and whose codes
+  were 0.
+- Cause: the uniform draw took $itor() of a 53-bit unsigned value; Icarus converted it as a
+  32-bit signed integer, so about half the draws were negative and ln() of them nan.
+- Fix: the 53 bits cast with real'(); a scratch bench of 100000 draws gave mean 0.5008 and
+  variance 0.0835 (1/12 = 0.0833), none outside (0, 1).
+
+### 2026-12-22: the model's codes off the transistors' by up to 10 LSB at the ends
+- Seen: convert's agreement (signoff sim, the four corners, before the fixes below):
+  with the reference taken as refp - refn = 1.0 V and the sampler from the core alone with a
+  stand-in amplifier, the model's codes at tt were 228 ... 3828 against the transistors' 238
+  ... 3819 (agree_lsb 10); with the reference each cap holds after REF (1.00725 V at tt,
+  the sample deck) 4, 2, 4 and 10 LSB at tt, ss_cold, ss_hot and ff_hot, the model's gain
+  now below the transistors'. The differences bowed with the input, as the transistors' DC
+  error does (about -2 LSB at -0.5 V, +2 at +0.5 V after endpoint removal).
+- Cause: read from the transistor run's waveforms at tt (convert.raw), the integrator's
+  output after FLIP was 1.0048 to 1.0050 times vin for inputs up to 0.5 V and 1.0031 times
+  at 0.93 V: FLIP through the transistor OTA gains about 0.4 % and compresses at large
+  inputs, which the sampler measured with a stand-in amplifier (gain 1.00002, linear to
+  40 uV) did not show. This is also the bow of the transistors' DC error over the inputs:
+  its cause is in the sampling and FLIP path with the OTA, not in the DAC. The caps held
+  1.0089 V after REF in the converter against 1.0073 V in the block decks (clkgen's edges
+  against the decks' 1 ns edges), which raises both the FLIP output and the steps by about
+  0.15 %, so their ratio, which sets the codes, moves by 0.05 %.
+- Fix: model/decks/flip.sp (the bias, the OTA, the extracted core and the comparator with
+  the converter's drive order, as benches/dump.sp builds them) gives the output after FLIP
+  at six inputs and the reference held; the model takes both. At tt the model's codes then
+  differed from the transistors' by 0, 1, 0, 0, 1, 0, -1, -1 LSB (a scratch run of the
+  agree block runs against that corner's transistor codes). Why FLIP gains 0.4 % is not
+  traced yet.
+
+### 2026-12-22: the strobe's noise counted over the OTA's whole band
+- Seen: with ota_noise's hold_rms (129 to 155 uV over the corners, the OTA's output noise
+  in hold integrated to 10 GHz) and cmp_noise's vn_uv added in power, the decision noise
+  was 145 to 180 uV; the model's SNDR at tt 75.4 dB.
+- Cause: the latch reads the OTA through the preamp, whose band-limit cap puts a pole near
+  20 MHz; the OTA's hold noise spreads over a loop band several times wider.
+- Fix: model/decks/strobe_noise.sp: .noise at the preamp's output with the OTA in hold
+  driving the real comparator, referred back by the preamp's gain: 78.9 uV at tt, 88.3 at
+  ss_hot, with the latch's own part (cmp_noise's vn_latch_uv) added in power in the model.
+
+### 2026-12-22: the comparator's noise toward 60 uV at 105 C
+- Seen: the model at ff_hot: 74.92 dB against 74, a margin of 0.9 dB (ss_hot 76.0 dB);
+  cmp_noise 89.9 uV at ff_hot, 75.8 at ss_hot, against the plan's 60.
+- Tried (scratch runs, not taken): (1) the preamp's band-limit cap 14 x 14 um (twice the
+  area): cmp_noise 70.6 uV at ff_hot and 59.3 at ss_hot, but cmp_tran at ss_hot missed the
+  100 uV decision after a full-scale one (the preamp forgets the large input too slowly:
+  cmp_wrong would fail). (2) the preamp's pair 20/0.5 instead of 10/0.5 (gain 9.5 against
+  7.8): cmp_noise 77.9 uV at ff_hot, 65.5 at ss_hot, cmp_tran met (4.62 ns at ss_hot), the
+  strobe noise 96.7 uV against 105.1 at ff_hot; in the model's budget at ff_hot that is 0.1
+  dB (the terms are quantisation with the shaped residue 51 uV, the OTA on the dumped caps
+  44, auto-zero 36, the strobe 33, the DAC's kT/C 28), for twice the pair's load on the OTA.
+- Not mended: the comparator's share of the in-band noise at 105 C is 33 + 11 of 89 uV;
+  reaching 60 uV gains at most 0.3 dB. Listed (signoff/pending, model_margin).
