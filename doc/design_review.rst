@@ -89,8 +89,12 @@ R4. agree compares unlike models
 :Severity: medium
 :Fix: for the agreement the measured signed alpha, noise off, the same loop reset; the
   convert bench runs the model on its own 8 inputs (convert.agree_lsb).
-:Test or run: model_agree at every corner.
-:Showed: not run yet: the model is not built (signoff/pending, model_agree).
+:Test or run: model_agree at every corner (run C: convert runs the model on its own 8
+  inputs with the parameters of the agree block runs at that corner and sample).
+:Showed: run C: RUNC_AGREE. Before, in signoff sim runs: with the reference as 1.0 V
+  and the sampler measured with a stand-in amplifier, 10 LSB at tt; with the reference held
+  after REF, 4, 2, 4, 10 LSB; with the FLIP transfer through the OTA (model/decks/flip.sp),
+  1, 2, 1, 3 LSB (tt, ss_cold, ss_hot, ff_hot). Open at ff_hot (signoff/pending).
 
 R5. Phase margin only in DUMP feedback
 --------------------------------------
@@ -175,9 +179,10 @@ R12. The noise budget at 105 C
   of margin to 74 dB at 105 C.
 :Severity: high
 :Fix: every term from .noise or kT/C at the corner, in the model.
-:Test or run: model at every corner, each noise term and the SNDR.
-:Showed: not run yet: the model is not built (signoff/pending, model_sndr). The OTA's own
-  terms are printed by ota_noise (R13, R23).
+:Test or run: model at every corner, each noise term and the SNDR (run C; doc/datasheet.md,
+  Noise budget).
+:Showed: run C: RUNC_NOISE. The noise alone leaves 0.9 dB at ff_hot (open, model_margin);
+  the SNDR misses at three corners through the FLIP compression (R24), not the noise.
 
 R13. Auto-zero kT/C recurs at all 11 dumps
 ------------------------------------------
@@ -192,7 +197,9 @@ R13. Auto-zero kT/C recurs at all 11 dumps
 :Showed: az_inband 24.0 (tt), 20.9 (ss_cold), 24.0 (ss_hot), 27.1 uV (ff_hot) against 30,
   the formula beside it within 1.3 uV (run A, ota_noise, estimates); az_wake 0.014 to
   0.076 mV over the five samples (run A); ota_pm above. The earlier open item (series
-  storage) is closed.
+  storage) is closed. In the model (run C) the auto-zero error is drawn anew each
+  conversion (sigma az_rms times aux_ratio, flicker after AZ added) and applied at every
+  dump: its in-band term is RUNC_AZ.
 
 R14. Gain over the residue swing
 --------------------------------
@@ -253,8 +260,13 @@ R18. One gain figure in the model
 :Case: A model with one OTA gain misses the integrator's distortion over the swing.
 :Severity: medium
 :Fix: the model takes the OTA's static transfer from a DC sweep at the corner.
-:Test or run: model_sfdr, model_sndr and agree at every corner.
-:Showed: not run yet: the model is not built.
+:Test or run: model_sfdr, model_sndr and agree at every corner (run C).
+:Showed: the model takes the OTA's DC transfer over +/-1.12 V with its auto-zero held
+  (model/decks/ota_dc.sp, 113 points) and the per-dump offset of benches/dump.sp; run C:
+  RUNC_SFDR. The distortion that limits the model comes from the sampling and FLIP path
+  (R24), not from the OTA's transfer: with the transfer alone (the sampler measured with a
+  stand-in amplifier) the model gave 75.8 dB at tt, 76.0 at ss_hot, 74.9 at ff_hot
+  (signoff sim, noise on).
 
 R19. Two review tables
 ----------------------
@@ -321,8 +333,11 @@ R23. The AZ loop's own noise and the per-dump OTA noise
 :Showed: ota_noise, estimates: dump_inband 26.7 to 41.2 uV (budget 22), thermal at the
   strobe 31.5 to 48.4 uV (budget 17), flicker after AZ 3.3 to 4.2 uV, az_inband as R13
   (sim at each corner). The OTA's white noise is about 5 times 4kT/gm1 in the kit's
-  models; the budget's lines for the OTA are exceeded, and the model's total at 105 C
-  waits for the model.
+  models; the budget's lines for the OTA are exceeded. The model (run C) prints every line
+  at each corner (doc/datasheet.md, Noise budget): the OTA frozen on the dumped caps and the
+  auto-zero error are drawn at each dump and conversion; the strobe's line is read through
+  the comparator's preamp (model/decks/strobe_noise.sp), 79 to 105 uV a decision, where
+  the OTA's whole-band hold noise (129 to 155 uV) overstated it.
 
 R24. The sampling time constant on 8 pF
 ---------------------------------------
@@ -332,10 +347,18 @@ R24. The sampling time constant on 8 pF
 :Fix: source, input gate and smp_cm together <= 1.6 kohm at ss_cold (24/0.15 n with
   48/0.35 p low-Vt gates).
 :Test or run: switches, row sw_ron_samp, at every corner; convert's end inputs at
-  ss_cold; the model's sampler gain waits for the model.
+  ss_cold; the model's sampler from model/decks/sample.sp (the core with a stand-in
+  amplifier) and model/decks/flip.sp (with the OTA and bias), at every corner (run C).
 :Showed: sampling path 751 ohm at ss_cold, 352 at tt (run A, switches); tracking tau about
   6 ns on 8 pF; convert's end inputs at ss_cold: codes 238 and 3817 against 239 and 3817
-  at tt (run A).
+  at tt (run A). The sampler alone (sample deck) is linear to 40 uV with a gain of 1.00002
+  at tt; with the OTA (flip deck) the output after FLIP is 1.0039 times vin up to 0.25 V
+  and 1.0016 at 0.93 V at tt, 1.0072 and 1.0038 at ff_hot, 1.0003 and 1.0001 at ss_cold
+  (signoff sim): a compression that bows the transistors' DC error and puts harmonics in
+  the model's spectrum (R18, R12). A scratch run of the flip deck at ff_hot with azg falling
+  before smp_cm opens cut it from 3.4e-3 to 2.9e-4: the main gates' reconnection to the
+  floating summing nodes is the cause. Open (signoff/pending, model_sndr, dc_err_mismatch):
+  the reordered SMP end is not built.
 
 S1. Auto-zero noise recurs at every dump
 ----------------------------------------
