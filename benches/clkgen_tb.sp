@@ -1,5 +1,6 @@
 * clkgen_tb: clock and phase generator through power-down, the wake hold, a whole
-* 13-cycle conversion and the next conversion's start
+* 13-cycle conversion and the next conversion's start, with the logic's lines at the
+* earliest and at the latest change after their clock edge (two runs)
 
 * clkgen on its own supply, so its power is read alone; the bench's cells on vddd,
 * the load switches' n-wells on vdda
@@ -13,33 +14,45 @@ Rcm vcm_s vcm 50
 Vclk clk_s 0 pulse(0 {vdd} 19.5n 1n 1n 61.5n 125n)
 Rclk clk_s clk 50
 
-* selector lines (and pd) as the logic presents them, through kit buffers, changing
-* 0.05 to 0.25 ns after the rise (0.2 to 0.4 ns at the buffers' outputs): no later
-* than the co-simulated logic's 0.25 ns clock-to-output and its bridge
+* selector lines (and pd) as the logic presents them, through kit buffers. Each line
+* steps (0.2 ns ramp) tline after its clk edge (smp: after the fall), and the deck runs
+* twice: tline = 0.05 ns, the earliest, and 3.0 ns, the latest, at every corner (the
+* kit buffer's own delay comes on top). Routed, the logic's lines change 0.67 ns (fast
+* corner) to 2.93 ns (slow corner) after their edge (flow/figures.py, the flow bench);
+* each figure printed is the worse of the two runs. At the late end RST races the
+* lines: rs_en and rst_sel pass the latches while hw3 starts RST (latch_hw3_ns).
+.param tline = 0.05n
 * pd = 1 in n = 0, released 1 ns after the rise of n = 1; hold = 1 until the rise of
 * n = 3 (the wake wait: rst1, rst2, az, azg, smp_cm, fb on)
 Vpd pd_s 0 pwl(0 {vdd} 145.8n {vdd} 146n 0)
-Vhold hold_s 0 pwl(0 {vdd} 395.05n {vdd} 395.25n 0)
+Vhold hold_s 0 pwl(0 {vdd} {395n+tline} {vdd} {395.2n+tline} 0)
 * n = 4..16: conversion cycles 0..12; n = 17..19: the next conversion's cycles 0..2
-Vdump_en dump_en_s 0 pwl(0 0 645.05n 0 645.25n {vdd} 2020.05n {vdd} 2020.25n 0 2270.05n 0 2270.25n
-+ {vdd})
+Vdump_en dump_en_s 0 pwl(0 0 {645n+tline} 0 {645.2n+tline} {vdd} {2020n+tline} {vdd}
++ {2020.2n+tline} 0 {2270n+tline} 0 {2270.2n+tline} {vdd})
 * cand_p = 0,1,1,0,0,1,1,0,0,1,1 over cycles 1..11, cand_m its complement: with q
 * toggling at every strobe the DUMPs run dp1 dm1 dp2 dm2 dp1 ...
-Vcand_p cand_p_s 0 pwl(0 0 770.05n 0 770.25n {vdd} 1020.05n {vdd} 1020.25n 0 1270.05n 0 1270.25n
-+ {vdd} 1520.05n {vdd} 1520.25n 0 1770.05n 0 1770.25n {vdd} 2020.05n {vdd} 2020.25n 0 2395.05n 0
-+ 2395.25n {vdd})
-Vcand_m cand_m_s 0 pwl(0 0 645.05n 0 645.25n {vdd} 770.05n {vdd} 770.25n 0 1020.05n 0 1020.25n
-+ {vdd} 1270.05n {vdd} 1270.25n 0 1520.05n 0 1520.25n {vdd} 1770.05n {vdd} 1770.25n 0 2270.05n 0
-+ 2270.25n {vdd} 2395.05n {vdd} 2395.25n 0)
-Vrs_en rs_en_s 0 pwl(0 0 770.05n 0 770.25n {vdd} 2020.05n {vdd} 2020.25n 0 2395.05n 0 2395.25n
-+ {vdd})
-* rst_sel names the cap dumped in the cycle before
-Vrst_sel rst_sel_s 0 pwl(0 0 1020.05n 0 1020.25n {vdd} 1270.05n {vdd} 1270.25n 0 1520.05n 0
-+ 1520.25n {vdd} 1770.05n {vdd} 1770.25n 0)
-Vstrobe_en strobe_en_s 0 pwl(0 0 645.05n 0 645.25n {vdd} 2145.05n {vdd} 2145.25n 0 2270.05n 0
-+ 2270.25n {vdd})
-* smp rises at the falls of n = 3 and 16 (~1 ns after the fall, as the logic's bridge)
-Vsmp smp_s 0 pwl(0 0 458.3n 0 458.5n {vdd} 583.3n {vdd} 583.5n 0 2083.3n 0 2083.5n {vdd} 2208.3n {vdd} 2208.5n 0)
+Vcand_p cand_p_s 0 pwl(0 0 {770n+tline} 0 {770.2n+tline} {vdd} {1020n+tline} {vdd}
++ {1020.2n+tline} 0 {1270n+tline} 0 {1270.2n+tline} {vdd} {1520n+tline} {vdd}
++ {1520.2n+tline} 0 {1770n+tline} 0 {1770.2n+tline} {vdd} {2020n+tline} {vdd}
++ {2020.2n+tline} 0 {2395n+tline} 0 {2395.2n+tline} {vdd})
+Vcand_m cand_m_s 0 pwl(0 0 {645n+tline} 0 {645.2n+tline} {vdd} {770n+tline} {vdd}
++ {770.2n+tline} 0 {1020n+tline} 0 {1020.2n+tline} {vdd} {1270n+tline} {vdd}
++ {1270.2n+tline} 0 {1520n+tline} 0 {1520.2n+tline} {vdd} {1770n+tline} {vdd}
++ {1770.2n+tline} 0 {2270n+tline} 0 {2270.2n+tline} {vdd} {2395n+tline} {vdd}
++ {2395.2n+tline} 0)
+* rs_en = 1 in n = 6..15 and 19
+Vrs_en rs_en_s 0 pwl(0 0 {770n+tline} 0 {770.2n+tline} {vdd} {2020n+tline} {vdd}
++ {2020.2n+tline} 0 {2395n+tline} 0 {2395.2n+tline} {vdd})
+* rst_sel names the cap dumped in the cycle before: 1 in n = 8, 9, 12, 13
+Vrst_sel rst_sel_s 0 pwl(0 0 {1020n+tline} 0 {1020.2n+tline} {vdd} {1270n+tline} {vdd}
++ {1270.2n+tline} 0 {1520n+tline} 0 {1520.2n+tline} {vdd} {1770n+tline} {vdd}
++ {1770.2n+tline} 0)
+Vstrobe_en strobe_en_s 0 pwl(0 0 {645n+tline} 0 {645.2n+tline} {vdd} {2145n+tline} {vdd}
++ {2145.2n+tline} 0 {2270n+tline} 0 {2270.2n+tline} {vdd})
+* smp rises at the falls of n = 3 and 16 and falls at those of n = 4 and 17
+Vsmp smp_s 0 pwl(0 0 {457.5n+tline} 0 {457.7n+tline} {vdd} {582.5n+tline} {vdd}
++ {582.7n+tline} 0 {2082.5n+tline} 0 {2082.7n+tline} {vdd} {2207.5n+tline} {vdd}
++ {2207.7n+tline} 0)
 Xbpd pd_s 0 0 vddd vddd pd sky130_fd_sc_hd__buf_1
 Xbho hold_s 0 0 vddd vddd hold sky130_fd_sc_hd__buf_1
 Xbde dump_en_s 0 0 vddd vddd dump_en sky130_fd_sc_hd__buf_1
@@ -123,8 +136,40 @@ Cl_ph2 ph2 0 20f
 * flip-flop double-clocked at ff_hot); results agree with 0.1 ns steps within 20 ps
 .options trtol=1
 .control
+* two runs, the lines tline = 0.05 ns and 3.0 ns after their edge; w_NAME keeps the
+* worse of the runs so far (the smaller of a time or margin, the larger of a delay or
+* power, the sum of an error count), as text across the runs' plots
+set w_rst_ns = 1e30
+set w_share_ns = 1e30
+set w_strobe_delay_ns = 1e30
+set w_strobe_to_dump_ns = 1e30
+set w_dump_ns = 1e30
+set w_smp_ns = 1e30
+set w_nonoverlap_min_ns = 1e30
+set w_az_cm_ns = 1e30
+set w_cm_azg_ns = 1e30
+set w_azg_fb_ns = 1e30
+set w_smpin_fb_ns = 1e30
+set w_azg_smpin_ns = 1e30
+set w_azg_lead_ns = 1e30
+set w_q_margin_ns = 1e30
+set w_ph_gap_ns = 1e30
+set w_latch_hw3_ns = 1e30
+set w_strobe_delay_max_ns = -1e30
+set w_q_to_drive_ns = -1e30
+set w_p_mw = -1e30
+set w_order_errors = 0
+set w_overlap_errors = 0
+set w_pd_errors = 0
+set w_logic_errors = 0
+set w_missing_edges = 0
+set w_pulse_errors = 0
+foreach tlv 0.05e-9 3.0e-9
+alterparam tline = $tlv
+reset
 save clk q strobe ph1 ph2 az azg smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b
 + rst1 rst1_b rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b vddc#branch
++ xdut.l_rs xdut.l_sl xdut.l_sln xdut.hw3
 * steps of at most 0.5 ns (smaller at edges, by truncation error), then put on
 * a 10 ps grid by linear interpolation: gaps and overlaps are resolved to 10 ps
 tran 10p 2530n 0 0.5n
@@ -382,8 +427,9 @@ let i = 0
 while i lt 2
   let n = cyc_c[i]
   let tf = t0 + n*tc + tc/2
+  * 30 ns: with smp 3 ns late, fb closed beyond 20 ns at ss_cold (two missing edges)
   let x1 = tf - 2e-9
-  let x2 = tf + 20e-9
+  let x2 = tf + 30e-9
   let t_az = vecmin(tt + (1 - f_az*(tt ge x1)*(tt lt x2)))
   let t_cmf = vecmin(tt + (1 - ff_cm*(tt ge x1)*(tt lt x2)))
   let t_cm = vecmin(tt + (1 - f_cm*(tt ge x1)*(tt lt x2)))
@@ -584,7 +630,88 @@ let x2 = t0 + 17*tc
 let w = (time ge x1)*(time lt x2)
 let p_mw = -1e3*vsup*mean(vddc#branch*w)/mean(w)
 
+* ---- pulses, however short, of RST, SHARE and the DUMP drives (n = 4..19): a drive
+* counts as touched while its true net is above a quarter of the supply or its
+* complement below three quarters, about where the core's lvt switches start to
+* conduct; each cycle (from 2 ns before its rise) must hold exactly the pulses its
+* lines ask for: RST of the cap named by rst_sel and SHARE where rs_en = 1 (n = 6..15,
+* 19; rst_sel = 1 in n = 8, 9, 12, 13), one DUMP drive in the order dp1 dm1 dp2 dm2
+* where dump_en = 1 (n = 5..15; n = 18, 19 carry the q flip and are read above), none
+* elsewhere. A pulse is resolved to the solver's steps, which its edges shorten, on the
+* 10 ps grid.
+let uq_lo = vsup/4
+let uq_hi = vsup - uq_lo
+let u_r1 = (v(rst1) gt uq_lo) | (v(rst1_b) lt uq_hi)
+let u_r2 = (v(rst2) gt uq_lo) | (v(rst2_b) lt uq_hi)
+let u_sh = (v(share) gt uq_lo) | (v(share_b) lt uq_hi)
+let u_dp1 = (v(dp1) gt uq_lo) | (v(dp1_b) lt uq_hi)
+let u_dm1 = (v(dm1) gt uq_lo) | (v(dm1_b) lt uq_hi)
+let u_dp2 = (v(dp2) gt uq_lo) | (v(dp2_b) lt uq_hi)
+let u_dm2 = (v(dm2) gt uq_lo) | (v(dm2_b) lt uq_hi)
+let ru_r1 = u_r1[1,nl] gt u_r1[0,nl-1]
+let ru_r2 = u_r2[1,nl] gt u_r2[0,nl-1]
+let ru_sh = u_sh[1,nl] gt u_sh[0,nl-1]
+let ru_dp1 = u_dp1[1,nl] gt u_dp1[0,nl-1]
+let ru_dm1 = u_dm1[1,nl] gt u_dm1[0,nl-1]
+let ru_dp2 = u_dp2[1,nl] gt u_dp2[0,nl-1]
+let ru_dm2 = u_dm2[1,nl] gt u_dm2[0,nl-1]
+let nglitch = 0
+let n = 4
+while n le 19
+  let x1 = t0 + n*tc - 2e-9
+  let w = (tt ge x1)*(tt lt x1 + tc)
+  let ers = (n ge 6)*(n le 15) + (n eq 19)
+  let esl = (n eq 8) + (n eq 9) + (n eq 12) + (n eq 13)
+  let c = ru_r1*w
+  let nglitch = nglitch + abs(floor(mean(c)*length(c) + 0.5) - ers*(1 - esl))
+  let c = ru_r2*w
+  let nglitch = nglitch + abs(floor(mean(c)*length(c) + 0.5) - ers*esl)
+  let c = ru_sh*w
+  let nglitch = nglitch + abs(floor(mean(c)*length(c) + 0.5) - ers)
+  if n le 17
+    let ed = (n ge 5)*(n le 15)
+    let m = (n - 5) - 4*floor((n - 5)/4)
+    let c = ru_dp1*w
+    let nglitch = nglitch + abs(floor(mean(c)*length(c) + 0.5) - ed*(m eq 0))
+    let c = ru_dm1*w
+    let nglitch = nglitch + abs(floor(mean(c)*length(c) + 0.5) - ed*(m eq 1))
+    let c = ru_dp2*w
+    let nglitch = nglitch + abs(floor(mean(c)*length(c) + 0.5) - ed*(m eq 2))
+    let c = ru_dm2*w
+    let nglitch = nglitch + abs(floor(mean(c)*length(c) + 0.5) - ed*(m eq 3))
+  end
+  let n = n + 1
+end
+let lerr = lerr + nglitch
+
+* ---- RST's lines settled before hw3 starts RST: in each cycle where rs_en or rst_sel
+* changes (n = 6, 8, 10, 12, 14, 16, 19), hw3's rise less the last change of the
+* latches' outputs l_rs, l_sl, l_sln
+let c_lrs = v(xdut.l_rs) gt h
+let c_lsl = v(xdut.l_sl) gt h
+let c_lsn = v(xdut.l_sln) gt h
+let c_hw3 = v(xdut.hw3) gt h
+let e_lat = (c_lrs[1,nl] ne c_lrs[0,nl-1]) | (c_lsl[1,nl] ne c_lsl[0,nl-1])
+let e_lat = e_lat | (c_lsn[1,nl] ne c_lsn[0,nl-1])
+let r_hw3 = c_hw3[1,nl] gt c_hw3[0,nl-1]
+let lh_min = 1
+compose cyc_d values 6 8 10 12 14 16 19
+let i = 0
+while i lt length(cyc_d)
+  let tr = t0 + cyc_d[i]*tc
+  let x1 = tr - 2e-9
+  let x2 = tr + 20e-9
+  let t_h3 = vecmin(tt + (1 - r_hw3*(tt ge x1)*(tt lt x2)))
+  let t_lat = vecmax(tt*e_lat*(tt ge x1)*(tt lt x2))
+  let missing = missing + (t_h3 gt 0.5) + (t_lat lt x1)
+  if t_h3 - t_lat lt lh_min
+    let lh_min = t_h3 - t_lat
+  end
+  let i = i + 1
+end
+
 let rst_ns = rst_min*1e9
+let latch_hw3_ns = lh_min*1e9
 let share_ns = sh_min*1e9
 let strobe_delay_ns = sd_min*1e9
 let strobe_delay_max_ns = sd_max*1e9
@@ -601,28 +728,107 @@ let azg_fb_ns = g_azgfb*1e9
 let smpin_fb_ns = g_sifb*1e9
 let azg_smpin_ns = g_azgsi*1e9
 let azg_lead_ns = g_azglead*1e9
-echo "rst_ns = $&rst_ns"
-echo "share_ns = $&share_ns"
-echo "strobe_delay_ns = $&strobe_delay_ns"
-echo "strobe_delay_max_ns = $&strobe_delay_max_ns"
-echo "strobe_to_dump_ns = $&strobe_to_dump_ns"
-echo "dump_ns = $&dump_ns"
-echo "smp_ns = $&smp_ns"
-echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
-echo "az_cm_ns = $&az_cm_ns"
-echo "cm_azg_ns = $&cm_azg_ns"
-echo "azg_fb_ns = $&azg_fb_ns"
-echo "smpin_fb_ns = $&smpin_fb_ns"
-echo "azg_smpin_ns = $&azg_smpin_ns"
-echo "azg_lead_ns = $&azg_lead_ns"
-echo "order_errors = $&ord_err"
-echo "q_to_drive_ns = $&q_to_drive_ns"
-echo "q_margin_ns = $&q_margin_ns"
-echo "ph_gap_ns = $&ph_gap_ns"
-echo "p_mw = $&p_mw"
-echo "overlap_errors = $&novl"
-echo "pd_errors = $&pderr"
-echo "logic_errors = $&lerr"
-echo "missing_edges = $&missing"
+* this run alone, then the worse of the runs so far
+echo "run, lines $tlv s after the edge: rst_ns $&rst_ns share_ns $&share_ns strobe_delay_ns $&strobe_delay_ns strobe_delay_max_ns $&strobe_delay_max_ns strobe_to_dump_ns $&strobe_to_dump_ns"
+echo "run, lines $tlv s after the edge: dump_ns $&dump_ns smp_ns $&smp_ns nonoverlap_min_ns $&nonoverlap_min_ns az_cm_ns $&az_cm_ns cm_azg_ns $&cm_azg_ns"
+echo "run, lines $tlv s after the edge: azg_fb_ns $&azg_fb_ns smpin_fb_ns $&smpin_fb_ns azg_smpin_ns $&azg_smpin_ns azg_lead_ns $&azg_lead_ns order_errors $&ord_err"
+echo "run, lines $tlv s after the edge: q_to_drive_ns $&q_to_drive_ns q_margin_ns $&q_margin_ns ph_gap_ns $&ph_gap_ns p_mw $&p_mw overlap_errors $&novl"
+echo "run, lines $tlv s after the edge: pd_errors $&pderr logic_errors $&lerr missing_edges $&missing pulse_errors $&nglitch latch_hw3_ns $&latch_hw3_ns"
+if rst_ns lt $w_rst_ns
+  set w_rst_ns = "$&rst_ns"
+end
+if share_ns lt $w_share_ns
+  set w_share_ns = "$&share_ns"
+end
+if strobe_delay_ns lt $w_strobe_delay_ns
+  set w_strobe_delay_ns = "$&strobe_delay_ns"
+end
+if strobe_to_dump_ns lt $w_strobe_to_dump_ns
+  set w_strobe_to_dump_ns = "$&strobe_to_dump_ns"
+end
+if dump_ns lt $w_dump_ns
+  set w_dump_ns = "$&dump_ns"
+end
+if smp_ns lt $w_smp_ns
+  set w_smp_ns = "$&smp_ns"
+end
+if nonoverlap_min_ns lt $w_nonoverlap_min_ns
+  set w_nonoverlap_min_ns = "$&nonoverlap_min_ns"
+end
+if az_cm_ns lt $w_az_cm_ns
+  set w_az_cm_ns = "$&az_cm_ns"
+end
+if cm_azg_ns lt $w_cm_azg_ns
+  set w_cm_azg_ns = "$&cm_azg_ns"
+end
+if azg_fb_ns lt $w_azg_fb_ns
+  set w_azg_fb_ns = "$&azg_fb_ns"
+end
+if smpin_fb_ns lt $w_smpin_fb_ns
+  set w_smpin_fb_ns = "$&smpin_fb_ns"
+end
+if azg_smpin_ns lt $w_azg_smpin_ns
+  set w_azg_smpin_ns = "$&azg_smpin_ns"
+end
+if azg_lead_ns lt $w_azg_lead_ns
+  set w_azg_lead_ns = "$&azg_lead_ns"
+end
+if q_margin_ns lt $w_q_margin_ns
+  set w_q_margin_ns = "$&q_margin_ns"
+end
+if ph_gap_ns lt $w_ph_gap_ns
+  set w_ph_gap_ns = "$&ph_gap_ns"
+end
+if latch_hw3_ns lt $w_latch_hw3_ns
+  set w_latch_hw3_ns = "$&latch_hw3_ns"
+end
+if strobe_delay_max_ns gt $w_strobe_delay_max_ns
+  set w_strobe_delay_max_ns = "$&strobe_delay_max_ns"
+end
+if q_to_drive_ns gt $w_q_to_drive_ns
+  set w_q_to_drive_ns = "$&q_to_drive_ns"
+end
+if p_mw gt $w_p_mw
+  set w_p_mw = "$&p_mw"
+end
+let acc = $w_order_errors + ord_err
+set w_order_errors = "$&acc"
+let acc = $w_overlap_errors + novl
+set w_overlap_errors = "$&acc"
+let acc = $w_pd_errors + pderr
+set w_pd_errors = "$&acc"
+let acc = $w_logic_errors + lerr
+set w_logic_errors = "$&acc"
+let acc = $w_missing_edges + missing
+set w_missing_edges = "$&acc"
+let acc = $w_pulse_errors + nglitch
+set w_pulse_errors = "$&acc"
+destroy all
+end
+echo "rst_ns = $w_rst_ns"
+echo "share_ns = $w_share_ns"
+echo "strobe_delay_ns = $w_strobe_delay_ns"
+echo "strobe_delay_max_ns = $w_strobe_delay_max_ns"
+echo "strobe_to_dump_ns = $w_strobe_to_dump_ns"
+echo "dump_ns = $w_dump_ns"
+echo "smp_ns = $w_smp_ns"
+echo "nonoverlap_min_ns = $w_nonoverlap_min_ns"
+echo "az_cm_ns = $w_az_cm_ns"
+echo "cm_azg_ns = $w_cm_azg_ns"
+echo "azg_fb_ns = $w_azg_fb_ns"
+echo "smpin_fb_ns = $w_smpin_fb_ns"
+echo "azg_smpin_ns = $w_azg_smpin_ns"
+echo "azg_lead_ns = $w_azg_lead_ns"
+echo "order_errors = $w_order_errors"
+echo "q_to_drive_ns = $w_q_to_drive_ns"
+echo "q_margin_ns = $w_q_margin_ns"
+echo "ph_gap_ns = $w_ph_gap_ns"
+echo "p_mw = $w_p_mw"
+echo "overlap_errors = $w_overlap_errors"
+echo "pd_errors = $w_pd_errors"
+echo "logic_errors = $w_logic_errors"
+echo "missing_edges = $w_missing_edges"
+echo "pulse_errors = $w_pulse_errors"
+echo "latch_hw3_ns = $w_latch_hw3_ns"
 .endc
 .end

@@ -21,8 +21,9 @@ Prints `name = number` lines:
       from the clk pin's edge (the fall for smp, the rise for the others) to the change of
       each line the clock generator takes, on the routed netlist
   c2q_errors     lines outside the window that benches/clkgen_tb.sp proves the clock
-                 generator with: changing 0.05 to 0.25 ns after the rise (smp 0.8 to 1.0 ns
-                 after the fall), which lies inside the architecture's rule below
+                 generator with: changing 0.05 to 3.0 ns after their edge (smp after the
+                 fall, the others after the rise; the bench runs the lines at both ends),
+                 which lies inside the architecture's rule below
   c2q_rule_errors  lines outside the architecture's rule alone: no change earlier than
                  0.05 ns after the edge, and stable 5 ns before the next edge of the other
                  sense (62.5 - 5 = 57.5 ns), where a phase first closes a switch
@@ -44,7 +45,7 @@ LINES = {"smp": "fall", "dump_en": "rise", "cand_p": "rise", "cand_m": "rise",
          "rs_en": "rise", "rst_sel": "rise", "strobe_en": "rise", "hold": "rise",
          "pre": "rise"}
 RULE_NS = (0.05, HALF_PERIOD_NS - 5.0)
-TESTED_NS = {"rise": (0.05, 0.25), "fall": (0.8, 1.0)}   # benches/clkgen_tb.sp
+TESTED_NS = {"rise": (0.05, 3.0), "fall": (0.05, 3.0)}   # benches/clkgen_tb.sp, tline
 FLOW_AGREE_NS = 0.005
 
 
@@ -285,8 +286,10 @@ def figures(work):
         if errs:
             notes.append(
                 f"{len(errs)} of {len(LINES)} lines change outside the window that "
-                f"benches/clkgen_tb.sp proves the clock generator with (0.05 to 0.25 ns "
-                f"after the rise, smp 0.8 to 1.0 ns after the fall): routed, they change "
+                f"benches/clkgen_tb.sp proves the clock generator with "
+                f"({TESTED_NS['rise'][0]} to {TESTED_NS['rise'][1]} ns after the rise, smp "
+                f"{TESTED_NS['fall'][0]} to {TESTED_NS['fall'][1]} ns after the fall): "
+                f"routed, they change "
                 f"{lo:.3f} to {hi:.3f} ns after their edge ({' '.join(errs)})")
         if rule:
             notes.append("lines outside 0.05 to 57.5 ns after their edge, the "

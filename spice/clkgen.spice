@@ -161,18 +161,22 @@ Xlsl rst_sel hw pdb vssd vssd vddd vddd l_sl l_sln sky130_fd_sc_hd__dlrbp_1
 Xlse strobe_en hw pdb vssd vssd vddd vddd l_se sky130_fd_sc_hd__dlrtp_1
 Xlho hold hw pdb vssd vssd vddd vddd l_ho l_hon sky130_fd_sc_hd__dlrbp_1
 
-* ---- hw3 = hw delayed ~2.5 ns: RST starts once the latches have settled (< 1 ns).
-* l = 45 um: 0.93 kohm/um x 45.25 um + 0.7 kohm head = 43 kohm
-XR3 hw n3 vssd sky130_fd_pr__res_high_po w=0.35 l=45
+* ---- hw3 = hw delayed: RST starts once the latches have passed the lines, which the
+* routed logic changes up to 2.93 ns after the rise (slow corner; clkgen_tb runs them
+* at 3.0 ns at every corner). With 43 kohm hw3 rose only 0.23 (ff_hot) to 0.35 ns (tt)
+* after the latches' last change, and lines at 5 ns reset the last rst_sel's cap; with
+* 75 kohm 2.08 (ff_hot) to 3.39 ns (ss_hot), SHARE giving up about 2 ns.
+* l = 80 um: 0.93 kohm/um x 80.25 um + 0.7 kohm head = 75 kohm
+XR3 hw n3 vssd sky130_fd_pr__res_high_po w=0.35 l=80
 * pfet gate 3 x 4 um (~80 fF in inversion)
 XM3 vddd n3 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xd3a n3 vssd vssd vddd vddd hw3n sky130_fd_sc_hd__inv_1
 * hw3 feeds the RST-end RC, its reset and both RST gates
 Xd3b hw3n vssd vssd vddd vddd hw3 sky130_fd_sc_hd__inv_1
 
-* ---- end of RST: n17b falls ~14 ns after hw3 rises (RST 14.5 to 18.1 ns over the
-* corners): >= 12 ns everywhere, and SHARE keeps >= 30 ns (35 at ss_hot) of the ~53 ns
-* that the slow corners leave after hw3 for RST, SHARE and their pads.
+* ---- end of RST: n17b falls ~14 ns after hw3 rises (RST 14.8 to 18.2 ns over the
+* corners): >= 12 ns everywhere, and SHARE keeps >= 30 ns (32.9 at ss_hot) of what the
+* slow corners leave after hw3 for RST, SHARE and their pads.
 * l = 100 um: 0.93 kohm/um x 100.25 um + 0.7 kohm = 94 kohm
 XR17 hw3 n17 vssd sky130_fd_pr__res_high_po w=0.35 l=100
 * pfet gate 6 x 5.3 um (~220 fF in inversion)

@@ -675,3 +675,31 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   loop integrators forced to random and saturated values every 64 cycles (scratch bench).
   flow/run.sh then: 1332 cells (11981 um2 from Yosys), 13506 um2 of cells in a 33616 um2
   core, 0.167 mW, the flow in 3.4 minutes.
+
+## Clock generator against the routed logic's timing
+
+### 2026-12-22: RST started 0.23 ns after the latches passed the late lines
+- Seen: routed (flow/run.sh), the logic's lines to the clock generator change 0.67 ns
+  (fast corner) to 2.93 ns (slow corner) after their edge; clkgen_tb applied them only
+  0.05 to 0.25 ns after the rise (smp 0.8 to 1.0 ns after the fall). clkgen_tb now runs
+  twice, the lines (smp from the fall) 0.05 ns and 3.0 ns after their edge, and counts
+  every pulse of RST, SHARE and the DUMP drives in each cycle (pulse_errors, in
+  logic_errors; a drive counts from a quarter of the swing, on its true or complement
+  net). With the lines at 3.0 ns, before this change: no wrong pulse at tt, ss_cold,
+  ss_hot and ff_hot, and every row met, but hw3 rose only 0.35 ns (tt) and 0.23 ns
+  (ff_hot) after the last change of l_rs, l_sl, l_sln (latch_hw3_ns, scratch runs of the
+  bench); with the lines at 5.0 ns (scratch runs, tt and ff_hot): 5 wrong pulses, RST on
+  the last cycle's cap and RST where rs_en had fallen, and latch_hw3_ns -1.66 (tt) and
+  -1.77 ns (ff_hot). At ss_cold the late smp also put fb's close beyond the bench's
+  20 ns window (two missing edges), now 30 ns.
+- Cause: the latches are open from hw's rise, so a line that changes late passes them in
+  the same high half; RST starts at hw3, which followed hw by about 2.5 ns (43 kohm into
+  the pfet gate), so lines at 3.0 ns left the latches' outputs only 0.23 to 0.35 ns
+  ahead of RST.
+- Fix: hw3's res_high_po 45 to 80 um (75 kohm). clkgen_tb at the four corners (`signoff
+  sim`, both runs): latch_hw3_ns 2.08 (ff_hot) to 3.39 ns (ss_hot) with the lines at
+  3.0 ns, no wrong pulse, no wrong state, no missing edge; SHARE 38.28, 35.67, 32.85,
+  39.79 ns (tt, ss_cold, ss_hot, ff_hot; 1.8 to 2.2 ns less than before), RST 14.80 to
+  18.19 ns, DUMP >= 56.47 ns, smallest gap 2.24 ns (ff_hot), strobe 35.49 to 44.56 ns
+  after the rise and >= 23.71 ns before DUMP, p_mw 0.0376 at tt. flow/figures.py's
+  window (c2q_errors) is now the bench's 0.05 to 3.0 ns after the edge, for smp too.
