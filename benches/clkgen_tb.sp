@@ -16,7 +16,7 @@ Rclk clk_s clk 50
 
 * selector lines (and pd) as the logic presents them, through kit buffers. Each line
 * steps (0.2 ns ramp) tline after its clk edge (smp: after the fall), and the deck runs
-* twice: tline = 0.05 ns, the earliest, and 3.0 ns, the latest, at every corner (the
+* twice: tline = 0.05 ns, the earliest, and 3.5 ns, the latest, at every corner (the
 * kit buffer's own delay comes on top). Routed, the logic's lines change 0.67 ns (fast
 * corner) to 2.93 ns (slow corner) after their edge (flow/figures.py, the flow bench);
 * each figure printed is the worse of the two runs. At the late end RST races the
@@ -136,7 +136,7 @@ Cl_ph2 ph2 0 20f
 * flip-flop double-clocked at ff_hot); results agree with 0.1 ns steps within 20 ps
 .options trtol=1
 .control
-* two runs, the lines tline = 0.05 ns and 3.0 ns after their edge; w_NAME keeps the
+* two runs, the lines tline = 0.05 ns and 3.5 ns after their edge; w_NAME keeps the
 * worse of the runs so far (the smaller of a time or margin, the larger of a delay or
 * power, the sum of an error count), as text across the runs' plots
 set w_rst_ns = 1e30
@@ -164,7 +164,7 @@ set w_pd_errors = 0
 set w_logic_errors = 0
 set w_missing_edges = 0
 set w_pulse_errors = 0
-foreach tlv 0.05e-9 3.0e-9
+foreach tlv 0.05e-9 3.5e-9
 alterparam tline = $tlv
 reset
 save clk q strobe ph1 ph2 az azg smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b

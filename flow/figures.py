@@ -21,7 +21,7 @@ Prints `name = number` lines:
       from the clk pin's edge (the fall for smp, the rise for the others) to the change of
       each line the clock generator takes, on the routed netlist
   c2q_errors     lines outside the window that benches/clkgen_tb.sp proves the clock
-                 generator with: changing 0.05 to 3.0 ns after their edge (smp after the
+                 generator with: changing 0.05 to 3.5 ns after their edge (smp after the
                  fall, the others after the rise; the bench runs the lines at both ends),
                  which lies inside the architecture's rule below
   c2q_rule_errors  lines outside the architecture's rule alone: no change earlier than
@@ -45,7 +45,7 @@ LINES = {"smp": "fall", "dump_en": "rise", "cand_p": "rise", "cand_m": "rise",
          "rs_en": "rise", "rst_sel": "rise", "strobe_en": "rise", "hold": "rise",
          "pre": "rise"}
 RULE_NS = (0.05, HALF_PERIOD_NS - 5.0)
-TESTED_NS = {"rise": (0.05, 3.0), "fall": (0.05, 3.0)}   # benches/clkgen_tb.sp, tline
+TESTED_NS = {"rise": (0.05, 3.5), "fall": (0.05, 3.5)}   # benches/clkgen_tb.sp, tline
 FLOW_AGREE_NS = 0.005
 
 

@@ -163,9 +163,10 @@ Xlho hold hw pdb vssd vssd vddd vddd l_ho l_hon sky130_fd_sc_hd__dlrbp_1
 
 * ---- hw3 = hw delayed: RST starts once the latches have passed the lines, which the
 * routed logic changes up to 2.93 ns after the rise (slow corner; clkgen_tb runs them
-* at 3.0 ns at every corner). With 43 kohm hw3 rose only 0.23 (ff_hot) to 0.35 ns (tt)
-* after the latches' last change, and lines at 5 ns reset the last rst_sel's cap; with
-* 75 kohm 2.08 (ff_hot) to 3.39 ns (ss_hot), SHARE giving up about 2 ns.
+* at 3.5 ns at every corner). With 43 kohm and the lines at 3.0 ns, hw3 rose only 0.23
+* (ff_hot) to 0.35 ns (tt) after the latches' last change, and lines at 5 ns reset the
+* last rst_sel's cap; with 75 kohm and the lines at 3.5 ns, 1.58 (ff_hot) to 2.89 ns
+* (ss_hot), SHARE giving up about 2 ns.
 * l = 80 um: 0.93 kohm/um x 80.25 um + 0.7 kohm head = 75 kohm
 XR3 hw n3 vssd sky130_fd_pr__res_high_po w=0.35 l=80
 * pfet gate 3 x 4 um (~80 fF in inversion)

@@ -207,20 +207,20 @@ def test_figures_known_answers(tmp_path):
 
 
 def test_c2q_window_both_ends(tmp_path):
-    write_work(tmp_path, c2q_ns={"cand_p": (0.03, 0.2), "smp": (0.9, 58.0), "hold": (0.3, 3.1)})
+    write_work(tmp_path, c2q_ns={"cand_p": (0.03, 0.2), "smp": (0.9, 58.0), "hold": (0.3, 3.6)})
     out, notes, errors = fig.figures(str(tmp_path))
     d = as_dict(out)
     assert errors == []
     assert d["c2q_min_ns"] == pytest.approx(0.03)
     assert d["c2q_max_ns"] == pytest.approx(58.0)
     assert d["c2q_rule_errors"] == 2                   # cand_p too early, smp too late
-    assert d["c2q_errors"] == 3                        # and hold beyond 3.0 ns
+    assert d["c2q_errors"] == 3                        # and hold beyond 3.5 ns
     assert any("clkgen_tb" in n for n in notes)
 
 
 def test_c2q_tested_window_the_routed_figures(tmp_path):
     # the routed figures (0.669 ns at the fast corner, 2.93 ns at the slow one) lie inside
-    # the proven 0.05 to 3.0 ns; twice the latest (5.86 ns) is outside the window but
+    # the proven 0.05 to 3.5 ns; twice the latest (5.86 ns) is outside the window but
     # inside the architecture's rule
     write_work(tmp_path, c2q_ns={"smp": (0.669, 2.1), "hold": (0.9, 2.93), "rs_en": (0.8, 2.27)})
     d = as_dict(fig.figures(str(tmp_path))[0])
@@ -234,10 +234,10 @@ def test_c2q_tested_window_the_routed_figures(tmp_path):
 @pytest.mark.parametrize("line", ["smp", "rst_sel"])
 def test_c2q_tested_window_each_end(tmp_path, line):
     # just past the late end, and just before the early end, on a line of either edge
-    write_work(tmp_path, c2q_ns={line: (0.1, 3.02)})
+    write_work(tmp_path, c2q_ns={line: (0.1, 3.52)})
     d = as_dict(fig.figures(str(tmp_path))[0])
     assert d["c2q_errors"] == 1 and d["c2q_rule_errors"] == 0
-    write_work(tmp_path / "b", c2q_ns={line: (0.04, 2.98)})
+    write_work(tmp_path / "b", c2q_ns={line: (0.04, 3.48)})
     d = as_dict(fig.figures(str(tmp_path / "b"))[0])
     assert d["c2q_errors"] == 1 and d["c2q_rule_errors"] == 1
 

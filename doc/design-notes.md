@@ -682,7 +682,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Seen: routed (flow/run.sh), the logic's lines to the clock generator change 0.67 ns
   (fast corner) to 2.93 ns (slow corner) after their edge; clkgen_tb applied them only
   0.05 to 0.25 ns after the rise (smp 0.8 to 1.0 ns after the fall). clkgen_tb now runs
-  twice, the lines (smp from the fall) 0.05 ns and 3.0 ns after their edge, and counts
+  twice, the lines (smp from the fall) 0.05 ns and 3.5 ns after their edge, and counts
   every pulse of RST, SHARE and the DUMP drives in each cycle (pulse_errors, in
   logic_errors; a drive counts from a quarter of the swing, on its true or complement
   net). With the lines at 3.0 ns, before this change: no wrong pulse at tt, ss_cold,
@@ -698,8 +698,11 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   ahead of RST.
 - Fix: hw3's res_high_po 45 to 80 um (75 kohm). clkgen_tb at the four corners (`signoff
   sim`, both runs): latch_hw3_ns 2.08 (ff_hot) to 3.39 ns (ss_hot) with the lines at
-  3.0 ns, no wrong pulse, no wrong state, no missing edge; SHARE 38.28, 35.67, 32.85,
-  39.79 ns (tt, ss_cold, ss_hot, ff_hot; 1.8 to 2.2 ns less than before), RST 14.80 to
-  18.19 ns, DUMP >= 56.47 ns, smallest gap 2.24 ns (ff_hot), strobe 35.49 to 44.56 ns
-  after the rise and >= 23.71 ns before DUMP, p_mw 0.0376 at tt. flow/figures.py's
-  window (c2q_errors) is now the bench's 0.05 to 3.0 ns after the edge, for smp too.
+  3.0 ns; the late run then moved to 3.5 ns, 0.57 ns past the routed 2.93: latch_hw3_ns
+  1.74, 2.06, 2.89, 1.58 ns (tt, ss_cold, ss_hot, ff_hot), no wrong pulse, no wrong
+  state, no missing edge; SHARE 38.27, 35.67, 32.85, 39.79 ns (1.8 to 2.2 ns less than
+  before), RST 14.80 to 18.18 ns, DUMP >= 56.47 ns, smallest gap 2.24 ns (ff_hot),
+  strobe 35.49 to 44.56 ns after the rise and >= 23.71 ns before DUMP, p_mw 0.0376 at
+  tt. flow/figures.py's window (c2q_errors) is now the bench's 0.05 to 3.5 ns after the
+  edge, for smp too: the flow bench gives c2q_errors 0 (9 of 9 lines outside the old
+  window), c2q_min_ns 0.670, c2q_max_ns 2.932.
