@@ -705,4 +705,9 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   strobe 35.49 to 44.56 ns after the rise and >= 23.71 ns before DUMP, p_mw 0.0376 at
   tt. flow/figures.py's window (c2q_errors) is now the bench's 0.05 to 3.5 ns after the
   edge, for smp too: the flow bench gives c2q_errors 0 (9 of 9 lines outside the old
-  window), c2q_min_ns 0.670, c2q_max_ns 2.932.
+  window), c2q_min_ns 0.670, c2q_max_ns 2.932. At the crossings (`signoff sim
+  crossings/crossings.toml clkgen_tb`, four corners): every row met, latch_hw3_ns 1.55
+  (ff_cold_high) to 3.01 ns (ff_rc_high), SHARE >= 32.38 ns (ff_rc_high), RST >= 14.06 ns
+  (ss_rc_low), strobe 33.12 to 43.80 ns after the rise and >= 23.64 ns before DUMP.
+- Not rerun: the converter's decks (convert, wake, pd) and the model, which take the
+  clock generator with RST and SHARE now about 2 ns later in the high half.
