@@ -38,11 +38,11 @@ set_false_path -hold -from $async_in
 # after the edge (-min -0.05), the earliest that benches/clkgen_tb.sp applies, and stable
 # 5 ns before the next edge of the other sense (-max 125 - 57.5 = 67.5 ns), the
 # architecture's rule for a phase that closes a switch from the falling edge on.
-# clkgen_tb proves the clock generator only with lines changing 0.05 to 0.25 ns after the
-# rise (smp 0.8 to 1.0 ns after the fall); flow/figures.py counts the routed lines outside
+# benches/clkgen_tb.sp proves the clock generator with every line (smp from the fall)
+# changing 0.05 and 3.5 ns after its edge; flow/figures.py counts the routed lines outside
 # that window (c2q_errors). rs_en and rst_sel also set RST in the same high half, which
-# spice/clkgen.spice starts at hw3, about 2.5 ns after its latches open: the -max bound
-# here does not cover that.
+# spice/clkgen.spice starts at hw3, late enough for lines at 3.5 ns: the -max bound here
+# does not cover that, the window does.
 set rise_lines [get_ports {dump_en cand_p cand_m rs_en rst_sel strobe_en hold pre}]
 set_output_delay -clock clk -max 67.5 $rise_lines
 set_output_delay -clock clk -min -0.05 $rise_lines
