@@ -16,6 +16,7 @@
 #                   whole signoff run
 #   make model      the model bench at typical (block runs, then the model's spectra)
 #   make plots      both plots; they read build outputs, so they are not part of make test
+#                   (SOURCE="..." names the run on each plot)
 #   make flow       the logic (adc_ctrl with its selector) through the kit's stock OpenROAD
 #                   flow on sky130hd in build/flow, then its figures (flow/run.sh; about
 #                   3.5 minutes; signoff run runs it too, as the bench flow)
@@ -77,12 +78,12 @@ SPECTRUM_LEVEL ?= -3
 plots: doc/dcerr.png doc/spectrum.png
 
 doc/dcerr.png:
-	$(PYTHON) doc/plot_dcerr.py --spec build/signoff/adc/spec/convert --out $@
+	$(PYTHON) doc/plot_dcerr.py --spec build/signoff/adc/spec/convert --out $@ $(if $(SOURCE),--source "$(SOURCE)")
 
 doc/spectrum.png:
 	@test -n "$(SPECTRUM_BIN)" || { echo "make: name the tone's bin, SPECTRUM_BIN=K" >&2; exit 1; }
 	$(PYTHON) model/plot_spectrum.py $(SHAPED) $(UNSHAPED) --bin $(SPECTRUM_BIN) \
-	    --level $(SPECTRUM_LEVEL) --out $@
+	    --level $(SPECTRUM_LEVEL) --out $@ $(if $(SOURCE),--source "$(SOURCE)")
 
 clean:
 	rm -rf build

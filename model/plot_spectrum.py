@@ -38,8 +38,9 @@ def curve(path, k, level, column):
     return f, db, figs
 
 
-def plot(curves, out):
-    """curves: [(label, f_hz, dbfs, figures), ...]; writes out (PNG)."""
+def plot(curves, out, source=None):
+    """curves: [(label, f_hz, dbfs, figures), ...]; writes out (PNG); source, the run the
+    records come from, is a second title line."""
     fig, ax = plt.subplots(figsize=(WIDTH_PX / DPI, HEIGHT_PX / DPI), dpi=DPI)
     for (label, f, db, figs), colour, z in zip(curves, ("C0", "C3"), (3, 2)):
         ax.plot(f / 1e3, db, lw=0.6, color=colour, zorder=z,
@@ -48,7 +49,8 @@ def plot(curves, out):
     ax.set_ylim(-160, 0)
     ax.set_xlabel("frequency (kHz), decimated by 10: the band 0 to fs/20")
     ax.set_ylabel("dBFS (a bin)")
-    ax.set_title(f"Decimated spectra, fs = {dec.FS / 1e3:.1f} kS/s / {dec.OSR}", fontsize=10)
+    title = f"Decimated spectra, fs = {dec.FS / 1e3:.1f} kS/s / {dec.OSR}"
+    ax.set_title(title + (f"\n{source}" if source else ""), fontsize=9 if source else 10)
     ax.grid(True, lw=0.3)
     ax.legend(loc="upper right", fontsize=8)
     fig.tight_layout()
@@ -65,6 +67,7 @@ def main(argv=None):
     ap.add_argument("--level", type=float, default=-3.0)
     ap.add_argument("--column", default="code")
     ap.add_argument("--out", default=os.path.join(os.path.dirname(HERE), "doc", "spectrum.png"))
+    ap.add_argument("--source", help="the run the records come from, a second title line")
     a = ap.parse_args(argv)
     try:
         curves = []
@@ -74,7 +77,7 @@ def main(argv=None):
     except dec.MeasureError as e:
         print(f"plot_spectrum: {e}", file=sys.stderr)
         return 1
-    plot(curves, a.out)
+    plot(curves, a.out, a.source)
     for label, _, _, figs in curves:
         print(f"{label}: sndr_db = {figs['sndr_db']:.2f}, sfdr_dbc = {figs['sfdr_dbc']:.2f}")
     print(f"wrote {a.out}")
