@@ -285,35 +285,6 @@ def bench_model():
     print(f"sndr_budget_db = {20 * math.log10(sig_rms / (total * 1e-6)):.3f}")
 
 
-KIT_HD = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-def kit_cells(text, netlist, d):
-    """The kit's standard cells that the deck's own levels use (the top's boundary buffers)
-    and the cells' netlist does not define, copied at run time from the kit's SPICE into
-    the run folder."""
-    want = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text))
-    have = set(re.findall(r"(?im)^\.subckt\s+(\S+)", open(netlist).read()))
-    want -= have
-    out = []
-    if want:
-        lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_HD)
-        try:
-            kit = open(lib).read()
-        except OSError as e:
-            raise BenchError(f"the kit's standard cells: {e}")
-        for name in sorted(want):
-            m = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", kit)
-            if not m:
-                raise BenchError(f"the kit has no cell {name}")
-            out.append(m.group(0))
-    path = os.path.join(d, "kitcells.spice")
-    with open(path, "w") as f:
-        f.write("* kit standard cells of the deck's own levels (copied at run time)\n")
-        f.writelines(out)
-    return path
-
-
 def compose_convert(d):
     """benches/convert.sp as signoff composes a deck: its title, the corner's header and
     the cells' netlist, then the deck with the project's includes written in."""
@@ -335,33 +306,33 @@ def compose_convert(d):
                 out.append(line.replace("$ROOT/build/adc_cosim.vvp", "adc_cosim.vvp"))
         return out
 
+    import params
     body = inline("benches/convert.sp")
-    kit = kit_cells("".join(body), netlist, d)
-    deck = [body[0], f".include {header}\n", f".include {netlist}\n", f".include {kit}\n"] + body[1:]
-    path = os.path.join(d, "convert.sp")
-    with open(path, "w") as f:
-        f.writelines(deck)
-    return path
+    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), params.KIT_CELLS)
+    try:
+        # the kit cells of the top's boundary buffers, which the cells' netlist lacks
+        kit = params.kit_cell_defs("".join(body[1:]), open(netlist).read(), lib)
+    except (OSError, params.ParamError) as e:
+        raise BenchError(f"the kit's standard cells: {e}")
+    return "".join([body[0], f".include {header}\n", f".include {netlist}\n", kit] + body[1:])
 
 
-def spiceinit(d):
+def ngspice(text, d, name):
+    """One deck in batch in the run folder, with the .spiceinit of signoff's own deck runs;
+    an ngspice error or a failed analysis voids the run (model/params.py's reading)."""
+    import params
     with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                "set ngbehavior=hsa\n"
-                f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-
-
-def ngspice(deck, d, name):
-    text = run(["ngspice", "-b", deck], os.path.join(d, f"{name}.log"), cwd=d, timeout=7200)
-    if re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|cannot open|unknown subckt", text):
-        raise BenchError(f"ngspice reported an error (log {name}.log)")
-    return text
+        f.write("\n".join(params.SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n")
+    try:
+        out, _ = params.run_deck(name, text, d)
+    except params.ParamError as e:
+        raise BenchError(str(e))
+    return out
 
 
 def bench_convert():
     import dcerr
     d = env("SIGNOFF_DIR")
-    spiceinit(d)
     # 1. the transistors
     text = ngspice(compose_convert(d), d, "convert")
     for line in text.splitlines():
