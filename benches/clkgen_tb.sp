@@ -146,12 +146,14 @@ set w_strobe_to_dump_ns = 1e30
 set w_dump_ns = 1e30
 set w_smp_ns = 1e30
 set w_nonoverlap_min_ns = 1e30
-set w_az_cm_ns = 1e30
-set w_cm_azg_ns = 1e30
+set w_az_azg_ns = 1e30
+set w_azg_cm_ns = 1e30
+set w_cm_smpin_ns = 1e30
 set w_azg_fb_ns = 1e30
 set w_smpin_fb_ns = 1e30
 set w_azg_smpin_ns = 1e30
 set w_azg_lead_ns = 1e30
+set w_cm_lead_ns = 1e30
 set w_q_margin_ns = 1e30
 set w_ph_gap_ns = 1e30
 set w_latch_hw3_ns = 1e30
@@ -236,6 +238,7 @@ let f_cm = p_cm[1,nl] lt p_cm[0,nl-1]
 let ff_cm = a_cm[1,nl] lt a_cm[0,nl-1]
 let f_az = p_az[1,nl] lt p_az[0,nl-1]
 let r_az = p_az[1,nl] gt p_az[0,nl-1]
+let r_cm = p_cm[1,nl] gt p_cm[0,nl-1]
 let f_azg = p_azg[1,nl] lt p_azg[0,nl-1]
 let r_azg = p_azg[1,nl] gt p_azg[0,nl-1]
 let r_smp = p_smp[1,nl] gt p_smp[0,nl-1]
@@ -415,8 +418,10 @@ end
 
 * ---- SMP end (falls of n = 4, 17) and start (falls of n = 3, 16)
 let smp_min = 1
-let g_azcm = 1
-let g_cmazg = 1
+let g_azazg = 1
+let g_azgcm = 1
+let g_cmsi = 1
+let g_cmlead = 1
 let g_azgfb = 1
 let g_sifb = 1
 let g_azgsi = 1
@@ -427,9 +432,11 @@ let i = 0
 while i lt 2
   let n = cyc_c[i]
   let tf = t0 + n*tc + tc/2
-  * 30 ns: with smp 3 ns late, fb closed beyond 20 ns at ss_cold (two missing edges)
+  * 40 ns: with smp 3 ns late, fb closed beyond 20 ns at ss_cold (two missing edges);
+  * the SMP end's five steps put it about 5 ns later again (no other edge of these
+  * drives falls within 100 ns of the SMP end)
   let x1 = tf - 2e-9
-  let x2 = tf + 30e-9
+  let x2 = tf + 40e-9
   let t_az = vecmin(tt + (1 - f_az*(tt ge x1)*(tt lt x2)))
   let t_cmf = vecmin(tt + (1 - ff_cm*(tt ge x1)*(tt lt x2)))
   let t_cm = vecmin(tt + (1 - f_cm*(tt ge x1)*(tt lt x2)))
@@ -444,28 +451,39 @@ while i lt 2
   let t_sion = vecmin(tt + (1 - r_si*(tt ge x1)*(tt lt x2)))
   let t_azon = vecmin(tt + (1 - r_az*(tt ge x1)*(tt lt x2)))
   let t_azgon = vecmin(tt + (1 - r_azg*(tt ge x1)*(tt lt x2)))
+  let t_cmon = vecmin(tt + (1 - r_cm*(tt ge x1)*(tt lt x2)))
   let t_smpon = vecmin(tt + (1 - r_smp*(tt ge x1)*(tt lt x2)))
   let ws1 = vecmin(tt + (1 - rw_si*(tt ge x1)*(tt lt x2)))
   let missing = missing + (t_az gt 0.5) + (t_cmf gt 0.5) + (t_cm gt 0.5) + (t_sif gt 0.5)
   let missing = missing + (t_si gt 0.5) + (t_fbon gt 0.5) + (t_fboff gt 0.5) + (t_sion gt 0.5)
   let missing = missing + (t_azon gt 0.5) + (t_smpon gt 0.5) + (ws1 gt 0.5) + (ws2 gt 0.5)
-  let missing = missing + (t_azg gt 0.5) + (t_azgon gt 0.5)
-  * end: az opens, then smp_cm starts to open; smp_cm fully open, then smp_in starts to
-  * open and azg falls; fb closes after both smp_in and azg; at the start fb opens first
-  let g1 = t_cmf - t_az
+  let missing = missing + (t_azg gt 0.5) + (t_azgon gt 0.5) + (t_cmon gt 0.5)
+  * end: az opens, then azg falls (the main gates back on the summing nodes while
+  * smp_cm holds them at vcm), then smp_cm starts to open; smp_cm fully open, then
+  * smp_in starts to open; fb closes after both smp_in and azg; every step >= 1 ns.
+  * At the start fb opens first (logic_errors below)
+  let g1 = t_azg - t_az
+  let g5 = t_cmf - t_azg
   let g2 = t_sif - t_cm
   let g3 = t_fbon - t_si
   let g4 = t_sion - t_fboff
-  let g5 = t_azg - t_cm
   let g6 = t_fbon - t_azg
-  * azg rises with or before az, and >= 1 ns before smp_in starts to close
+  * azg rises with or before az, and >= 1 ns before smp_in starts to close; smp_cm
+  * starts to close before smp_in does
   let g7 = t_sion - t_azgon
   let g8 = t_azon - t_azgon
-  if g1 lt g_azcm
-    let g_azcm = g1
+  let g9 = t_sion - t_cmon
+  if g1 lt g_azazg
+    let g_azazg = g1
   end
-  if g5 lt g_cmazg
-    let g_cmazg = g5
+  if g5 lt g_azgcm
+    let g_azgcm = g5
+  end
+  if g2 lt g_cmsi
+    let g_cmsi = g2
+  end
+  if g9 lt g_cmlead
+    let g_cmlead = g9
   end
   if g6 lt g_azgfb
     let g_azgfb = g6
@@ -479,8 +497,8 @@ while i lt 2
   if g8 lt g_azglead
     let g_azglead = g8
   end
-  let ord_err = ord_err + (g1 lt 1e-9) + (g5 lt 1e-9) + (g6 lt 1e-9) + (g3 lt 1e-9)
-  let ord_err = ord_err + (g7 lt 1e-9) + (g8 lt 0)
+  let ord_err = ord_err + (g1 lt 1e-9) + (g5 lt 1e-9) + (g2 lt 1e-9) + (g6 lt 1e-9)
+  let ord_err = ord_err + (g3 lt 1e-9) + (g7 lt 1e-9) + (g8 lt 0) + (g9 le 0)
   if g1 lt gap_min
     let gap_min = g1
   end
@@ -722,16 +740,18 @@ let nonoverlap_min_ns = gap_min*1e9
 let q_to_drive_ns = q2d*1e9
 let q_margin_ns = qm_min*1e9
 let ph_gap_ns = ph_min*1e9
-let az_cm_ns = g_azcm*1e9
-let cm_azg_ns = g_cmazg*1e9
+let az_azg_ns = g_azazg*1e9
+let azg_cm_ns = g_azgcm*1e9
+let cm_smpin_ns = g_cmsi*1e9
+let cm_lead_ns = g_cmlead*1e9
 let azg_fb_ns = g_azgfb*1e9
 let smpin_fb_ns = g_sifb*1e9
 let azg_smpin_ns = g_azgsi*1e9
 let azg_lead_ns = g_azglead*1e9
 * this run alone, then the worse of the runs so far
 echo "run, lines $tlv s after the edge: rst_ns $&rst_ns share_ns $&share_ns strobe_delay_ns $&strobe_delay_ns strobe_delay_max_ns $&strobe_delay_max_ns strobe_to_dump_ns $&strobe_to_dump_ns"
-echo "run, lines $tlv s after the edge: dump_ns $&dump_ns smp_ns $&smp_ns nonoverlap_min_ns $&nonoverlap_min_ns az_cm_ns $&az_cm_ns cm_azg_ns $&cm_azg_ns"
-echo "run, lines $tlv s after the edge: azg_fb_ns $&azg_fb_ns smpin_fb_ns $&smpin_fb_ns azg_smpin_ns $&azg_smpin_ns azg_lead_ns $&azg_lead_ns order_errors $&ord_err"
+echo "run, lines $tlv s after the edge: dump_ns $&dump_ns smp_ns $&smp_ns nonoverlap_min_ns $&nonoverlap_min_ns az_azg_ns $&az_azg_ns azg_cm_ns $&azg_cm_ns cm_smpin_ns $&cm_smpin_ns"
+echo "run, lines $tlv s after the edge: azg_fb_ns $&azg_fb_ns smpin_fb_ns $&smpin_fb_ns azg_smpin_ns $&azg_smpin_ns azg_lead_ns $&azg_lead_ns cm_lead_ns $&cm_lead_ns order_errors $&ord_err"
 echo "run, lines $tlv s after the edge: q_to_drive_ns $&q_to_drive_ns q_margin_ns $&q_margin_ns ph_gap_ns $&ph_gap_ns p_mw $&p_mw overlap_errors $&novl"
 echo "run, lines $tlv s after the edge: pd_errors $&pderr logic_errors $&lerr missing_edges $&missing pulse_errors $&nglitch latch_hw3_ns $&latch_hw3_ns"
 if rst_ns lt $w_rst_ns
@@ -755,11 +775,14 @@ end
 if nonoverlap_min_ns lt $w_nonoverlap_min_ns
   set w_nonoverlap_min_ns = "$&nonoverlap_min_ns"
 end
-if az_cm_ns lt $w_az_cm_ns
-  set w_az_cm_ns = "$&az_cm_ns"
+if az_azg_ns lt $w_az_azg_ns
+  set w_az_azg_ns = "$&az_azg_ns"
 end
-if cm_azg_ns lt $w_cm_azg_ns
-  set w_cm_azg_ns = "$&cm_azg_ns"
+if azg_cm_ns lt $w_azg_cm_ns
+  set w_azg_cm_ns = "$&azg_cm_ns"
+end
+if cm_smpin_ns lt $w_cm_smpin_ns
+  set w_cm_smpin_ns = "$&cm_smpin_ns"
 end
 if azg_fb_ns lt $w_azg_fb_ns
   set w_azg_fb_ns = "$&azg_fb_ns"
@@ -772,6 +795,9 @@ if azg_smpin_ns lt $w_azg_smpin_ns
 end
 if azg_lead_ns lt $w_azg_lead_ns
   set w_azg_lead_ns = "$&azg_lead_ns"
+end
+if cm_lead_ns lt $w_cm_lead_ns
+  set w_cm_lead_ns = "$&cm_lead_ns"
 end
 if q_margin_ns lt $w_q_margin_ns
   set w_q_margin_ns = "$&q_margin_ns"
@@ -813,12 +839,14 @@ echo "strobe_to_dump_ns = $w_strobe_to_dump_ns"
 echo "dump_ns = $w_dump_ns"
 echo "smp_ns = $w_smp_ns"
 echo "nonoverlap_min_ns = $w_nonoverlap_min_ns"
-echo "az_cm_ns = $w_az_cm_ns"
-echo "cm_azg_ns = $w_cm_azg_ns"
+echo "az_azg_ns = $w_az_azg_ns"
+echo "azg_cm_ns = $w_azg_cm_ns"
+echo "cm_smpin_ns = $w_cm_smpin_ns"
 echo "azg_fb_ns = $w_azg_fb_ns"
 echo "smpin_fb_ns = $w_smpin_fb_ns"
 echo "azg_smpin_ns = $w_azg_smpin_ns"
 echo "azg_lead_ns = $w_azg_lead_ns"
+echo "cm_lead_ns = $w_cm_lead_ns"
 echo "order_errors = $w_order_errors"
 echo "q_to_drive_ns = $w_q_to_drive_ns"
 echo "q_margin_ns = $w_q_margin_ns"

@@ -262,8 +262,9 @@ Xdm2i dm2_b dm2 vddd vssd clkgen_inv wn=2.6 wp=4
 * the preset outputs and the summing plates at vcm and holds no charge when the hold
 * ends (an open fb let the outer plates float and kicked the summing nodes to 0.3 V).
 * azg is high through the hold too, so its interlock is masked while l_ho is high and
-* for ~7 ns after it falls (hod), longer than azg takes to fall after the hold (~3 ns,
-* pad 3 + gates): l = 37 um, 35 kohm x 12 x 12 um MIM (295 fF): 0.7 RC = 7 ns at tt,
+* for ~7 ns after it falls (hod), longer than azg takes to fall after the hold (its
+* gates) and than smp_cm takes (pad 3 + gates, ~2 ns), which smp_in's source also waits
+* out (see there): l = 37 um, 35 kohm x 12 x 12 um MIM (295 fF): 0.7 RC = 7 ns at tt,
 * >= 5 ns at ff_hot
 XRho l_ho nho vssd sky130_fd_pr__res_high_po w=0.35 l=37
 XCho nho vssd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -284,38 +285,49 @@ Xfbi fb_b fb vddd vssd clkgen_inv wn=2.6 wp=4
 Xsgi fb fbn vddd vssd clkgen_inv wn=0.42 wp=0.42
 Xsgn fbn smp pdb smp_gb vddd vssd clkgen_nand3 wn=0.42 wp=0.42
 Xsg smp_gb smp_g vddd vssd clkgen_inv wn=1.3 wp=2
-* az opens first at the end of smp; on through hold; or2_1 for 30 fF (x1: azg, x4,
-* rises ahead of it)
+* End of SMP, each step >= 1 ns after the one before: az opens with smp_g; azg falls
+* a pad later (the main gates rejoin the summing nodes while smp_cm still holds them at
+* vcm); smp_cm opens once azg is confirmed low plus a pad; smp_in and ref open once
+* smp_cm is confirmed open plus a pad; fb closes once smp_in and azg are confirmed low.
+* Start: fb opens first (smp_g waits for it), az and azg rise with smp_g, smp_cm a pad
+* later, smp_in and ref a pad after that. az, azg and smp_cm stay on through the hold.
+* clkgen_tb over tt, ss_cold, ss_hot, ff_hot: az to azg 2.09 to 4.45 ns, azg to smp_cm
+* 2.84 to 4.88 ns, smp_cm to smp_in 2.62 to 4.77 ns (least at ff_hot, most at ss_cold).
+* az: or2_1 for 30 fF (x1: azg, x4, rises ahead of it)
 Xaz smp_g l_ho vssd vssd vddd vddd az sky130_fd_sc_hd__or2_1
-* azg = smp_g | l_ho | cmd: rises with az (before smp_in closes, two pads later), so
-* the outer plates' slew to vin never reaches the main gates; on through hold; falls
-* once smp_cm is confirmed low plus a pad; ~40 fF with the OTA's decode inverter: x4
-* output stage after the kit or3's 0.65 / 1.0 um nor3, so that it rises ahead of az
-* (or2_1, 30 fF; the same gate depth)
-Xazgn smp_g l_ho cmd azgb vddd vssd clkgen_nor3 wn=0.65 wp=1
-Xazg azgb azg vddd vssd clkgen_inv wn=2.6 wp=4
-* cmany = smp_cm | !smp_cm_b: either gate of the smp_cm switches still on
-Xcma smp_cm smp_cm_b vssd vssd vddd vddd cmany sky130_fd_sc_hd__or2b_1
-* pad 3: cmd falls 1.4 ns (>= 1 ns at ff_hot) after cmany; 35 kohm x 76 fF
-XRs3 cmany ns3 vssd sky130_fd_pr__res_high_po w=0.35 l=37
-XCs3 ns3 vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Xds3 ns3 vssd vssd vddd vddd cmdn sky130_fd_sc_hd__inv_1
-Xds3b cmdn vssd vssd vddd vddd cmd sky130_fd_sc_hd__inv_1
-* pad 1: smp_cm follows 1.4 ns after az
+* pad 1: s1 follows smp_g by 1.4 ns (>= 1 ns at ff_hot); 35 kohm x 76 fF
 XRs1 smp_g ns1 vssd sky130_fd_pr__res_high_po w=0.35 l=37
 XCs1 ns1 vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Xds1 ns1 vssd vssd vddd vddd s1n sky130_fd_sc_hd__inv_1
-* smp_cm_b = !(s1 | l_ho) = s1n & !l_ho; an x4 nor2 for the ~370 fF complement net
-* after a kit inv_1 (the kit nor2b's own 0.65 / 1.0 um input stage), an x4 inverter
-* for the ~120 fF true net
+* s1 (smp_g after pad 1) into azg's nor3 and smp_in's source
 Xcmn s1n vssd vssd vddd vddd s1 sky130_fd_sc_hd__inv_1
-Xcm l_ho s1 smp_cm_b vddd vssd clkgen_nor2 wn=2.6 wp=4
+* azg = smp_g | l_ho | s1: rises with smp_g, ahead of az (two pads before smp_in
+* closes, so the outer plates' slew to vin never reaches the main gates); falls with
+* s1, pad 1 after az; on through hold; ~40 fF with the OTA's decode inverter: x4
+* output stage after the kit or3's 0.65 / 1.0 um nor3, so that it rises ahead of az
+* (or2_1, 30 fF; the same gate depth)
+Xazgn smp_g l_ho s1 azgb vddd vssd clkgen_nor3 wn=0.65 wp=1
+Xazg azgb azg vddd vssd clkgen_inv wn=2.6 wp=4
+* pad 3: azd follows azg (its one true net, so azg confirmed low) by 1.4 ns; 35 kohm
+* x 76 fF, then two kit inv_1
+XRs3 azg ns3 vssd sky130_fd_pr__res_high_po w=0.35 l=37
+XCs3 ns3 vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Xds3 ns3 vssd vssd vddd vddd azdn sky130_fd_sc_hd__inv_1
+Xds3b azdn vssd vssd vddd vddd azd sky130_fd_sc_hd__inv_1
+* smp_cm_b = !(azd | l_ho); an x4 nor2 for the ~370 fF complement net, an x4
+* inverter for the ~120 fF true net
+Xcm l_ho azd smp_cm_b vddd vssd clkgen_nor2 wn=2.6 wp=4
 Xcmi smp_cm_b smp_cm vddd vssd clkgen_inv wn=2.6 wp=4
-* pad 2: smp_in and ref follow ~2.3 ns after smp_cm: 57 kohm x 76 fF, longer than
-* the other pads since the smp_cm turn-off (inv_1, x4 nor2 with its two-pfet stack, x4
-* inverter) is the slowest edge it waits for; 35 kohm left this gap 1.26 ns at ff_hot.
-* l = 60 um: 0.93 kohm/um x 60.25 um + 0.7 kohm = 57 kohm
-XRs2 s1n ns2 vssd sky130_fd_pr__res_high_po w=0.35 l=60
+* cmany = smp_cm | !smp_cm_b: either gate of the smp_cm switches still on
+Xcma smp_cm smp_cm_b vssd vssd vddd vddd cmany sky130_fd_sc_hd__or2b_1
+* smp_in's source p = s1 | (cmany & !l_ho & !hod): rises with s1; at the end s1 has
+* fallen and p waits for smp_cm confirmed open; in the hold (and for hod after it,
+* while smp_cm is still on) it follows s1 alone, so smp_in stays open. a31oi gives !p.
+Xsip cmany l_hon hodn s1 vssd vssd vddd vddd s2in sky130_fd_sc_hd__a31oi_1
+* pad 2: smp_in and ref follow p by 1.4 ns plus their drives; 35 kohm x 76 fF, as
+* the others now that p waits for smp_cm confirmed open (57 kohm when it raced smp_cm's
+* turn-off from pad 1). l = 37 um: 0.93 kohm/um x 37.25 um + 0.7 kohm = 35 kohm
+XRs2 s2in ns2 vssd sky130_fd_pr__res_high_po w=0.35 l=37
 XCs2 ns2 vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * x2: s2 feeds the x8 and x4 inverters (~30 fF)
 Xds2 ns2 s2 vddd vssd clkgen_inv wn=1.3 wp=2

@@ -3,7 +3,8 @@
 * as in the converter, built as benches/dump.sp builds them: the drives from sources through
 * 50 ohm with 1 ns edges in the converter's order. The OTA leaves its preset at 300 ns and
 * auto-zeroes with its gates on vcm while the core samples vin (smp_in, smp_cm) and charges
-* C1 and C2 to refp - refn (REF) until 2000 ns; az opens, smp_cm opens, azg, smp_in and ref
+* C1 and C2 to refp - refn (REF) until 2000 ns; az opens, azg falls (the main gates back on
+* the summing nodes while smp_cm still holds them at vcm), smp_cm opens, smp_in and ref
 * open, fb closes (FLIP). Read at 2060 ns, where a DUMP would start:
 *   flip_vo     outp - outn, the integrator's output: vin as sampled, flipped and held
 *               through the OTA's own gain, auto-zero and injection
@@ -33,8 +34,9 @@ Xcore vdda 0 vinp vinn refp refn vcm xp xn outp outn
 
 * drives: each through 50 ohm with 1 ns edges. The bias starts at 0; the OTA leaves its
 * preset at 300 ns and auto-zeroes with its gates at vcm (az, azg) while the core samples
-* (smp_in, smp_cm, ref) until 2000 ns; then az opens, smp_cm opens, azg and smp_in/ref open,
-* fb closes (FLIP); no DUMP follows here.
+* (smp_in, smp_cm, ref) until 2000 ns; then az opens, azg falls (the main gates back on the
+* summing nodes while smp_cm holds them at vcm), smp_cm opens, smp_in/ref open, fb closes
+* (FLIP), each 1 ns after the last edge ends; no DUMP follows here.
 .param h={vdd}
 Vpdb pdb_s 0 0
 Rpdb pdb_s pdb 50
@@ -42,23 +44,23 @@ Vpdo pdo_s 0 pwl(0 {h} 300n {h} 301n 0)
 Rpdo pdo_s pdo 50
 Vaz az_s 0 pwl(0 {h} 2000n {h} 2001n 0)
 Raz az_s az 50
-Vazg azg_s 0 pwl(0 {h} 2004n {h} 2005n 0)
+Vazg azg_s 0 pwl(0 {h} 2002n {h} 2003n 0)
 Razg azg_s azg 50
-Vcm1 smp_cm_s 0 pwl(0 {h} 2002n {h} 2003n 0)
+Vcm1 smp_cm_s 0 pwl(0 {h} 2004n {h} 2005n 0)
 Rcm1 smp_cm_s smp_cm 50
-Vcm2 smp_cm_bs 0 pwl(0 0 2002n 0 2003n {h})
+Vcm2 smp_cm_bs 0 pwl(0 0 2004n 0 2005n {h})
 Rcm2 smp_cm_bs smp_cm_b 50
-Vsi1 smp_in_s 0 pwl(0 {h} 2004n {h} 2005n 0)
+Vsi1 smp_in_s 0 pwl(0 {h} 2006n {h} 2007n 0)
 Rsi1 smp_in_s smp_in 50
-Vsi2 smp_in_bs 0 pwl(0 0 2004n 0 2005n {h})
+Vsi2 smp_in_bs 0 pwl(0 0 2006n 0 2007n {h})
 Rsi2 smp_in_bs smp_in_b 50
-Vrf1 ref_s 0 pwl(0 {h} 2004n {h} 2005n 0)
+Vrf1 ref_s 0 pwl(0 {h} 2006n {h} 2007n 0)
 Rrf1 ref_s ref 50
-Vrf2 ref_bs 0 pwl(0 0 2004n 0 2005n {h})
+Vrf2 ref_bs 0 pwl(0 0 2006n 0 2007n {h})
 Rrf2 ref_bs ref_b 50
-Vfb1 fb_s 0 pwl(0 0 2007n 0 2008n {h})
+Vfb1 fb_s 0 pwl(0 0 2009n 0 2010n {h})
 Rfb1 fb_s fb 50
-Vfb2 fb_bs 0 pwl(0 {h} 2007n {h} 2008n 0)
+Vfb2 fb_bs 0 pwl(0 {h} 2009n {h} 2010n 0)
 Rfb2 fb_bs fb_b 50
 Vdp1 dp1_s 0 0
 Rdp1 dp1_s dp1 50

@@ -17,16 +17,18 @@
 *     20 ns     fb opens: SMP starts
 *     22 ns     smp_cm closes (summing plates on vcm), 2.5 ns later smp_in and ref
 *               (outer plates track the inputs, C1 and C2 charge to refp - refn)
-*     145.5 ns  smp_cm opens first (bottom-plate sampling: the charge on the summing
-*               nodes is fixed from here)
-*     148.9 ns  smp_in and ref open, 2.4 ns after smp_cm is fully open (pad 2 of clkgen,
-*               >= 1 ns); azg falls with them (the OTA's outputs are released)
-*     152.9 ns  fb closes, 3 ns after smp_in is open (smpin_fb_ns 3.39 at tt): FLIP
+*     145.3 ns  azg falls (the OTA's outputs are released while smp_cm still holds the
+*               summing nodes at vcm; in the converter the main gates rejoin them here)
+*     149.1 ns  smp_cm opens (bottom-plate sampling: the charge on the summing nodes is
+*               fixed from here), 3.3 ns after azg (pad 3 of clkgen, azg_cm_ns 3.3)
+*     153.4 ns  smp_in and ref open, 3.3 ns after smp_cm is fully open (pad 2 of clkgen,
+*               cm_smpin_ns 3.34)
+*     157.8 ns  fb closes, 3.4 ns after smp_in is open (smpin_fb_ns 3.38 at tt): FLIP
 *     300 ns    read (the loop's tau is about 10 ns; reads at 170 to 299 ns agreed within
 *               1 uV at tt)
-*   The smp_in window is 124.4 ns between half-supply crossings: SMP spans the low half
-*   of cycle 12 and the high half of cycle 0 (125 ns) less the non-overlaps at its ends;
-*   clkgen_tb printed smp_ns = 124.35 at tt.
+*   The smp_in window is 128.9 ns between half-supply crossings: SMP spans the low half
+*   of cycle 12 and the high half of cycle 0 (125 ns) less the non-overlap at its start
+*   and plus the longer chain at its end; clkgen_tb printed smp_ns = 128.89 at tt.
 * - Why FLIP is in the run: once smp_cm is open, the summing nodes' charge is what the
 *   conversion carries, but the voltage across Ci still moves with the outer plates.
 *   When smp_in opens, its injection (the PMOS's on the high input, the NMOS's on the low
@@ -66,7 +68,7 @@ Rinn vinn_s vinn 100
 Vocm ocm 0 0.9
 Gop 0 outp xp xn 1m
 Gon outn 0 xp xn 1m
-Vazg azgc 0 pwl(0 1 148.9n 1 149.9n 0)
+Vazg azgc 0 pwl(0 1 145.3n 1 146.3n 0)
 Shp outp ocm azgc 0 shold
 Shn outn ocm azgc 0 shold
 .model shold sw vt=0.5 vh=0 ron=1 roff=1e12
@@ -81,9 +83,9 @@ Xcore vdda 0 vinp vinn refp refn vcm xp xn outp outn
 
 * ---- drives, 50 ohm, 1 ns edges
 .param h={vdd}
-Vfb fb_s 0 pwl(0 {h} 20n {h} 21n 0 152.9n 0 153.9n {h})
+Vfb fb_s 0 pwl(0 {h} 20n {h} 21n 0 157.8n 0 158.8n {h})
 Rfb fb_s fb 50
-Vfbb fb_bs 0 pwl(0 0 20n 0 21n {h} 152.9n {h} 153.9n 0)
+Vfbb fb_bs 0 pwl(0 0 20n 0 21n {h} 157.8n {h} 158.8n 0)
 Rfbb fb_bs fb_b 50
 Vrst rst_s 0 pwl(0 {h} 10n {h} 11n 0)
 Rrst1 rst_s rst1 50
@@ -91,17 +93,17 @@ Rrst2 rst_s rst2 50
 Vrstb rst_bs 0 pwl(0 0 10n 0 11n {h})
 Rrst1b rst_bs rst1_b 50
 Rrst2b rst_bs rst2_b 50
-Vcm1 smp_cm_s 0 pwl(0 {h} 5n {h} 6n 0 22n 0 23n {h} 145.5n {h} 146.5n 0)
+Vcm1 smp_cm_s 0 pwl(0 {h} 5n {h} 6n 0 22n 0 23n {h} 149.1n {h} 150.1n 0)
 Rcm1 smp_cm_s smp_cm 50
-Vcm2 smp_cm_bs 0 pwl(0 0 5n 0 6n {h} 22n {h} 23n 0 145.5n 0 146.5n {h})
+Vcm2 smp_cm_bs 0 pwl(0 0 5n 0 6n {h} 22n {h} 23n 0 149.1n 0 150.1n {h})
 Rcm2 smp_cm_bs smp_cm_b 50
-Vsi1 smp_in_s 0 pwl(0 0 24.5n 0 25.5n {h} 148.9n {h} 149.9n 0)
+Vsi1 smp_in_s 0 pwl(0 0 24.5n 0 25.5n {h} 153.4n {h} 154.4n 0)
 Rsi1 smp_in_s smp_in 50
-Vsi2 smp_in_bs 0 pwl(0 {h} 24.5n {h} 25.5n 0 148.9n 0 149.9n {h})
+Vsi2 smp_in_bs 0 pwl(0 {h} 24.5n {h} 25.5n 0 153.4n 0 154.4n {h})
 Rsi2 smp_in_bs smp_in_b 50
-Vrf1 ref_s 0 pwl(0 0 24.5n 0 25.5n {h} 148.9n {h} 149.9n 0)
+Vrf1 ref_s 0 pwl(0 0 24.5n 0 25.5n {h} 153.4n {h} 154.4n 0)
 Rrf1 ref_s ref 50
-Vrf2 ref_bs 0 pwl(0 {h} 24.5n {h} 25.5n 0 148.9n 0 149.9n {h})
+Vrf2 ref_bs 0 pwl(0 {h} 24.5n {h} 25.5n 0 153.4n 0 154.4n {h})
 Rrf2 ref_bs ref_b 50
 * SHARE and DUMP stay open
 Vlo lo_s 0 0

@@ -770,3 +770,57 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   (ss_rc_low), strobe 33.12 to 43.80 ns after the rise and >= 23.64 ns before DUMP.
 - Not rerun: the converter's decks (convert, wake, pd) and the model, which take the
   clock generator with RST and SHARE now about 2 ns later in the high half.
+
+## Clock generator, the SMP-end order
+
+### 2026-12-22: the integrator's output after FLIP compressed by 0.2 to 0.35 %
+- Seen: model/decks/flip.sp (`signoff sim`, a probe bench of it, the four corners), the
+  output after FLIP over vin at -0.93, -0.5, -0.25, 0.25, 0.5, 0.91 V: 1.00163, 1.00289,
+  1.00388, 1.00386, 1.00288, 1.00166 times vin at tt; 1.00006 to 1.00034 at ss_cold;
+  1.00178 to 1.00389 at ss_hot; 1.00377 to 1.00726 at ff_hot. The gain over 1 falls
+  toward the ends of the range: a compression of 2.2e-3 (tt), 2.1e-3 (ss_hot) and
+  3.4e-3 (ff_hot) between 0.25 and 0.93 V. This is the bow of the converter's DC error
+  (about +/-2 LSB) and the 0.4 % FLIP gain of the model note above; in the model's
+  spectrum it puts harmonics at -66 to -70 dBc, and model_sndr missed 74 dB at tt,
+  ss_hot and ff_hot.
+- Cause: the order at the end of SMP. azg waited for smp_cm confirmed open plus pad 3,
+  so the OTA's main gates went back from vcm onto the summing nodes about when smp_in
+  opened, after the summing nodes were already floating: the charge that the gates
+  and the OTA's input pair take from vcm to the nodes' potential then lands on the
+  sampled charge, and it depends on the outer plates' voltage, so on vin.
+- Fix: the SMP end is now az opens; azg falls (pad 1 after smp_g: azg = smp_g | l_ho |
+  s1), the main gates rejoining the summing nodes while smp_cm still holds them at vcm;
+  smp_cm opens once azg is confirmed low plus pad 3 (smp_cm_b = !(azd | l_ho)); smp_in
+  and ref open once smp_cm is confirmed open plus pad 2 (their source s1 | (cmany &
+  !l_ho & !hod), an a31oi, so smp_in stays open in the hold and for hod after it);
+  fb closes after smp_in and azg as before. Pad 2 back to 37 um (35 kohm): it now
+  counts from smp_cm confirmed open instead of racing its turn-off. At the start fb
+  still opens first, az and azg rise with smp_g, smp_cm a pad later and smp_in a pad
+  after that. The drive sources of flip.sp, dump.sp and sample.sp follow the same order.
+- clkgen_tb (`signoff sim`, tt, ss_cold, ss_hot, ff_hot, both line timings), the order
+  check now counting every step of az, azg, smp_cm, smp_in, fb at >= 1 ns and, at the
+  start, smp_cm closing before smp_in: order_errors 0 and every clk_* row met; az to
+  azg 2.09 (ff_hot) to 4.45 ns (ss_cold), azg to smp_cm 2.84 to 4.88, smp_cm to smp_in
+  2.62 to 4.77, smp_in to fb 2.45 to 5.32, azg 4.07 to 8.14 ns up before smp_in
+  starts to close, smp_cm 2.22 to 5.06 ns before smp_in at the start; smallest gap 2.09
+  ns (ff_hot); smp window 128.17 to 130.84 ns (124.35 at tt before: the end is one pad
+  longer); SHARE, RST, DUMP, strobe, latch_hw3 as before within 0.02 ns; p_mw 0.0376 at
+  tt. The SMP-end window of the bench is now 40 ns (fb closes about 5 ns later). Two
+  scratch copies of the tt run through the new check: azg falling with az (its nor3 fed
+  smp_g for s1) gave az_azg_ns 0.07 and order_errors 4, the previous clock generator
+  azg_cm_ns -3.51 and order_errors 4 (one an SMP end, two ends, two runs).
+- After, flip.sp at the four corners, ratio over the same six inputs: tt 0.99972,
+  0.99971, 0.99977, 0.99978, 0.99971, 0.99972; ss_cold 0.99968, 0.99960, 0.99935,
+  0.99937, 0.99961, 0.99968; ss_hot 0.99914, 0.99927, 0.99893, 0.99894, 0.99928,
+  0.99921; ff_hot 0.99988, 1.00014, 1.00017, 1.00016, 1.00014, 0.99989. The spread over
+  the inputs is 7e-5 (tt) to 3.5e-4 (ss_hot), against 2.2e-3 to 3.6e-3 before (2.8e-4 at
+  ss_cold); at ss_cold and ss_hot it is now a slight expansion (3e-4) toward the ends,
+  and the gain is within 0.11 % of 1 at every corner. The references held after REF
+  (flip_vref1, 2) are unchanged to 1e-4.
+- dump (`signoff sim`, four corners): left_diff_pct 2.9e-5, 0.0075, 0.00034, 4.6e-5 %
+  (tt, ss_cold, ss_hot, ff_hot; dump_match <= 0.01 met); at ss_cold a scratch copy of the
+  deck in the previous order gave 0.0065 %.
+- sample.sp at tt, before and after (scratch copy of the previous deck): samp_vs moved
+  by at most 0.11 uV, samp_vref1 by at most 2.3 uV.
+- Not rerun: the converter's decks (convert, wake, pd) and the model, which take the
+  flip deck's new points; signoff/pending still lists model_sndr and dc_err_mismatch.
