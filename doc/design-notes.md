@@ -809,6 +809,9 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   scratch copies of the tt run through the new check: azg falling with az (its nor3 fed
   smp_g for s1) gave az_azg_ns 0.07 and order_errors 4, the previous clock generator
   azg_cm_ns -3.51 and order_errors 4 (one an SMP end, two ends, two runs).
+- At the crossings (`signoff sim crossings/crossings.toml clkgen_tb`, ff_hot_low,
+  ff_cold_high, ss_rc_low, ff_rc_high): every row met, order_errors 0, smallest gap 2.19
+  ns (ss_rc_low, az to azg), azg to smp_cm >= 2.79 ns, smp_cm to smp_in >= 2.97 ns.
 - After, flip.sp at the four corners, ratio over the same six inputs: tt 0.99972,
   0.99971, 0.99977, 0.99978, 0.99971, 0.99972; ss_cold 0.99968, 0.99960, 0.99935,
   0.99937, 0.99961, 0.99968; ss_hot 0.99914, 0.99927, 0.99893, 0.99894, 0.99928,
