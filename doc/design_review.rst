@@ -284,8 +284,11 @@ R20. The sampling transient stored by auto-zero
   endpoint removal at tt, 17 LSB at ss_cold.
 :Severity: high
 :Fix: the main gates switched off the summing nodes and held at vcm during AZ (azg,
-  low-Vt gates of 0.22 kohm at ss_cold); clkgen raises azg with az, drops it once smp_cm
-  is confirmed open and closes fb only once azg and smp_in are confirmed open.
+  low-Vt gates of 0.22 kohm at ss_cold); clkgen raises azg with az and closes fb only
+  once azg and smp_in are confirmed open. It first dropped azg once smp_cm was confirmed
+  open; the gates then rejoined floating summing nodes and compressed the sampled input
+  (R24), so the SMP end is now az, azg (the gates back while smp_cm still holds the
+  summing nodes at vcm, after az has frozen the correction), smp_cm, smp_in, fb.
 :Test or run: clkgen_tb's order checks at every corner (row clk_order); convert's end
   inputs at tt and ss_cold (run A). The SMP bench of the plan (stored correction against
   vin) is not built: the convert bench's end inputs carry the case.
@@ -293,7 +296,9 @@ R20. The sampling transient stored by auto-zero
   ns, azg to fb 2.5 to 5.4 ns (clkgen_tb, sim at each corner before the own drivers; 0
   errors in run A); convert's end inputs: codes 239 and 3817 at tt, 238 and 3817 at
   ss_cold (run A), no sign of a stored kick; the ss_cold DC error is the MSB's weight
-  (R21).
+  (R21). After the reorder (clkgen_tb, signoff sim at the four corners and the four
+  crossings): order_errors 0, az to azg 2.09 to 4.45 ns, azg to smp_cm 2.84 to 4.88 ns,
+  smp_cm to smp_in 2.62 to 4.77 ns, smp_in to fb 2.45 to 5.32 ns.
 
 R21. Budgets of the heavier core
 --------------------------------
@@ -357,8 +362,10 @@ R24. The sampling time constant on 8 pF
   (signoff sim): a compression that bows the transistors' DC error and puts harmonics in
   the model's spectrum (R18, R12). A scratch run of the flip deck at ff_hot with azg falling
   before smp_cm opens cut it from 3.4e-3 to 2.9e-4: the main gates' reconnection to the
-  floating summing nodes is the cause. Open (signoff/pending, model_sndr, dc_err_mismatch):
-  the reordered SMP end is not built.
+  floating summing nodes is the cause. With the SMP end reordered (R20) the flip deck's
+  output is 0.99971 to 0.99978 times vin at tt and 0.99988 to 1.00017 at ff_hot, a spread
+  of 7e-5 to 3.5e-4 over the corners against 2.2e-3 to 3.6e-3 before (signoff sim, the four
+  corners). Run C: RUNC_R24.
 
 S1. Auto-zero noise recurs at every dump
 ----------------------------------------
