@@ -40,6 +40,12 @@ Where run B moved a figure given below, it is:
 - R16: every clk row met at the four corners and the four crossings; strobe to DUMP 23.7 ns
   or more (doc/crossings.md).
 
+**Run C** is ``bash .ci/run`` on a clean clone of commit CICOMMIT (the same checks as runs
+A and B, with the real-number model's bench at the four corners, the convert bench running
+the model on its own 8 inputs, the logic's stock OpenROAD flow and the model's fault), after
+the clock generator's reordered SMP end (R20, R24) and its later RST start (the routed
+logic's lines). The model's rows are named below under R4, R12, R13, R18, R23 and R24.
+
 R1. The per-dump residue of an OTA offset
 -----------------------------------------
 :Case: Each DUMP leaves C(xp-xn) on the dumped cap, which RST throws away; an OTA offset
