@@ -29,7 +29,7 @@ ROWS = [
     ("model_sndr", "SNDR, OSR 10, -3 dBFS, shaped, alpha = max(0.1 %, 3 sigma)", ">= 74 dB", "model", False),
     ("model_sndr_unshaped", "SNDR with shaping off (reported)", "-", "model", False),
     ("model_sfdr", "SFDR in band (stretch)", ">= 85 dBc", "model", False),
-    ("model_agree", "model against transistor codes, 8 DC inputs", "<= 2 LSB", "convert", True),
+    ("model_agree", "model against transistor codes (extracted core), 8 DC inputs", "<= 2 LSB", "convert", True),
     ("dc_err", "DC error, 8 inputs, endpoint offset and gain removed", "<= 6 LSB (3 at tt)", "convert", True),
     ("dc_err_mismatch", "the same over 5 mismatch samples at tt", "<= 3 LSB", "convert", True),
     ("offset", "offset, untrimmed (reported)", "-", "convert", True),
@@ -46,6 +46,13 @@ ROWS = [
     ("az_inband", "auto-zero residue in band (estimate)", "<= 30 uV", "ota_noise", True),
     ("bias_startup", "bias current after a slow ramp", ">= 2 uA", "startup", False),
 ]
+
+
+# where a bench's figure comes from: the converter's benches simulate the extracted core
+# with the other blocks' schematics (signoff's netlist column names them schematic, after
+# the blocks that stay so); convert's model_agree compares the model with them
+SOURCE = {"model": "model", "convert": "extracted core", "wake": "extracted core",
+          "pd": "extracted core", "dump": "extracted core", "switches": "extracted core"}
 
 
 class TableError(Exception):
@@ -94,8 +101,7 @@ def table(values, run_name):
         else:
             worst = "-"
         unit = next(iter(per.values()))[1]
-        nets = sorted({x[2] for x in per.values()})
-        source = "model" if bench == "model" else "/".join(nets)
+        source = SOURCE.get(bench, "schematic")
         lines.append(f"| {words} ({unit}) | {limit} | " + " | ".join(cells) +
                      f" | {worst} | {source}, {bench} |")
     return "\n".join(lines) + "\n"

@@ -40,7 +40,7 @@ Where run B moved a figure given below, it is:
 - R16: every clk row met at the four corners and the four crossings; strobe to DUMP 23.7 ns
   or more (doc/crossings.md).
 
-**Run C** is ``bash .ci/run`` on a clean clone of commit CICOMMIT (the same checks as runs
+**Run C** is ``bash .ci/run`` on a clean clone of commit 691c7d6 (the same checks as runs
 A and B, with the real-number model's bench at the four corners, the convert bench running
 the model on its own 8 inputs, the logic's stock OpenROAD flow and the model's fault), after
 the clock generator's reordered SMP end (R20, R24) and its later RST start (the routed
@@ -97,10 +97,10 @@ R4. agree compares unlike models
   convert bench runs the model on its own 8 inputs (convert.agree_lsb).
 :Test or run: model_agree at every corner (run C: convert runs the model on its own 8
   inputs with the parameters of the agree block runs at that corner and sample).
-:Showed: run C: RUNC_AGREE. Before, in signoff sim runs: with the reference as 1.0 V
+:Showed: run C: agree_lsb 1 (tt), 2 (ss_cold), 1 (ss_hot), 1 LSB (ff_hot), met at every corner. Before, in signoff sim runs: with the reference as 1.0 V
   and the sampler measured with a stand-in amplifier, 10 LSB at tt; with the reference held
   after REF, 4, 2, 4, 10 LSB; with the FLIP transfer through the OTA (model/decks/flip.sp),
-  1, 2, 1, 3 LSB (tt, ss_cold, ss_hot, ff_hot). Open at ff_hot (signoff/pending).
+  1, 2, 1, 3 LSB (tt, ss_cold, ss_hot, ff_hot). The last figures came with the reordered SMP end (R20, R24).
 
 R5. Phase margin only in DUMP feedback
 --------------------------------------
@@ -187,8 +187,9 @@ R12. The noise budget at 105 C
 :Fix: every term from .noise or kT/C at the corner, in the model.
 :Test or run: model at every corner, each noise term and the SNDR (run C; doc/datasheet.md,
   Noise budget).
-:Showed: run C: RUNC_NOISE. The noise alone leaves 0.9 dB at ff_hot (open, model_margin);
-  the SNDR misses at three corners through the FLIP compression (R24), not the noise.
+:Showed: run C: sndr_db 75.80 (tt), 77.20 (ss_cold), 75.50 (ss_hot), 74.86 dB (ff_hot), met; every term
+  at every corner in doc/datasheet.md (the total in band 78.0, 69.2, 81.4, 90.2 uV). At 105 C
+  the margin is 0.86 dB at ff_hot, under the 1.5 dB wanted (open, model_margin).
 
 R13. Auto-zero kT/C recurs at all 11 dumps
 ------------------------------------------
@@ -205,7 +206,7 @@ R13. Auto-zero kT/C recurs at all 11 dumps
   0.076 mV over the five samples (run A); ota_pm above. The earlier open item (series
   storage) is closed. In the model (run C) the auto-zero error is drawn anew each
   conversion (sigma az_rms times aux_ratio, flicker after AZ added) and applied at every
-  dump: its in-band term is RUNC_AZ.
+  dump: its in-band term is 29.9 (tt), 25.4 (ss_cold), 30.3 (ss_hot), 35.8 uV (ff_hot).
 
 R14. Gain over the residue swing
 --------------------------------
@@ -269,8 +270,9 @@ R18. One gain figure in the model
 :Test or run: model_sfdr, model_sndr and agree at every corner (run C).
 :Showed: the model takes the OTA's DC transfer over +/-1.12 V with its auto-zero held
   (model/decks/ota_dc.sp, 113 points) and the per-dump offset of benches/dump.sp; run C:
-  RUNC_SFDR. The distortion that limits the model comes from the sampling and FLIP path
-  (R24), not from the OTA's transfer: with the transfer alone (the sampler measured with a
+  sfdr_dbc 89.9 (tt), 91.8 (ss_cold), 91.5 (ss_hot), 84.5 dBc (ff_hot; the stretch row
+  wants 85). Before the reordered SMP end the sampling and FLIP path (R24) limited the
+  model, not the OTA's transfer: with the transfer alone (the sampler measured with a
   stand-in amplifier) the model gave 75.8 dB at tt, 76.0 at ss_hot, 74.9 at ff_hot
   (signoff sim, noise on).
 
@@ -371,7 +373,9 @@ R24. The sampling time constant on 8 pF
   floating summing nodes is the cause. With the SMP end reordered (R20) the flip deck's
   output is 0.99971 to 0.99978 times vin at tt and 0.99988 to 1.00017 at ff_hot, a spread
   of 7e-5 to 3.5e-4 over the corners against 2.2e-3 to 3.6e-3 before (signoff sim, the four
-  corners). Run C: RUNC_R24.
+  corners). Run C: dc_err 0.66 (tt), 1.17 (ss_cold), 0.63 (ss_hot), 1.34 LSB (ff_hot), against 2.34,
+  1.41, 1.99, 2.54 in run B; the flip deck's gain 0.99972 (tt), 0.99965 (ss_cold), 0.99918
+  (ss_hot), 0.99995 (ff_hot) (the model bench's block runs).
 
 S1. Auto-zero noise recurs at every dump
 ----------------------------------------

@@ -1,7 +1,8 @@
 """Print how long each bench run of a signoff run took, from its run folders.
 
 A run folder (build/signoff/NAME/spec/BENCH/CORNER[/...]) holds the deck signoff wrote
-(run.sp) before the run and the log (run.log) that the run wrote last; the time between
+(run.sp) before the run and the log (run.log) that the run wrote last, or for a command
+bench its command line (command.log.cmd) and its log (command.log); the time between
 their modification times is the run's time. Prints one line a run, each bench's longest
 run, the sum of all runs' times (what the runs cost on one core each) and the wall time
 (first deck written to last log written). Takes one or more spec folders; exits non-zero
@@ -12,11 +13,16 @@ import sys
 
 
 def runs(spec):
-    """(run folder, deck mtime, log mtime) for each run; deck mtime None when missing."""
-    for log in sorted(spec.glob("*/**/run.log")):
-        deck = log.parent / "run.sp"
-        t0 = deck.stat().st_mtime if deck.is_file() else None
-        yield log.parent.relative_to(spec), t0, log.stat().st_mtime
+    """(run folder, deck mtime, log mtime) for each run; deck mtime None when missing. A
+    command bench's folder holds its command line (command.log.cmd, written before the run)
+    and its log (command.log) in place of run.sp and run.log."""
+    found = []
+    for name, start in (("run.log", "run.sp"), ("command.log", "command.log.cmd")):
+        for log in spec.glob(f"*/**/{name}"):
+            deck = log.parent / start
+            t0 = deck.stat().st_mtime if deck.is_file() else None
+            found.append((log.parent.relative_to(spec), t0, log.stat().st_mtime))
+    return sorted(found)
 
 
 def main(argv):

@@ -45,53 +45,66 @@ Benches are plain ngspice decks in `benches/`.
 
 Figures from one whole run, `bash .ci/run` on a clean clone with an empty HOME (`make
 check`: `signoff run` on signoff/capcore.toml, SIGNOFF PASS, and on signoff/adc.toml,
-SIGNOFF OPEN, 39 of 45 spec items met), commit 68e3506, 2026-12-22, at the four
+SIGNOFF OPEN, 45 of 46 spec items met, the three faults caught), commit 691c7d6, 2026-12-22 (run C of doc/design_review.rst), at the four
 locked corners (tt 1.8 V 27 C; ss_cold 1.71 V -40 C; ss_hot 1.71 V 105 C; ff_hot 1.89 V
-105 C) and five fixed-seed mismatch samples at tt. Source: **ext** = the converter with the
-extracted capacitor core (C only) and the schematics of the other blocks; **sch** = a block
-bench on schematics; **layout** = the drawn core alone. "open" marks a row on the list of
-open items (signoff/pending).
+105 C) and five fixed-seed mismatch samples at tt. Source: **model** = the real-number
+model with its parameters from block runs at the same corner; **ext** = the converter with
+the extracted capacitor core (C only) and the schematics of the other blocks; **sch** = a
+block bench on schematics; **layout** = the drawn core alone. "open" marks a row on the
+list of open items (signoff/pending). doc/datasheet.md holds every row at every corner.
 
 | row | limit | tt | worst corner or sample | source, bench |
 |---|---|---|---|---|
-| dc_err_tt, DC error of 8 inputs after endpoint removal | <= 3 LSB at tt | 2.34 LSB | - | ext, convert |
-| dc_err, the same at every corner | <= 6 LSB | 2.34 LSB | 2.54 LSB, ff_hot (ss_cold 1.41) | ext, convert |
-| dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 2.34 LSB | 2.54 LSB, ff_hot | ext, convert |
-| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 3.96 LSB, sample 2; 3.34, 3.11, 3.01 in samples 1, 4, 5; 2.41 in sample 3 (open) | ext, convert |
-| offset, untrimmed (reported) | - | - | -12.6 LSB, sample 2 | ext, convert |
-| ota_gain, OTA DC gain | >= 70 dB | 77.0 dB | 75.7 dB, ff_hot | sch, ota_ac |
+| model_sndr, model SNDR at OSR 10, -3 dBFS, alpha = max(0.1 %, 3 sigma) | >= 74 dB | 75.8 dB | 74.86 dB, ff_hot | model, model |
+| model_sndr_unshaped, shaping off (reported) | - | 70.53 dB | 69.68 dB, ss_hot | model, model |
+| model_sfdr, in-band SFDR (stretch) | >= 85 dBc | 89.92 dBc | 84.54 dBc, ff_hot | model, model |
+| model_agree, model against transistor codes, 8 inputs | <= 2 LSB | 1 LSB | 2 LSB, ss_cold | model and ext, convert |
+| dc_err_tt, DC error of 8 inputs after endpoint removal | <= 3 LSB at tt | 0.6638 LSB | - | ext, convert |
+| dc_err, the same at every corner | <= 6 LSB | 0.6638 LSB | 1.34 LSB, ff_hot | ext, convert |
+| dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 0.6638 LSB | 1.34 LSB, ff_hot | ext, convert |
+| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 4.021 LSB, tt sample 4 (open) | ext, convert |
+| offset, untrimmed (reported) | - | - | -13.19 LSB, tt sample 2 | ext, convert |
+| ota_gain, OTA DC gain | >= 70 dB | 76.97 dB | 75.68 dB, ff_hot | sch, ota_ac |
 | gain_swing, at +/-0.3 V a side (own row) | >= 70 dB | 75.8 dB | 73.1 dB, ss_hot | sch, ota_ac |
-| ota_pm, lowest of DUMP, hold and auto-zero loops | >= 60 deg | 68.3 deg | 63.1 deg, ss_cold | sch, ota_ac |
-| ota_cm_pm, CM loop | >= 45 deg | 93.9 deg | 91.0 deg, ff_hot | sch, ota_ac |
-| az_inband, auto-zero residue in band (own row, estimate from .noise) | <= 30 uV | 23.4 uV | 27.9 uV, ff_hot | sch, ota_noise |
-| az_wake, correction missing after the first auto-zero (own row) | <= 0.1 mV | - | 0.026 mV, sample 2 | sch, ota_wake |
-| cm_dev, output CM from vcm through the conversions | <= 20 mV | 7.3 mV | 10.7 mV, ss_cold | ext, convert |
-| dump_match, 1 V against 31 mV DUMP (own row) | <= 0.01 % | 0.0023 % | 0.0065 %, ss_cold | ext, dump |
-| cmp_noise, comparator input noise (estimate from .noise) | <= 150 uV | 66 uV | 90 uV, ff_hot | sch, cmp_noise |
-| wake_time, pd release to the first sampling | <= 1.5 us | 1.321 us | 1.325 us, ss_cold | ext, wake |
+| ota_pm, lowest of DUMP, hold and auto-zero loops | >= 60 deg | 68.31 deg | 63.14 deg, ss_cold | sch, ota_ac |
+| ota_cm_pm, CM loop | >= 45 deg | 93.94 deg | 91 deg, ff_hot | sch, ota_ac |
+| az_inband, auto-zero residue in band (own row, estimate) | <= 30 uV | 23.38 uV | 27.88 uV, ff_hot | sch, ota_noise |
+| cm_dev, output CM from vcm through the conversions | <= 20 mV | 7.424 mV | 11.15 mV, ss_cold | ext, convert |
+| dump_match, 1 V against 31 mV DUMP (own row) | <= 0.01 % | 2.903e-05 % | 0.007489 %, ss_cold | ext, dump |
+| cmp_noise, comparator input noise (estimate) | <= 150 uV | 66.48 uV | 89.92 uV, ff_hot | sch, cmp_noise |
+| wake_time, pd release to the first sampling | <= 1.5 us | 1.319 us | 1.322 us, ss_cold | ext, wake |
 | wake_code, first code against a settled one | <= 2 LSB | 0 LSB | 1 LSB, ff_hot | ext, wake |
-| bias_startup, bias current after a 100 us ramp | >= 2 uA | 11.9 uA | 10.6 uA, ss_hot | sch, startup |
-| bias_settle, after the power-down release (own row) | <= 0.6 us | 0.106 us | 0.169 us, ss_cold | sch, bias_wake |
-| power, converting | <= 2.4 mW at tt | 1.53 mW | - | ext, convert |
-| pd_current, analog blocks in power-down | <= 2 uA at ff_hot | - | 0.027 uA, ff_hot | ext, pd |
-| switches: DUMP/RST Ron, sampling path, held-plate leakage read at the plate (own rows) | <= 1000 ohm, 1600 ohm, 0.4 nA | 321, 352 ohm | 689, 751 ohm, ss_cold; 0.185 nA, ff_hot | ext, switches |
-| clock generator rows (own: widths, gaps, order, states) | see signoff/adc.toml | met | strobe to DUMP 23.7 ns, ss_hot; gap 2.25 ns, ff_hot | sch, clkgen_tb |
+| bias_startup, bias current after a 100 us ramp | >= 2 uA | 11.91 uA | 10.59 uA, ss_hot | sch, startup |
+| power, converting | <= 2.4 mW at tt | 1.526 mW | - | ext, convert |
+| pd_current, analog blocks in power-down | <= 2 uA at ff_hot | - | 0.02694 uA, ff_hot | ext, pd |
+| sw_leak_plate, leakage into a held plate (own row) | <= 0.4 nA | - | 0.1853 nA, ff_hot | ext, switches |
+| clk_share, SHARE width (own row; every clk row met) | >= 30 ns | 38.27 ns | 32.85 ns, ss_hot | sch, clkgen_tb |
+| flow_violations, routing, DRC and antenna | 0 | 0 | - | flow (sky130hd) |
+| flow_slack_slow, flow_slack_fast, 5 % derate | >= 0 ns | 0.6726, 0.2177 ns | - | flow |
+| flow_c2q, lines into clkgen outside the proven window (own row) | 0 | 0 | - | flow |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | logic (Icarus) |
-| core_alpha, systematic C1/C2 mismatch of the drawn core (own row) | <= 100 ppm | 16.5 ppm | - | layout, capcore_alpha |
-| the drawn core: DRC (KLayout and Magic), LVS, area | 0, match | 0, match, 26826 um2 | - | layout, signoff/capcore.toml |
-| model_sndr (74 dB), model_agree, flow rows | | not built (open) | | |
+| core_alpha (own row); the drawn core's area (reported) | <= 100 ppm; - | 4.81 ppm; 26826 um2 | 16.5 ppm, ff_hot | layout, signoff/capcore.toml |
 
-The DC error over the mismatch samples bows with the input (about -2 LSB at -0.5 V, +2 LSB
-at +0.5 V at tt) and mismatch moves the codes near 0 V by up to 4 LSB; its cause is not
-traced yet (signoff/pending). The crossings outside the locked corners miss one row, a held
-plate's leakage at ff 1.71 V 105 C (doc/crossings.md). The mismatch shaping itself is in
-the logic that the convert deck co-simulates (codes with shaping on); its effect on SNDR
-needs long spectra, which wait for the real-number model.
+The model (model/README.md) takes every parameter from block runs at the same corner: the
+capacitance matrix of the drawn core, the OTA's DC transfer, the output after FLIP, the
+per-dump offset, the noise of the OTA, the comparator and the strobe, the leakage of a held
+plate, alpha's sigma from the kit's formula (about 100 ppm a cap, so alpha = 0.1 %). It
+agrees with the transistor codes within 1 to 2 LSB on the 8 inputs at every corner. Its
+in-band noise at 105 C leaves 0.86 dB to 74 dB at ff_hot (doc/datasheet.md, Noise budget),
+under the 1.5 dB wanted (open, model_margin). Reading the model against the transistors
+traced the bow that the DC error had over the inputs: the OTA's main gates rejoined the
+summing nodes after these were floating, which compressed the sampled input by 0.2 to
+0.35 % at the hot corners and put harmonics at -66 to -70 dBc in the model's spectrum; the
+clock generator now ends SMP as az, azg, smp_cm, smp_in, fb (doc/design-notes.md). Two
+mismatch samples still miss 3 LSB (open, dc_err_mismatch), and the crossings outside the
+locked corners miss one row, a held plate's leakage at ff 1.71 V 105 C (doc/crossings.md).
 
-Bench run times (scripts/bench_times.py, the same run, 8 cores): convert 33.5 min at its
-longest (nine runs), wake 12.8, pd 4.4, clkgen_tb 3.9, the rest under 2.7; the sum of all
-runs' times is 373.8 min, against the 90 minutes aimed at (open, signoff/pending), and the
-wall time of the converter's runs 60.3 min; `.ci/run` took 61.5 minutes in all.
+Bench run times (scripts/bench_times.py, the same run, 8 cores): convert 14.7 min at its
+longest (nine runs: the transistor deck, then the agree block runs and the model), the
+model bench 4.4, wake 4.4, the flow 3.8, clkgen_tb 2.3, the rest under 2; the sum of all
+runs' times is 173.3 min, against the 90 minutes aimed at (open, signoff/pending); the
+wall time from the first deck to the last log 24.2 min, and `.ci/run` took 33.5 minutes in
+all, against the 30 aimed at.
 
 ## Use
 
@@ -101,7 +114,8 @@ Two commands, from the project's root:
     make check      # the test command: build, the project's tests, then signoff, whole
 
 `make convert` prints the 8 codes with their inputs and the figures of the convert bench
-(err_lsb after endpoint offset and gain removal, cm_mv, p_mw, dump_dx_uv, settle_uv), and
+(err_lsb after endpoint offset and gain removal, cm_mv, p_mw, dump_dx_uv, settle_uv, then
+the model's codes on the same inputs and agree_lsb, the largest difference), and
 leaves the waveforms of the phases, switch drives, summing nodes, DAC plates and integrator
 outputs in build/signoff/adc.sim.convert/spec/convert/tt/convert.raw (ngspice raw format;
 `signoff sim signoff/adc.toml convert --corner ss_cold --samples 0` writes the slow, cold
@@ -112,7 +126,13 @@ drawn core: DRC, LVS, extraction, its own row and layout fault) and on signoff/a
 converter), and prints the time each bench run took, their sum and the wall time. CI
 (`.ci/run`) installs what the project uses and runs `make check`. `make crossings` runs
 each block's shortest bench at the crossings of the ranges that the locked corners leave
-out (outside CI; doc/crossings.md records the results).
+out (outside CI; doc/crossings.md records the results). `make model` runs the model bench
+at typical: the block runs that give the model its parameters, then its spectra, shaped and
+unshaped, with every in-band noise term; its records are left in
+build/signoff/adc.sim.model/spec/model/tt/ (shaped.txt, unshaped.txt, quiet.txt: a code and
+each source's error a conversion). `make plots SOURCE="..."` draws doc/dcerr.png and
+doc/spectrum.png from a whole signoff run, and `python3 doc/datasheet_table.py "run name"`
+writes the datasheet's tables from it.
 
 `make flow` takes the logic (adc_ctrl with its selector, 12 bits) through the kit's stock
 OpenROAD flow ($FLOW_HOME, platform sky130hd; flow/config.mk, flow/constraint.sdc: the
@@ -124,9 +144,9 @@ and cell area, the flow's power estimate at 8 MHz (its default switching activit
 line's clock-to-output into the clock generator. signoff runs it once as the bench `flow`.
 Here it took 3.4 to 3.6 minutes with two threads and printed 0 violations, a worst slack of
 0.67 ns at the slow corner and 0.22 ns at the fast one (both hold), a 33616 um2 core with
-13506 um2 of cells, 0.17 mW, and lines that change 0.67 to 2.93 ns after their clock edge:
-outside the 0.05 to 0.25 ns that benches/clkgen_tb.sp proves the clock generator with
-(c2q_errors = 9, row flow_c2q missed).
+13506 um2 of cells, 0.17 mW, and lines that change 0.67 to 2.93 ns after their clock edge,
+inside the 0.05 to 3.5 ns with which benches/clkgen_tb.sp proves the clock generator
+(c2q_errors = 0, row flow_c2q).
 
 ## Tools it needs
 
