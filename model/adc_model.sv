@@ -14,7 +14,8 @@
 //
 // Phases, as the clock generator runs them from the logic's lines:
 //   SMP end (fall of smp): the input is sampled on Ci:  S = Ci vs,  vs = samp(vin) + n_s,
-//       samp() the sampler's transfer from a transient of the core (R24), n_s of
+//       samp() the sampler's and FLIP's transfer from a transient of the OTA and the
+//       core (R24; model/run.py turns the output after FLIP into this charge), n_s of
 //       sigma sqrt(2 kT/Ci); REF: V1 = V2 = Vref + n, sigma sqrt(kT/Ce) each; the auto-zero
 //       error e_az of this conversion is drawn (sigma from .noise of the closed AZ loop,
 //       R13, R23) and acts as an input offset of the OTA until the next sampling.

@@ -10,9 +10,11 @@ vcm and S the summing-node island's charge:
   rides with it, so a cap charged to V weighs Ce = C + (Cpa + Cpb)/4 when it shares and
   when it dumps. Charged to the references, these parasitics make every step larger
   together: the converter's gain is about Ci/(4 Ce) of the ideal (0.955 at tt).
-- SMP: S = Ci vs, vs the sampler's own transfer from a transient of the extracted core
-  (R24), plus kT/C of 2 kT/Ci; REF leaves each cap at the reference it holds once REF has
-  opened (vref_eff, the same run), plus kT/Ce.
+- SMP: S = Ci vs, vs the sampler's and FLIP's own transfer from a transient of the OTA,
+  the bias and the extracted core (model/decks/flip.sp: the output after FLIP at six
+  inputs, a least-squares cubic through them, turned back into charge; R24), plus kT/C of
+  2 kT/Ci; REF leaves each cap at the reference it holds in the same run (vref_flip), plus
+  kT/Ce.
 - Hold: Ci vo + (Ci + Cx) vx = S with vx = g(vo) + e_az, g the inverse of the OTA's static
   transfer from a DC sweep at the corner with its auto-zero correction held (R18), e_az
   the auto-zero error, drawn anew each conversion (R13, R23).
