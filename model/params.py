@@ -238,23 +238,30 @@ def fit_line(x, y):
     return slope, my - slope * mx
 
 
-def sample_figures(figs):
-    """sample.sp: the sampled difference at each vin, and the line through them."""
-    vin = series(figs, "samp_vin")
-    vs = series(figs, "samp_vs")
-    if len(vin) != len(SAMP_VIN) or len(vs) != len(SAMP_VIN):
-        raise ParamError(f"sample: {len(vin)} vin and {len(vs)} vs, {len(SAMP_VIN)} expected")
+def input_sweep(figs, deck, prefix, out):
+    """A deck's runs over SAMP_VIN (sample.sp, flip.sp): the inputs, the outputs named
+    PREFIX_OUT, and the mean of what C1 and C2 hold after REF (PREFIX_vref1, _vref2)."""
+    vin = series(figs, f"{prefix}_vin")
+    vo = series(figs, f"{prefix}_{out}")
+    if len(vin) != len(SAMP_VIN) or len(vo) != len(SAMP_VIN):
+        raise ParamError(f"{deck}: {len(vin)} vin and {len(vo)} {out}, {len(SAMP_VIN)} expected")
     for a, b in zip(vin, SAMP_VIN):
         if abs(a - b) > 1e-9:
-            raise ParamError(f"sample: vin {a:g} where {b:g} expected")
+            raise ParamError(f"{deck}: vin {a:g} where {b:g} expected")
+    vr = series(figs, f"{prefix}_vref1") + series(figs, f"{prefix}_vref2")
+    if len(vr) != 2 * len(SAMP_VIN) or not all(0.9 < v < 1.1 for v in vr):
+        raise ParamError(f"{deck}: the DAC caps hold {vr} after REF, not near 1 V")
+    return vin, vo, sum(vr) / len(vr)
+
+
+def sample_figures(figs):
+    """sample.sp: the sampled difference at each vin, and the line through them."""
+    vin, vs, vref = input_sweep(figs, "sample", "samp", "vs")
     gain, off = fit_line(vin, vs)
     if not 0.9 < gain < 1.1:
         raise ParamError(f"sample: gain {gain:g} is not near 1")
-    vr = series(figs, "samp_vref1") + series(figs, "samp_vref2")
-    if len(vr) != 2 * len(SAMP_VIN) or not all(0.9 < v < 1.1 for v in vr):
-        raise ParamError(f"sample: the DAC caps hold {vr} after REF, not near 1 V")
     return {"samp_vin": vin, "samp_vs": vs, "samp_gain": gain, "samp_offset_v": off,
-            "vref_eff": sum(vr) / len(vr)}
+            "vref_eff": vref}
 
 
 def dump_figures(figs):
@@ -291,21 +298,12 @@ def cmp_noise_figures(figs):
 
 def flip_figures(figs):
     """flip.sp: the output after SMP and FLIP at each vin, and the references held."""
-    vin = series(figs, "flip_vin")
-    vo = series(figs, "flip_vo")
-    if len(vin) != len(SAMP_VIN) or len(vo) != len(SAMP_VIN):
-        raise ParamError(f"flip: {len(vin)} vin and {len(vo)} vo, {len(SAMP_VIN)} expected")
-    for a, b in zip(vin, SAMP_VIN):
-        if abs(a - b) > 1e-9:
-            raise ParamError(f"flip: vin {a:g} where {b:g} expected")
+    vin, vo, vref = input_sweep(figs, "flip", "flip", "vo")
     for a, b in zip(vin, vo):
         if abs(b - a) > 0.05 * abs(a):
             raise ParamError(f"flip: vo = {b:g} at vin = {a:g}: not the sampled input")
-    vr = series(figs, "flip_vref1") + series(figs, "flip_vref2")
-    if len(vr) != 2 * len(SAMP_VIN) or not all(0.9 < v < 1.1 for v in vr):
-        raise ParamError(f"flip: the DAC caps hold {vr} after REF, not near 1 V")
-    gain, off = fit_line(vin, vo)
-    return {"flip_vin": vin, "flip_vo": vo, "flip_gain": gain, "vref_flip": sum(vr) / len(vr)}
+    gain, _ = fit_line(vin, vo)
+    return {"flip_vin": vin, "flip_vo": vo, "flip_gain": gain, "vref_flip": vref}
 
 
 def strobe_noise_figures(figs):
