@@ -2,6 +2,18 @@
 .subckt adc vdda vssa vddd vssd vinp vinn refp refn vcm clk pd rst_n shape_en
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
 *
+* --- analog blocks, first of all instances and in this order: core, OTA, comparator, bias.
+* ngspice draws a mismatch sample's device deviations in the order in which the devices are
+* instantiated, so a block run that starts with these same instances, in this order, draws
+* the same deviations for them as the converter does at that sample (the model's block
+* runs at a sample, model/params.py, rely on it; a deck that put one more device first would
+* describe another chip). Nothing that draws may come before them.
+Xcore vdda vssa vinp vinn refp refn vcm xp xn outp outn
++ smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b capcore
+Xota vdda vssa pd_ota ib_ota xp xn outp outn vcm az azg ph1 ph2 ota
+Xcmp vdda vssa pd_l ib_cmp outp outn strobe q qb comparator
+Xbias vdda vssa pd_l ib_ota ib_cmp bias
+*
 * --- boundary buffers in front of the analog blocks and the logic
 * buf_2 on clk: it drives clkgen and the logic's bridge
 Xbclk clk vssd vssd vddd vddd clk_l sky130_fd_sc_hd__buf_2
@@ -33,19 +45,14 @@ Xbo_pre l_pre vssd vssd vddd vddd pre sky130_fd_sc_hd__buf_1
 * flops drive the host's register (the flow sizes them) and no analog block sees them, so no
 * kit buffer is simulated there
 *
-* --- analog blocks
-Xbias vdda vssa pd_l ib_ota ib_cmp bias
+* --- the OTA's power-down and the clock generator
 * the OTA's power-down: pd, or pre from the logic, which holds the OTA cut with its CMFB
 * preset through the first part of the wake wait and releases it 4.5 clocks before the first
 * sampling, so the core runs with az and azg closed before the first code (auto-zero lead).
 * or2_1 on the digital supply; the OTA's own decode gates load it with about 10 fF
 Xpdo pd_l pre vssd vssd vddd vddd pd_ota sky130_fd_sc_hd__or2_1
-Xota vdda vssa pd_ota ib_ota xp xn outp outn vcm az azg ph1 ph2 ota
-Xcmp vdda vssa pd_l ib_cmp outp outn strobe q qb comparator
 Xclkgen vddd vssd clk_l pd_l q qb smp dump_en cand_p cand_m rs_en rst_sel strobe_en hold
 + smp_in smp_in_b smp_cm smp_cm_b az azg ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b strobe ph1 ph2 clkgen
-Xcore vdda vssa vinp vinn refp refn vcm xp xn outp outn
-+ smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b capcore
 * wire load estimate (removed once drawn): 30 fF on each integrator output (OTA to core and
 * comparator), 20 fF on q and qb
 Cw_outp outp vssa 30f

@@ -42,12 +42,18 @@ Raz az0 az 50
 Vazg azg0 0 {vdd}
 Razg azg0 azg 50
 
+* ---- the converter's order (spice/adc.spice: core, OTA, comparator, bias), so that at a
+* mismatch sample the OTA draws the same deviations as in the converter: the core
+* first, idle (every port but its wells on ground; it draws, and carries no current)
+Xcore vdda 0 0 0 0 0 0 0 0 0 0
++ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
++ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda capcore
+* ---- the OTA, loaded by the comparator's preamp (30 fF a side, estimate)
+Xo vdda 0 pd ib inp inn outp outn vcmi az azg ph1 ph2 ota
+
 * ---- bias block at the corner; ib_cmp into a diode as in the converter's comparator
 Xb vdda 0 pd ib ibc bias
 XMdc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ---- the OTA, loaded by the comparator's preamp (30 fF a side, estimate)
-Xo vdda 0 pd ib inp inn outp outn vcmi az azg ph1 ph2 ota
 Cl1 outp 0 30f
 Cl2 outn 0 30f
 Ecm cs 0 vol='0.5*(v(outp)+v(outn))+v(xo.vbref)-v(vcmi)'
