@@ -40,13 +40,20 @@ let cmpk = 0
 let dxmax = 0
 let stmax = 0
 let nvalid = 0
+let vxfirst = 0
+let vxrest = 0
+let vxdiff = 0
 * schedule fixed by the logic (rtl/adc_ctrl.sv, WAKE = 7): pd and rst_n released at 30 ns;
 * conversion N samples until 1437.5 + (N-1)*1625 ns and its code is out at 3125 + (N-1)*1625
 * ns (read 60 ns later); strobe k at 36 ns into its high half; DUMP k ends 1 ns before the
 * next rise. cm_mv: output CM from vcm where each phase has settled (end of FLIP, every
 * strobe, end of every DUMP); cm_peak_mv: the same, continuous; settle_uv: change of the
 * differential output over the 10 ns after each strobe; dump_dx_uv: xp - xn at each DUMP's
-* end; p_mw: vdda + vddd converting (the logic apart); valid_n: codes seen (8 expected)
+* end; p_mw: vdda + vddd converting (the logic apart); valid_n: codes seen (8 expected).
+* The auto-zero's residue as the integrator holds it (R25), each conversion's settled xp - xn
+* (the mean of its last four DUMP ends): az_first_uv of conversion 1, the first after the
+* wake (magnitude; az_first_sv_uv signed), az_rest_uv the largest magnitude of conversions 2
+* to 8, az_diff_uv the largest difference of theirs from conversion 1's
 while n le 8
   let tcode = 3185e-9 + (n - 1)*1625e-9
   meas tran cx find codev at=$&tcode
@@ -89,17 +96,34 @@ while n le 8
     let k = k + 1
   end
   let k = 1
+  let vxsum = 0
   while k le 11
     let td = 1375e-9 + (n - 1)*1625e-9 + (k + 1)*125e-9 - 1e-9
     meas tran dxk find dxv at=$&td
     if abs(dxk) gt dxmax
       let dxmax = abs(dxk)
     end
+    if k ge 8
+      let vxsum = vxsum + dxk
+    end
     meas tran ce find cmv at=$&td
     if abs(ce) gt cmmax
       let cmmax = abs(ce)
     end
     let k = k + 1
+  end
+  * the settled xp - xn of this conversion: the mean of the last four DUMP ends, whose
+  * steps are small enough to leave the OTA at its residual offset
+  let vxs = vxsum/4
+  if n eq 1
+    let vxfirst = vxs
+  else
+    if abs(vxs) gt vxrest
+      let vxrest = abs(vxs)
+    end
+    if abs(vxs - vxfirst) gt vxdiff
+      let vxdiff = abs(vxs - vxfirst)
+    end
   end
   let n = n + 1
 end
@@ -115,5 +139,13 @@ echo "p_mw = $&p_mw"
 echo "dump_dx_uv = $&dump_dx_uv"
 echo "settle_uv = $&settle_uv"
 echo "valid_n = $&nvalid"
+let az_first_uv = abs(vxfirst)*1e6
+let az_first_sv_uv = vxfirst*1e6
+let az_rest_uv = vxrest*1e6
+let az_diff_uv = vxdiff*1e6
+echo "az_first_uv = $&az_first_uv"
+echo "az_first_sv_uv = $&az_first_sv_uv"
+echo "az_rest_uv = $&az_rest_uv"
+echo "az_diff_uv = $&az_diff_uv"
 .endc
 .end

@@ -8,6 +8,9 @@
                                    (benches/dcerr.py), then the model on the same inputs
                                    with the parameters of short block runs at the same
                                    corner and sample (model/params.py --set agree)
+    python3 model/run.py convert --reverse
+                                   the same with the 8 inputs in reverse order (a record
+                                   of how a code follows the loop's history; outside CI)
 
 signoff runs each from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR set; everything is written in SIGNOFF_DIR. Figures are printed as
@@ -73,7 +76,7 @@ FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 # what benches/convert.sp echoes, printed on as the bench's own figures
-PASS = re.compile(r"^\s*(code_\d+|vin_\d+|cm_mv|cm_peak_mv|p_mw|dump_dx_uv|settle_uv|valid_n)"
+PASS = re.compile(r"^\s*(code_\d+|vin_\d+|cm_mv|cm_peak_mv|p_mw|dump_dx_uv|settle_uv|valid_n|az_first_uv|az_first_sv_uv|az_rest_uv|az_diff_uv)"
                   r"\s*=\s*\S+\s*$")
 
 
@@ -128,8 +131,11 @@ def need(p, *keys):
             raise BenchError(f"params.json: {k} = {v!r} is no number")
 
 
-def write_par(p, path, noise):
-    """The model's +par file from the block runs' figures."""
+def write_par(p, path, noise, sample=False):
+    """The model's +par file from the block runs' figures. sample: the terms that a mismatch
+    sample sets (the comparator's offset, the auto-zero residue of the later conversions
+    against the first, the polarity part of each cap's dump), from the agree set's block
+    runs; without them they are 0, as the corners carry no mismatch."""
     need(p, "c1", "c2", "ci_p", "ci_m", "cx_p", "cx_n", "cp_a1", "cp_b1", "cp_a2", "cp_b2",
          "temp_c", "ota_vx", "ota_vo", "flip_vin", "flip_vo", "pd_offset_v", "vref_flip")
     ci = (p["ci_p"] + p["ci_m"]) / 2
@@ -143,8 +149,17 @@ def write_par(p, path, noise):
         f"vref {p['vref_flip']:.9e}",
         f"temp_k {p['temp_c'] + 273.15:.6f}",
         f"v_pd {p['pd_offset_v']:.9e}",
-        "cmp_os 0",
     ]
+    if sample:
+        need(p, "cmp_os_v", "az_first_v", "az_rest_v", "dump_e1_1_v", "dump_e1_2_v")
+        lines += [
+            f"cmp_os {p['cmp_os_v']:.9e}",
+            f"dv_az {p['az_rest_v'] - p['az_first_v']:.9e}",
+            f"e1_1 {p['dump_e1_1_v']:.9e}",
+            f"e1_2 {p['dump_e1_2_v']:.9e}",
+        ]
+    else:
+        lines.append("cmp_os 0")
     if noise:
         need(p, "az_sigma_v", "flicker_inband_uv", "dump_rms_uv", "strobe_v", "cmp_latch_v",
              "leak_plate_a")
@@ -285,9 +300,47 @@ def bench_model():
     print(f"sndr_budget_db = {20 * math.log10(sig_rms / (total * 1e-6)):.3f}")
 
 
-def compose_convert(d):
+def reverse_inputs(lines):
+    """The convert deck's lines with its 8 inputs in reverse order: the values of the
+    Vinp and Vinn PWL sources (each held from one step to the next, so every value sits
+    twice, at a step's start and at the next step's end) and the `set vins` list, each
+    reversed; the step times stay. A deck without exactly one of each fails."""
+    out, seen = [], {"Vinp": 0, "Vinn": 0, "vins": 0}
+    for line in lines:
+        m = re.match(r"^(Vinp|Vinn)(\s+\S+\s+\S+\s+pwl\()([^)]*)(\).*)$", line, re.S)
+        if m:
+            tok = m.group(3).split()
+            if len(tok) % 2:
+                raise BenchError(f"{m.group(1)}: an odd PWL list")
+            pts = [(tok[i], tok[i + 1]) for i in range(0, len(tok), 2)]
+            # levels: the first point's, then every second point's (a step's end)
+            levels = [pts[0][1]] + [pts[i][1] for i in range(2, len(pts), 2)]
+            if len(levels) != 8 or any(pts[i][1] != pts[i - 1][1] for i in range(1, len(pts), 2)):
+                raise BenchError(f"{m.group(1)}: not 8 held levels")
+            levels.reverse()
+            new = [(pts[0][0], levels[0])]
+            for i in range(1, len(pts)):
+                new.append((pts[i][0], levels[i // 2]))
+            line = m.group(1) + m.group(2) + " ".join(f"{t} {v}" for t, v in new) + m.group(4)
+            seen[m.group(1)] += 1
+        m = re.match(r"^(set vins = \()([^)]*)(\).*)$", line, re.S)
+        if m:
+            vals = m.group(2).split()
+            if len(vals) != 8:
+                raise BenchError("set vins: not 8 inputs")
+            line = m.group(1) + " " + " ".join(reversed(vals)) + " " + m.group(3)
+            seen["vins"] += 1
+        out.append(line)
+    if any(n != 1 for n in seen.values()):
+        raise BenchError(f"the convert deck's inputs are not one Vinp, one Vinn and one "
+                         f"vins list: {seen}")
+    return out
+
+
+def compose_convert(d, reverse=False):
     """benches/convert.sp as signoff composes a deck: its title, the corner's header and
-    the cells' netlist, then the deck with the project's includes written in."""
+    the cells' netlist, then the deck with the project's includes written in; reverse: its
+    8 inputs in reverse order."""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     vvp = os.path.join(d, "adc_cosim.vvp")
     run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, p) for p in
@@ -308,6 +361,8 @@ def compose_convert(d):
 
     import params
     body = inline("benches/convert.sp")
+    if reverse:
+        body = reverse_inputs(body)
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), params.KIT_CELLS)
     try:
         # the kit cells of the top's boundary buffers, which the cells' netlist lacks
@@ -330,11 +385,11 @@ def ngspice(text, d, name):
     return out
 
 
-def bench_convert():
+def bench_convert(reverse=False):
     import dcerr
     d = env("SIGNOFF_DIR")
     # 1. the transistors
-    text = ngspice(compose_convert(d), d, "convert")
+    text = ngspice(compose_convert(d, reverse), d, "convert")
     for line in text.splitlines():
         if PASS.match(line):
             print(line.strip())
@@ -351,7 +406,7 @@ def bench_convert():
     need(p, "alpha_meas")
     vvp = build_model(d)
     par = os.path.join(d, "agree.par")
-    write_par(p, par, noise=False)
+    write_par(p, par, noise=False, sample=True)
     vins = [v for v, _ in pts]
     inp = os.path.join(d, "agree_in.txt")
     with open(inp, "w") as f:
@@ -373,6 +428,8 @@ def main(argv):
             bench_model()
         elif argv[1:] == ["convert"]:
             bench_convert()
+        elif argv[1:] == ["convert", "--reverse"]:
+            bench_convert(reverse=True)
         else:
             print(__doc__, file=sys.stderr)
             return 2
