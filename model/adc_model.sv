@@ -19,14 +19,20 @@
 //       sigma sqrt(2 kT/Ci); REF: V1 = V2 = Vref + n, sigma sqrt(kT/Ce) each; the auto-zero
 //       error e_az of this conversion is drawn (sigma from .noise of the closed AZ loop,
 //       R13, R23) and acts as an input offset of the OTA until the next sampling.
-//   hold: the OTA holds  Ci vo + (Ci + Cx) vx = S,  vx = g(vo) + e_az,  g the inverse of
-//       the OTA's static transfer vo = f(vx) from a DC sweep at the corner (R18).
+//   hold: the OTA holds  Ci vo + (Ci + Cx) vx = S,  vx = g(vo) + e_az + v_os,  g the inverse
+//       of the OTA's static transfer vo = f(vx) from a DC sweep at the corner with a settled
+//       auto-zero (R18), v_os what the auto-zero leaves beyond it: v_pd in the first
+//       conversion after wake, v_pd + dv_az in the later ones (R25, R32).
+//   The offset v_os is the converter's, as a mismatch sample sets it (block runs at that
+//       sample): a settled xp - xn, so an OTA input offset of -v_os.
 //   strobe: q = (vo + v_os + n_c > 0), n_c of sigma sqrt(vn_cmp^2 + vn_hold^2).
 //   DUMP of cap t with decision p (+1: subtract): during DUMP
-//       Ci vo + (Ci + Cx + 2 Ce_t) vx = S - 2 p Ce_t V_t,  vx = g(vo) + e_az + v_pd,
-//       v_pd the per-dump offset (what a DUMP with no step leaves on the cap); at its end
-//       the cap keeps vx + n_d (the OTA's noise frozen on it, R23): V_t = -p (vx + n_d),
-//       and the island keeps  S = S - 2 p Ce_t V_t_before - 2 Ce_t (vx + n_d).
+//       Ci vo + (Ci + Cx + 2 Ce_t) vx = S - 2 p Ce_t V_t + p Ci e1_t,  vx = g(vo) + e_az + v_os,
+//       v_pd (in v_os) the per-dump offset (what a DUMP with no step leaves on the cap),
+//       e1_t the part of a dump's output step that takes the sign of its decision (the
+//       dp and dm sets of cap t delivering unlike charge, R26-R29); at its end the cap
+//       keeps vx + n_d (the OTA's noise frozen on it, R23): V_t = -p (vx + n_d), and the
+//       island keeps  S = S - 2 p Ce_t V_t_before + p Ci e1_t - 2 Ce_t (vx + n_d).
 //   RST: V_t = 0 + n (sigma sqrt(kT/Ce_t)).   SHARE: V1 = V2 = (Ce1 V1 + Ce2 V2)/(Ce1 + Ce2)
 //       + n (sigma sqrt(kT/(Ce1 + Ce2))).
 //   droop: a held cap (one that did not dump in a cycle) loses I_leak * T_clk / Ce of its V
@@ -59,6 +65,8 @@ module adc_model;
     real az_sigma = 0.0, dump_sigma = 0.0;     // AZ error a conversion; OTA on a dumped cap
     real cmp_sigma = 0.0, hold_sigma = 0.0;    // comparator; OTA output at the strobe
     real cmp_os = 0.0, v_pd = 0.0;             // comparator offset; per-dump offset
+    real dv_az = 0.0;                          // auto-zero residue, later conversions less the first
+    real e1_1 = 0.0, e1_2 = 0.0;               // polarity part of a dump's step, C1 and C2
     real leak = 0.0;                           // leakage of a held plate, A
     real ota_vx[MAXT], ota_vo[MAXT];           // static transfer, vo increasing
     int  n_ota = 0;
@@ -137,6 +145,7 @@ module adc_model;
     real v1 = 0.0, v2 = 0.0;                   // DAC caps' voltages
     real d1[NSRC], d2[NSRC];                   // their parts from each error source
     real e_az = 0.0;
+    real v_os = 0.0;                           // the OTA's residual offset this conversion
     real err[NSRC];                            // this conversion's errors, input-referred
     logic dumped_this_cycle = 1'b0;
     int  nconv = 0;                            // samplings so far
@@ -152,15 +161,16 @@ module adc_model;
     int  ncode = 0, nerr = 0;
 
     task automatic hold_settle();
-        vo = settle(s_isl, ci + cx, e_az);
+        vo = settle(s_isl, ci + cx, e_az + v_os);
     endtask
 
     // the end of sampling: the previous conversion is complete; sample, REF, FLIP
     always @(negedge smp) begin
         real v, vs, n;
         if (nconv > 0) begin
-            // the threshold of the last strobe moved with e_az: -(Ci + Cx)/Ci e_az
+            // the threshold of the last strobe moved with e_az and v_os: -(Ci + Cx)/Ci e
             err[SRC_AZ] += -(ci + cx) / ci * e_az;
+            err[SRC_PD] += -(ci + cx) / ci * v_os;
             if (nerr < MAXN) begin
                 for (int s = 0; s < NSRC; s++) errs[nerr][s] = err[s];
                 nerr++;
@@ -177,6 +187,7 @@ module adc_model;
         n = draw($sqrt(KB * temp_k / ce1)); v1 = vref + n; d1[SRC_DAC] = n;
         n = draw($sqrt(KB * temp_k / ce2)); v2 = vref + n; d2[SRC_DAC] = n;
         e_az = draw(az_sigma);
+        v_os = (nconv == 1) ? v_pd : v_pd + dv_az;
         hold_settle();
         dumped_this_cycle = 1'b1;              // both caps were on the references
     end
@@ -186,7 +197,7 @@ module adc_model;
         #3;
         if (dump_en && !pd) begin
             logic cap;
-            real p, vt, ce, vx, nd, dsum;
+            real p, vt, ce, vx, nd, dsum, e1;
             cap = q ? cand_p : cand_m;
             p = q ? 1.0 : -1.0;
             vt = cap ? v2 : v1;
@@ -194,13 +205,14 @@ module adc_model;
             // errors the cap's charge carries in: dS = -2 p Ce dV
             for (int s = 0; s < NSRC; s++)
                 err[s] += -2.0 * p * ce * (cap ? d2[s] : d1[s]) / ci;
-            vo = settle(s_isl - 2.0 * p * ce * vt, ci + cx + 2.0 * ce, e_az + v_pd);
-            vx = g(vo) + e_az + v_pd;
+            e1 = cap ? e1_2 : e1_1;
+            vo = settle(s_isl - 2.0 * p * ce * vt + p * ci * e1, ci + cx + 2.0 * ce, e_az + v_os);
+            vx = g(vo) + e_az + v_os;
             nd = draw(dump_sigma);
             // the cap leaves with vx + nd on it: the island keeps the rest
-            s_isl = s_isl - 2.0 * p * ce * vt - 2.0 * ce * (vx + nd);
+            s_isl = s_isl - 2.0 * p * ce * vt + p * ci * e1 - 2.0 * ce * (vx + nd);
             err[SRC_AZ]   += -2.0 * ce * e_az / ci;
-            err[SRC_PD]   += -2.0 * ce * v_pd / ci;
+            err[SRC_PD]   += -2.0 * ce * v_os / ci + p * e1;
             err[SRC_DUMP] += -2.0 * ce * nd / ci;
             if (cap) begin v2 = -p * (vx + nd); for (int s = 0; s < NSRC; s++) d2[s] = 0.0; end
             else     begin v1 = -p * (vx + nd); for (int s = 0; s < NSRC; s++) d1[s] = 0.0; end
@@ -269,6 +281,9 @@ module adc_model;
             else if (key == "hold_sigma") hold_sigma = val;
             else if (key == "cmp_os") cmp_os = val;
             else if (key == "v_pd") v_pd = val;
+            else if (key == "dv_az") dv_az = val;
+            else if (key == "e1_1") e1_1 = val;
+            else if (key == "e1_2") e1_2 = val;
             else if (key == "leak") leak = val;
             else if (key == "ota") begin          // ota N, then N lines: vo vx
                 n_ota = $rtoi(val);

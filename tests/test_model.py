@@ -35,7 +35,7 @@ def par(path, c=2e-12, cpe=0.0, ci=8e-12, cx=0.0, gain=1e4, v_pd=0.0, extra=()):
 @pytest.fixture(scope="module")
 def vvp(tmp_path_factory):
     if shutil.which("iverilog") is None:
-        pytest.skip("Icarus Verilog is not on PATH")
+        pytest.fail("Icarus Verilog is not on PATH: the model's tests cannot run")
     d = tmp_path_factory.mktemp("model")
     out = d / "adc_model.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(out),
@@ -92,6 +92,69 @@ def test_per_dump_offset_shifts_codes_by_its_sign(vvp, tmp_path):
     mid = [ideal(v) for v in VINS]
     assert sum(up) < sum(mid) < sum(down)
     assert 1.5 <= (sum(mid) - sum(up)) / len(VINS) <= 3.5
+
+
+def ref_code(v, e1=0.0):
+    """The non-restoring search by hand: the residue starts at v; step k moves it by
+    -p (2^-k - e1), p = +1 where it is above 0; the code from the decisions."""
+    r, code = v, 2047.5
+    for k in range(1, 13):
+        p = 1.0 if r > 0 else -1.0
+        code += p * 2.0 ** (12 - k) / 2
+        r -= p * (2.0 ** -k - e1)
+    return int(code)
+
+
+def test_reference_search_matches_the_ideal_codes():
+    assert [ref_code(v) for v in VINS] == [ideal(v) for v in VINS]
+
+
+def test_polarity_term_of_each_cap_follows_the_decisions(vvp, tmp_path):
+    # e1 = +/-0.2 mV on both caps: every dump's step takes p e1, so a dump delivers 0.2 mV
+    # less (or more) whichever way it goes; near 0 V the later dumps share a polarity and
+    # the codes move by several LSB (2048 against 2054 at 2.1 mV by hand), as the search
+    # by hand gives them
+    vins = [-0.0004, 0.0006, 0.0021, 0.4991]
+    got = {}
+    for e1 in (2e-4, -2e-4):
+        par(tmp_path / "p.par", extra=[f"e1_1 {e1}", f"e1_2 {e1}"])
+        r, codes = convert(vvp, tmp_path, tmp_path / "p.par", vins=vins)
+        assert r.returncode == 0, r.stdout + r.stderr
+        got[e1] = codes
+        for v, c in zip(vins, codes):
+            assert abs(c - ref_code(v, e1)) <= 1, (v, e1, c, ref_code(v, e1))
+    assert got[-2e-4][2] - got[2e-4][2] >= 4
+
+
+def test_one_cap_polarity_term_acts_alone(vvp, tmp_path):
+    # e1 on C1 alone moves the codes less than on both caps, and not at all when it is 0
+    par(tmp_path / "a.par", extra=["e1_1 2e-4", "e1_2 0"])
+    r, one = convert(vvp, tmp_path, tmp_path / "a.par")
+    par(tmp_path / "b.par", extra=["e1_1 2e-4", "e1_2 2e-4"])
+    r2, both = convert(vvp, tmp_path, tmp_path / "b.par")
+    assert r.returncode == 0 and r2.returncode == 0
+    mid = [ideal(v) for v in VINS]
+    d1 = sum(abs(a - b) for a, b in zip(one, mid))
+    d2 = sum(abs(a - b) for a, b in zip(both, mid))
+    assert 0 < d1 < d2
+
+
+def test_later_conversions_carry_the_auto_zero_difference(vvp, tmp_path):
+    # dv_az = +0.2 mV: the first conversion after wake is as without it, the later ones
+    # as with v_pd = +0.2 mV (2 Ce dv_az kept at each dump and the threshold moved: codes
+    # about 2.7 LSB lower); -0.2 mV the other way
+    vins = [0.3004, 0.3004, 0.3004]
+    par(tmp_path / "p.par", extra=["dv_az 2e-4"])
+    r, up = convert(vvp, tmp_path, tmp_path / "p.par", vins=vins)
+    par(tmp_path / "m.par", extra=["dv_az -2e-4"])
+    r2, down = convert(vvp, tmp_path, tmp_path / "m.par", vins=vins)
+    par(tmp_path / "o.par", v_pd=2e-4)
+    r3, offs = convert(vvp, tmp_path, tmp_path / "o.par", vins=vins)
+    assert r.returncode == 0 and r2.returncode == 0 and r3.returncode == 0
+    assert up[0] == down[0] == ideal(0.3004)
+    assert up[1] == up[2] == offs[1]
+    assert 1.5 <= ideal(0.3004) - up[1] <= 4
+    assert 1.5 <= down[1] - ideal(0.3004) <= 4
 
 
 def test_alpha_moves_unshaped_codes(vvp, tmp_path):
@@ -164,3 +227,63 @@ def test_parameter_file_needs_every_figure(tmp_path):
         run.write_par(q, str(tmp_path / "x.par"), noise=False)
     with pytest.raises(run.BenchError):            # noise on needs the noise figures
         run.write_par(p, str(tmp_path / "x.par"), noise=True)
+
+
+def test_parameter_file_of_a_sample(tmp_path):
+    p = {"c1": 2e-12, "c2": 2e-12, "ci_p": 8e-12, "ci_m": 8e-12, "cx_p": 0.3e-12,
+         "cx_n": 0.3e-12, "cp_a1": 0.1e-12, "cp_b1": 0.1e-12, "cp_a2": 0.1e-12,
+         "cp_b2": 0.1e-12, "temp_c": 27.0, "ota_vx": [-1e-4, 1e-4], "ota_vo": [-1.0, 1.0],
+         "flip_vin": [-0.93, -0.5, -0.25, 0.25, 0.5, 0.91],
+         "flip_vo": [-0.93, -0.5, -0.25, 0.25, 0.5, 0.91], "pd_offset_v": 1e-5,
+         "vref_flip": 1.0, "cmp_os_v": -1.5e-3, "az_first_v": 6e-5, "az_rest_v": 1.75e-4,
+         "dump_e1_1_v": 4e-5, "dump_e1_2_v": -3e-5}
+    run.write_par(p, str(tmp_path / "s.par"), noise=False, sample=True)
+    text = (tmp_path / "s.par").read_text()
+    assert "cmp_os -1.500000000e-03" in text
+    assert "dv_az 1.150000000e-04" in text          # later less first, not the reverse
+    assert "e1_1 4.000000000e-05" in text and "e1_2 -3.000000000e-05" in text
+    run.write_par(p, str(tmp_path / "c.par"), noise=False)
+    assert "cmp_os 0" in (tmp_path / "c.par").read_text()
+    assert "dv_az" not in (tmp_path / "c.par").read_text()
+    for k in ("cmp_os_v", "az_first_v", "az_rest_v", "dump_e1_1_v", "dump_e1_2_v"):
+        q = dict(p)
+        del q[k]
+        with pytest.raises(run.BenchError):
+            run.write_par(q, str(tmp_path / "x.par"), noise=False, sample=True)
+    with pytest.raises(run.BenchError):
+        run.write_par(dict(p, cmp_os_v=float("nan")), str(tmp_path / "x.par"), noise=False,
+                      sample=True)
+
+
+DECK = [
+    "* convert\n",
+    "Vinp vinp_s 0 pwl(0n 0.1 10n 0.1 11n 0.2 20n 0.2 21n 0.3 30n 0.3 31n 0.4 40n 0.4 41n 0.5"
+    " 50n 0.5 51n 0.6 60n 0.6 61n 0.7 70n 0.7 71n 0.8)\n",
+    "Vinn vinn_s 0 pwl(0n 1.8 10n 1.8 11n 1.7 20n 1.7 21n 1.6 30n 1.6 31n 1.5 40n 1.5 41n 1.4"
+    " 50n 1.4 51n 1.3 60n 1.3 61n 1.2 70n 1.2 71n 1.1)\n",
+    "set vins = ( -1 -2 -3 -4 5 6 7 8 )\n",
+]
+
+
+def test_reverse_inputs_reverses_levels_and_keeps_times():
+    out = run.reverse_inputs(DECK)
+    assert out[0] == DECK[0]
+    assert out[1] == ("Vinp vinp_s 0 pwl(0n 0.8 10n 0.8 11n 0.7 20n 0.7 21n 0.6 30n 0.6 31n 0.5"
+                      " 40n 0.5 41n 0.4 50n 0.4 51n 0.3 60n 0.3 61n 0.2 70n 0.2 71n 0.1)\n")
+    assert out[2].startswith("Vinn vinn_s 0 pwl(0n 1.1 10n 1.1 11n 1.2 ")
+    assert out[2].endswith(" 71n 1.8)\n")
+    assert out[3] == "set vins = ( 8 7 6 5 -4 -3 -2 -1 )\n"
+    assert run.reverse_inputs(out) == DECK
+
+
+def test_reverse_inputs_rejects_a_garbled_deck():
+    with pytest.raises(run.BenchError):          # no vins list
+        run.reverse_inputs(DECK[:3])
+    with pytest.raises(run.BenchError):          # two Vinp sources
+        run.reverse_inputs(DECK + [DECK[1]])
+    with pytest.raises(run.BenchError):          # an odd PWL list
+        run.reverse_inputs([DECK[0], DECK[1].replace(" 71n 0.8)", " 71n)"), DECK[2], DECK[3]])
+    with pytest.raises(run.BenchError):          # a level that is not held to the next step
+        run.reverse_inputs([DECK[0], DECK[1].replace("10n 0.1", "10n 0.15"), DECK[2], DECK[3]])
+    with pytest.raises(run.BenchError):          # seven inputs
+        run.reverse_inputs(DECK[:3] + ["set vins = ( 1 2 3 4 5 6 7 )\n"])
