@@ -9,6 +9,9 @@
 #   make signoff    signoff run, whole, on both configurations (the drawn core, the converter)
 #   make crossings  each block's shortest bench at the crossings of the ranges that the
 #                   locked corners leave out (crossings/crossings.toml; outside CI)
+#   make mismatch   the converter over 20 fixed-seed mismatch samples at typical, and the 8
+#                   inputs in reverse order (mismatch/mismatch20.toml; outside CI, about two
+#                   hours on 8 cores; doc/mismatch.md records it)
 #   make doc/dcerr.png     the DC error of the 8 inputs at each corner, from the convert
 #                   bench's logs of a whole signoff run (build/signoff/adc/spec/convert)
 #   make doc/spectrum.png  the decimated spectra of the model bench's two records at
@@ -26,7 +29,7 @@ PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 RTL := rtl/selector.sv rtl/adc_ctrl.sv
 
-.PHONY: all convert model test logic signoff crossings flow check clean plots doc/dcerr.png doc/spectrum.png
+.PHONY: all convert model test logic signoff crossings mismatch flow check clean plots doc/dcerr.png doc/spectrum.png
 all: build/adc_cosim.vvp build/capcore.gds
 
 build/adc_cosim.vvp: sim/adc_cosim.sv $(RTL)
@@ -56,6 +59,9 @@ signoff: all
 
 crossings: all
 	signoff run crossings/crossings.toml
+
+mismatch: all
+	signoff run mismatch/mismatch20.toml
 
 flow:
 	sh flow/run.sh
