@@ -5,17 +5,21 @@
 *   ron_samp_max_ohm    100 ohm source + input gate + smp_cm, worst over 0.4 to 1.4 V
 *   ron_in_max_ohm      input gate (smp_in) over 0.4 to 1.4 V; ron_cm_ohm: smp_cm at vcm
 *   ron_tg_mid_max_ohm  RST and DUMP gates, worst over vcm +/- 0.25 V (the plates' range
-*                       while sharing and dumping; SHARE is the same gate)
+*                       while sharing and dumping; SHARE is the same gate as DUMP)
 *   ron_tg_vcm_ohm      RST and DUMP gates at vcm
 *   ron_tg_max_ohm      fb, RST and DUMP gates, worst over 0.35 to 1.45 V
-*   ron_refp_ohm        refp switch at 1.4 V;  ron_refn_ohm: refn switch at 0.4 V
+*                       (RST joins a plate to its partner: dp1 and rst1 on, the path
+*                       xn -> a1 -> b1 -> xp, each gate read apart)
+*   ron_refp_ohm        a plate's REF gate at 1.4 V (refp);  ron_refn_ohm: at 0.4 V (refn)
 *   leak_tg_pa          off gate with 0.5 V across (either sign), worst
-*   leak_refp_pa, leak_refn_pa   off reference switch facing a plate at vcm
+*   leak_refp_pa, leak_refn_pa   off REF gate facing a plate at vcm
 *   leak_plate_na       a held plate's total: the net current out of the plates while REF
-*                       holds them at 1.4 V and at 0.4 V (the four gates' channels and every
-*                       junction on the plate: RST, SHARE, two DUMP, and the REF switch's
-*                       own, both of its sides counted), read at the reference sources, a
-*                       plate's worst, plus the off reference switch's leakage
+*                       holds them at 1.4 V, at 0.4 V, and at refp / refn (a at 1.4 V, b at
+*                       0.4 V, as after REF: the RST gate then has the cap's 1 V across it)
+*                       (every gate's channel and every junction on the plate: RST, SHARE,
+*                       two DUMP, and the REF gate's own, both of its sides counted), read at
+*                       the reference sources, a plate's worst, plus the off REF gate's
+*                       leakage
 *   cg_<line>_ff        gate load of each of the 22 drive lines (both switches it drives,
 *                       wiring of the drawn core included), the larger of its on and off
 *                       states, at 1 MHz
@@ -82,7 +86,7 @@ set s_samp = "$&rsamp"
 set s_in = "$&rin"
 set s_cm = "$&rcm"
 set s_fb = "$&ron_fb_max"
-* --- RST and DUMP: rst1 and dp1 on; xn -> a1 -> vcm and xp -> b1 -> vcm, vcm swept
+* --- RST and DUMP: rst1 and dp1 on; xn (1 mV above) -> a1 -> b1 -> xp (at vcm), vcm swept
 alter Vsmp_in dc = 0
 alter Vsmp_in_b dc = $vdd_s
 alter Vsmp_cm dc = 0
@@ -93,42 +97,53 @@ alter Vrst1 dc = $vdd_s
 alter Vrst1_b dc = 0
 alter Vdp1 dc = $vdd_s
 alter Vdp1_b dc = 0
+alter Vdxp dc = 0
 dc Vvcm 0.35 1.45 0.01
 let ia = abs(i(Vdxn))
 let ron_dump = (v(xn) - v(xcore.a1))/ia
-let ron_rst = (v(xcore.a1) - v(vcm))/ia
+let ron_dump_b = (v(xcore.b1) - v(xp))/ia
+let ron_rst = (v(xcore.a1) - v(xcore.b1))/ia
 meas dc rdump_mid max ron_dump from=0.65 to=1.15
+meas dc rdumpb_mid max ron_dump_b from=0.65 to=1.15
 meas dc rrst_mid max ron_rst from=0.65 to=1.15
 meas dc rdump_vcm find ron_dump at=0.9
+meas dc rdumpb_vcm find ron_dump_b at=0.9
 meas dc rrst_vcm find ron_rst at=0.9
-let ron_tg_mid_max_ohm = max(rdump_mid, rrst_mid)
-let ron_tg_vcm_ohm = max(rdump_vcm, rrst_vcm)
-let ron_tg_max_ohm = max($s_fb, max(vecmax(ron_dump), vecmax(ron_rst)))
+let ron_tg_mid_max_ohm = max(max(rdump_mid, rdumpb_mid), rrst_mid)
+let ron_tg_vcm_ohm = max(max(rdump_vcm, rdumpb_vcm), rrst_vcm)
+let rmx = max(max(vecmax(ron_dump), vecmax(ron_dump_b)), vecmax(ron_rst))
+let ron_tg_max_ohm = max($s_fb, rmx)
 set s_mid = "$&ron_tg_mid_max_ohm"
 set s_vcm = "$&ron_tg_vcm_ohm"
 set s_max = "$&ron_tg_max_ohm"
-* --- reference switches: ref and rst1 on; refp -> a1 -> vcm at 1.4 V, refn -> b1 -> vcm at 0.4 V
-alter Vdp1 dc = 0
-alter Vdp1_b dc = $vdd_s
+* --- REF gates: ref and dp1 on, rst1 off; refp -> a1 -> xn at 1.4 V (refn and xp at 1.4 V
+* too, so b1 carries nothing), then refn -> b1 -> xp at 0.4 V
+alter Vrst1 dc = 0
+alter Vrst1_b dc = $vdd_s
 alter Vref dc = $vdd_s
 alter Vref_b dc = 0
+alter Vdxn dc = 0
 alter Vvcm dc = 1.4
 alter Vrefp dc = 1.401
+alter Vrefn dc = 1.4
 op
 let ron_refp_ohm = (v(refp) - v(xcore.a1))/abs(i(Vrefp))
 set s_refp = "$&ron_refp_ohm"
 alter Vvcm dc = 0.4
-alter Vrefp dc = 1.4
+alter Vrefp dc = 0.4
 alter Vrefn dc = 0.401
 op
 let ron_refn_ohm = (v(refn) - v(xcore.b1))/abs(i(Vrefn))
 set s_refn = "$&ron_refn_ohm"
-* --- leakage of the reference switches: ref off, rst1 and rst2 hold the plates at vcm
+* --- leakage of the REF gates: ref off, dp1 and dp2 hold the plates at xn / xp (vcm)
 alter Vref dc = 0
 alter Vref_b dc = $vdd_s
-alter Vrst2 dc = $vdd_s
-alter Vrst2_b dc = 0
+alter Vdp2 dc = $vdd_s
+alter Vdp2_b dc = 0
+alter Vdxn dc = 1m
+alter Vdxp dc = 1m
 alter Vvcm dc = 0.9
+alter Vrefp dc = 1.4
 alter Vrefn dc = 0.4
 op
 let leak_refp_pa = abs(i(Vrefp))/2*1e12
@@ -136,43 +151,49 @@ let leak_refn_pa = abs(i(Vrefn))/2*1e12
 set s_lrp = "$&leak_refp_pa"
 set s_lrn = "$&leak_refn_pa"
 * --- leakage of the gates: REF holds all four plates at 1.4 V, then at 0.4 V; xn faces
-* four DUMP gates (dp1_a, dm1_b, dp2_a, dm2_b) with 0.5 V across
-alter Vrst1 dc = 0
-alter Vrst1_b dc = $vdd_s
-alter Vrst2 dc = 0
-alter Vrst2_b dc = $vdd_s
+* four DUMP gates (dp1_a, dm1_b, dp2_a, dm2_b) with 0.5 V across; then a at refp = 1.4 V
+* and b at refn = 0.4 V, as REF leaves them
+alter Vdp1 dc = 0
+alter Vdp1_b dc = $vdd_s
+alter Vdp2 dc = 0
+alter Vdp2_b dc = $vdd_s
 alter Vref dc = $vdd_s
 alter Vref_b dc = 0
 alter Vrefp dc = 1.4
 alter Vrefn dc = 1.4
 op
-let lhi = abs(i(Vdxn))/4
+* (each figure carried to the next run as a string, in pA)
+let lhi = abs(i(Vdxn))/4*1e12
 set s_lhi = "$&lhi"
-let phi = max(abs(i(Vrefp)), abs(i(Vrefn)))/2
+let phi = max(abs(i(Vrefp)), abs(i(Vrefn)))/2*1e12
 set s_phi = "$&phi"
 alter Vrefp dc = 0.4
 alter Vrefn dc = 0.4
 op
-let llo = abs(i(Vdxn))/4
-let plo = max(abs(i(Vrefp)), abs(i(Vrefn)))/2
-let leak_tg_pa = max($s_lhi, llo)*1e12
-let leak_plate_na = max($s_phi, plo)*1e9 + max($s_lrp, $s_lrn)*1e-3
-set s_ltg = "$&leak_tg_pa"
-set s_lpl = "$&leak_plate_na"
-* --- gate loads: each pair of drive lines off, then on, with the plates held at vcm by
-* rst1 and rst2 (by SHARE from the other cap while a cap's own RST is measured) and the
-* outer plates by fb (by smp_in while fb is measured); one line driven at a time
-alter Vref dc = 0
-alter Vref_b dc = $vdd_s
+let llo = abs(i(Vdxn))/4*1e12
+set s_llo = "$&llo"
+let plo = max(abs(i(Vrefp)), abs(i(Vrefn)))/2*1e12
+set s_plo = "$&plo"
 alter Vrefp dc = 1.4
 alter Vrefn dc = 0.4
+op
+let pab = max(abs(i(Vrefp)), abs(i(Vrefn)))/2*1e12
+let leak_tg_pa = max($s_lhi, $s_llo)
+let leak_plate_na = (max(max($s_phi, $s_plo), pab) + max($s_lrp, $s_lrn))*1e-3
+set s_ltg = "$&leak_tg_pa"
+set s_lpl = "$&leak_plate_na"
+* --- gate loads: each pair of drive lines off, then on, with the plates held at vcm by REF
+* (refp = refn = vcm; by dp1 and dp2 onto xn / xp while ref is measured) and the outer
+* plates by fb (by smp_in while fb is measured); one line driven at a time
+alter Vrefp dc = 0.9
+alter Vrefn dc = 0.9
 alter Vvcm dc = 0.9
 alter Vx dc = 0.9
-foreach h rst1 rst2 fb
+foreach h ref fb
   alter V$h dc = $vdd_s
   alter V{$h}_b dc = 0
 end
-foreach n smp_in smp_cm ref share dp1 dm1 dp2 dm2
+foreach n smp_in smp_cm share dp1 dm1 dp2 dm2 rst1 rst2
   set nb = "{$n}_b"
   foreach line $n $nb
     alter @V{$line}[acmag] = 1
@@ -189,11 +210,34 @@ foreach n smp_in smp_cm ref share dp1 dm1 dp2 dm2
     alter @V{$line}[acmag] = 0
   end
 end
-foreach h rst1 rst2 fb
+alter Vref dc = 0
+alter Vref_b dc = $vdd_s
+foreach h dp1 dp2
+  alter V$h dc = $vdd_s
+  alter V{$h}_b dc = 0
+end
+foreach n ref
+  set nb = "{$n}_b"
+  foreach line $n $nb
+    alter @V{$line}[acmag] = 1
+    ac lin 1 1meg 1meg
+    let c0v = abs(imag(i(V$line)))/(2*pi*1e6)*1e15
+    set c0 = "$&c0v"
+    alter V$n dc = $vdd_s
+    alter V$nb dc = 0
+    ac lin 1 1meg 1meg
+    let cg = max($c0, abs(imag(i(V$line)))/(2*pi*1e6)*1e15)
+    echo "cg_{$line}_ff = $&cg"
+    alter V$n dc = 0
+    alter V$nb dc = $vdd_s
+    alter @V{$line}[acmag] = 0
+  end
+end
+foreach h dp1 dp2 fb
   alter V$h dc = 0
   alter V{$h}_b dc = $vdd_s
 end
-foreach h rst1 rst2 smp_in
+foreach h ref smp_in
   alter V$h dc = $vdd_s
   alter V{$h}_b dc = 0
 end
@@ -213,60 +257,6 @@ foreach n fb
     alter V$nb dc = $vdd_s
     alter @V{$line}[acmag] = 0
   end
-end
-foreach h rst1 rst2 smp_in
-  alter V$h dc = 0
-  alter V{$h}_b dc = $vdd_s
-end
-foreach h rst2 share
-  alter V$h dc = $vdd_s
-  alter V{$h}_b dc = 0
-end
-foreach n rst1
-  set nb = "{$n}_b"
-  foreach line $n $nb
-    alter @V{$line}[acmag] = 1
-    ac lin 1 1meg 1meg
-    let c0v = abs(imag(i(V$line)))/(2*pi*1e6)*1e15
-    set c0 = "$&c0v"
-    alter V$n dc = $vdd_s
-    alter V$nb dc = 0
-    ac lin 1 1meg 1meg
-    let cg = max($c0, abs(imag(i(V$line)))/(2*pi*1e6)*1e15)
-    echo "cg_{$line}_ff = $&cg"
-    alter V$n dc = 0
-    alter V$nb dc = $vdd_s
-    alter @V{$line}[acmag] = 0
-  end
-end
-foreach h rst2 share
-  alter V$h dc = 0
-  alter V{$h}_b dc = $vdd_s
-end
-foreach h rst1 share
-  alter V$h dc = $vdd_s
-  alter V{$h}_b dc = 0
-end
-foreach n rst2
-  set nb = "{$n}_b"
-  foreach line $n $nb
-    alter @V{$line}[acmag] = 1
-    ac lin 1 1meg 1meg
-    let c0v = abs(imag(i(V$line)))/(2*pi*1e6)*1e15
-    set c0 = "$&c0v"
-    alter V$n dc = $vdd_s
-    alter V$nb dc = 0
-    ac lin 1 1meg 1meg
-    let cg = max($c0, abs(imag(i(V$line)))/(2*pi*1e6)*1e15)
-    echo "cg_{$line}_ff = $&cg"
-    alter V$n dc = 0
-    alter V$nb dc = $vdd_s
-    alter @V{$line}[acmag] = 0
-  end
-end
-foreach h rst1 share
-  alter V$h dc = 0
-  alter V{$h}_b dc = $vdd_s
 end
 echo "ron_samp_max_ohm = $s_samp"
 echo "ron_in_max_ohm = $s_in"

@@ -8,7 +8,11 @@
 # same wiring. Units connect by tabs into the channels between rows, buses in metal2 run
 # along the channels to trunks at the array's sides, and the trunks come down to the
 # switch row under the array, on the side of the summing nodes. The switch row's left
-# half (C1, Ci-) mirrors its right half (C2, Ci+).
+# half (C1, Ci-) mirrors its right half (C2, Ci+). Within each half the plate gates form a
+# group that is its own mirror image with plate a and plate b swapped, and each plate's
+# track and trunk has the other plate on one side and vcm on the other, so that a and b
+# carry the same load and see the same wiring to every drive line (extracted: the same
+# coupling to each REF, RST and DUMP line within 2 aF).
 import os
 import klayout.db as db
 
@@ -172,31 +176,40 @@ TRK_P = 0.6
 NCTRL = ["smp_in", "smp_cm", "fb", "ref", "rst", "share", "dpA", "dmA"]
 SIG0 = PTRK0 + len(NCTRL) * TRK_P + 1.0   # first signal-channel track
 SIG_P = 0.8
-SIG = ["refn", "refp", "xn", "xp", "vcm", "bb", "aa", "oo", "la1", "la2", "lb1", "lb2"]
+# the plate tracks bb and aa lie between vcm and a second vcm track (vc2, joined to vcm at
+# the shield trunks), so that a and b have the same neighbours; oo (the outer Ci nodes,
+# which swing with the output) lies away from both
+SIG = ["refn", "refp", "xn", "xp", "oo", "vcm", "bb", "aa", "vc2", "la1", "la2", "lb1", "lb2"]
 
 # kinds: ((n w, n l, n fingers), (p w, p l, p fingers[, "std"])); None for an absent
 # device; every device low-Vt unless marked "std"
 TGS = ((WN, 0.15, 4), (WN, 0.35, 8))
 TG = ((WN, 0.15, 2), (WN, 0.35, 4))
 TGH = ((WN, 0.15, 1), (WN, 0.35, 2))    # half of a SHARE gate; the other half is its mirror
-REFN = ((4.0, 0.30, 2), None)
-REFP = (None, (5.5, 0.18, 5, "std"))
-# left half, from the outside in: name, kind, A net, B net, gate track, control nets
+RSTH = ((WN, 0.15, 2), (WN, 0.5, 3))    # half of a RST gate (plate a to plate b)
+REFT = ((4.0, 0.30, 1), (5.5, 0.18, 2, "std"))   # a plate to its reference
+# left half, from the outside in: name, kind, A net, B net, gate track, control nets, drawn
+# mirrored. The plate columns form a group that is its own mirror image with a and b
+# swapped (and xp/xn, refp/refn): the b column of each pair is drawn mirrored at the mirror
+# position of its a twin, so both plates carry the same devices and see the same wiring to
+# every drive line. A wider gap sets the group off from its neighbours.
 LEFT = [
-    ("in_n", TGS, "on", "vinn", "smp_in", ("smp_in", "smp_in_b")),
-    ("fb_n", TG, "on", "outn", "fb", ("fb", "fb_b")),
-    ("cm_p", TGS, "xp", "vcm", "smp_cm", ("smp_cm", "smp_cm_b")),
-    ("refn_b1", REFN, "b1", "refn", "ref", ("ref", None)),
-    ("refp_a1", REFP, "a1", "refp", "ref", (None, "ref_b")),
-    ("rst_a1", TG, "a1", "vcm", "rst", ("rst1", "rst1_b")),
-    ("rst_b1", TG, "b1", "vcm", "rst", ("rst1", "rst1_b")),
-    ("dp1_a", TG, "a1", "xn", "dpA", ("dp1", "dp1_b")),
-    ("dm1_a", TG, "a1", "xp", "dmA", ("dm1", "dm1_b")),
-    ("dp1_b", TG, "b1", "xp", "dpA", ("dp1", "dp1_b")),
-    ("dm1_b", TG, "b1", "xn", "dmA", ("dm1", "dm1_b")),
-    ("sh_b", TGH, "b1", "b2", "share", ("share", "share_b")),
-    ("sh_a", TGH, "a1", "a2", "share", ("share", "share_b")),
+    ("in_n", TGS, "on", "vinn", "smp_in", ("smp_in", "smp_in_b"), False),
+    ("fb_n", TG, "on", "outn", "fb", ("fb", "fb_b"), False),
+    ("cm_p", TGS, "xp", "vcm", "smp_cm", ("smp_cm", "smp_cm_b"), False),
+    ("ref_b1", REFT, "b1", "refn", "ref", ("ref", "ref_b"), True),
+    ("dm1_b", TG, "b1", "xn", "dmA", ("dm1", "dm1_b"), True),
+    ("dp1_b", TG, "b1", "xp", "dpA", ("dp1", "dp1_b"), True),
+    ("rst_ba1", RSTH, "b1", "a1", "rst", ("rst1", "rst1_b"), True),
+    ("rst_ab1", RSTH, "a1", "b1", "rst", ("rst1", "rst1_b"), False),
+    ("dp1_a", TG, "a1", "xn", "dpA", ("dp1", "dp1_b"), False),
+    ("dm1_a", TG, "a1", "xp", "dmA", ("dm1", "dm1_b"), False),
+    ("ref_a1", REFT, "a1", "refp", "ref", ("ref", "ref_b"), False),
+    ("sh_b", TGH, "b1", "b2", "share", ("share", "share_b"), False),
+    ("sh_a", TGH, "a1", "a2", "share", ("share", "share_b"), False),
 ]
+GROUP = ("ref_b1", "ref_a1")   # the plate group's outer columns, set off by GROUP_GAP
+GROUP_GAP = 2.0
 # the mirror image of each left switch on the right half (C1 -> C2, Ci- -> Ci+)
 MIR = {"a1": "a2", "b1": "b2", "a2": "a1", "b2": "b1", "xp": "xn", "xn": "xp", "on": "op",
        "vinn": "vinp", "outn": "outp", "vcm": "vcm", "refp": "refp", "refn": "refn",
@@ -268,14 +281,23 @@ def switch_row():
     gap = 0.6
     x = 0.3  # the two share switches sit either side of the centre
     slots = []
-    for name, kind, na, nb, trk, ctl in reversed(LEFT):
+    for name, kind, na, nb, trk, ctl, mir in reversed(LEFT):
         cw = col_width(kind)
-        slots.append((x + cw, name, kind, na, nb, trk, ctl))
+        if name == GROUP[1]:
+            x += GROUP_GAP - gap
+        slots.append((x + cw, cw, name, kind, na, nb, trk, ctl, mir))
         x += cw + gap
+        if name == GROUP[0]:
+            x += GROUP_GAP - gap
     half = x
-    for xr, name, kind, na, nb, trk, ctl in slots:
-        switch_column(-xr, kind, na, nb, ctl, False)
-        switch_column(xr, kind, MIR[na], MIR[nb], (MIR[ctl[0]], MIR[ctl[1]]), True)
+    for xr, cw, name, kind, na, nb, trk, ctl, mir in slots:
+        mctl = (MIR[ctl[0]], MIR[ctl[1]])
+        if mir:
+            switch_column(-xr + cw, kind, na, nb, ctl, True)
+            switch_column(xr - cw, kind, MIR[na], MIR[nb], mctl, False)
+        else:
+            switch_column(-xr, kind, na, nb, ctl, False)
+            switch_column(xr, kind, MIR[na], MIR[nb], mctl, True)
     return half
 
 
@@ -491,11 +513,19 @@ box("met5", XA1 - 1.9 - W, YA0, XA1, YA1)
 box("met5", XA0, YA0, XA1, YA0 + 1.9 + W)
 box("met5", XA0, YA1 - 1.9 - W, XA1, YA1)
 
-# trunks: metal3, outside the ring, from the channels down to the signal channel
+# trunks: metal3, outside the ring, from the channels down to the signal channel. From the
+# inside out: a vcm shield, b, a, a vcm shield, the outer Ci node, the summing node, so
+# that each plate trunk has the other plate on one side and vcm on the other.
+TRUNKS = (("vcm", "vcm"), ("b1", "b2"), ("a1", "a2"), ("vcm", "vcm"), ("on", "op"), ("xp", "xn"))
 TR_X = {}
-for k, (nl, nr) in enumerate((("b1", "b2"), ("a1", "a2"), ("on", "op"), ("xp", "xn"))):
-    TR_X[nl] = min(XA0, XL - 1.6) - 1.2 - k * 1.0
-    TR_X[nr] = max(XA1, XR + 1.6) + 1.2 + k * 1.0
+SHIELD_X = []
+for k, (nl, nr) in enumerate(TRUNKS):
+    xl_ = min(XA0, XL - 1.6) - 1.2 - k * 1.0
+    xr_ = max(XA1, XR + 1.6) + 1.2 + k * 1.0
+    if nl == "vcm":
+        SHIELD_X += [xl_, xr_]
+    else:
+        TR_X[nl], TR_X[nr] = xl_, xr_
 tr_top = {}
 for (ch, net), (x1, x2) in bus_span.items():
     yb = bus_y(ch, net, 0)
@@ -504,14 +534,19 @@ for (ch, net), (x1, x2) in bus_span.items():
     box("met2", lo, yb - 0.2, hi, yb + 0.2)
     via("via2", xt - 0.2, yb - 0.2, xt + 0.2, yb + 0.2)
     tr_top[net] = max(tr_top.get(net, -1e9), yb + 0.25)
-# the four plate trunks all rise to the top of the DAC channel, so that a1/b1 run beside
-# each other as far as a2/b2 do
+# the four plate trunks and the shields all rise to the top of the DAC channel, so that
+# a1/b1 run beside each other as far as a2/b2 do
+TOP_PLATES = max(tr_top[n] for n in ("a1", "b1", "a2", "b2"))
 for net in ("a1", "b1", "a2", "b2"):
-    tr_top[net] = max(tr_top[n] for n in ("a1", "b1", "a2", "b2"))
+    tr_top[net] = TOP_PLATES
 for net, xt in TR_X.items():
     ys = sig_y(net)
     box("met3", xt - 0.25, ys - 0.25, xt + 0.25, tr_top[net])
     via("via2", xt - 0.2, ys - 0.2, xt + 0.2, ys + 0.2)
+for xt in SHIELD_X:
+    box("met3", xt - 0.25, sig_y("vcm") - 0.25, xt + 0.25, TOP_PLATES)
+    for key in ("vcm", "vc2"):
+        via("via2", xt - 0.2, sig_y(key) - 0.2, xt + 0.2, sig_y(key) + 0.2)
 
 # signal channel: metal2 tracks; column stubs rise in metal3 to their track. Each SHARE
 # gate is split in two mirrored halves next to the centre; a half's outer line joins its
@@ -539,10 +574,13 @@ for x, net, role in stubs:
         to_track(x, "l" + net, TOP_Y - 0.2)
 for net, xt in TR_X.items():
     spans.setdefault(net, []).append(xt)
+for xt in SHIELD_X:
+    spans.setdefault("vcm", []).append(xt)
+    spans.setdefault("vc2", []).append(xt)
 for key, xs in spans.items():
     ys = SIG0 + SIG.index(key) * SIG_P if key in SIG else sig_y(key)
     box("met2", min(xs) - 0.3, ys - 0.2, max(xs) + 0.3, ys + 0.2)
-    if not key.startswith("l"):
+    if not key.startswith("l") and key != "vc2":
         label("met2", key, (min(xs) + max(xs)) / 2, ys)
 
 # vssa: metal5 from the dummy ring down to the supply pads at both ends of the row

@@ -1,9 +1,10 @@
 * capcore: the switched-capacitor core of the mismatch-shaping SAR ADC.
 * C1 and C2: the two floating DAC caps (2 pF each, plates a/b), charged to refp-refn in
-* SMP (REF), reset to vcm (RST), shared (SHARE) and dumped across the summing nodes xp/xn
-* (DUMP), directly or crossed. Ci+ (xn to outp side) and Ci- (xp to outn side), 8 pF each,
-* sample vinp/vinn on their outer plates during SMP with the summing plates at vcm, then
-* close around the OTA (fb), so the integrator output starts at vin (FLIP).
+* SMP (REF), reset (RST: plates a and b together), shared (SHARE) and dumped across the
+* summing nodes xp/xn (DUMP), directly or crossed. Ci+ (xn to outp side) and Ci- (xp to
+* outn side), 8 pF each, sample vinp/vinn on their outer plates during SMP with the summing
+* plates at vcm, then close around the OTA (fb), so the integrator output starts at vin
+* (FLIP).
 * Each DUMP moves the differential output by 2*C*V(k)/Ci = 0.5*V(k): step 1 is FS/2.
 * Polarity: dp* (decision p = +1) connects plate a to xn and b to xp, which lowers
 * outp - outn by 0.5*V(k); dm* (p = -1) connects a to xp, b to xn and raises it.
@@ -14,13 +15,26 @@
 * measured 106 kohm at 0.9 V at ss_cold). Off, every gate sits at the far rail; a plate
 * charged to refp = 1.4 V faces PMOS gates only 0.31 V beyond it at 1.71 V, so the PMOS
 * that touch a held plate leak most at ff, 1.71 V, 105 C.
-* capcore_tg (fb, and RST, SHARE and DUMP on the DAC plates): nfet_01v8_lvt 12/0.15 with
-* pfet_01v8_lvt 24/0.35 (the shortest low-Vt PMOS). A wider gate with a longer PMOS (NMOS
-* 36/0.15, PMOS 36/0.55) held a plate's leakage at ff, 1.71 V, 105 C to 0.48 nA against
-* 5.4 nA from these gates, but it injects more charge on the plates, and in the whole run
-* that carried it the converter's DC error over the five mismatch samples rose to 5.84 LSB
-* (doc/design-notes.md; the injection is the suspected cause, not isolated by a run): kept
-* at this size, the leakage at that crossing stays listed.
+* Each plate carries the same devices as its partner (a1 as b1, a2 as b2): one REF gate, the
+* RST gate between them, two DUMP gates and a SHARE gate. A plate's parasitic capacitance
+* times its common mode's offset from the summing nodes turns into a differential charge
+* with the dump's polarity unless both plates carry the same; and both plates are injected
+* alike when a gate opens.
+* Polarity error of a DUMP (benches/dump.sp, dpdm_uv): over the five mismatch samples at tt
+* it came from the threshold mismatch of the gates that open on the plates (scratch runs of
+* the dump deck with chosen devices' mismatch off): that of the RST gates (each plate to vcm
+* through its own gate, so each took its own charge at opening) and that of the DUMP gates,
+* whose channel charge, taken from the integrator while DUMP is closed, only partly comes
+* back at the opening (open: 28 to 114 uV over the five samples, doc/design-notes.md).
+* capcore_tg (fb, and SHARE and DUMP on the DAC plates): nfet_01v8_lvt 12/0.15 with
+* pfet_01v8_lvt 24/0.35 (the shortest low-Vt PMOS): 666 ohm worst over 0.35 to 1.45 V at
+* ss_cold (scratch DC deck). Its threshold mismatch (pfet_01v8_lvt 10.9 mV um, nfet_01v8_lvt
+* 5.5 mV um in the kit's models) sets the DUMP's polarity error; a smaller gate misses
+* 1 kohm (NMOS 12/0.15 with PMOS 12/0.35: 1.2 kohm), a longer PMOS carries more mismatch
+* charge. A wider gate with a longer PMOS (NMOS 36/0.15, PMOS 36/0.55) held a plate's leakage
+* at ff, 1.71 V, 105 C to 0.48 nA against 5.4 nA, but the converter's DC error over the five
+* mismatch samples rose to 5.84 LSB with it (doc/design-notes.md): the DUMP gates stay at
+* this size, and their leakage at that crossing stays listed.
 .subckt capcore_tg a b s s_b vdda vssa
 XN a s b vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -33,26 +47,42 @@ XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58
 XN a s b vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 .ends capcore_tgs
-* capcore_refp: refp (1.4 V) to a plate, a standard-Vt PMOS alone (Vgs = -1.4 V when on).
-* Off, its gate is only 0.31 V above refp at 1.71 V: a low-Vt 16/0.35 leaked 2.4 nA at ff,
-* 1.71 V, 105 C, this one 13 pA. 27.5/0.18 (L just above the 0.15 minimum, where the
-* standard PMOS still leaks 50 pA): 0.31 kohm at ss_cold against 0.36 for the low-Vt one,
-* so the 2 pF plate settles faster, and its channel is smaller (W*L 5.0 um2 against 5.6),
-* so it injects less: 11 fC against 14 at ss_cold.
-.subckt capcore_refp plate refp s_b vdda
-XP plate s_b refp vdda sky130_fd_pr__pfet_01v8 w=27.5 l=0.18 ad=7.98 as=7.98 pd=55.58 ps=55.58
-.ends capcore_refp
-* capcore_refn: refn (0.4 V) to a plate, low-Vt NMOS alone. 8/0.3: L >= 0.3 um where a held
-* plate faces a reference (leakage budget 0.4 nA a plate at ff_hot); off, its gate is 0.4 V
-* below refn.
-.subckt capcore_refn plate refn s vssa
-XN plate s refn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends capcore_refn
+* capcore_rst: RST across the cap, plate a to plate b. One gate sets the cap's difference to
+* zero, and what it injects at opening splits alike onto both plates (drawn as two mirrored
+* halves), so its threshold mismatch moves only their common mode. Two gates to vcm left
+* each plate its own gate's charge: in mismatch sample 4 at tt, 43 and 66 uV of 2 e1 a dump
+* in the dump deck's converter-like cycles, 6 and 8 uV with their mismatch off (scratch
+* copy). The plates' common mode is then set by the DUMPs (the summing nodes) and REF.
+* NMOS 24/0.15 with pfet_01v8_lvt 36/0.5: 776 ohm worst over 0.35 to 1.45 V at ss_cold
+* (scratch DC deck; 810 ohm drawn, switches). L = 0.5 because off it holds a cap's 1 V
+* after REF (a at 1.4 V, b at 0.4 V, its gate 0.31 V beyond a at 1.71 V): 0.24 nA at ff,
+* 1.71 V, 105 C against 2.9 nA with the plate gate's PMOS 24/0.35 (scratch DC deck).
+* rst_b carries about as much gate as the two gates to vcm did (PMOS W*L 18 um2 against
+* 16.8).
+.subckt capcore_rst a b s s_b vdda vssa
+XN a s b vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+.ends capcore_rst
+* capcore_ref: a plate to its reference (a to refp = 1.4 V, b to refn = 0.4 V), the same gate
+* on both plates: a standard-Vt PMOS that carries refp, and a low-Vt NMOS that carries refn.
+* Off, a PMOS on a plate at 1.4 V leaks unless standard-Vt (its gate only 0.31 V beyond it
+* at 1.71 V: a low-Vt 16/0.35 leaked 2.4 nA at ff, 1.71 V, 105 C, a standard-Vt one 13 pA);
+* the NMOS is 0.3 um long where a held plate faces a reference (off, its gate is 0.4 V
+* below refn). With one such gate on each plate, both plates carry the same load and REF's
+* opening injects both alike. PMOS 11/0.18 and NMOS 4/0.3 (0.4 and 0.5 times the width of
+* the single-device switches before): less charge at REF's opening, on the plates' common
+* mode and in their mismatch; REF still charges the 2 pF caps within a few ns (760 and
+* 378 ohm at ss_cold, switches) of the 129 ns that SMP gives it.
+.subckt capcore_ref plate vr s s_b vdda vssa
+XN plate s vr vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP plate s_b vr vdda sky130_fd_pr__pfet_01v8 w=11 l=0.18 ad=3.19 as=3.19 pd=22.58 ps=22.58
+.ends capcore_ref
 * capcore_unit: one stacked MIM unit, t to b, about 0.49 pF in 11.5 x 11.5 um. A
 * cap_mim_m3_1 (t on its top plate, capm, b on metal3) under a cap_mim_m3_2 (b on its top
 * plate, capm2, t on metal4): the metal3 bottom plate, the one that faces the substrate,
 * is b. The upper plate is 10.6 um square so that the capm contacts of t clear it.
-* Each unit is its own mismatch draw (2.8 %/sqrt(um2) for each of the two).
+* Each unit is its own mismatch draw: sigma(C)/C = 0.47 %/sqrt(um2) for each of the two in
+* the kit's models that the benches simulate (sw_mm_cmim).
 .subckt capcore_unit t b
 XC1 t b sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 XC2 b t sky130_fd_pr__cap_mim_m3_2 w=10.6 l=10.6
@@ -65,8 +95,9 @@ XC2 b t sky130_fd_pr__cap_mim_m3_2 w=10.6 l=10.6
 * --- Capacitors, units first t then b.
 * C1 = 4 units between a1 and b1, two of them reversed, so that each plate carries two
 * units' metal3 bottom plates and the plates stay balanced for sharing and dumping.
-* sigma(alpha) = 0.064 % with 2.8 %/sqrt(um2) a MIM instance (8 instances of 112 to 125 um2
-* a cap); the drawn core's systematic alpha is a few ppm (its own row).
+* sigma(alpha) = 0.010 % with 0.47 %/sqrt(um2) a MIM instance (8 instances of 112 to 125 um2
+* a cap; 101 ppm from the model's block runs at tt, model/params.py); the drawn core's
+* systematic alpha is a few ppm (its own row).
 XC1u0 a1 b1 capcore_unit
 XC1u1 a1 b1 capcore_unit
 XC1u2 b1 a1 capcore_unit
@@ -123,15 +154,13 @@ Xs_fb_n on outn fb fb_b vdda vssa capcore_tg
 Xs_cm_p xp vcm smp_cm smp_cm_b vdda vssa capcore_tgs
 Xs_cm_n xn vcm smp_cm smp_cm_b vdda vssa capcore_tgs
 * REF: plates a to refp, plates b to refn
-Xs_refp_a1 a1 refp ref_b vdda capcore_refp
-Xs_refp_a2 a2 refp ref_b vdda capcore_refp
-Xs_refn_b1 b1 refn ref vssa capcore_refn
-Xs_refn_b2 b2 refn ref vssa capcore_refn
-* RST: both plates of the dumped cap to vcm, so it shares from zero
-Xs_rst_a1 a1 vcm rst1 rst1_b vdda vssa capcore_tg
-Xs_rst_b1 b1 vcm rst1 rst1_b vdda vssa capcore_tg
-Xs_rst_a2 a2 vcm rst2 rst2_b vdda vssa capcore_tg
-Xs_rst_b2 b2 vcm rst2 rst2_b vdda vssa capcore_tg
+Xs_ref_a1 a1 refp ref ref_b vdda vssa capcore_ref
+Xs_ref_b1 b1 refn ref ref_b vdda vssa capcore_ref
+Xs_ref_a2 a2 refp ref ref_b vdda vssa capcore_ref
+Xs_ref_b2 b2 refn ref ref_b vdda vssa capcore_ref
+* RST: the dumped cap's plates together, so it shares from zero
+Xs_rst_1 a1 b1 rst1 rst1_b vdda vssa capcore_rst
+Xs_rst_2 a2 b2 rst2 rst2_b vdda vssa capcore_rst
 * SHARE: a to a, b to b
 Xs_sh_a a1 a2 share share_b vdda vssa capcore_tg
 Xs_sh_b b1 b2 share share_b vdda vssa capcore_tg

@@ -827,3 +827,89 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   by at most 0.11 uV, samp_vref1 by at most 2.3 uV.
 - Not rerun: the converter's decks (convert, wake, pd) and the model, which take the
   flip deck's new points; signoff/pending still lists model_sndr and dc_err_mismatch.
+
+## Capacitor core, the polarity error of a DUMP (R26 to R29)
+
+### 2026-12-22: the DUMP bench could not see a difference between the dp and dm sets
+- Seen (reading benches/dump.sp): it read a1 - b1 before DUMP opened, for dp1 only, so no
+  injection at the opening, no charge reaching the summing nodes and no dp/dm difference
+  entered its figures (R29).
+- Fix (of the bench): one transient. After the 1 V DUMP of before, REF at 1 V and a dm1
+  DUMP bring the output back near 0; six blocks of three 125 ns cycles (RST, REF at
+  vcm +/- s/2, a dump of each cap) give each of dp1, dm1, dp2, dm2 at +31.25, -31.25 mV
+  and 0 V; eight converter-like cycles (RST of the cap dumped last, SHARE, DUMP) give a
+  0 V step as a conversion's later steps see it, and the plates' common mode after RST,
+  SHARE and DUMP. Each step is read as the converter's strobe reads it, 40 ns into the
+  next cycle. e0 and e1 of each cap from dVo = -p S + e0 + p e1; dpdm_uv, the largest
+  |2 e1| (row dump_dpdm, <= 25 uV, five samples at tt). left_* and zero_uv keep their
+  meaning, now from the dumps of the same run (left_diff_pct at tt 0.00136 % against
+  2.9e-5 % from the three runs before; 0.0058 % at ss_cold against 0.0075 %); one run of
+  5.55 us against three of 2.13 us.
+- The drives of the cycles switch in 0.2 ns with each _b line 0.1 ns ahead: with 1 ns
+  edges the plates' common mode after RST and SHARE came out +17 mV, with these -21.5 mV,
+  as in the convert bench's waveforms at tt (10 to 90 % in 0.1 to 0.3 ns, the PMOS gate
+  0.1 to 0.2 ns ahead; plates -45 to -52 mV after SHARE there).
+
+### 2026-12-22: REF left each cap with a polarity error (R27)
+- Seen: dump on the core of commit a3b314e, tt: e1 -1758 and -1759 uV at 0 V through REF
+  (C1, C2), -1925 and -1924 uV at +/-31 mV, dpdm_uv 3851; 3124 at ss_hot, 5592 at ff_hot;
+  at ss_cold REF did not charge the caps at mid-rail (e1 +257 uV, C2's +/-V steps apart).
+- Cause: plate a carried the standard-Vt refp PMOS 27.5/0.18, plate b the low-Vt refn
+  NMOS 8/0.3, and their wiring differed (extracted: a1 0.95 fF to ref_b, b1 0.31 fF): at
+  REF's opening the plates took unequal charge, so the cap held a difference that a
+  dump delivers with its polarity. At mid-rail the standard-Vt PMOS alone is nearly off.
+- Fix: the same REF gate on every plate (capcore_ref: pfet_01v8 11/0.18 with
+  nfet_01v8_lvt 4/0.3, each to its plate's reference), and a layout whose plate gates form
+  a group that is its own mirror image with a and b swapped, the plate tracks and trunks
+  between vcm shields (extracted: a1 and b1 couple alike to every REF, RST and DUMP line,
+  within 2 aF). After (dump, `signoff sim`): e1 0.05 and -2.4 uV at tt, dpdm_uv 5.6 (tt),
+  6.8 (ss_cold), 5.2 (ss_hot), 6.2 uV (ff_hot); ron_refp_ohm 760, ron_refn_ohm 378 at
+  ss_cold (switches).
+
+### 2026-12-22: RST gates' threshold mismatch gave the converter's later steps a polarity error
+- Seen: dump on the core of commit a3b314e, five samples at tt: dVo(dp) - dVo(dm) at a 0 V
+  step after RST and SHARE (dpdm_seq) 43 / 115, -64 / 43, 6 / 69, 43 / 66, -11 / 139 uV
+  (C1 / C2), against 0.9 / 5.4 uV at tt without mismatch. The plates' common mode after
+  RST and SHARE was -21.5 mV at tt (it falls: the NMOS of each gate opens last), not the
+  rise that R28 estimated.
+- Cause (scratch copies of the deck at samples 1 to 5, the kit's FET models copied with
+  their mismatch term times 0 for chosen gates, every other draw kept): with the RST
+  gates' mismatch off sample 4 gave -5.6 / 7.7 uV, with their NMOS alone off 1.5 / 11.8;
+  each plate went to vcm through its own gate, and what each gate's NMOS left on its
+  plate at opening differed with its threshold. SHARE's and REF's mismatch moved these
+  figures by under 1 uV.
+- Fix: RST across the cap (capcore_rst, a1 to b1: nfet_01v8_lvt 24/0.15, pfet_01v8_lvt
+  36/0.5, drawn as two mirrored halves): one gate zeroes the cap's difference, and its
+  charge at opening splits alike onto both plates. With it the RST mismatch moves
+  dpdm_seq by under 0.2 uV (samples 3 and 4, scratch as above). PMOS L = 0.5: off, it
+  holds a 1 V cap after REF (0.24 nA at ff 1.71 V 105 C, scratch DC deck; 2.9 nA for a
+  24/0.35). Ron 810 ohm at ss_cold (switches, ron_tg_mid_max_ohm; 689 before).
+
+### 2026-12-22: the DUMP gates' own threshold mismatch (open)
+- Seen: dump with the fixes above, five samples at tt: dpdm_uv 113.9, 27.9, 39.0, 32.6,
+  47.9 (row dump_dpdm <= 25 missed in every sample; 5.6 uV at tt); e1 through REF -54.9 /
+  3.4, 9.8 / -8.0, 19.5 / 9.4, -7.1 / 5.7, -23.9 / 14.0 uV; dpdm_seq -113.9 / 30.6,
+  27.9 / 5.0, 20.2 / 31.3, -29.0 / 32.6, -28.5 / 31.2 uV.
+- Cause (scratch copies as above, samples 3 and 4 of the first fixed core): with the DUMP
+  gates' mismatch off every figure fell to its value at tt (dpdm_seq 24.7 / 25.1 uV
+  against -10.9 / 104.0 and -5.5 / 98.9); RST, SHARE and REF mismatch moved nothing. A
+  gate's channel charge is taken from the integrator while DUMP is closed and only part
+  of it comes back at the opening; it differs between the a-side and b-side gates of a
+  set with their thresholds, and which plate's gate delivers it follows the polarity.
+  The NMOS and the PMOS (pfet_01v8_lvt, 10.9 mV um against 5.5 for the NMOS) count about
+  alike (sample 3 of the core before: 39 and 33 uV each). Read before the opening
+  (e1_end) the difference is already there; a slower opening (50 kohm in series with each
+  DUMP gate, scratch) left it within 15 %.
+- Not fixed: within the switch rows as the switches bench measures them (DUMP's Ron with
+  both ends at each voltage over 0.35 to 1.45 V) the gate needs its low-Vt PMOS: a
+  smaller gate misses 1 kohm (NMOS 12/0.15 with PMOS 12/0.35: 1.2 kohm at ss_cold; a
+  standard-Vt PMOS: 2.6 to 6.7 kohm near 1.1 V). A DUMP gate of nfet_01v8_lvt 24/0.15
+  alone conducts in the converter, whose summing-node end stays at vcm (its source for a
+  plate above vcm), but misses those rows as they are measured. In scratch copies of the
+  deck (the fixed core's extracted netlist, its DUMP PMOS taken out and its NMOS
+  doubled) the samples' e1 moved by at most 12 uV from its value at tt (against up to 55
+  uV with the transmission gates), left_diff_pct at most 0.0039 %: half the spread, not
+  within 25 uV with margin. What would remove it: DUMP gates that close before and open
+  after one switch on each summing node shared by all four sets, so that their channel
+  charge is never taken from the integrator; that needs the clock generator to give the
+  shared switch its own earlier edges.
