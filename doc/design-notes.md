@@ -908,8 +908,10 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   plate above vcm), but misses those rows as they are measured. In scratch copies of the
   deck (the fixed core's extracted netlist, its DUMP PMOS taken out and its NMOS
   doubled) the samples' e1 moved by at most 12 uV from its value at tt (against up to 55
-  uV with the transmission gates), left_diff_pct at most 0.0039 %: half the spread, not
-  within 25 uV with margin. What would remove it: DUMP gates that close before and open
+  uV with the transmission gates), left_diff_pct at most 0.0039 % at tt: half the spread,
+  not within 25 uV with margin; and at ss_cold left_diff_pct was 0.14 % (dump_match 0.01
+  %): a plate at 1.4 V does not empty through the NMOS alone in time. What would remove
+  it: DUMP gates that close before and open
   after one switch on each summing node shared by all four sets, so that their channel
   charge is never taken from the integrator; that needs the clock generator to give the
   shared switch its own earlier edges.
