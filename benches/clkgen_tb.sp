@@ -94,8 +94,8 @@ Xb s g s nw sky130_fd_pr__pfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*w} pd={
 Xa s g s nw sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 Xb s g s nw sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 .ends ld_ps
-* DUMP, RST, SHARE, fb: nfet_01v8_lvt 12/0.15 on the true net, pfet_01v8_lvt 24/0.35
-* on the complement
+* DUMP, SHARE, fb: nfet_01v8_lvt 12/0.15 on the true net, pfet_01v8_lvt 24/0.35 on the
+* complement; RST: one gate across each cap, nfet_01v8_lvt 24/0.15 with pfet_01v8_lvt 36/0.5
 Xl_dp1 dp1 vcm ld_n w=12 l=0.15
 Xl_dp1_b dp1_b vcm vdda ld_p w=24 l=0.35
 Xl_dp2 dp2 vcm ld_n w=12 l=0.15
@@ -105,9 +105,9 @@ Xl_dm1_b dm1_b vcm vdda ld_p w=24 l=0.35
 Xl_dm2 dm2 vcm ld_n w=12 l=0.15
 Xl_dm2_b dm2_b vcm vdda ld_p w=24 l=0.35
 Xl_rst1 rst1 vcm ld_n w=12 l=0.15
-Xl_rst1_b rst1_b vcm vdda ld_p w=24 l=0.35
+Xl_rst1_b rst1_b vcm vdda ld_p w=18 l=0.5
 Xl_rst2 rst2 vcm ld_n w=12 l=0.15
-Xl_rst2_b rst2_b vcm vdda ld_p w=24 l=0.35
+Xl_rst2_b rst2_b vcm vdda ld_p w=18 l=0.5
 Xl_share share vcm ld_n w=12 l=0.15
 Xl_share_b share_b vcm vdda ld_p w=24 l=0.35
 Xl_fb fb vcm ld_n w=12 l=0.15
@@ -117,9 +117,10 @@ Xl_smp_in smp_in vcm ld_n w=24 l=0.15
 Xl_smp_in_b smp_in_b vcm vdda ld_p w=48 l=0.35
 Xl_smp_cm smp_cm vcm ld_n w=24 l=0.15
 Xl_smp_cm_b smp_cm_b vcm vdda ld_p w=48 l=0.35
-* ref: nfet_01v8_lvt 8/0.3; ref_b: the standard-Vt pfet_01v8 27.5/0.18
+* ref: four nfet_01v8_lvt 4/0.3 (one on each plate); ref_b: four standard-Vt pfet_01v8
+* 11/0.18
 Xl_ref ref vcm ld_n w=8 l=0.3
-Xl_ref_b ref_b vcm vdda ld_ps w=27.5 l=0.18
+Xl_ref_b ref_b vcm vdda ld_ps w=22 l=0.18
 * azg: the OTA's decode inverter and its switches' gates, ~30 fF
 Xl_azg azg 0 0 vdda vdda azg_n sky130_fd_sc_hd__inv_2
 Cl_azg azg 0 20f

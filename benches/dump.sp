@@ -76,12 +76,15 @@ Vin vin_s 0 0.9
 Rinp vin_s vinp 100
 Rinn vin_s vinn 100
 
-Xbias vdda 0 pdb ib_ota ib_cmp bias
-Xota vdda 0 pdo ib_ota xp xn outp outn vcm az azg ph1 ph2 ota
-Xcmp vdda 0 pdb ib_cmp outp outn stb q qb comparator
+* the blocks first, in the converter's order (spice/adc.spice: core, OTA, comparator, bias),
+* so that at a mismatch sample they draw the same deviations as in the converter (the
+* model's block runs read this deck at the converter's samples)
 Xcore vdda 0 vinp vinn refp refn vcm xp xn outp outn
 + smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b
 + share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b capcore
+Xota vdda 0 pdo ib_ota xp xn outp outn vcm az azg ph1 ph2 ota
+Xcmp vdda 0 pdb ib_cmp outp outn stb q qb comparator
+Xbias vdda 0 pdb ib_ota ib_cmp bias
 
 * drives: each through 50 ohm, with 1 ns edges to the end of FLIP and 0.2 ns edges from the
 * first DUMP on, each complement (_b) line 0.1 ns ahead of its line at both edges: the clock

@@ -269,8 +269,13 @@ def dump_figures(figs):
     dp1, which puts plate a1 on xn and b1 on xp, so at the end of DUMP a1 - b1 = xn - xp:
     what the zero run leaves (zero_uv = a1 - b1) is the summing-node difference
     xp - xn = -zero."""
-    r = {k: figure(figs, k) for k in ("left_1v_pct", "left_31mv_pct", "zero_uv", "left_diff_pct")}
+    r = {k: figure(figs, k) for k in ("left_1v_pct", "left_31mv_pct", "zero_uv", "left_diff_pct",
+                                      "dpdm_seq_c1_uv", "dpdm_seq_c2_uv")}
     r["pd_offset_v"] = -r["zero_uv"] * 1e-6
+    # the polarity part of each cap's dump as a conversion's later steps see it (RST and
+    # SHARE in front): dVo(dp) - dVo(dm) = 2 e1 at a 0 V step
+    for k in (1, 2):
+        r[f"dump_e1_{k}_v"] = r[f"dpdm_seq_c{k}_uv"] * 0.5e-6
     return r
 
 

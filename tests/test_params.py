@@ -29,6 +29,17 @@ def test_dump_log_figures_and_sign():
     assert r["left_diff_pct"] == pytest.approx(0.00226284)
     # zero run: a1 - b1 = xn - xp = +0.4 uV, so xp - xn = -0.4 uV (not +0.4, not 0.4 V)
     assert r["pd_offset_v"] == pytest.approx(-0.4e-6)
+    # dVo(dp) - dVo(dm) = 2 e1: e1 is half of it, in volts, each cap its own
+    assert r["dump_e1_1_v"] == pytest.approx(-28.7e-6)
+    assert r["dump_e1_2_v"] == pytest.approx(6.3e-6)
+
+
+def test_dump_caps_are_not_swapped():
+    text = case("params_dump.log").replace("dpdm_seq_c1_uv = -57.4", "dpdm_seq_c1_uv = 12.6x")
+    text = text.replace("dpdm_seq_c2_uv = 12.6", "dpdm_seq_c2_uv = -57.4").replace("12.6x", "12.6")
+    r = params.dump_figures(params.parse_figures(text))
+    assert r["dump_e1_1_v"] == pytest.approx(6.3e-6)
+    assert r["dump_e1_2_v"] == pytest.approx(-28.7e-6)
 
 
 def test_log_with_only_warnings_is_clean():
@@ -58,8 +69,9 @@ def test_bad_or_missing_figure_fails(text):
         params.figure(params.parse_figures(text), "left_1v_pct")
 
 
-def test_dump_missing_figure_fails():
-    text = case("params_dump.log").replace("zero_uv = 0.4\n", "")
+@pytest.mark.parametrize("line", ["zero_uv = 0.4\n", "dpdm_seq_c2_uv = 12.6\n"])
+def test_dump_missing_figure_fails(line):
+    text = case("params_dump.log").replace(line, "")
     with pytest.raises(ParamError):
         params.dump_figures(params.parse_figures(text))
 
