@@ -5,7 +5,7 @@ Runs the block decks one after the other (one ngspice thread each) on the models
 and cells that signoff hands a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST), writes
 $SIGNOFF_DIR/params.json and prints every figure as `name = number`.
 
-    python3 model/params.py --set agree   caps, ota_dc, sample, dump, flip
+    python3 model/params.py --set agree   caps, ota_dc, sample, dump, flip, cmp_offset
     python3 model/params.py --set model   those, then ota_noise, cmp_noise, switches,
                                           strobe_noise
 
@@ -30,8 +30,11 @@ Keys of params.json (SI units unless the name says otherwise), each from:
   flip_vin flip_vo flip_gain vref_flip
                                  flip.sp: the output after SMP and FLIP with the OTA and
                                  bias, at each vin; what C1 and C2 hold then, mean
-  left_1v_pct left_31mv_pct zero_uv left_diff_pct pd_offset_v
-                                 benches/dump.sp
+  left_1v_pct left_31mv_pct zero_uv left_diff_pct pd_offset_v dump_e1_1_v dump_e1_2_v
+                                 benches/dump.sp (dump_e1_K_v: the polarity part of cap K's
+                                 dump, half of dpdm_seq_cK_uv)
+  cmp_os_v                       model/decks/cmp_offset.sp (agree only): the comparator's
+                                 offset at the sample
   az_rms_uv aux_ratio dump_rms_uv hold_rms_uv flicker_inband_uv az_inband_uv az_sigma_v
                                  benches/ota_noise.sp (model only)
   cmp_vn_v cmp_latch_v           benches/cmp_noise.sp (model only): vn_uv, vn_latch_uv
@@ -71,9 +74,10 @@ DECKS = {
     "switches": "benches/switches.sp",
     "strobe_noise": "model/decks/strobe_noise.sp",
     "flip": "model/decks/flip.sp",
+    "cmp_offset": "model/decks/cmp_offset.sp",
 }
 SETS = {
-    "agree": ["caps", "ota_dc", "sample", "dump", "flip"],
+    "agree": ["caps", "ota_dc", "sample", "dump", "flip", "cmp_offset"],
     "model": ["caps", "ota_dc", "sample", "dump", "flip", "ota_noise", "cmp_noise",
               "switches", "strobe_noise"],
 }
@@ -301,6 +305,22 @@ def cmp_noise_figures(figs):
     return {"cmp_vn_v": vn * 1e-6, "cmp_latch_v": latch * 1e-6}
 
 
+def cmp_offset_figures(figs):
+    """cmp_offset.sp: the comparator's offset, the model's sign (q = 1 when the input plus
+    cmp_os_v is above 0). Each of the deck's two ramps must have flipped q exactly once."""
+    for k in ("cmp_flips1", "cmp_flips2"):
+        n = figure(figs, k)
+        if n != 1:
+            raise ParamError(f"cmp_offset: {k} = {n:g}, one flip expected")
+    os_v = figure(figs, "cmp_os_v")
+    thr = figure(figs, "cmp_thr_uv")
+    if abs(os_v + thr * 1e-6) > 1e-9:
+        raise ParamError(f"cmp_offset: cmp_os_v = {os_v:g} V is not minus cmp_thr_uv = {thr:g} uV")
+    if abs(os_v) >= 12e-3:
+        raise ParamError(f"cmp_offset: cmp_os_v = {os_v:g} V lies outside the deck's ramp")
+    return {"cmp_os_v": os_v}
+
+
 def flip_figures(figs):
     """flip.sp: the output after SMP and FLIP at each vin, and the references held."""
     vin, vo, vref = input_sweep(figs, "flip", "flip", "vo")
@@ -338,6 +358,7 @@ FIGURES = {
     "switches": switches_figures,
     "strobe_noise": strobe_noise_figures,
     "flip": flip_figures,
+    "cmp_offset": cmp_offset_figures,
 }
 
 

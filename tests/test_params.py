@@ -362,3 +362,25 @@ def test_flip_bad_inputs_fail():
         params.flip_figures(params.parse_figures(flip_log(params.SAMP_VIN, g=-1.0)))
     with pytest.raises(ParamError):                     # no references
         params.flip_figures(params.parse_figures(flip_log(params.SAMP_VIN, vref=None)))
+
+
+CMP = "cmp_flips1 = 1\ncmp_flips2 = 1\ncmp_thr_uv = 1693.3\ncmp_os_v = -0.0016933\n"
+
+
+def test_cmp_offset_sign_and_unit():
+    # the threshold +1693.3 uV: q flips where the input is +1.69 mV, so the model's
+    # offset, added to the input, is -1.69 mV (not +, not uV)
+    r = params.cmp_offset_figures(params.parse_figures(CMP))
+    assert r["cmp_os_v"] == pytest.approx(-1.6933e-3)
+
+
+@pytest.mark.parametrize("text", [
+    CMP.replace("cmp_flips2 = 1", "cmp_flips2 = 3"),         # q flipped back and forth
+    CMP.replace("cmp_flips1 = 1", "cmp_flips1 = 0"),         # no flip
+    CMP.replace("cmp_os_v = -0.0016933", "cmp_os_v = 0.0016933"),   # sign against thr
+    CMP.replace("cmp_os_v = -0.0016933\n", ""),               # missing
+    CMP.replace("1693.3", "15693.3").replace("-0.0016933", "-0.0156933"),  # off the ramp
+])
+def test_cmp_offset_bad_log_fails(text):
+    with pytest.raises(ParamError):
+        params.cmp_offset_figures(params.parse_figures(text))
