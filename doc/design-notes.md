@@ -827,3 +827,79 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   by at most 0.11 uV, samp_vref1 by at most 2.3 uV.
 - Not rerun: the converter's decks (convert, wake, pd) and the model, which take the
   flip deck's new points; signoff/pending still lists model_sndr and dc_err_mismatch.
+
+## Comparator, offset over mismatch
+
+### 2026-12-22: offset sigma 3.5 mV from the low-Vt preamp pair
+- Seen: model/decks/cmp_offset.sp (`signoff sim` on a configuration that lists it, tt,
+  five fixed-seed samples): cmp_os_v +4.07, +1.91, -2.59, -4.06, +0.82 mV (8.3 LSB at
+  most); over seeds 1 to 30 (scratch runs of the same deck) a standard deviation of 4.15
+  mV. With the mismatch of all but one group of devices switched off (scratch copies of
+  the cell, the kit's mult parameter, which scales only the mismatch term, set to 1e12),
+  the five samples read 2.64 mV rms from the preamp pair, 0.53 mV from its loads, 0.12 mV
+  from the StrongARM pair and 0.15 mV from the rest of the latch; the output cells none.
+- Cause: the pair (nfet_01v8_lvt 10/0.5) carries 5.46 mV*um/sqrt(W*L) a device: 3.45 mV
+  for the pair; the 0.69 um loads 0.41 mV at gm/Id 15.
+- Fix: a standard-Vt pair 60/0.75 (3.36 mV*um, times the kit's geometry factor 1.04:
+  0.74 mV), its Miller capacitance neutralised by dummies of half its width from each
+  input to the opposite output, loads 1.41 um wide (0.15 mV), tail units 8/1 for the
+  lower Vds. By the kit's figures 0.79 mV in all. After: cmp_offset at tt reads +4 uV
+  without mismatch and -1.51, -0.29, +0.35, +0.23, -1.76 mV over the five samples
+  (thresholds; cmp_os_v the opposite); seeds 1 to 30 a standard deviation of 0.92 mV
+  (a copy without the clamp below, whose draws fall differently: 0.83 mV).
+- The same runs, before and after (`signoff sim`, tt, ss_cold, ss_hot, ff_hot): cmp_noise
+  vn_uv 66.5, 49.0, 75.8, 89.9 against 59.3, 47.3, 65.3, 77.3 uV; cmp_tran t_dec_ns 2.80,
+  3.92, 4.53, 2.23 against 2.52, 3.53, 4.23, 2.01, wrong = 0 at all; i_ua 78.9, 70.2,
+  69.6, 89.6 against 82.4, 72.7, 74.2, 94.2; kick_uv 3.45 against 0.095 at tt. The load
+  on the OTA's outputs (.ac at 1 MHz, scratch runs, tt): 265 fF a side differential and
+  109 fF common mode, against 52 and 10 fF.
+
+### 2026-12-22: the offset deck's threshold moved 0.73 mV with the ramp's direction
+- Seen: the first copy of cmp_offset.sp (reltol 1e-3, 1 ns steps), the comparator without
+  mismatch at tt: +728 uV on a rising ramp, -728 uV on a falling one.
+- Cause: the step control let the latch's nodes carry an error of the order of the input
+  it resolves, and that error followed the previous decisions.
+- Fix: reltol 1e-5 (both directions within the 50 uV bracket of those runs, 18 uV either
+  side of 0); the deck's second pass runs against the first, so memory would show as a
+  missing flip. A finer ramp (5 uV steps, reltol 1e-6) at sample 5 read -1753.0 uV
+  against the deck's -1760.7 uV.
+
+### 2026-12-22: the 100 uV decision slower with the outputs' common mode
+- Seen: cmp_tran at ss_hot (scratch copy of the cell), t_dec 4.72 ns with the new pair
+  and 1.41 x 77 um loads, against 4.53 ns before; the preamp's outputs sat at 0.92 V
+  (op), 50 mV lower, as the tail copies ib more closely.
+- Fix: loads 72 um long: 0.97 V, t_dec 4.33 ns at ss_hot (gain 11.2 against 11.8).
+
+### 2026-12-22: the preamp's on device in triode after a full-scale DUMP
+- Seen: benches/dump.sp at ss_hot (`signoff sim`, scratch copy of the cell) with the new
+  pair: dump_match 0.0346 % against the row's 0.01 % (0.00034 % with the low-Vt pair).
+  At the end of the 1 V DUMP the tail node still drifted by 13 to 18 mV in 5 ns.
+- Cause: the OTA's outputs then sit 0.26 V a side from balance; the whole 70 uA drops
+  1.2 to 1.4 V on one load, the on device's drain falls to its source, and in triode its
+  whole gate (~370 fF) couples the slow settling of its drain and the tail node into the
+  OTA's outputs.
+- Fix: low-Vt PMOS diodes 2/0.35 both ways between the preamp's outputs: dump_match
+  0.0030 % at ss_hot, 0.0014 % at tt, 0.0002 % at ff_hot (`signoff sim`). Off at the
+  inputs that decisions turn on: cmp_noise gain_pre 2 % lower at ff_hot, nothing at
+  balance (samples 1 and 5 read the same with their mismatch switched off).
+
+### 2026-12-22: dump_match at ss_cold over its row with the larger input (open)
+- Seen: benches/dump.sp at ss_cold (`signoff sim`): dump_match 0.0111 % against 0.01 %
+  (0.0075 % with the low-Vt pair). At the end of DUMP the 1 V case is still coming back
+  from its overshoot: a1 - b1 at 2124.5 ns read -73 uV with a 36/0.75 pair against -48 uV
+  before (scratch copies of the deck).
+- Cause: capacitance on the OTA's outputs, not the comparator's own dynamics: the earlier
+  comparator with 215 fF of linear capacitance added a side read 0.0103 %, and 107 fF
+  between its inputs (differential only) 0.0099 %. The OTA's DUMP at ss_cold has no room
+  for it (its slew at the slow corners is an open item).
+- Tried (scratch runs at ss_cold, pair with its dummies and the clamp): 36/0.75 (163 fF
+  a side) 0.0097 %, 40/0.75 (180 fF) 0.0101 %, 45/0.75 (202 fF) 0.0100 %, 54/0.5 (169
+  fF) 0.0098 %. At 36/0.75 the pair alone is 0.95 mV by the kit's figures and cmp_noise
+  at tt 68.7 uV (the standard-Vt device's 1/f noise grows as its area falls); at 54/0.5
+  the pair is 0.99 mV and seeds 1 to 30 read 1.20 mV. No size of this pair meets 1 mV
+  and 0.01 % together with margin. The OTA's compensation caps at 23.5 um (about 1.1 pF
+  for 1.3, scratch copy of spice/ota.spice) with this comparator: dump_match 0.0069 % at
+  ss_cold and 0.00027 % at tt, and ota_ac with a 265 fF load estimate a side gave the
+  lowest pm 62.25 deg at ss_cold (63.14 with 30 fF and the present caps).
+- Not mended here: the comparator keeps the 60/0.75 pair, which meets the plan's 1 mV;
+  dump_match at ss_cold needs the OTA's output load or its DUMP settling reworked.
