@@ -853,6 +853,12 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   69.6, 89.6 against 82.4, 72.7, 74.2, 94.2; kick_uv 3.45 against 0.095 at tt. The load
   on the OTA's outputs (.ac at 1 MHz, scratch runs, tt): 265 fF a side differential and
   109 fF common mode, against 52 and 10 fF.
+- In the converter (convert, `signoff sim`, tt and its five samples): offset_lsb -1.69,
+  -3.19, -1.20, -2.21, +1.81 LSB (-13.19 to +5.3 in run C); err_lsb 0.78 at tt (0.66 in
+  run C) and 1.97, 3.46, 1.77, 2.48, 2.48 over the samples (dc_err_mismatch still missed
+  in sample 2; the comparator's new devices move the draws of the cells after it, so the
+  samples are not those of run C); p_mw 1.532 at tt; agree_lsb 1 at tt, 3 in each sample
+  (the model takes no comparator offset).
 
 ### 2026-12-22: the offset deck's threshold moved 0.73 mV with the ramp's direction
 - Seen: the first copy of cmp_offset.sp (reltol 1e-3, 1 ns steps), the comparator without
