@@ -856,8 +856,9 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - In the converter (convert, `signoff sim`, tt and its five samples): offset_lsb -1.69,
   -3.19, -1.20, -2.21, +1.81 LSB (-13.19 to +5.3 in run C); err_lsb 0.78 at tt (0.66 in
   run C) and 1.97, 3.46, 1.77, 2.48, 2.48 over the samples (dc_err_mismatch still missed
-  in sample 2; the comparator's new devices move the draws of the cells after it, so the
-  samples are not those of run C); p_mw 1.532 at tt; agree_lsb 1 at tt, 3 in each sample
+  in sample 2; added devices change which draw each device takes, as adding the clamp
+  moved the comparator's own five offsets with the clamp's mismatch off, so these samples
+  need not be those of run C); p_mw 1.532 at tt; agree_lsb 1 at tt, 3 in each sample
   (the model takes no comparator offset).
 
 ### 2026-12-22: the offset deck's threshold moved 0.73 mV with the ramp's direction
