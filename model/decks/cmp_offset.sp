@@ -4,7 +4,8 @@
 * - The bias block and the comparator as in benches/cmp_tran.sp: ib from the bias block
 *   (ib_cmp), pd low through a kit buffer, the inputs through 100 ohm a side about 0.9 V,
 *   the strobe as in the converter (rises 35 ns + k*125 ns, high 27 ns, 1 ns edges, 50
-*   ohm), q and qb loaded by 15 fF. Nothing else of the converter is in the run.
+*   ohm), q and qb loaded by 15 fF. The core and the OTA are in the run only to draw
+*   (below); they sit idle.
 * - The differential input vd = v(inp) - v(inn) ramps linearly in time, each side by vd/2
 *   about 0.9 V, one strobe a clock; q is read 100 ns after each strobe's rise (before
 *   the next). q = 1 when vd + cmp_os_v > 0, so q flips once, where vd crosses the
@@ -36,14 +37,23 @@
 Vdda vdda 0 {vdd}
 Vdda_b vdda_b 0 {vdd}
 Vddd vddd 0 {vdd}
-* pd low through a kit buffer
-Vpd pdin 0 0
-Rpd pdin pdi 50
-Xbpd pdi 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
+* The converter's order (spice/adc.spice: core, OTA, comparator, bias), so that at a
+* mismatch sample the comparator and the bias draw the same deviations as in the
+* converter: the core and the OTA first, idle (every port but their wells and pd on
+* ground; they draw, and carry no current), then the comparator, then the bias.
+Xcore vdda 0 0 0 0 0 0 0 0 0 0
++ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
++ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda capcore
+Xota vdda 0 vdda 0 0 0 0 0 0 0 0 0 0 ota
+Xdut vdda 0 pd ib_cmp inp inn clk q qb comparator
 * ib from the bias block (ib_cmp); its ib_ota output feeds an NMOS diode, an estimate of
 * the OTA's own
 Xbias vdda_b 0 pd ib_ota ib_cmp bias
 XMdo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pd low through a kit buffer
+Vpd pdin 0 0
+Rpd pdin pdi 50
+Xbpd pdi 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 * the ramp: vd = va + (vb - va)*r(t), r from 0 at t = 0 to 1 at the last strobe's rise
 * (35 ns + 48*125 ns); va and vb are the DC of Vra and Vrb, set for each pass
@@ -59,7 +69,6 @@ Rin inx inn 100
 Vclk clkx 0 pulse(0 {vdd} 34.5n 1n 1n 26n 125n)
 Rclk clkx clk 50
 
-Xdut vdda 0 pd ib_cmp inp inn clk q qb comparator
 * q, qb: 10 fF of kit-cell inputs (estimate) and 5 fF of wire (wire load estimate)
 Cq q 0 15f
 Cqb qb 0 15f
