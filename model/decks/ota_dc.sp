@@ -2,7 +2,7 @@
 *
 * Method.
 * - The OTA as in the converter: ib from the bias block at the corner (its ib_cmp into a
-*   diode, as in ota_ac), vcm through 50 ohm, the comparator's 30 fF on each output
+*   diode, as in ota_ac), vcm through 50 ohm, the comparator's 265 fF on each output
 *   (estimate, as ota_ac), the CMFB clocks at rest (ph1 = 1: refresh caps on vcm and
 *   vbref). The SC CMFB node has no DC path: it is set by an E source through 1e15 H to
 *   cmset = Vocm + vbref - vcm, the refresh caps' steady state (as ota_ac).
@@ -48,14 +48,15 @@ Razg azg0 azg 50
 Xcore vdda 0 0 0 0 0 0 0 0 0 0
 + 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
 + 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda capcore
-* ---- the OTA, loaded by the comparator's preamp (30 fF a side, estimate)
+* ---- the OTA, loaded by the comparator's preamp (265 fF a side for a differential
+* input, an estimate from .ac of spice/comparator.spice at tt; no part of a DC sweep)
 Xo vdda 0 pd ib inp inn outp outn vcmi az azg ph1 ph2 ota
 
 * ---- bias block at the corner; ib_cmp into a diode as in the converter's comparator
 Xb vdda 0 pd ib ibc bias
 XMdc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cl1 outp 0 30f
-Cl2 outn 0 30f
+Cl1 outp 0 265f
+Cl2 outn 0 265f
 Ecm cs 0 vol='0.5*(v(outp)+v(outn))+v(xo.vbref)-v(vcmi)'
 Lcm cs xo.cmfb 1e15
 
