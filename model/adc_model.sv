@@ -33,6 +33,12 @@
 //       dp and dm sets of cap t delivering unlike charge, R26-R29); at its end the cap
 //       keeps vx + n_d (the OTA's noise frozen on it, R23): V_t = -p (vx + n_d), and the
 //       island keeps  S = S - 2 p Ce_t V_t_before + p Ci e1_t - 2 Ce_t (vx + n_d).
+//   The held cap h floats while cap t dumps: its plates couple to t's plates and to the
+//       outer plates op, on, so  V_h += (Kd dD_t + Ko_h dVo)/(4 Ce_h),  dD_t the change of
+//       V_t over the dump, dVo the output's step, Kd = C(a_t,a_h) + C(b_t,b_h) - C(a_t,b_h)
+//       - C(b_t,a_h), Ko_h = C(a_h,op) - C(a_h,on) - C(b_h,op) + C(b_h,on), from the
+//       capacitance matrix of the extracted core; FLIP's move of the output reaches both
+//       caps the same way.
 //   RST: V_t = 0 + n (sigma sqrt(kT/Ce_t)).   SHARE: V1 = V2 = (Ce1 V1 + Ce2 V2)/(Ce1 + Ce2)
 //       + n (sigma sqrt(kT/(Ce1 + Ce2))).
 //   droop: a held cap (one that did not dump in a cycle) loses I_leak * T_clk / Ce of its V
@@ -68,6 +74,8 @@ module adc_model;
     real dv_az = 0.0;                          // auto-zero residue, later conversions less the first
     real e1_1 = 0.0, e1_2 = 0.0;               // polarity part of a dump's step, C1 and C2
     real leak = 0.0;                           // leakage of a held plate, A
+    real kd = 0.0;                             // dumped cap's plates onto the held cap's, F
+    real ko1 = 0.0, ko2 = 0.0;                 // outer plates onto C1's, C2's plates, F
     real ota_vx[MAXT], ota_vo[MAXT];           // static transfer, vo increasing
     int  n_ota = 0;
     real samp_vin[MAXT], samp_vs[MAXT];        // sampler transfer, vin increasing
@@ -189,6 +197,9 @@ module adc_model;
         e_az = draw(az_sigma);
         v_os = (nconv == 1) ? v_pd : v_pd + dv_az;
         hold_settle();
+        // FLIP moves the outputs from the auto-zero's rest to vo: the held caps see it
+        v1 += ko1 * vo / (4.0 * ce1);
+        v2 += ko2 * vo / (4.0 * ce2);
         dumped_this_cycle = 1'b1;              // both caps were on the references
     end
 
@@ -197,7 +208,7 @@ module adc_model;
         #3;
         if (dump_en && !pd) begin
             logic cap;
-            real p, vt, ce, vx, nd, dsum, e1;
+            real p, vt, ce, vx, nd, dsum, e1, vo0, dd;
             cap = q ? cand_p : cand_m;
             p = q ? 1.0 : -1.0;
             vt = cap ? v2 : v1;
@@ -206,6 +217,7 @@ module adc_model;
             for (int s = 0; s < NSRC; s++)
                 err[s] += -2.0 * p * ce * (cap ? d2[s] : d1[s]) / ci;
             e1 = cap ? e1_2 : e1_1;
+            vo0 = vo;
             vo = settle(s_isl - 2.0 * p * ce * vt + p * ci * e1, ci + cx + 2.0 * ce, e_az + v_os);
             vx = g(vo) + e_az + v_os;
             nd = draw(dump_sigma);
@@ -214,8 +226,16 @@ module adc_model;
             err[SRC_AZ]   += -2.0 * ce * e_az / ci;
             err[SRC_PD]   += -2.0 * ce * v_os / ci + p * e1;
             err[SRC_DUMP] += -2.0 * ce * nd / ci;
-            if (cap) begin v2 = -p * (vx + nd); for (int s = 0; s < NSRC; s++) d2[s] = 0.0; end
-            else     begin v1 = -p * (vx + nd); for (int s = 0; s < NSRC; s++) d1[s] = 0.0; end
+            // the held cap's plates float: the dumped cap's plates (kd) and the outer plates
+            // (ko, with the output's step) couple onto its difference
+            dd = -p * (vx + nd) - vt;
+            if (cap) begin
+                v1 += (kd * dd + ko1 * (vo - vo0)) / (4.0 * ce1);
+                v2 = -p * (vx + nd); for (int s = 0; s < NSRC; s++) d2[s] = 0.0;
+            end else begin
+                v2 += (kd * dd + ko2 * (vo - vo0)) / (4.0 * ce2);
+                v1 = -p * (vx + nd); for (int s = 0; s < NSRC; s++) d1[s] = 0.0;
+            end
             hold_settle();
             // droop of the cap that held through this cycle
             if (leak != 0.0) begin
@@ -285,6 +305,9 @@ module adc_model;
             else if (key == "e1_1") e1_1 = val;
             else if (key == "e1_2") e1_2 = val;
             else if (key == "leak") leak = val;
+            else if (key == "kd") kd = val;
+            else if (key == "ko1") ko1 = val;
+            else if (key == "ko2") ko2 = val;
             else if (key == "ota") begin          // ota N, then N lines: vo vx
                 n_ota = $rtoi(val);
                 for (k = 0; k < n_ota; k++)

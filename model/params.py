@@ -19,8 +19,10 @@ not the environment's corner exits non-zero, and no params.json is left.
 
 Keys of params.json (SI units unless the name says otherwise), each from:
   corner, temp_c, vdd            the environment (SIGNOFF_CORNER, _TEMP, _VDD)
-  c1 c2 ci_p ci_m cp_a1 cp_b1 cp_a2 cp_b2 cx_p cx_n alpha_meas
+  c1 c2 ci_p ci_m cp_a1 cp_b1 cp_a2 cp_b2 cx_p cx_n alpha_meas kd ko1 ko2
                                  caps.sp: the capacitance matrix of a1 b1 a2 b2 xp xn op on
+                                 (kd, ko1, ko2: what a dump couples onto the held cap,
+                                 model/adc_model.sv)
   sigma_alpha                    the kit's MIM mismatch formula on the MIM instances
                                  between a1 and b1 and between a2 and b2 in the netlist
                                  (mim_mm, mim_dw_m, mim_units: the figures used)
@@ -199,6 +201,11 @@ def caps_figures(figs):
         if v <= 0:
             raise ParamError(f"caps: {k} = {v:g} F is not positive")
     r["alpha_meas"] = (r["c1"] - r["c2"]) / (r["c1"] + r["c2"])
+    # what a dump couples onto the held cap's difference (the model's header): the dumped
+    # cap's plates (kd) and the outer plates, which follow the outputs (ko1, ko2)
+    r["kd"] = cc("a1", "a2") + cc("b1", "b2") - cc("a1", "b2") - cc("b1", "a2")
+    r["ko1"] = cc("a1", "op") - cc("a1", "on") - cc("b1", "op") + cc("b1", "on")
+    r["ko2"] = cc("a2", "op") - cc("a2", "on") - cc("b2", "op") + cc("b2", "on")
     return r
 
 

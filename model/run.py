@@ -137,7 +137,8 @@ def write_par(p, path, noise, sample=False):
     against the first, the polarity part of each cap's dump), from the agree set's block
     runs; without them they are 0, as the corners carry no mismatch."""
     need(p, "c1", "c2", "ci_p", "ci_m", "cx_p", "cx_n", "cp_a1", "cp_b1", "cp_a2", "cp_b2",
-         "temp_c", "ota_vx", "ota_vo", "flip_vin", "flip_vo", "pd_offset_v", "vref_flip")
+         "kd", "ko1", "ko2", "temp_c", "ota_vx", "ota_vo", "flip_vin", "flip_vo",
+         "pd_offset_v", "vref_flip")
     ci = (p["ci_p"] + p["ci_m"]) / 2
     cx = (p["cx_p"] + p["cx_n"]) / 2
     lines = [
@@ -149,6 +150,9 @@ def write_par(p, path, noise, sample=False):
         f"vref {p['vref_flip']:.9e}",
         f"temp_k {p['temp_c'] + 273.15:.6f}",
         f"v_pd {p['pd_offset_v']:.9e}",
+        f"kd {p['kd']:.9e}",
+        f"ko1 {p['ko1']:.9e}",
+        f"ko2 {p['ko2']:.9e}",
     ]
     if sample:
         need(p, "cmp_os_v", "az_first_v", "az_rest_v", "dump_e1_1_v", "dump_e1_2_v")

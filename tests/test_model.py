@@ -105,6 +105,21 @@ def ref_code(v, e1=0.0):
     return int(code)
 
 
+def ref_code_held(v, eps=0.0, kap=0.0):
+    """The search by hand with both caps at 1 V after REF, 2C/Ci = 1/2: FLIP moves the
+    output from 0 to v and the held caps by kap v; dump k moves the output by -p V_k / 2,
+    and the held cap by -eps V_k + kap (its step); SHARE halves the held cap's voltage."""
+    r, code = v, 2047.5
+    vk = 1.0 + kap * v
+    for k in range(1, 13):
+        p = 1.0 if r > 0 else -1.0
+        code += p * 2.0 ** (12 - k) / 2
+        dvo = -p * vk / 2
+        r += dvo
+        vk = (vk - eps * vk + kap * dvo) / 2
+    return int(code)
+
+
 def test_reference_search_matches_the_ideal_codes():
     assert [ref_code(v) for v in VINS] == [ideal(v) for v in VINS]
 
@@ -198,7 +213,7 @@ def test_agree_rejects_unequal_or_bad_codes():
 def test_parameter_file_needs_every_figure(tmp_path):
     p = {"c1": 2e-12, "c2": 2e-12, "ci_p": 8e-12, "ci_m": 8e-12, "cx_p": 0.3e-12,
          "cx_n": 0.3e-12, "cp_a1": 0.1e-12, "cp_b1": 0.1e-12, "cp_a2": 0.1e-12,
-         "cp_b2": 0.1e-12, "temp_c": 27.0, "ota_vx": [-1e-4, 1e-4], "ota_vo": [-1.0, 1.0],
+         "cp_b2": 0.1e-12, "kd": 8e-15, "ko1": 3e-15, "ko2": -2e-15, "temp_c": 27.0, "ota_vx": [-1e-4, 1e-4], "ota_vo": [-1.0, 1.0],
          "flip_vin": [-0.93, -0.5, -0.25, 0.25, 0.5, 0.91],
          "flip_vo": [v + 0.001 * v ** 3 for v in (-0.93, -0.5, -0.25, 0.25, 0.5, 0.91)],
          "pd_offset_v": 1e-5,
@@ -207,6 +222,8 @@ def test_parameter_file_needs_every_figure(tmp_path):
     text = (tmp_path / "ok.par").read_text()
     assert "cpe1 5.000000000e-14" in text           # (Cpa + Cpb)/4
     assert "vref 1.004" in text                      # what the caps hold after REF
+    assert "kd 8.000000000e-15" in text and "ko1 3.000000000e-15" in text
+    assert "ko2 -2.000000000e-15" in text
     # the FLIP table: vo = v + 0.001 v^3 turned into charge over Ci, vo plus (Ci + Cx)/Ci
     # g(vo) with g = 1e-4 vo: at 0.5 V, 0.500125 * (1 + 8.3/8 * 1e-4) = 0.500176888; the
     # cubic fit holds it exactly, tabulated from -1.1 V every 50 mV (0.5 V is row 33)
@@ -214,7 +231,7 @@ def test_parameter_file_needs_every_figure(tmp_path):
     assert float(rows[32].split()[0]) == pytest.approx(0.5)
     assert float(rows[32].split()[1]) == pytest.approx(0.500176888, abs=1e-9)
     assert float(rows[0].split()[0]) == pytest.approx(-1.1)
-    for k in ("c1", "ota_vo", "pd_offset_v", "flip_vo", "vref_flip"):
+    for k in ("c1", "ota_vo", "pd_offset_v", "flip_vo", "vref_flip", "kd", "ko2"):
         q = dict(p)
         del q[k]
         with pytest.raises(run.BenchError):
@@ -232,7 +249,7 @@ def test_parameter_file_needs_every_figure(tmp_path):
 def test_parameter_file_of_a_sample(tmp_path):
     p = {"c1": 2e-12, "c2": 2e-12, "ci_p": 8e-12, "ci_m": 8e-12, "cx_p": 0.3e-12,
          "cx_n": 0.3e-12, "cp_a1": 0.1e-12, "cp_b1": 0.1e-12, "cp_a2": 0.1e-12,
-         "cp_b2": 0.1e-12, "temp_c": 27.0, "ota_vx": [-1e-4, 1e-4], "ota_vo": [-1.0, 1.0],
+         "cp_b2": 0.1e-12, "kd": 8e-15, "ko1": 3e-15, "ko2": -2e-15, "temp_c": 27.0, "ota_vx": [-1e-4, 1e-4], "ota_vo": [-1.0, 1.0],
          "flip_vin": [-0.93, -0.5, -0.25, 0.25, 0.5, 0.91],
          "flip_vo": [-0.93, -0.5, -0.25, 0.25, 0.5, 0.91], "pd_offset_v": 1e-5,
          "vref_flip": 1.0, "cmp_os_v": -1.5e-3, "az_first_v": 6e-5, "az_rest_v": 1.75e-4,
@@ -287,3 +304,29 @@ def test_reverse_inputs_rejects_a_garbled_deck():
         run.reverse_inputs([DECK[0], DECK[1].replace("10n 0.1", "10n 0.15"), DECK[2], DECK[3]])
     with pytest.raises(run.BenchError):          # seven inputs
         run.reverse_inputs(DECK[:3] + ["set vins = ( 1 2 3 4 5 6 7 )\n"])
+
+
+@pytest.mark.parametrize("extra, eps, kap", [
+    (["kd 8e-15"], 1e-3, 0.0),           # Kd/(4 Ce) = 8 fF / 8 pF: 0.1 % off the held cap
+    (["kd -8e-15"], -1e-3, 0.0),
+    (["ko1 16e-15", "ko2 16e-15"], 0.0, 2e-3),
+    (["ko1 -16e-15", "ko2 -16e-15"], 0.0, -2e-3),
+])
+def test_coupling_onto_the_held_cap(vvp, tmp_path, extra, eps, kap):
+    # each later step 0.1 % short: their sum misses the first by about 1 mV, so the codes
+    # next to mid-scale widen (-0.8 mV gives 2047, not 2045), as the search by hand gives
+    vins = [-0.0008, -0.0003, 0.0004, 0.0009, 0.2504, -0.4997, 0.9102]
+    par(tmp_path / "p.par", extra=extra)
+    r, codes = convert(vvp, tmp_path, tmp_path / "p.par", vins=vins)
+    assert r.returncode == 0, r.stdout + r.stderr
+    for v, c in zip(vins, codes):
+        assert abs(c - ref_code_held(v, eps, kap)) <= 1, (v, c, ref_code_held(v, eps, kap))
+
+
+def test_reference_of_the_held_cap_is_sensitive():
+    # the cases above must move codes: eps widens the codes next to mid-scale (2046 and
+    # 2049 become 2047 and 2048), kap acts as a gain through FLIP (both signs)
+    assert ref_code_held(-0.0008) == 2046 and ref_code_held(-0.0008, eps=1e-3) == 2047
+    assert ref_code_held(0.0009) == 2049 and ref_code_held(0.0009, eps=1e-3) == 2048
+    assert ref_code_held(0.9102, kap=2e-3) <= ref_code_held(0.9102) - 2
+    assert ref_code_held(0.9102, kap=-2e-3) >= ref_code_held(0.9102) + 2

@@ -120,6 +120,27 @@ def test_caps_known_matrix():
     assert r["cx_n"] == pytest.approx(8.25e-12 - 8.0e-12)  # xn less its Ci+ (op)
     # C1 < C2: alpha negative, -0.05 %
     assert r["alpha_meas"] == pytest.approx(-0.002e-12 / 4.002e-12)
+    # every other coupling 1 fF: nothing couples onto a held cap's difference
+    assert r["kd"] == pytest.approx(0.0, abs=1e-20)
+    assert r["ko1"] == pytest.approx(0.0, abs=1e-20)
+
+
+def test_caps_coupling_onto_the_held_cap():
+    # like plates 9 and 11.6 fF, unlike 6 and 6.5 fF: kd = 9 + 11.6 - 6 - 6.5 = 8.1 fF;
+    # C1's plates to the outer plates: a1 1.8 op 0.7 on, b1 0.2 op 2.1 on: ko1 = 1.1 + 1.9 = 3 fF
+    c, tot = caps_case()
+    c.update({("a1", "a2"): 9e-15, ("b1", "b2"): 11.6e-15, ("a1", "b2"): 6e-15,
+              ("b1", "a2"): 6.5e-15, ("a1", "op"): 1.8e-15, ("a1", "on"): 0.7e-15,
+              ("b1", "op"): 0.2e-15, ("b1", "on"): 2.1e-15})
+    r = params.caps_figures(params.parse_figures(caps_log(c, tot)))
+    assert r["kd"] == pytest.approx(8.1e-15)
+    assert r["ko1"] == pytest.approx(3.0e-15)
+    assert r["ko2"] == pytest.approx(0.0, abs=1e-20)
+    # op and on swapped: the sign follows
+    c[("a1", "op")], c[("a1", "on")] = c[("a1", "on")], c[("a1", "op")]
+    c[("b1", "op")], c[("b1", "on")] = c[("b1", "on")], c[("b1", "op")]
+    r = params.caps_figures(params.parse_figures(caps_log(c, tot)))
+    assert r["ko1"] == pytest.approx(-3.0e-15)
 
 
 def test_caps_swapped_caps_give_opposite_alpha():
