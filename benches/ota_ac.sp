@@ -11,9 +11,10 @@
 *   node; T = (Tv*Ti - 1)/(Tv + Ti + 2)), applied differentially (antisymmetric on the
 *   two halves, so only the DM loop is excited) or in common mode for the CMFB loop.
 *   DUMP and hold: az = azg = 0, break between each summing node and the OTA's input pin.
-*   AZ: azg = 1 (main gates on vcm); the OTA's own AZ switches are held open (az = 0) and
-*   the loop is closed by a bench copy of the same transmission gate from each output to
-*   the opposite aux gate, broken at that gate (the open switches' capacitance is counted
+*   AZ: azg = 1 (main gates on vcm); the OTA's own AZ switches are held open (az = 0, so
+*   the storage switches are closed, as in the slow part of the auto-zero) and the loop
+*   is closed by a bench copy of the same transmission gate from each output to the
+*   opposite aux gate, broken at that gate (the open switches' capacitance is counted
 *   twice: pessimistic).
 *   CMFB: ph1 = 1 (refresh caps on vcm and vbref); the loop is broken between the
 *   sense caps and the bottom-source gates: a negative capacitor equal to Cs (read from
@@ -142,10 +143,10 @@ Cpa1 aip 0 0.5p
 Cpa2 ain 0 0.5p
 Cla1 aop 0 30f
 Cla2 aon 0 30f
-Xsa1n ara azh aon 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsa1p ara azl aon vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsa2n arb azh aop 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsa2p arb azl aop vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsa1n ara azh aon 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsa1p ara azl aon vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsa2n arb azh aop 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsa2p arb azl aop vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Eca csa 0 vol='0.5*(v(aop)+v(aon))+v(xa.vbref)-v(cma)'
 Lca csa xa.cmfb 1e15
 * break at the aux gates: xa.ap = ara + vt, xa.an = arb - vt

@@ -6,8 +6,12 @@
 *   component at f leaves (2 sin(pi f T))^2 of its power; the weight w(f) is that below
 *   f = 1/(6 T) (where it reaches 1) and 1 above.
 * - AZ residue: .noise of the closed AZ loop (az = azg = 1, the OTA's own switches,
-*   summing nodes on vcm through 1 kohm, 30 fF comparator load) at the aux gates,
-*   differential, weighted by w and integrated: az_rms at the aux gates. Referred to the
+*   summing nodes on vcm through 1 kohm, 30 fF comparator load) at the storage nodes
+*   hcp, hcn, differential, weighted by w and integrated: az_rms. The storage is what
+*   az's opening freezes: the aux gates sit behind the storage switches, and their own
+*   wideband noise (above the switch's corner with Caux) leaves less than 1 % of itself
+*   once az opens, since their 0.1 pF then shares with 15 pF (read at the gates, this
+*   bench gave 40.1 uV in band at tt in place of 23.5). Referred to the
 *   main input by aux_ratio = gm_aux/gm1 (both transconductances read with the outputs
 *   held). It recurs at the 11 dumps of a conversion (2C/Ci = 0.5 each: 5.5 times) and is
 *   new each conversion: az_inband = 5.5 * aux_ratio * az_rms / sqrt(OSR), OSR = 10.
@@ -15,8 +19,9 @@
 *   kT/C, both sides) + 2 kT gamma_eff/(gm1 tau_a) (the OTA's own noise in the loop's
 *   bandwidth, both sides), with gamma_eff from the OTA's input-referred white density
 *   (S = 8 kT gamma_eff/gm1, differential, read at 2 MHz) and tau_a from the -3 dB
-*   frequency of the closed AZ loop's response at the aux gates to a current at the
-*   outputs; az_formula = 5.5 e_az/sqrt(OSR).
+*   frequency of the closed AZ loop's response at the storage nodes to a current at the
+*   outputs; Caux is the storage a side in the difference (the grounded caps and twice
+*   the floating ones); az_formula = 5.5 e_az/sqrt(OSR).
 * - DUMP: .noise of the summing-node difference in DUMP feedback (Ci 8 pF a side, the
 *   2 pF DAC cap, 0.5 pF per node, 30 fF), weighted by w: the dumped cap keeps C times
 *   it, an error of 2C/Ci = 0.5 times it at each of 11 dumps, new each time:
@@ -144,7 +149,8 @@ Lch csh xh.cmfb 1e15
 .control
 op
 * scalars cross from plot to plot as variables
-let caux = @c.xa.xcxp1.c1[capacitance]+@c.xa.xcxp2.c1[capacitance]
+* Caux a side in the difference: the grounded caps and twice the floating ones
+let caux = @c.xa.xcxp1.c1[capacitance]+@c.xa.xcxp2.c1[capacitance]+2*(@c.xa.xcfa1.c1[capacitance]+@c.xa.xcfa2.c1[capacitance]+@c.xa.xcfb1.c1[capacitance]+@c.xa.xcfb2.c1[capacitance])
 let kt = 1.380649e-23*(273.15+@rtk[temp])
 set caux = "$&caux"
 set kt = "$&kt"
@@ -159,7 +165,7 @@ alter iza2 acmag = 1
 alter vig acmag = 1
 ac dec 20 1 10g
 let gmm = abs(i(vmo1)-i(vmo2))
-let zaz = abs(v(xa.ap)-v(xa.an))
+let zaz = abs(v(xa.hcp)-v(xa.hcn))
 * differential gain from the differential input 2 vig
 let adm = abs(v(gop)-v(gon))/2
 meas ac gm1 find gmm at=1e3
@@ -195,8 +201,8 @@ let fl = integ(sfl*wcds*(f le 3e4))
 let n = length(fl)
 let flicker_inband_uv = 1e6*5.5*sqrt(fl[n-1])
 set flicker_inband_uv = "$&flicker_inband_uv"
-* ---- AZ loop: noise at the aux gates, weighted by w (estimate)
-noise v(xa.ap,xa.an) vig dec 20 1 10g
+* ---- AZ loop: noise at the storage nodes, weighted by w (estimate)
+noise v(xa.hcp,xa.hcn) vig dec 20 1 10g
 setplot previous
 let f = real(frequency)
 let w = (f ge 1/(6*$tconv)) + (f lt 1/(6*$tconv))*(2*sin(pi*f*$tconv))^2

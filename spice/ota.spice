@@ -1,19 +1,22 @@
 * ota: integrating OTA of the SAR telemetry ADC. Fully differential NMOS-input folded
 * cascode with wide-swing (Sooch) cascode bias from a 10 uA input, offset stored at an
-* auxiliary input pair (its own hold caps), main gates switched to vcm during auto-zero,
-* switched-capacitor CMFB with power-down preset. Sign: outp - outn = +A (inp - inn).
+* auxiliary input pair (its own hold caps; a fast part, then a slow one), main gates
+* switched to vcm during auto-zero, switched-capacitor CMFB with power-down preset.
+* Sign: outp - outn = +A (inp - inn).
 .subckt ota vdda vssa pd ib inp inn outp outn vcm az azg ph1 ph2
 
 * ---- control decode, kit cells on the analog supply
-* azb, azgb for the transmission gates; ph1e = ph1 | pd and ph2e = ph2 & !pd so the
-* refresh caps sit across (vcm, vbref) whatever state the stopped clocks hold in power-down
+* azb, azgb for the transmission gates; ph1e = ph1 | pd and ph2e = ph2 & !pdz, pdz = pd | az
+* (made with the auto-zero's own gates below), so the refresh caps sit across (vcm, vbref)
+* whatever state the stopped clocks hold in power-down, and never touch the outputs while
+* az is closed
 Xiaz az vssa vssa vdda vdda azb sky130_fd_sc_hd__inv_1
 Xiazg azg vssa vssa vdda vdda azgb sky130_fd_sc_hd__inv_1
 Xipd pd vssa vssa vdda vdda pdb sky130_fd_sc_hd__inv_1
 Xn1 ph1 pd vssa vssa vdda vdda p1b sky130_fd_sc_hd__nor2_1
 Xi1 p1b vssa vssa vdda vdda p1 sky130_fd_sc_hd__inv_1
 Xi2 ph2 vssa vssa vdda vdda ph2i sky130_fd_sc_hd__inv_1
-Xn2 ph2i pd vssa vssa vdda vdda p2 sky130_fd_sc_hd__nor2_1
+Xn2 ph2i pdz vssa vssa vdda vdda p2 sky130_fd_sc_hd__nor2_1
 Xi3 p2 vssa vssa vdda vdda p2b sky130_fd_sc_hd__inv_1
 
 * ---- power-down: series switches in the drains of the core's current sources (top,
@@ -80,17 +83,26 @@ XM1nb dp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.5
 * ss_cold; 50 / 0.5 and 100 / 0.5 gave 62.2 and 61.0)
 XMCn fn vcasn dn vssa sky130_fd_pr__nfet_01v8 w=50 l=0.25 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMCp fp vcasn dp vssa sky130_fd_pr__nfet_01v8 w=50 l=0.25 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* auxiliary (auto-zero) tail 30 uA, MNd's density
-XMTx taux ib vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* auxiliary (auto-zero) tail 20 uA, MNd's density. Its current comes out of the folding
+* nodes: a folding node collapses to 0.3 V in a 1 V DUMP's slew and recovers on what the
+* aux pair leaves it. At 30 uA (the old 1 um / 1 pair's tail sat in triode and drew
+* less) the 1 V DUMP at ss_cold left 0.0137 % of its charge, dump_match 0.0113 % against
+* 0.01; at 20 uA 0.0052 % and 0.0040 % (dump, scratch copies with the 8 um / 1 pair)
+XMTx taux ib vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMswx tauxs pdb taux vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* auxiliary pair: low-Vt, 1 um / 1, strong inversion: gm_aux ~gm1/40, so its caps'
-* kT/C reaches the main input divided by 40, and its linear range (Vov ~0.3 V) at its
-* gates covers the main offset times 40 (about 40 mV a mV of offset)
-XMApa fn ap tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAna fp an tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* top sources 275 uA (150 pair + 15 aux + 110 cascode branch): 800 um / 1 a side,
+* auxiliary pair: low-Vt, 16 um / 1 at 10 uA a side, moderate inversion (gm/Id 19 in a
+* DC sweep of one device at tt; 1 um / 1 at 15 uA gave 5): gm_aux = gm1/14.5 (ota_noise,
+* aux_ratio 0.067 to 0.071 over the corners), so the fast part of the auto-zero (below)
+* moves the outputs alone with Cout/gm_aux ~16 ns (Cout about 3.2 pF, estimate), and the
+* gates carry the main offset times 14.5, inside the pair's linear range. At 1 um / 1
+* that part would take ~45 ns, and Vgs = 0.82 V left the tail at Vds = 0.08 V, in triode
+* (operating point of ota_az's sample 4, scratch copy). 8 um / 1 at 15 uA (gm1/13) gave
+* the same auto-zero, but took the DUMP past dump_match (above)
+XMApa fn ap tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMAna fp an tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* top sources 275 uA (150 pair + 10 aux + 115 cascode branch): 800 um / 1 a side,
 * Vdsat ~0.11 V under Vsd ~0.25 V; eight 100 um instances a side. The cascode branch
-* carries 110 uA, not the 150 uA that full slew symmetry asks: the output resistance
+* carries 115 uA, not the 150 uA that full slew symmetry asks: the output resistance
 * goes as 1/I^2 and 150 uA left the gain at swing below 70 dB at ss_hot
 XMPtp1 fpx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XMPtp2 fpx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -113,17 +125,17 @@ XMswp1 fp pd fpx vdda sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58
 XMswp2 fp pd fpx vdda sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 XMswn1 fn pd fnx vdda sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 XMswn2 fn pd fnx vdda sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-* PMOS cascodes 110 uA: 200 um / 0.5 a side, near weak inversion (Vdsat ~0.1 V); not
+* PMOS cascodes 115 uA: 200 um / 0.5 a side, near weak inversion (Vdsat ~0.1 V); not
 * wider: their gate and source capacitance sets the folding-node pole, which the hold
 * loop's margin needs above about 2.5 times its crossover
 XMPkp1 outp vcp fp vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMPkp2 outp vcp fp vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMPkn1 outn vcp fn vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMPkn2 outn vcp fn vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-* NMOS cascodes 110 uA: 100 um / 0.5, Vdsat ~0.1 V
+* NMOS cascodes 115 uA: 100 um / 0.5, Vdsat ~0.1 V
 XMNkp outp vcn xp vssa sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMNkn outn vcn xn vssa sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-* bottom sources 110 uA, 100 um / 1 a side (1.1 uA/um as MNr), all under CMFB control.
+* bottom sources 115 uA, 100 um / 1 a side (about MNr's 1.1 uA/um), all under CMFB control.
 * The SC CMFB sets cmfb - Vocm = vbref - vcm by charge, with no gain between them, so the
 * static CM error is the top/bottom current mismatch over the gm on cmfb: with half the
 * bottom on vbref it reached -16 mV at ss_cold (-24 mV at the end of a 1 V DUMP); with
@@ -131,7 +143,7 @@ XMNkn outn vcn xn vssa sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58
 * scratch copies). The cmfb node carries 0.6 pF of gate a side against 1.5 pF of Cs
 XMNbcp xpx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XMNbcn xnx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-* pd switches, 40 um / 0.15 at Vgs ~1.5 V: ~30 ohm, 3 mV at 110 uA
+* pd switches, 40 um / 0.15 at Vgs ~1.5 V: ~30 ohm, 3 mV at 115 uA
 XMswbp xp pdb xpx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMswbn xn pdb xnx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -148,27 +160,82 @@ XSgvpp gp azgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.5
 XSgvn gn azg vcm vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSgvnp gn azgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* ---- auto-zero at the auxiliary pair: with az = 1 each aux gate follows the opposite
-* output (unity feedback through the aux pair); when az opens the gates keep the
-* correction on Caux, 3 pF a side (cap_mim_m3_1 with cap_mim_m3_2 stacked over it).
-* Caux sits on the output while az is closed, so with gm_aux it sets tau_a = C/gm_aux,
-* the AZ loop's noise bandwidth: 80 to 120 ns over the corners, longer than the quarter
-* window of the plan, since the OTA's input-referred thermal noise (gamma_eff ~5 in the
-* kit's models, folded branches and the gate switches included) left 36 uV in band at
-* ff_hot with tau_a near 50 ns; the wake's 4 clocks of AZ cover the slower settling
-XCxp1 ap vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-XCxp2 ap vssa sky130_fd_pr__cap_mim_m3_2 w=27.4 l=27.4
-XCxn1 an vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-XCxn2 an vssa sky130_fd_pr__cap_mim_m3_2 w=27.4 l=27.4
-* AZ switches, low-Vt transmission gates at mid-rail (with Caux a pole far above the AZ
-* loop's 1 to 2 MHz crossover), matched so injection is common mode. PMOS L = 1, not
+* ---- auto-zero at the auxiliary pair, in two parts. With az = 1 each aux gate follows
+* the opposite output (unity feedback through the aux pair); when az opens the gates keep
+* the correction on the storage caps. In auto-zero the outputs sit at the correction
+* (gm1/gm_aux times the offset), in a conversion near the residue. With one part, the
+* storage took the outputs' charge at every SMP start and the loop (tau_a = (Cout +
+* Caux)/gm_aux) did not finish in the 125 ns window: the stored correction fell short by
+* about 9 % of the offset in every conversion but the first, whose auto-zero runs on from
+* the wake (ota_az at tt, sample 4: +65.6 uV in conversion 1, +160.5 to +171.8 uV in
+* conversions 2 to 4). Now, for the first 25 ns after az rises (fast), the storage is off
+* the gates: the gates follow the outputs directly and the loop moves the outputs alone;
+* then the storage rejoins, still holding the last correction, so the slow and quiet
+* part starts close to its end (ota_az at tt, five samples: 7.8 uV at most in conversion
+* 1, 9.4 uV at most in the later ones, 5.7 uV at most between them).
+* At ss_hot the slow loop is slowest (tau_a 135 ns, the wake's with Ci near 170 ns) and
+* leaves about 2.5 % of the offset in every conversion (ota_az's hold readings, sample
+* 4: +23 to +29 uV at ss_hot, +2.0 to +2.2 uV at tt); before, the wake alone missed
+* 0.089 mV there (ota_wake).
+* Storage: 3 pF a side to vssa (cap_mim_m3_1 with cap_mim_m3_2 stacked over it) and 7.1
+* pF between the two storage nodes (two stacked units, one each way round, so both nodes
+* carry equal plates). A floating cap counts twice in the difference: 17.2 pF a side at
+* tt (15.2 to 19.3 over the corners), for less MIM than grounded caps; the grounded 3 pF
+* hold the gates' common mode against the switches' injection. Sized with gm_aux so that
+* tau_a, which sets the auto-zero residue (the OTA's own noise in the loop's bandwidth,
+* gamma_eff ~5 in the kit's models), is not shorter than before at ff_hot: 86.5 (ff_hot)
+* to 135 ns (ss_hot), az_inband 17.8 to 27.4 uV against 19.9 to 27.9 (ota_noise)
+XCxp1 hcp vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCxp2 vssa hcp sky130_fd_pr__cap_mim_m3_2 w=27.4 l=27.4
+XCxn1 hcn vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCxn2 vssa hcn sky130_fd_pr__cap_mim_m3_2 w=27.4 l=27.4
+XCfa1 hcp hcn sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+XCfa2 hcn hcp sky130_fd_pr__cap_mim_m3_2 w=29.6 l=29.6
+XCfb1 hcn hcp sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+XCfb2 hcp hcn sky130_fd_pr__cap_mim_m3_2 w=29.6 l=29.6
+* AZ switches, low-Vt transmission gates at mid-rail, matched so injection is common
+* mode. 8/0.15 n with 8/1 p: in the slow part their resistance and the storage switch's
+* are in series with the storage; at 0.9 V 0.37 + 0.27 kohm at tt, 1.76 + 0.89 at
+* ss_cold (a DC run of the gates alone), about 12 and 54 ns with it against tau_a of 90
+* and 100 ns (4/0.15 n alone gave 4.2 kohm at ss_cold). PMOS L = 1, not
 * 0.35: off, its gate is only 0.51 V beyond an output at 1.2 V at 1.71 V, and at ff 105 C
 * the short device leaked enough to close the AZ loop below a few kHz (gain at swing
-* 49.8 dB read at 10 Hz); at L = 1 the storage holds (69.6 dB there, as at L = 2)
-XSazpn ap az outn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSazpp ap azb outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSaznn an az outp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSaznp an azb outp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 49.8 dB read at 10 Hz); at L = 1 the storage holds
+XSazpn ap az outn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSazpp ap azb outn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSaznn an az outp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSaznp an azb outp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* storage switches: open only in the fast part (fast = az & !azd); on through every
+* conversion, so their leakage does not matter. 8/0.15 n with 16/0.35 p
+XShpn ap fastb hcp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XShpp ap fast hcp vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XShnn an fastb hcn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XShnp an fast hcn vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* the fast part: azd is az through 196 kohm of res_high_po (w = 0.35: 0.93 kohm/um x
+* 210.25 um + 0.7 kohm) into a pfet gate of 6 x 6.5 um (~330 fF in inversion), restored
+* by an inv_1; fast = az & !azd rises with az and falls when azd crosses: 33.4 ns at tt,
+* 32.6 to 39.5 ns over the four corners (a run of these gates alone), about two Cout/gm_aux.
+* Not longer: the slow part is what observes the noise and its share of the window sets
+* how much of the last error the storage carries on. 25 ns (l = 160) left sample 3 of
+* ota_az 8.5 uV between conversion 1 and the later ones, 33 ns 5.7 uV (scratch copy).
+* At az's fall fast is already low, so nothing races az: the storage stays on the gates.
+* Between SMPs (1.5 us) the RC node empties through the resistor; in the wake az stays
+* closed from the hold on, so the fast part runs once at its start, long before the
+* first SMP ends.
+XRd az nd vssa sky130_fd_pr__res_high_po w=0.35 l=210
+XMd vdda nd vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdi nd vssa vssa vdda vdda ndn sky130_fd_sc_hd__inv_1
+Xfn az ndn vssa vssa vdda vdda fastb sky130_fd_sc_hd__nand2_1
+Xfi fastb vssa vssa vdda vdda fast sky130_fd_sc_hd__inv_1
+* the CMFB refresh is held off the outputs while az is closed (pdz = pd | az gates p2):
+* in ph2 the refresh caps take a differential charge Cr*vout from the outputs, which in
+* auto-zero sit at the correction, and a ph2 that rises before az falls (the clock's fall
+* ends ph1 and the SMP together) kicks them in the window's last nanoseconds. Left on in
+* auto-zero (a scratch copy of this netlist), sample 4 of ota_az read +16.8 to +23.8 uV
+* in its four conversions, against +7.6 to +7.8 uV held off (sample 3: -10.7 to -15.0
+* against -3.6 to -9.4). Between ph1 and az's fall the
+* refresh caps float on (vcm, vbref); in the wake the sense caps keep the preset charge
+Xpz pd az vssa vssa vdda vdda pdz sky130_fd_sc_hd__or2_1
 
 * ---- SC CMFB: sense caps Cs 1.5 pF from each output to cmfb (the controlled bottom
 * gates, 1.2 pF in all); refresh caps Cr = Cs/2 swapped between (vcm, vbref) in ph1 and
@@ -220,5 +287,7 @@ Cw_gp gp vssa 10f
 Cw_gn gn vssa 10f
 Cw_ap ap vssa 5f
 Cw_an an vssa 5f
+Cw_hp hcp vssa 5f
+Cw_hn hcn vssa 5f
 Cw_cm cmfb vssa 10f
 .ends ota

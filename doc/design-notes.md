@@ -827,3 +827,89 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   by at most 0.11 uV, samp_vref1 by at most 2.3 uV.
 - Not rerun: the converter's decks (convert, wake, pd) and the model, which take the
   flip deck's new points; signoff/pending still lists model_sndr and dc_err_mismatch.
+
+## OTA: the auto-zero of the later conversions (R25), 2026-12-22
+
+### 2026-12-22: conversion 1's auto-zeroed offset against the later ones
+- Seen: ota_az (a new deck: the bias, the OTA, the drawn core and the comparator's load
+  through a wake and four conversions, each a FLIP of +0.26 V and a DUMP back to a residue
+  of about -3.4 mV; the settled xp - xn at each DUMP's end) at tt over the five samples,
+  with the OTA of commit a3b314e: conversion 1 against conversions 2 to 4 +65.6 against
+  +160.5 to +171.8 uV (sample 4), -23.4 against -83.1 to -89.7 (3), +33.2 against +82.6
+  to +88.2 (2), +16.8 against +26.2 to +27.4 (1), -6.4 against -31.9 to -34.8 (5); -0.2
+  against -8.7 to -9.7 uV at tt. The converter's pattern (R25), without the converter.
+- Cause (scratch copies of the deck at sample 4): the AZ loop's settled correction is
+  49.4 mV at the aux gates (operating point with az held; 1.2 mV at the input). The wake's
+  auto-zero runs with fb closed, Ci on the outputs and a time constant near 200 ns, and
+  ended at 46.7 mV: conversion 1's +65.6 uV. At every later SMP start the aux caps (3 pF)
+  shared their charge with the outputs (about 3 pF a side), which sat at the residue, and
+  the loop (tau_a 83 ns) ended near 42 mV within the 124.5 ns of az. The aux tail sat at
+  Vds = 0.08 V, in triode.
+- Fix (spice/ota.spice): the auto-zero in two parts. For the first 33 ns after az rises
+  the storage caps are switched off the aux gates, which follow the outputs directly, so
+  the loop moves the outputs alone; then the storage rejoins, still holding the last
+  correction, and the slow part starts near its end. Aux pair 16/1 at 10 uA a side
+  (gm1/gm_aux 14.5, was 40), storage 3 pF a side grounded plus 7.1 pF floating (17.2 pF a
+  side in the difference at tt) for tau_a 87 to 135 ns; AZ switches 8/0.15 n, 8/1 p,
+  storage switches 8/0.15 n, 16/0.35 p; the CMFB refresh held off the outputs while az is
+  closed (left on, sample 4 read +16.8 to +23.8 uV, against +7.6 to +7.8 held off, a
+  scratch copy).
+- After, `signoff sim` on this commit: ota_az at tt, five samples: conversion 1 -3.6 to
+  +7.8 uV, conversions 2 to 4 at most 9.4 uV, the difference at most 5.7 uV (rows
+  ota_az_first, ota_az_rest, ota_az_diff); ff_hot, five samples: 5.2, 9.0, 6.3 uV;
+  ss_hot, five samples: 47.4, 49.2, 9.1 uV, of which DUMP's own settling at ss_hot is
+  about 20 to 35 uV (the hold readings of the same runs: -22.7 to +28.8 uV).
+  ota_noise az_inband 22.3, 17.8, 23.0, 27.4 uV (tt, ss_cold, ss_hot, ff_hot; 23.4, 19.9,
+  23.8, 27.9 before); dump_inband 34.4, 29.4, 37.4, 41.7 uV (34.2, 29.3, 37.2, 41.4:
+  gamma_eff 5.29 against 5.23 at tt, the larger aux pair's share). ota_ac: gain 76.8,
+  77.5, 75.7, 75.4 dB; gain_swing 75.6, 76.3, 72.9, 74.0 dB (0.2 dB under before: the
+  cascode branch now carries 115 uA); pm 68.4, 63.1, 68.4, 68.8 deg (hold, as before);
+  pm_az at least 90.7 deg; cm_pm at least 91.2 deg; at ff_hot_low (crossings) gain_swing
+  72.0 dB. With 100 fF of comparator load a side in place of 30 (scratch copies of
+  ota_ac at the four corners) every margin held or rose: hold 63.4 deg at ss_cold,
+  cm_pm at least 91.1 deg, gains within 0.01 dB. ota_wake az_missing at most 0.0085 mV at tt (0.026 before).
+  dump left_diff_pct 0.0012, 0.0040, 0.0031, 0.00001 % (tt, ss_cold, ss_hot, ff_hot).
+- Open: at ss_hot the slow loop is slowest (tau_a 135 ns; the wake's, with Ci on the
+  outputs, near 170 ns) and leaves about 2.5 % of the offset in every conversion (hold
+  readings of sample 4 +23 to +29 uV; +2.0 to +2.2 uV at tt); before, the wake alone
+  missed 0.089 mV there (ota_wake). A shorter tau_a costs the ff_hot noise row.
+- Open: ota_noise treats the stored error as new each conversion. The two-part loop
+  carries part of the last error on: the storage keeps about 0.84 of it when it rejoins
+  and the slow part leaves exp(-91 ns/tau_a) of that, about 0.32 at tt. As a first-order
+  autoregressive sequence its in-band part is then about 1.35 times the row's figure in
+  rms, where the one-part loop's partial reset (at the price of R25) gave about 1.1 (hand
+  estimate, not simulated). The model should take the carried-on share (R32).
+
+### 2026-12-22: a 30 uA aux tail took the DUMP past dump_match
+- Seen: dump at ss_cold and ss_hot with the aux pair at 8/1 and its tail at 30 uA:
+  left_diff_pct 0.0113 and 0.0126 % against 0.01 (0.0075 at ss_cold before).
+- Cause: in a 1 V DUMP a folding node collapses to about 0.3 V and recovers on what the
+  top source leaves after the pair and the aux half; the old 1/1 pair's tail sat in
+  triode and drew less than its 30 uA, the 8/1 pair drew all of it (scratch copies of
+  the dump deck at ss_cold: 0.0021 % with the old pair, 0.0111 % with the new pair's
+  drain area cut to an eighth, 0.0093 % with 4/0.5).
+- Fix: aux tail 20 uA, pair 16/1: 0.0040 % at ss_cold, 0.0031 % at ss_hot (dump).
+
+### 2026-12-22: ota_noise read the auto-zero noise at the aux gates
+- Seen: ota_noise at tt with the two-part auto-zero: az_inband 40.1 uV, while its own
+  formula gave 22.9.
+- Cause: the deck read the noise at the aux gates, which now sit behind the storage
+  switches; above the switches' corner with the storage they carry the outputs' wideband
+  noise, which az's opening does not freeze (0.1 pF on the gates against 15 pF).
+- Fix: ota_noise reads the storage nodes (and tau_a from their response, Caux as the
+  storage a side in the difference): 23.5 uV at tt with that netlist, the formula 22.8.
+
+### 2026-12-22: the OTA's noise at 105 C, what would lower it (open, not done)
+- Seen: the noise budget of run C (doc/datasheet.md) at ff_hot: the OTA frozen on each
+  dumped cap 43.7 uV against 22, the auto-zero 35.8 against 30; ota_noise gamma_eff 5.2
+  to 5.6.
+- What would lower it (hand estimates): the DUMP term is about gamma_eff kT over the
+  DUMP loop's capacitance, so more current alone does not lower it (the loop's
+  bandwidth grows with gm1); it needs a lower gamma_eff (top and bottom sources at a lower
+  gm/Id, which costs the 0.25 to 0.3 V of headroom that the gain at swing needs) or a
+  narrower loop at the end of DUMP (more Cc switched in for its last part, which costs
+  the slow corners' DUMP settling, already open). The auto-zero term goes as
+  gamma_eff/(gm1 tau_a): all the OTA's currents 1.5 times (about +0.5 mW at tt, the
+  converter near 2.0 mW of the 2.05 planned) would take it by 1/sqrt(1.5), about 29 uV at
+  ff_hot, with larger devices on the folding nodes (the hold margin) and the storage
+  1.5 times for the same tau_a.
