@@ -6,10 +6,10 @@
 .subckt ota vdda vssa pd ib inp inn outp outn vcm az azg ph1 ph2
 
 * ---- control decode, kit cells on the analog supply
-* azb, azgb for the transmission gates; ph1e = ph1 | pd and ph2e = ph2 & !pdz, pdz = pd | az
-* (made with the auto-zero's own gates below), so the refresh caps sit across (vcm, vbref)
-* whatever state the stopped clocks hold in power-down, and never touch the outputs while
-* az is closed
+* azb, azgb for the transmission gates; ph1e = ph1 | pd and ph2e = ph2 & !pdz, with
+* pdz = pd | az (made with the auto-zero's gates below), so the refresh caps sit across
+* (vcm, vbref) whatever state the stopped clocks hold in power-down, and never touch the
+* outputs while az is closed
 Xiaz az vssa vssa vdda vdda azb sky130_fd_sc_hd__inv_1
 Xiazg azg vssa vssa vdda vdda azgb sky130_fd_sc_hd__inv_1
 Xipd pd vssa vssa vdda vdda pdb sky130_fd_sc_hd__inv_1
@@ -168,13 +168,13 @@ XSgvnp gn azgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.5
 * Caux)/gm_aux) did not finish in the 125 ns window: the stored correction fell short by
 * about 9 % of the offset in every conversion but the first, whose auto-zero runs on from
 * the wake (ota_az at tt, sample 4: +65.6 uV in conversion 1, +160.5 to +171.8 uV in
-* conversions 2 to 4). Now, for the first 25 ns after az rises (fast), the storage is off
+* conversions 2 to 4). Now, for the first 33 ns after az rises (fast), the storage is off
 * the gates: the gates follow the outputs directly and the loop moves the outputs alone;
 * then the storage rejoins, still holding the last correction, so the slow and quiet
 * part starts close to its end (ota_az at tt, five samples: 7.8 uV at most in conversion
 * 1, 9.4 uV at most in the later ones, 5.7 uV at most between them).
-* At ss_hot the slow loop is slowest (tau_a 135 ns, the wake's with Ci near 170 ns) and
-* leaves about 2.5 % of the offset in every conversion (ota_az's hold readings, sample
+* At ss_hot the slow loop is slowest (tau_a 135 ns; the wake's, with Ci, ~170 ns by
+* hand) and leaves about 2.5 % of the offset in every conversion (ota_az's hold readings, sample
 * 4: +23 to +29 uV at ss_hot, +2.0 to +2.2 uV at tt); before, the wake alone missed
 * 0.089 mV there (ota_wake).
 * Storage: 3 pF a side to vssa (cap_mim_m3_1 with cap_mim_m3_2 stacked over it) and 7.1
@@ -196,8 +196,8 @@ XCfb2 hcp hcn sky130_fd_pr__cap_mim_m3_2 w=29.6 l=29.6
 * AZ switches, low-Vt transmission gates at mid-rail, matched so injection is common
 * mode. 8/0.15 n with 8/1 p: in the slow part their resistance and the storage switch's
 * are in series with the storage; at 0.9 V 0.37 + 0.27 kohm at tt, 1.76 + 0.89 at
-* ss_cold (a DC run of the gates alone), about 12 and 54 ns with it against tau_a of 90
-* and 100 ns (4/0.15 n alone gave 4.2 kohm at ss_cold). PMOS L = 1, not
+* ss_cold (a DC run of the gates alone), about 11 and 51 ns with it against tau_a of 94
+* and 107 ns (4/0.15 n alone gave 4.2 kohm at ss_cold). PMOS L = 1, not
 * 0.35: off, its gate is only 0.51 V beyond an output at 1.2 V at 1.71 V, and at ff 105 C
 * the short device leaked enough to close the AZ loop below a few kHz (gain at swing
 * 49.8 dB read at 10 Hz); at L = 1 the storage holds
@@ -213,8 +213,9 @@ XShnn an fastb hcn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 p
 XShnp an fast hcn vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * the fast part: azd is az through 196 kohm of res_high_po (w = 0.35: 0.93 kohm/um x
 * 210.25 um + 0.7 kohm) into a pfet gate of 6 x 6.5 um (~330 fF in inversion), restored
-* by an inv_1; fast = az & !azd rises with az and falls when azd crosses: 33.4 ns at tt,
-* 32.6 to 39.5 ns over the four corners (a run of these gates alone), about two Cout/gm_aux.
+* by an inv_1; fast = az & !azd rises with az and falls when azd crosses: 33.4 ns at
+* tt, 32.6 to 39.5 ns over the four corners (a run of these gates alone), about two
+* Cout/gm_aux.
 * Not longer: the slow part is what observes the noise and its share of the window sets
 * how much of the last error the storage carries on. 25 ns (l = 160) left sample 3 of
 * ota_az 8.5 uV between conversion 1 and the later ones, 33 ns 5.7 uV (scratch copy).
@@ -233,8 +234,8 @@ Xfi fastb vssa vssa vdda vdda fast sky130_fd_sc_hd__inv_1
 * ends ph1 and the SMP together) kicks them in the window's last nanoseconds. Left on in
 * auto-zero (a scratch copy of this netlist), sample 4 of ota_az read +16.8 to +23.8 uV
 * in its four conversions, against +7.6 to +7.8 uV held off (sample 3: -10.7 to -15.0
-* against -3.6 to -9.4). Between ph1 and az's fall the
-* refresh caps float on (vcm, vbref); in the wake the sense caps keep the preset charge
+* against -3.6 to -9.4). Between ph1 and az's fall the refresh caps float on (vcm,
+* vbref); in the wake the sense caps keep the preset charge
 Xpz pd az vssa vssa vdda vdda pdz sky130_fd_sc_hd__or2_1
 
 * ---- SC CMFB: sense caps Cs 1.5 pF from each output to cmfb (the controlled bottom

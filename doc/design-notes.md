@@ -840,7 +840,8 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   against -8.7 to -9.7 uV at tt. The converter's pattern (R25), without the converter.
 - Cause (scratch copies of the deck at sample 4): the AZ loop's settled correction is
   49.4 mV at the aux gates (operating point with az held; 1.2 mV at the input). The wake's
-  auto-zero runs with fb closed, Ci on the outputs and a time constant near 200 ns, and
+  auto-zero runs with fb closed, Ci on the outputs and a time constant near 200 ns (by
+  hand), and
   ended at 46.7 mV: conversion 1's +65.6 uV. At every later SMP start the aux caps (3 pF)
   shared their charge with the outputs (about 3 pF a side), which sat at the residue, and
   the loop (tau_a 83 ns) ended near 42 mV within the 124.5 ns of az. The aux tail sat at
@@ -870,7 +871,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   cm_pm at least 91.1 deg, gains within 0.01 dB. ota_wake az_missing at most 0.0085 mV at tt (0.026 before).
   dump left_diff_pct 0.0012, 0.0040, 0.0031, 0.00001 % (tt, ss_cold, ss_hot, ff_hot).
 - Open: at ss_hot the slow loop is slowest (tau_a 135 ns; the wake's, with Ci on the
-  outputs, near 170 ns) and leaves about 2.5 % of the offset in every conversion (hold
+  outputs, near 170 ns by hand) and leaves about 2.5 % of the offset in every conversion (hold
   readings of sample 4 +23 to +29 uV; +2.0 to +2.2 uV at tt); before, the wake alone
   missed 0.089 mV there (ota_wake). A shorter tau_a costs the ff_hot noise row.
 - Open: ota_noise treats the stored error as new each conversion. The two-part loop
