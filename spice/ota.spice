@@ -174,9 +174,9 @@ XSgvnp gn azgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.5
 * part starts close to its end (ota_az at tt, five samples: 7.8 uV at most in conversion
 * 1, 9.4 uV at most in the later ones, 5.7 uV at most between them).
 * At ss_hot the slow loop is slowest (tau_a 135 ns; the wake's, with Ci, ~170 ns by
-* hand) and leaves about 2.5 % of the offset in every conversion (ota_az's hold readings, sample
-* 4: +23 to +29 uV at ss_hot, +2.0 to +2.2 uV at tt); before, the wake alone missed
-* 0.089 mV there (ota_wake).
+* hand) and leaves about 2.5 % of the offset in every conversion (ota_az's hold
+* readings, sample 4: +23 to +29 uV at ss_hot, +2.0 to +2.2 uV at tt); before, the wake
+* alone missed 0.089 mV there (ota_wake).
 * Storage: 3 pF a side to vssa (cap_mim_m3_1 with cap_mim_m3_2 stacked over it) and 7.1
 * pF between the two storage nodes (two stacked units, one each way round, so both nodes
 * carry equal plates). A floating cap counts twice in the difference: 17.2 pF a side at

@@ -876,10 +876,13 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   missed 0.089 mV there (ota_wake). A shorter tau_a costs the ff_hot noise row.
 - Open: ota_noise treats the stored error as new each conversion. The two-part loop
   carries part of the last error on: the storage keeps about 0.84 of it when it rejoins
-  and the slow part leaves exp(-91 ns/tau_a) of that, about 0.32 at tt. As a first-order
-  autoregressive sequence its in-band part is then about 1.35 times the row's figure in
-  rms, where the one-part loop's partial reset (at the price of R25) gave about 1.1 (hand
-  estimate, not simulated). The model should take the carried-on share (R32).
+  and the slow part leaves exp(-91 ns/tau_a) of that, about 0.32 at tt; ota_az agrees
+  (sample 3's conversions 2 to 4 close on their end by 0.33 a conversion, 0.105 with the
+  one-part loop). As a first-order autoregressive sequence the in-band part of the stored
+  error is then about 1.38 times the row's figure in rms at tt and 1.34 at ff_hot, where
+  the one-part loop's partial reset (at the price of R25) gave about 1.1 (hand estimate
+  from those factors, not simulated): some 37 uV at ff_hot against 30 before. The model
+  draws the error anew each conversion and should carry the share (R32).
 
 ### 2026-12-22: a 30 uA aux tail took the DUMP past dump_match
 - Seen: dump at ss_cold and ss_hot with the aux pair at 8/1 and its tail at 30 uA:
