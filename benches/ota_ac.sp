@@ -22,7 +22,9 @@
 *   placed from the output to the break node.
 * - Loads from kit MIM: stacked units (cap_mim_m3_1 with cap_mim_m3_2 over it, 0.5 pF);
 *   Ci 16 units a side, the DAC cap 4 units (DUMP); 0.5 pF of switch and wire parasitic
-*   on each summing node (estimate); comparator preamp 30 fF a side (estimate). In AZ the
+*   on each summing node (estimate); the comparator's preamp, 265 fF a side for a
+*   differential input (.ac of spice/comparator.spice at tt), with the top's 30 fF of wire
+*   (estimates): 295 fF. In AZ the
 *   core holds the summing nodes at vcm through ~1 kohm (its smp_cm switch) and Ci's
 *   outer plates are on the inputs, so only the comparator loads the outputs. The CM
 *   loop is taken in hold, the lightest CM load.
@@ -71,8 +73,8 @@ Lg1 xg.ap gon 1e15
 Lg2 xg.an gop 1e15
 Ecg csg 0 vol='0.5*(v(gop)+v(gon))+v(xg.vbref)-v(cmg)'
 Lcg csg xg.cmfb 1e15
-Cg1 gop 0 30f
-Cg2 gon 0 30f
+Cg1 gop 0 295f
+Cg2 gon 0 295f
 
 * ---- gain at swing: the DC paths carry 0.3 V so the outputs sit at vcm +/- 0.3 V
 Iibw vdda ibw 10u
@@ -86,8 +88,8 @@ Vw2 gw2 wop -0.3
 Lw2 xw.an gw2 1e15
 Ecw csw 0 vol='0.5*(v(wop)+v(won))+v(xw.vbref)-v(cmw)'
 Lcw csw xw.cmfb 1e15
-Cw1 wop 0 30f
-Cw2 won 0 30f
+Cw1 wop 0 295f
+Cw2 won 0 295f
 
 * ---- DUMP: Ci outn->sp and outp->sn, DAC cap sp-sn, 0.5 pF per node
 Iibd vdda ibd 10u
@@ -98,8 +100,8 @@ XCid2 dop dsn cint
 XCdac dsp dsn cdac
 Cpd1 dsp 0 0.5p
 Cpd2 dsn 0 0.5p
-Cld1 dop 0 30f
-Cld2 don 0 30f
+Cld1 dop 0 295f
+Cld2 don 0 295f
 Ld1 dsp cmd 1e15
 Ld2 dsn cmd 1e15
 Ld3 xd.ap don 1e15
@@ -120,8 +122,8 @@ XCih1 hon hsp cint
 XCih2 hop hsn cint
 Cph1 hsp 0 0.5p
 Cph2 hsn 0 0.5p
-Clh1 hop 0 30f
-Clh2 hon 0 30f
+Clh1 hop 0 295f
+Clh2 hon 0 295f
 Lh1 hsp cmh 1e15
 Lh2 hsn cmh 1e15
 Lh3 xh.ap hon 1e15
@@ -141,8 +143,8 @@ Rsa1 aip cma 1k
 Rsa2 ain cma 1k
 Cpa1 aip 0 0.5p
 Cpa2 ain 0 0.5p
-Cla1 aop 0 30f
-Cla2 aon 0 30f
+Cla1 aop 0 295f
+Cla2 aon 0 295f
 Xsa1n ara azh aon 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xsa1p ara azl aon vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xsa2n arb azh aop 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -163,8 +165,8 @@ XCic1 con csp cint
 XCic2 cop csn cint
 Cpc1 csp 0 0.5p
 Cpc2 csn 0 0.5p
-Clc1 cop 0 30f
-Clc2 con 0 30f
+Clc1 cop 0 295f
+Clc2 con 0 295f
 Lc1 csp cmc 1e15
 Lc2 csn cmc 1e15
 Lc3 xc.ap con 1e15

@@ -7,7 +7,7 @@
 *   gives them (clock rises at multiples of 125 ns, ph1 in clk high, ph2 in clk low).
 * - Wake: the bias is released at 212.5 ns and the OTA's pd at 812.5 ns; az, azg and
 *   smp_cm are closed and fb holds Ci between each output and its summing plate, which
-*   smp_cm keeps at vcm (RST holds C1's plates at vcm). The first SMP starts 4 clocks
+*   smp_cm keeps at vcm (RST holds C1's plates together). The first SMP starts 4 clocks
 *   later, at the clock's fall (1312.5 ns): fb opens, smp_in and REF close, az stays
 *   closed, so the wake's auto-zero runs straight into it.
 * - Every SMP ends as the clock generator ends it, 125 ns after its start: az opens
@@ -53,12 +53,15 @@ Rpdb pdb_s pdb 50
 Vpdo pdo_s 0 pwl(0 {h} 812n {h} 813n 0)
 Rpdo pdo_s pdo 50
 
-Xbias vdda 0 pdb ib_ota ib_cmp bias
-Xota vdda 0 pdo ib_ota xp xn outp outn vcm az azg ph1 ph2 ota
-Xcmp vdda 0 pdb ib_cmp outp outn stb q qb comparator
+* the blocks first, in the converter's order (spice/adc.spice: core, OTA, comparator, bias),
+* so that at a mismatch sample they draw the same deviations as in the converter (the
+* model's block runs read this deck at the converter's samples)
 Xcore vdda 0 vinp vinn refp refn vcm xp xn outp outn
 + smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b
 + share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b capcore
+Xota vdda 0 pdo ib_ota xp xn outp outn vcm az azg ph1 ph2 ota
+Xcmp vdda 0 pdb ib_cmp outp outn stb q qb comparator
+Xbias vdda 0 pdb ib_ota ib_cmp bias
 * wire load of the converter's top on each output
 Cw_outp outp 0 30f
 Cw_outn outn 0 30f
@@ -105,7 +108,7 @@ Vdp1b dp1_bs 0 pwl(0 {h} 1564.5n {h} 1565.5n 0 1620.5n 0 1621.5n {h} 3189.5n {h}
 + 3190.5n 0 3245.5n 0 3246.5n {h} 4814.5n {h} 4815.5n 0 4870.5n 0 4871.5n {h}
 + 6439.5n {h} 6440.5n 0 6495.5n 0 6496.5n {h})
 Rdp1b dp1_bs dp1_b 50
-* RST holds C1's plates at vcm through the wake
+* RST holds C1's plates together through the wake
 Vr1 rst1_s 0 pwl(0 {h} 1312.5n {h} 1313.5n 0)
 Rr1 rst1_s rst1 50
 Vr1b rst1_bs 0 pwl(0 0 1312.5n 0 1313.5n {h})

@@ -6,7 +6,7 @@
 *   component at f leaves (2 sin(pi f T))^2 of its power; the weight w(f) is that below
 *   f = 1/(6 T) (where it reaches 1) and 1 above.
 * - AZ residue: .noise of the closed AZ loop (az = azg = 1, the OTA's own switches,
-*   summing nodes on vcm through 1 kohm, 30 fF comparator load) at the storage nodes
+*   summing nodes on vcm through 1 kohm, 295 fF of comparator and wire a side, as ota_ac) at the storage nodes
 *   hcp, hcn, differential, weighted by w and integrated: az_rms. The storage is what
 *   az's opening freezes: the aux gates sit behind the storage switches, and their own
 *   wideband noise (above the switch's corner with Caux) leaves less than 1 % of itself
@@ -23,7 +23,7 @@
 *   outputs; Caux is the storage a side in the difference (the grounded caps and twice
 *   the floating ones); az_formula = 5.5 e_az/sqrt(OSR).
 * - DUMP: .noise of the summing-node difference in DUMP feedback (Ci 8 pF a side, the
-*   2 pF DAC cap, 0.5 pF per node, 30 fF), weighted by w: the dumped cap keeps C times
+*   2 pF DAC cap, 0.5 pF per node, 295 fF), weighted by w: the dumped cap keeps C times
 *   it, an error of 2C/Ci = 0.5 times it at each of 11 dumps, new each time:
 *   dump_inband = 0.5 sqrt(11) dump_rms / sqrt(OSR).
 * - Thermal at the strobe: .noise of the outputs in hold feedback (Ci only), weighted by
@@ -83,8 +83,8 @@ Rsa1 aip cma 1k
 Rsa2 ain cma 1k
 Cpa1 aip 0 0.5p
 Cpa2 ain 0 0.5p
-Cla1 aop 0 30f
-Cla2 aon 0 30f
+Cla1 aop 0 295f
+Cla2 aon 0 295f
 Eca csa 0 vol='0.5*(v(aop)+v(aon))+v(xa.vbref)-v(cma)'
 Lca csa xa.cmfb 1e15
 Iza1 0 aop dc 0 ac 0
@@ -110,8 +110,8 @@ Lg1 xg.ap gon 1e15
 Lg2 xg.an gop 1e15
 Ecg csg 0 vol='0.5*(v(gop)+v(gon))+v(xg.vbref)-v(cmg)'
 Lcg csg xg.cmfb 1e15
-Cg1 gop 0 30f
-Cg2 gon 0 30f
+Cg1 gop 0 295f
+Cg2 gon 0 295f
 
 * ---- DUMP feedback: Ci outn->sp and outp->sn, DAC cap sp-sn, 0.5 pF per node
 Rcmd vcm0 cmd 50
@@ -121,8 +121,8 @@ XCid2 dop dsn cint
 XCdac dsp dsn cdac
 Cpd1 dsp 0 0.5p
 Cpd2 dsn 0 0.5p
-Cld1 dop 0 30f
-Cld2 don 0 30f
+Cld1 dop 0 295f
+Cld2 don 0 295f
 Ld1 dsp cmd 1e15
 Ld2 dsn cmd 1e15
 Ld3 xd.ap don 1e15
@@ -137,8 +137,8 @@ XCih1 hon hsp cint
 XCih2 hop hsn cint
 Cph1 hsp 0 0.5p
 Cph2 hsn 0 0.5p
-Clh1 hop 0 30f
-Clh2 hon 0 30f
+Clh1 hop 0 295f
+Clh2 hon 0 295f
 Lh1 hsp cmh 1e15
 Lh2 hsn cmh 1e15
 Lh3 xh.ap hon 1e15

@@ -67,8 +67,8 @@ Vibw ibw ibwx 0
 Vpdo pdo0 0 pwl(0 {vdd} 812n {vdd} 813n 0)
 Rpdo pdo0 pdo 50
 Xw vddw 0 pdo ibwx xpw xnw owp own vcm hi hi ph1 ph2 ota
-Cow1 owp 0 30f
-Cow2 own 0 30f
+Cow1 owp 0 295f
+Cow2 own 0 295f
 * fb closed through the wait, open from the first SMP (1312.5 ns); smp_in then puts
 * Ci's outer plate on vin (vcm)
 Vfb fb0 0 pwl(0 {vdd} 1312n {vdd} 1313n 0)

@@ -5,7 +5,8 @@ Runs the block decks one after the other (one ngspice thread each) on the models
 and cells that signoff hands a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST), writes
 $SIGNOFF_DIR/params.json and prints every figure as `name = number`.
 
-    python3 model/params.py --set agree   caps, ota_dc, sample, dump, flip, cmp_offset
+    python3 model/params.py --set agree   caps, ota_dc, sample, dump, flip, cmp_offset,
+                                          ota_az
     python3 model/params.py --set model   those, then ota_noise, cmp_noise, switches,
                                           strobe_noise
 
@@ -37,6 +38,8 @@ Keys of params.json (SI units unless the name says otherwise), each from:
                                  dump, half of dpdm_seq_cK_uv)
   cmp_os_v                       model/decks/cmp_offset.sp (agree only): the comparator's
                                  offset at the sample
+  az_first_v az_rest_v           benches/ota_az.sp (agree only): the settled xp - xn of the
+                                 first conversion after wake and of the later ones
   az_rms_uv aux_ratio dump_rms_uv hold_rms_uv flicker_inband_uv az_inband_uv az_sigma_v
                                  benches/ota_noise.sp (model only)
   cmp_vn_v cmp_latch_v           benches/cmp_noise.sp (model only): vn_uv, vn_latch_uv
@@ -77,9 +80,10 @@ DECKS = {
     "strobe_noise": "model/decks/strobe_noise.sp",
     "flip": "model/decks/flip.sp",
     "cmp_offset": "model/decks/cmp_offset.sp",
+    "ota_az": "benches/ota_az.sp",
 }
 SETS = {
-    "agree": ["caps", "ota_dc", "sample", "dump", "flip", "cmp_offset"],
+    "agree": ["caps", "ota_dc", "sample", "dump", "flip", "cmp_offset", "ota_az"],
     "model": ["caps", "ota_dc", "sample", "dump", "flip", "ota_noise", "cmp_noise",
               "switches", "strobe_noise"],
 }
@@ -328,6 +332,16 @@ def cmp_offset_figures(figs):
     return {"cmp_os_v": os_v}
 
 
+def ota_az_figures(figs):
+    """benches/ota_az.sp: the settled xp - xn of the first conversion after wake (x1) and
+    of the later ones (x2 to x4, their mean: the auto-zero's steady state), volts."""
+    x = [figure(figs, f"x{k}_uv") for k in (1, 2, 3, 4)]
+    for k, v in enumerate(x, 1):
+        if abs(v) > 5000:
+            raise ParamError(f"ota_az: x{k}_uv = {v:g}: not a residue of a few uV")
+    return {"az_first_v": x[0] * 1e-6, "az_rest_v": sum(x[1:]) / 3 * 1e-6}
+
+
 def flip_figures(figs):
     """flip.sp: the output after SMP and FLIP at each vin, and the references held."""
     vin, vo, vref = input_sweep(figs, "flip", "flip", "vo")
@@ -366,6 +380,7 @@ FIGURES = {
     "strobe_noise": strobe_noise_figures,
     "flip": flip_figures,
     "cmp_offset": cmp_offset_figures,
+    "ota_az": ota_az_figures,
 }
 
 

@@ -405,3 +405,25 @@ def test_cmp_offset_sign_and_unit():
 def test_cmp_offset_bad_log_fails(text):
     with pytest.raises(ParamError):
         params.cmp_offset_figures(params.parse_figures(text))
+
+
+AZ = "x1_uv = 6.5\nx2_uv = -3.0\nx3_uv = -4.5\nx4_uv = -4.5\n"
+
+
+def test_ota_az_first_and_later_conversions():
+    # the first conversion's own, and the mean of the later three (not their largest, not
+    # the first's): 6.5 uV and -4.0 uV, in volts
+    r = params.ota_az_figures(params.parse_figures(AZ))
+    assert r["az_first_v"] == pytest.approx(6.5e-6)
+    assert r["az_rest_v"] == pytest.approx(-4.0e-6)
+    r = params.ota_az_figures(params.parse_figures(
+        "x1_uv = -4.0\nx2_uv = 6.5\nx3_uv = 6.5\nx4_uv = 6.5\n"))
+    assert r["az_first_v"] == pytest.approx(-4.0e-6)
+    assert r["az_rest_v"] == pytest.approx(6.5e-6)
+
+
+@pytest.mark.parametrize("text", [AZ.replace("x3_uv = -4.5\n", ""),
+                                  AZ.replace("x1_uv = 6.5", "x1_uv = 6.5e4")])
+def test_ota_az_bad_log_fails(text):
+    with pytest.raises(ParamError):
+        params.ota_az_figures(params.parse_figures(text))
