@@ -173,7 +173,8 @@ def series(figs, name):
 def caps_figures(figs):
     """caps.sp: cap_D_M is Im(I of node M's source)/w with node D driven: C(D, M) for
     M != D, -Ctot(D) for M = D. The matrix is reciprocal; each coupling is the mean of its
-    two reads, which must agree within 1e-6 relative (1 aF on 2 pF)."""
+    two reads, which must agree within 1e-6 of the larger read or of the smaller of the two
+    nodes' totals (2 aF on a plate's 2.2 pF)."""
     c = {}
     for d in CAP_NODES:
         for m in CAP_NODES:
@@ -185,8 +186,10 @@ def caps_figures(figs):
             raise ParamError(f"caps: node {d} total capacitance {tot[d]:g} F is not positive")
 
     def cc(i, j):
+        # the two reads agree to 1e-6 of the larger, or of the smaller node's total for a
+        # small coupling (a few aF of an AC solve's rounding on 2 pF nodes)
         a, b = c[i, j], c[j, i]
-        if abs(a - b) > 1e-6 * max(abs(a), abs(b)) + 1e-19:
+        if abs(a - b) > 1e-6 * max(abs(a), abs(b), min(tot[i], tot[j])) + 1e-19:
             raise ParamError(f"caps: C({i},{j}) = {a:g} and C({j},{i}) = {b:g} differ")
         return 0.5 * (a + b)
 

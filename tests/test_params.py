@@ -427,3 +427,16 @@ def test_ota_az_first_and_later_conversions():
 def test_ota_az_bad_log_fails(text):
     with pytest.raises(ParamError):
         params.ota_az_figures(params.parse_figures(text))
+
+
+def test_caps_small_coupling_read_within_rounding():
+    # a 9 fF coupling read 1.8 aF apart both ways (an AC solve's rounding on 2.2 pF nodes)
+    # is taken; 0.1 fF apart (1 %) is not
+    c, tot = caps_case()
+    c[("a1", "a2")] = 9e-15
+    text = caps_log(c, tot).replace(f"cap_a2_a1 = {9e-15:.10e}", f"cap_a2_a1 = {9.0018e-15:.10e}")
+    r = params.caps_figures(params.parse_figures(text))
+    assert r["kd"] == pytest.approx(9.0009e-15 + 1e-15 - 2e-15)
+    text = caps_log(c, tot).replace(f"cap_a2_a1 = {9e-15:.10e}", f"cap_a2_a1 = {9.1e-15:.10e}")
+    with pytest.raises(ParamError):
+        params.caps_figures(params.parse_figures(text))
