@@ -18,7 +18,9 @@
 //       core (R24; model/run.py turns the output after FLIP into this charge), n_s of
 //       sigma sqrt(2 kT/Ci); REF: V1 = V2 = Vref + n, sigma sqrt(kT/Ce) each; the auto-zero
 //       error e_az of this conversion is drawn (sigma from .noise of the closed AZ loop,
-//       R13, R23) and acts as an input offset of the OTA until the next sampling.
+//       R13, R23) and acts as an input offset of the OTA until the next sampling; the
+//       two-part auto-zero carries az_rho of the last one on: e_az = az_rho e_az_last +
+//       sqrt(1 - az_rho^2) n.
 //   hold: the OTA holds  Ci vo + (Ci + Cx) vx = S,  vx = g(vo) + e_az + v_os,  g the inverse
 //       of the OTA's static transfer vo = f(vx) from a DC sweep at the corner with a settled
 //       auto-zero (R18), v_os what the auto-zero leaves beyond it: v_pd in the first
@@ -72,6 +74,7 @@ module adc_model;
     real cmp_sigma = 0.0, hold_sigma = 0.0;    // comparator; OTA output at the strobe
     real cmp_os = 0.0, v_pd = 0.0;             // comparator offset; per-dump offset
     real dv_az = 0.0;                          // auto-zero residue, later conversions less the first
+    real az_rho = 0.0;                         // share of the last AZ error carried on
     real e1_1 = 0.0, e1_2 = 0.0;               // polarity part of a dump's step, C1 and C2
     real leak = 0.0;                           // leakage of a held plate, A
     real kd = 0.0;                             // dumped cap's plates onto the held cap's, F
@@ -194,7 +197,9 @@ module adc_model;
         s_isl = ci * (vs + n);
         n = draw($sqrt(KB * temp_k / ce1)); v1 = vref + n; d1[SRC_DAC] = n;
         n = draw($sqrt(KB * temp_k / ce2)); v2 = vref + n; d2[SRC_DAC] = n;
-        e_az = draw(az_sigma);
+        // the auto-zero error: what the two-part loop carries on from the last one, and a
+        // new draw; its variance stays az_sigma^2 (a first-order autoregressive sequence)
+        e_az = az_rho * e_az + $sqrt(1.0 - az_rho * az_rho) * draw(az_sigma);
         v_os = (nconv == 1) ? v_pd : v_pd + dv_az;
         hold_settle();
         // FLIP moves the outputs from the auto-zero's rest to vo: the held caps see it
@@ -302,6 +307,7 @@ module adc_model;
             else if (key == "cmp_os") cmp_os = val;
             else if (key == "v_pd") v_pd = val;
             else if (key == "dv_az") dv_az = val;
+            else if (key == "az_rho") az_rho = val;
             else if (key == "e1_1") e1_1 = val;
             else if (key == "e1_2") e1_2 = val;
             else if (key == "leak") leak = val;

@@ -166,12 +166,15 @@ def write_par(p, path, noise, sample=False):
         lines.append("cmp_os 0")
     if noise:
         need(p, "az_sigma_v", "flicker_inband_uv", "dump_rms_uv", "strobe_v", "cmp_latch_v",
-             "leak_plate_a")
+             "leak_plate_a", "az_carry")
+        if not 0 <= p["az_carry"] < 1:
+            raise BenchError(f"params.json: az_carry = {p['az_carry']} is not in [0, 1)")
         # flicker after auto-zero: like the AZ error it recurs at every dump; as a white
         # per-conversion draw whose in-band part is ota_noise's figure over its 5.5
         fl = p["flicker_inband_uv"] * 1e-6 * math.sqrt(OSR) / 5.5
         lines += [
             f"az_sigma {math.hypot(p['az_sigma_v'], fl):.9e}",
+            f"az_rho {p['az_carry']:.9e}",
             f"dump_sigma {p['dump_rms_uv'] * 1e-6:.9e}",
             # a decision sees the OTA in hold and the preamp through the preamp's band
             # (strobe_noise), and the latch's own noise (cmp_noise); ota_noise's hold_rms

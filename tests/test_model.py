@@ -244,6 +244,12 @@ def test_parameter_file_needs_every_figure(tmp_path):
         run.write_par(q, str(tmp_path / "x.par"), noise=False)
     with pytest.raises(run.BenchError):            # noise on needs the noise figures
         run.write_par(p, str(tmp_path / "x.par"), noise=True)
+    q = dict(p, az_sigma_v=2e-5, flicker_inband_uv=3.0, dump_rms_uv=20.0, strobe_v=8e-5,
+             cmp_latch_v=2e-5, leak_plate_a=1e-10, az_carry=0.3)
+    run.write_par(q, str(tmp_path / "n.par"), noise=True)
+    assert "az_rho 3.000000000e-01" in (tmp_path / "n.par").read_text()
+    with pytest.raises(run.BenchError):            # a carried share of 1 or more
+        run.write_par(dict(q, az_carry=1.0), str(tmp_path / "x.par"), noise=True)
 
 
 def test_parameter_file_of_a_sample(tmp_path):
@@ -330,3 +336,33 @@ def test_reference_of_the_held_cap_is_sensitive():
     assert ref_code_held(0.0009) == 2049 and ref_code_held(0.0009, eps=1e-3) == 2048
     assert ref_code_held(0.9102, kap=2e-3) <= ref_code_held(0.9102) - 2
     assert ref_code_held(0.9102, kap=-2e-3) >= ref_code_held(0.9102) + 2
+
+
+def az_column(vvp, tmp_path, rho, n=600):
+    """The e_az column of n conversions of one input, with the auto-zero error alone."""
+    par(tmp_path / "n.par", extra=["az_sigma 1e-4", f"az_rho {rho}", "dump_sigma 0",
+                                   "hold_sigma 0", "cmp_sigma 0"])
+    inp = tmp_path / "in.txt"
+    inp.write_text("0.3004\n" * n)
+    out = tmp_path / "out.txt"
+    r = subprocess.run(["vvp", "-n", vvp, f"+par={tmp_path / 'n.par'}", f"+out={out}",
+                        "+mode=dc", f"+in={inp}", "+noise=1", "+seed=3"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    rows = [l.split() for l in out.read_text().splitlines() if l and not l.startswith("#")]
+    return [float(x[3]) for x in rows[1:]]
+
+
+def test_auto_zero_error_carried_on_keeps_its_variance(vvp, tmp_path):
+    # az_rho = 0.5: neighbouring conversions' errors correlate by 0.5 (0 when it is 0),
+    # and the spread stays that of az_sigma
+    def stats(e):
+        m = sum(e) / len(e)
+        v = sum((x - m) ** 2 for x in e) / len(e)
+        c = sum((a - m) * (b - m) for a, b in zip(e, e[1:])) / (len(e) - 1)
+        return v, c / v
+    v0, r0 = stats(az_column(vvp, tmp_path, 0.0))
+    v5, r5 = stats(az_column(vvp, tmp_path, 0.5))
+    assert abs(r0) < 0.12
+    assert 0.38 < r5 < 0.62
+    assert 0.75 < v5 / v0 < 1.33

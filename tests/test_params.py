@@ -440,3 +440,25 @@ def test_caps_small_coupling_read_within_rounding():
     text = caps_log(c, tot).replace(f"cap_a2_a1 = {9e-15:.10e}", f"cap_a2_a1 = {9.1e-15:.10e}")
     with pytest.raises(ParamError):
         params.caps_figures(params.parse_figures(text))
+
+
+NOISE = ("az_rms_uv = 300\naux_ratio = 0.069\ndump_rms_uv = 20\nhold_rms_uv = 140\n"
+         "flicker_inband_uv = 3\naz_inband_uv = 23\ntau_a_ns = 91.5\ncaux_pf = 13.2\n")
+
+
+def test_ota_noise_carry_and_sigma():
+    # share 13.2/(13.2 + 3.3) = 0.8, times exp(-91.5/91.5) = 0.2943; the AZ error at the
+    # main input 300 uV * 0.069 = 20.7 uV (not the storage's 300)
+    r = params.ota_noise_figures(params.parse_figures(NOISE))
+    assert r["az_carry"] == pytest.approx(0.8 * math.exp(-1.0))
+    assert r["az_sigma_v"] == pytest.approx(20.7e-6)
+    # a slower loop carries more on
+    r2 = params.ota_noise_figures(params.parse_figures(NOISE.replace("91.5\n", "183\n")))
+    assert r2["az_carry"] == pytest.approx(0.8 * math.exp(-0.5))
+
+
+@pytest.mark.parametrize("text", [NOISE.replace("tau_a_ns = 91.5\n", ""),
+                                  NOISE.replace("caux_pf = 13.2", "caux_pf = -13.2")])
+def test_ota_noise_bad_log_fails(text):
+    with pytest.raises(ParamError):
+        params.ota_noise_figures(params.parse_figures(text))
