@@ -6,17 +6,16 @@
 .subckt ota vdda vssa pd ib inp inn outp outn vcm az azg ph1 ph2
 
 * ---- control decode, kit cells on the analog supply
-* azb, azgb for the transmission gates; ph1e = ph1 | pd and ph2e = ph2 & !pdz, with
-* pdz = pd | az (made with the auto-zero's gates below), so the refresh caps sit across
-* (vcm, vbref) whatever state the stopped clocks hold in power-down, and never touch the
-* outputs while az is closed
+* azb, azgb for the transmission gates; ph1e = ph1 | pd and ph2e = ph2 & !p2x (p2x = pd |
+* az & wk3, below with the auto-zero's gates), so the refresh caps sit across (vcm, vbref)
+* whatever state the stopped clocks hold in power-down
 Xiaz az vssa vssa vdda vdda azb sky130_fd_sc_hd__inv_1
 Xiazg azg vssa vssa vdda vdda azgb sky130_fd_sc_hd__inv_1
 Xipd pd vssa vssa vdda vdda pdb sky130_fd_sc_hd__inv_1
 Xn1 ph1 pd vssa vssa vdda vdda p1b sky130_fd_sc_hd__nor2_1
 Xi1 p1b vssa vssa vdda vdda p1 sky130_fd_sc_hd__inv_1
 Xi2 ph2 vssa vssa vdda vdda ph2i sky130_fd_sc_hd__inv_1
-Xn2 ph2i pdz vssa vssa vdda vdda p2 sky130_fd_sc_hd__nor2_1
+Xn2 ph2i p2x vssa vssa vdda vdda p2 sky130_fd_sc_hd__nor2_1
 Xi3 p2 vssa vssa vdda vdda p2b sky130_fd_sc_hd__inv_1
 
 * ---- power-down: series switches in the drains of the core's current sources (top,
@@ -228,15 +227,21 @@ XMd vdda nd vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=6.5 ad=1.74 as=1.74 pd=12.58
 Xdi nd vssa vssa vdda vdda ndn sky130_fd_sc_hd__inv_1
 Xfn az ndn vssa vssa vdda vdda fastb sky130_fd_sc_hd__nand2_1
 Xfi fastb vssa vssa vdda vdda fast sky130_fd_sc_hd__inv_1
-* the CMFB refresh is held off the outputs while az is closed (pdz = pd | az gates p2):
-* in ph2 the refresh caps take a differential charge Cr*vout from the outputs, which in
-* auto-zero sit at the correction, and a ph2 that rises before az falls (the clock's fall
-* ends ph1 and the SMP together) kicks them in the window's last nanoseconds. Left on in
-* auto-zero (a scratch copy of this netlist), sample 4 of ota_az read +16.8 to +23.8 uV
-* in its four conversions, against +7.6 to +7.8 uV held off (sample 3: -10.7 to -15.0
-* against -3.6 to -9.4). Between ph1 and az's fall the refresh caps float on (vcm,
-* vbref); in the wake the sense caps keep the preset charge
-Xpz pd az vssa vssa vdda vdda pdz sky130_fd_sc_hd__or2_1
+* the CMFB refresh is held off the outputs while az is closed, except in the first three
+* clocks after power-down: p2 = ph2 & !(pd | az & wk3), wk3 three ph1 edges after pd fell
+* (three kit flops reset by pd). In ph2 the refresh caps take a differential charge
+* Cr*vout from the outputs, which in auto-zero sit at the correction, so the loop stores a
+* correction the refresh has pulled, and at an SMP's end ph2 may rise before az opens.
+* Left on in auto-zero (a scratch copy of this netlist), sample 4 of ota_az read +16.8 to
+* +23.8 uV in its four conversions, against +7.6 to +7.8 uV held off. Held off through
+* the whole wake, the refresh did not mend the sense caps' charge after the release, and
+* the converter's output CM sat 25 mV low through the wake and 15 mV low in the first
+* conversion (convert at tt, cm_mv 15.2 against 7.4 before). With wk3 the wake's auto-zero
+* ends on about 1.5 clocks and the first SMP without the refresh, as every later SMP does.
+XFq1 ph1 vdda pdb vssa vssa vdda vdda wk1 sky130_fd_sc_hd__dfrtp_1
+XFq2 ph1 wk1 pdb vssa vssa vdda vdda wk2 sky130_fd_sc_hd__dfrtp_1
+XFq3 ph1 wk2 pdb vssa vssa vdda vdda wk3 sky130_fd_sc_hd__dfrtp_1
+Xp2x az wk3 pd vssa vssa vdda vdda p2x sky130_fd_sc_hd__a21o_1
 
 * ---- SC CMFB: sense caps Cs 1.5 pF from each output to cmfb (the controlled bottom
 * gates, 1.2 pF in all); refresh caps Cr = Cs/2 swapped between (vcm, vbref) in ph1 and

@@ -1055,6 +1055,18 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   from those factors, not simulated): some 37 uV at ff_hot against 30 before. The model
   draws the error anew each conversion and should carry the share (R32).
 
+### 2026-12-23: the output CM of the first conversion after the wake
+- Seen: convert at tt on the merged converter (the two-part auto-zero, the refresh held off
+  the outputs while az is closed): cm_mv 15.3 mV (7.4 before), conversion 1 at -15.3 mV at
+  the end of FLIP against -3.5 mV in the later ones; -21.9 mV in mismatch sample 5.
+- Cause: az is closed through the whole wake (4.5 clocks and the first SMP), so the refresh
+  never mended the sense caps' charge after the release, and the CM loop ran on the preset.
+- Fix (spice/ota.spice): the refresh is held off in auto-zero except in the first three
+  clocks after power-down (three kit flops on ph1, reset by pd); the wake's auto-zero then
+  ends on about 1.5 clocks and the first SMP without it, as every later SMP does. convert at
+  tt: cm_mv 10.13 mV, at ss_cold 11.53 mV; dc_err 0.95 and 0.89 LSB; az_first_uv 2.1 and
+  2.5 uV; ota_az at tt, five samples: at most 5.9 uV (first), 7.7 uV (later), 4.9 uV apart.
+
 ### 2026-12-22: a 30 uA aux tail took the DUMP past dump_match
 - Seen: dump at ss_cold and ss_hot with the aux pair at 8/1 and its tail at 30 uA:
   left_diff_pct 0.0113 and 0.0126 % against 0.01 (0.0075 at ss_cold before).
