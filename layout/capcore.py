@@ -5,7 +5,10 @@
 # the middle two rows, Ci- on the left half and Ci+ on the right half. Every unit, bus and
 # tab of the array maps onto its counterpart under a 180 degree turn about the array's
 # centre (C1 onto C2, a1 onto a2, b1 onto b2, Ci- onto Ci+), so the two DAC caps see the
-# same wiring. Units connect by tabs into the channels between rows, buses in metal2 run
+# same wiring. The two units of a cap in one row (columns c and 9 - c) are drawn alike, so
+# the plate that faces Ci- in one faces Ci+ in the other, and each plate of a cap couples
+# about alike to the outer Ci nodes on and op, which follow the outputs while the cap
+# holds. Units connect by tabs into the channels between rows, buses in metal2 run
 # along the channels to trunks at the array's sides, and the trunks come down to the
 # switch row under the array, on the side of the summing nodes. The switch row's left
 # half (C1, Ci-) mirrors its right half (C2, Ci+). Within each half the plate gates form a
@@ -13,6 +16,16 @@
 # track and trunk has the other plate on one side and vcm on the other, so that a and b
 # carry the same load and see the same wiring to every drive line (extracted: the same
 # coupling to each REF, RST and DUMP line within 2 aF).
+# While one cap dumps, the other floats, and what couples between the two caps' plates
+# moves the held cap's difference by -Kd*V/(4*Ce), Kd = C(a1,a2) + C(b1,b2) - C(a1,b2) -
+# C(b1,a2), Ce = C + (Cpa + Cpb)/4 (benches/capcore_hold.sp). The SHARE gate couples its
+# own terminals, a1 to a2 and b1 to b2, by its source/drain strips (about 3 fF a drawn
+# half, extracted), so each SHARE half has a crossed twin beside it (a1 to b2, b1 to a2:
+# the same strips, standard-Vt, held off). The link tracks that carry the plates across
+# the centre to these columns are the mirror image of themselves (a1 <-> a2, b1 <-> b2)
+# and lie between vcm shields. Extracted, at tt (model/decks/caps.sp): Kd = 0.16 fF and
+# Ko = 0.22 fF (the output's coupling, capcore_hold.sp), against 7.95 and 2.93 fF as first
+# drawn.
 import os
 import klayout.db as db
 
@@ -178,21 +191,32 @@ SIG0 = PTRK0 + len(NCTRL) * TRK_P + 1.0   # first signal-channel track
 SIG_P = 0.8
 # the plate tracks bb and aa lie between vcm and a second vcm track (vc2, joined to vcm at
 # the shield trunks), so that a and b have the same neighbours; oo (the outer Ci nodes,
-# which swing with the output) lies away from both
-SIG = ["refn", "refp", "xn", "xp", "oo", "vcm", "bb", "aa", "vc2", "la1", "la2", "lb1", "lb2"]
+# which swing with the output) lies away from both. The link tracks (la1 ... lb2, each
+# plate across the centre to the SHARE halves and their twins) come first, just above the
+# switch row, so that the stubs of those columns cross the link group only; each link lies
+# between two vcm shields (vl0 ... vl4, strapped to vcm beyond the group's ends), so that
+# no two links face each other (side by side over the group, two links coupled about
+# 2 fF, extracted).
+LINKS = ["vl0", "la1", "vl1", "lb2", "vl2", "lb1", "vl3", "la2", "vl4"]
+SIG = LINKS + ["refn", "refp", "xn", "xp", "oo", "vcm", "bb", "aa", "vc2"]
 
 # kinds: ((n w, n l, n fingers), (p w, p l, p fingers[, "std"])); None for an absent
 # device; every device low-Vt unless marked "std"
 TGS = ((WN, 0.15, 4), (WN, 0.35, 8))
 TG = ((WN, 0.15, 2), (WN, 0.35, 4))
 TGH = ((WN, 0.15, 1), (WN, 0.35, 2))    # half of a SHARE gate; the other half is its mirror
+# a SHARE half's crossed twin: the same strips, so the same coupling between its terminals,
+# standard-Vt (off, it leaks far less than the low-Vt gate) and held off (gates on vssa and
+# vdda)
+TGD = ((WN, 0.15, 1, "std"), (WN, 0.35, 2, "std"))
 RSTH = ((WN, 0.15, 2), (WN, 0.5, 3))    # half of a RST gate (plate a to plate b)
 REFT = ((4.0, 0.30, 1), (5.5, 0.18, 2, "std"))   # a plate to its reference
 # left half, from the outside in: name, kind, A net, B net, gate track, control nets, drawn
 # mirrored. The plate columns form a group that is its own mirror image with a and b
 # swapped (and xp/xn, refp/refn): the b column of each pair is drawn mirrored at the mirror
 # position of its a twin, so both plates carry the same devices and see the same wiring to
-# every drive line. A wider gap sets the group off from its neighbours.
+# every drive line. A wider gap sets the group off from its neighbours. Next to the centre,
+# the SHARE halves (a1|a2, b1|b2) and their crossed twins (a1|b2, b1|a2).
 LEFT = [
     ("in_n", TGS, "on", "vinn", "smp_in", ("smp_in", "smp_in_b"), False),
     ("fb_n", TG, "on", "outn", "fb", ("fb", "fb_b"), False),
@@ -205,18 +229,20 @@ LEFT = [
     ("dp1_a", TG, "a1", "xn", "dpA", ("dp1", "dp1_b"), False),
     ("dm1_a", TG, "a1", "xp", "dmA", ("dm1", "dm1_b"), False),
     ("ref_a1", REFT, "a1", "refp", "ref", ("ref", "ref_b"), False),
+    ("dx_ab", TGD, "a1", "b2", None, ("vssa", "vdda"), False),
+    ("dx_ba", TGD, "b1", "a2", None, ("vssa", "vdda"), False),
     ("sh_b", TGH, "b1", "b2", "share", ("share", "share_b"), False),
     ("sh_a", TGH, "a1", "a2", "share", ("share", "share_b"), False),
 ]
 GROUP = ("ref_b1", "ref_a1")   # the plate group's outer columns, set off by GROUP_GAP
-GROUP_GAP = 2.0
+GROUP_GAP = 3.0   # room for the link risers and the shields' strap beside the group
 # the mirror image of each left switch on the right half (C1 -> C2, Ci- -> Ci+)
 MIR = {"a1": "a2", "b1": "b2", "a2": "a1", "b2": "b1", "xp": "xn", "xn": "xp", "on": "op",
        "vinn": "vinp", "outn": "outp", "vcm": "vcm", "refp": "refp", "refn": "refn",
        "smp_in": "smp_in", "smp_in_b": "smp_in_b", "smp_cm": "smp_cm", "smp_cm_b": "smp_cm_b",
        "fb": "fb", "fb_b": "fb_b", "ref": "ref", "ref_b": "ref_b", "rst1": "rst2",
        "rst1_b": "rst2_b", "dp1": "dm2", "dp1_b": "dm2_b", "dm1": "dp2", "dm1_b": "dp2_b",
-       "share": "share", "share_b": "share_b", None: None}
+       "share": "share", "share_b": "share_b", "vssa": "vssa", "vdda": "vdda", None: None}
 
 
 def col_width(kind):
@@ -272,7 +298,7 @@ def switch_column(xl, kind, net_a, net_b, ctl, mirror):
     for xx, net, role in ((xa, net_a, "outer"), (xb, net_b, "inner")):
         box("met2", xx - 0.15, TOP_Y - 0.2, xx + 0.15, TOP_Y + 0.3, t)
         via("via2", xx - 0.15, TOP_Y - 0.15, xx + 0.15, TOP_Y + 0.25, t)
-        stubs.append((t.pt(xx, 0)[0], net, role if kind is TGH else "main"))
+        stubs.append((t.pt(xx, 0)[0], net, role if kind in (TGH, TGD) else "main"))
     return cw
 
 
@@ -330,6 +356,15 @@ VSS_PAD = (XL - 1.6, PTAP_Y[0] - 0.1, XL - 0.4, PTAP_Y[1] + 0.1)
 # control tracks: nmos lines below the row, pmos lines above it
 ctl_tracks = {}
 for x, yg, net, is_n in gate_pins:
+    if net in ("vssa", "vdda"):
+        # a held-off twin: its gate pad straight onto the tap strip beside it
+        if is_n:
+            y1, y2, ym = PTAP_Y[0] + 0.08, yg + 0.145, sum(PTAP_Y) / 2
+        else:
+            y1, y2, ym = yg - 0.145, NTAP_Y[1] - 0.08, sum(NTAP_Y) / 2
+        box("met1", x - 0.145, y1, x + 0.145, y2)
+        box("mcon", x - 0.085, ym - 0.085, x + 0.085, ym + 0.085)
+        continue
     base = net[:-2] if net.endswith("_b") else net
     key = {"rst1": "rst", "rst2": "rst", "dp1": "dpA", "dm2": "dpA", "dm1": "dmA", "dp2": "dmA"}.get(base, base)
     i = NCTRL.index(key)
@@ -437,9 +472,17 @@ TRK = [1.875, 2.625, 3.375, 4.125]
 def dac_net(c, r):
     """(cap, t net, b net) of a DAC unit at column c, row r, or None. Row 2 reads C2 C1 C1
     C2 (BAAB), row 1 C1 C2 C2 C1 (ABBA); each cap has two units with t on a and two with t
-    on b, and the 180 degree turn maps every C1 unit onto a C2 unit with a1 -> a2, b1 -> b2."""
-    table = {(3, 2): ("C2", "b2", "a2"), (4, 2): ("C1", "a1", "b1"), (5, 2): ("C1", "b1", "a1"),
-             (6, 2): ("C2", "a2", "b2"), (3, 1): ("C1", "a1", "b1"), (4, 1): ("C2", "b2", "a2"),
+    on b, and the 180 degree turn maps every C1 unit onto a C2 unit with a1 -> a2, b1 -> b2.
+    The two units of a cap in one row (columns c and 9 - c) are alike: C1's outer pair
+    (columns 3 and 6, row 1) has a1 on metal3/metal5, the outer layers, which face Ci- at
+    column 3 and Ci+ at column 6; its inner pair (row 2) has b1 outside, over the Ci buses of
+    both halves. With a reversed unit at column 6 (as first drawn), a1 faced only Ci+ and b1
+    only Ci-, and the held cap's difference moved by 340 ppm of each output step (caps.sp:
+    Ko = 2.9 fF). The outer pair's plate (a) has one more side to the other cap and to Ci
+    than the inner pair's (b), which the b1|b2 neighbours in the DAC channel give back: each
+    plate then carries about the same load (within 0.5 fF, extracted)."""
+    table = {(3, 2): ("C2", "b2", "a2"), (4, 2): ("C1", "a1", "b1"), (5, 2): ("C1", "a1", "b1"),
+             (6, 2): ("C2", "b2", "a2"), (3, 1): ("C1", "b1", "a1"), (4, 1): ("C2", "a2", "b2"),
              (5, 1): ("C2", "a2", "b2"), (6, 1): ("C1", "b1", "a1")}
     return table.get((c, r))
 
@@ -562,16 +605,50 @@ def to_track(x, key, y0):
     spans.setdefault(key, []).append(x)
 
 
+LINK_Y = {k: SIG0 + SIG.index(k) * SIG_P for k in LINKS}
+LINK_TOP = max(LINK_Y[k] for k in LINKS if not k.startswith("vl"))
 for x, net, role in stubs:
     ys = sig_y(net)
     if ys is None:   # a port of one switch only: its stub is its pin
         box("met3", x - 0.2, TOP_Y - 0.2, x + 0.2, SIG0 - 0.4)
         label("met3", net, x, SIG0 - 0.8)
         continue
-    if role in ("main", "outer"):
+    if role == "main":
         to_track(x, net, TOP_Y - 0.2)
-    if role in ("outer", "inner"):
-        to_track(x, "l" + net, TOP_Y - 0.2)
+    else:
+        # a SHARE half or its twin: to its link track, the stub rising through the whole
+        # link group, so that every such stub crosses every other link once
+        key = "l" + net
+        box("met3", x - 0.2, TOP_Y - 0.2, x + 0.2, LINK_TOP + 0.25)
+        via("via2", x - 0.15, LINK_Y[key] - 0.15, x + 0.15, LINK_Y[key] + 0.15)
+        spans.setdefault(key, []).append(x)
+# every link track runs over the whole group of link stubs (LINK_END each side), and rises
+# to its own plate track just beyond it on its own side: the a link nearer, the b link
+# further out, both risers over the whole group's height; the b link passes the a link's
+# riser (the same cap). A strap beyond the risers joins the link shields to vcm. The group
+# is thus the mirror image of itself with a1 <-> a2, b1 <-> b2 but for the order of the
+# tracks, which only shields face.
+LINK_END = max(abs(x) for x, net, role in stubs if role in ("outer", "inner")) + 0.6
+RISER_P = 0.8
+for side, nets in ((-1, ("a1", "b1")), (1, ("a2", "b2"))):
+    for i, net in enumerate(nets):
+        key = "l" + net
+        x = side * (LINK_END + RISER_P * (i + 1))
+        y0 = min(LINK_Y[k] for k in LINKS if not k.startswith("vl"))
+        box("met3", x - 0.2, y0 - 0.25, x + 0.2, sig_y(net) + 0.25)
+        via("via2", x - 0.15, LINK_Y[key] - 0.15, x + 0.15, LINK_Y[key] + 0.15)
+        via("via2", x - 0.15, sig_y(net) - 0.15, x + 0.15, sig_y(net) + 0.15)
+        spans[key] += [x, -side * LINK_END]
+        spans.setdefault(net, []).append(x)
+    x = side * (LINK_END + RISER_P * 3)
+    yv = [LINK_Y[k] for k in LINKS if k.startswith("vl")]
+    box("met3", x - 0.2, min(yv) - 0.25, x + 0.2, sig_y("vcm") + 0.25)
+    for y in yv + [sig_y("vcm")]:
+        via("via2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    for k in LINKS:
+        if k.startswith("vl"):
+            spans.setdefault(k, []).append(x)
+    spans["vcm"].append(x)
 for net, xt in TR_X.items():
     spans.setdefault(net, []).append(xt)
 for xt in SHIELD_X:
@@ -580,7 +657,7 @@ for xt in SHIELD_X:
 for key, xs in spans.items():
     ys = SIG0 + SIG.index(key) * SIG_P if key in SIG else sig_y(key)
     box("met2", min(xs) - 0.3, ys - 0.2, max(xs) + 0.3, ys + 0.2)
-    if not key.startswith("l") and key != "vc2":
+    if not key.startswith(("l", "vl")) and key != "vc2":
         label("met2", key, (min(xs) + max(xs)) / 2, ys)
 
 # vssa: metal5 from the dummy ring down to the supply pads at both ends of the row

@@ -16,10 +16,10 @@
 * charged to refp = 1.4 V faces PMOS gates only 0.31 V beyond it at 1.71 V, so the PMOS
 * that touch a held plate leak most at ff, 1.71 V, 105 C.
 * Each plate carries the same devices as its partner (a1 as b1, a2 as b2): one REF gate, the
-* RST gate between them, two DUMP gates and a SHARE gate. A plate's parasitic capacitance
-* times its common mode's offset from the summing nodes turns into a differential charge
-* with the dump's polarity unless both plates carry the same; and both plates are injected
-* alike when a gate opens.
+* RST gate between them, two DUMP gates, a SHARE gate and a SHARE gate's crossed twin. A
+* plate's parasitic capacitance times its common mode's offset from the summing nodes turns
+* into a differential charge with the dump's polarity unless both plates carry the same;
+* and both plates are injected alike when a gate opens.
 * Polarity error of a DUMP (benches/dump.sp, dpdm_uv): over the five mismatch samples at tt
 * it came from the threshold mismatch of the gates that open on the plates (scratch runs of
 * the dump deck with chosen devices' mismatch off): that of the RST gates (each plate to vcm
@@ -77,6 +77,19 @@ XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.5
 XN plate s vr vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP plate s_b vr vdda sky130_fd_pr__pfet_01v8 w=11 l=0.18 ad=3.19 as=3.19 pd=22.58 ps=22.58
 .ends capcore_ref
+* capcore_tgd: the crossed twin of a SHARE gate (a1 to b2, b1 to a2), held off: gate n on
+* vssa, gate p on vdda. A layout device: the SHARE gate couples its own terminals (a1 to a2,
+* b1 to b2) by its source/drain strips, about 3 fF a drawn half (extracted), and while one
+* cap dumps such a like coupling moves the floating held cap's difference by
+* -Kd*V/(4*Ce) (Kd = C(a1,a2) + C(b1,b2) - C(a1,b2) - C(b1,a2), Ce = C + (Cpa + Cpb)/4);
+* the twin, drawn from the same strips beside each SHARE half, gives the crossed pairs the
+* same coupling (benches/capcore_hold.sp: 927 ppm of each dump without it at tt, 26 ppm
+* with it and the layout's other changes). The SHARE gate's size; standard-Vt, since it
+* only has to be there: off, it leaks far less onto a held plate than a low-Vt gate.
+.subckt capcore_tgd a b vdda vssa
+XN a vssa b vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XP a vdda b vdda sky130_fd_pr__pfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+.ends capcore_tgd
 * capcore_unit: one stacked MIM unit, t to b, about 0.49 pF in 11.5 x 11.5 um. A
 * cap_mim_m3_1 (t on its top plate, capm, b on metal3) under a cap_mim_m3_2 (b on its top
 * plate, capm2, t on metal4): the metal3 bottom plate, the one that faces the substrate,
@@ -164,6 +177,10 @@ Xs_rst_2 a2 b2 rst2 rst2_b vdda vssa capcore_rst
 * SHARE: a to a, b to b
 Xs_sh_a a1 a2 share share_b vdda vssa capcore_tg
 Xs_sh_b b1 b2 share share_b vdda vssa capcore_tg
+* SHARE's crossed twins (layout devices, held off): a1 couples to b2 and b1 to a2 as a1 to a2
+* and b1 to b2 through the SHARE gate
+Xs_shx_ab a1 b2 vdda vssa capcore_tgd
+Xs_shx_ba b1 a2 vdda vssa capcore_tgd
 * DUMP, p = +1 (subtract): a to xn, b to xp
 Xs_dp1_a a1 xn dp1 dp1_b vdda vssa capcore_tg
 Xs_dp1_b b1 xp dp1 dp1_b vdda vssa capcore_tg

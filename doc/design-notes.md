@@ -998,3 +998,68 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   lowest pm 62.25 deg at ss_cold (63.14 with 30 fF and the present caps).
 - Not mended here: the comparator keeps the 60/0.75 pair, which meets the plan's 1 mV;
   dump_match at ss_cold needs the OTA's output load or its DUMP settling reworked.
+
+## Capacitor core, coupling onto the held cap
+
+### 2026-12-22: each dump took 927 ppm of its voltage off the held cap
+- Seen: benches/capcore_hold.sp on the core as drawn before (signoff sim at tt):
+  hold_dump -926.7 and -926.6 ppm (C1 dumping, C2 dumping), hold_out +339.9 and -340.1 ppm
+  of each output step; model/decks/caps.sp on its extraction (tt): C(a1,a2) 8.96,
+  C(b1,b2) 11.61, C(a1,b2) 6.07, C(b1,a2) 6.56 fF, Kd = 7.95 fF (922 ppm by -Kd/(4 Ce)),
+  Ko_1 = 2.93 fF (340 ppm). The held cap shares next, so every later step fell short of
+  the first by about 0.09 %.
+- Cause: the SHARE gate's source/drain strips couple a1 to a2 and b1 to b2 (the switch row
+  alone, extracted: 10.3 fF of Kd, about 3 fF a drawn half), and the b1|b2 buses lie side
+  by side in the DAC channel. Ko: C1's unit at column 6 was reversed against the one at
+  column 3, so a1 alone faced Ci+ (op) and b1 alone Ci- (on); the same for C2.
+- Fix: a crossed twin beside each SHARE half (a1 to b2, b1 to a2; the same strips,
+  standard-Vt, gates on vssa and vdda; spice/capcore.spice capcore_tgd), which brings the
+  row's Kd to -0.04 fF; the two units of a cap in a row drawn alike (Ko); the link tracks
+  moved to the bottom of the signal channel between vcm shields, with every SHARE and twin
+  stub rising through the whole link group, so that the group is its own mirror image
+  (a1 <-> a2, b1 <-> b2). caps.sp at tt after it: C(a1,a2) 10.39, C(b1,b2) 13.79,
+  C(a1,b2) 12.02, C(b1,a2) 12.00 fF, Kd = 0.16 fF, Ko_1 = -0.22, Ko_2 = +0.22 fF.
+  capcore_hold at tt, ss_cold, ss_hot, ff_hot: hold_dump 25.5, 12.2, 29.6, 38.6 ppm,
+  hold_out 25.4, 22.5, 22.5, 29.0 ppm (signoff run signoff/capcore.toml). Cost: 4 more
+  columns in the switch row and 5 shield tracks: 228.0 x 141.5 um against 201.6 x 137.5;
+  each plate about 40 fF more to ground (caps.sp cp_a1 210 fF against 168 fF). The
+  converter at tt (signoff sim of convert, its transistor deck; the bench's model step
+  stopped on a params.json without az_first_v, before and after): err_lsb 0.74 against
+  1.60 LSB, gain_rel 0.936 against 0.946. The dump deck at tt without mismatch: dpdm_uv
+  10.5 against 5.5 uV, from the extracted wiring (0.01 uV on the schematic, both cores).
+
+### 2026-12-22: a first cut of the fix left C1 and C2 unequal (core_alpha 59 ppm)
+- Seen: capcore_alpha at tt on the first cut (twins, links at the channel's bottom between
+  shields in one order, stubs each to its own link): alpha 59.4 ppm against 5.0 before;
+  caps.sp: the plates' parasitics a1 + b1 0.73 fF below a2 + b2, and each b plate 3 to
+  4 fF above its a plate. The dump deck's nominal polarity error rose with it (dpdm_uv
+  14.6 uV against 5.5 at tt, signoff sim of dump).
+- Cause: a stub to a higher link crossed the lower ones, and the link of C2's plates was
+  the higher one, so C2's stubs crossed more than C1's; and with the units at columns c
+  and 9 - c alike, the plate outside at the outer pair has one more side to the other cap
+  and to Ci than the plate outside at the inner pair.
+- Fix: every SHARE and twin stub rises through the whole group, every link runs over the
+  whole group and rises at its own end beside its riser twin on the other half; the outer
+  pair has a outside, and the b1|b2 neighbours in the DAC channel give b back its load.
+  caps.sp at tt: c1 = c2 = 2074.13 fF, cp_a1 210.04, cp_b1 210.44, cp_a2 210.03,
+  cp_b2 210.46 fF; capcore_alpha 2.6 ppm at tt, 6.5 ppm at ff_hot.
+
+### 2026-12-22: the hold deck read its figures in steps of 1 ppm (bench slip)
+- Seen: the first capcore_hold run gave hold_out -17.000 and +17.000 ppm and zero dumps of
+  -1 and -2 uV exactly.
+- Cause: meas keeps 7 digits, so the held difference of 1.002 V was read to 1 uV.
+- Fix (of the bench): the differences less 1 V are measured.
+
+### 2026-12-22: what a dump leaves on the held cap beyond the matrix (open)
+- Seen: capcore_hold against -Kd/(4 Ce) from caps.sp at the same corner: 25.5 against
+  18.7 ppm at tt, 12.2 against 16.6 at ss_cold, 29.6 against 17.0 at ss_hot, 38.6 against
+  22.4 at ff_hot. On the schematic the deck gives 0.08 ppm at most (ff_hot). A trace at
+  ff_hot puts the whole part that scales with the dumped voltage at the DUMP's closing
+  edge; the DUMP lines' own edges (+17 and -17 uV on the held cap) cancel between closing
+  and opening.
+- Cause, in part: b1 couples 3.4 fF more to C2's plates than a1 does (Kc = C(b1,a2) +
+  C(b1,b2) - C(a1,a2) - C(a1,b2)), a common-mode charge on the held cap that its plates'
+  unequal parasitics at 1.4 V and 0.4 V turn into a difference: in a scratch copy of the
+  extracted core at ff_hot, capacitors that make Kd zero gave 17.6 ppm, and ones that make
+  all four couplings equal 13.1 ppm. The rest is not traced.
+- Not mended: the rows hold with room (38.6 ppm worst against 100).
