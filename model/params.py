@@ -178,9 +178,13 @@ def series(figs, name):
 
 def caps_figures(figs):
     """caps.sp: cap_D_M is Im(I of node M's source)/w with node D driven: C(D, M) for
-    M != D, -Ctot(D) for M = D. The matrix is reciprocal; each coupling is the mean of its
-    two reads, which must agree within 1e-6 of the larger read or of the smaller of the two
-    nodes' totals (2 aF on a plate's 2.2 pF)."""
+    M != D, -Ctot(D) for M = D. Each coupling is the mean of its two reads. The kit's
+    charge model is not quite reciprocal: an off switch's transcapacitances leave C(D, M)
+    and C(M, D) apart by up to 43 aF on 9 fF couplings at ff_hot (0.5 %), the same at 1, 10
+    and 100 MHz, so it is no conductance. The two reads must agree within 1e-6 of the larger
+    read or of the smaller node's total (2 aF on a plate's 2.2 pF), plus 0.1 fF for that
+    asymmetry; a read of the wrong node or a garbled entry misses by far more (1 % of a
+    2 pF cap is 20 fF)."""
     c = {}
     for d in CAP_NODES:
         for m in CAP_NODES:
@@ -192,10 +196,8 @@ def caps_figures(figs):
             raise ParamError(f"caps: node {d} total capacitance {tot[d]:g} F is not positive")
 
     def cc(i, j):
-        # the two reads agree to 1e-6 of the larger, or of the smaller node's total for a
-        # small coupling (a few aF of an AC solve's rounding on 2 pF nodes)
         a, b = c[i, j], c[j, i]
-        if abs(a - b) > 1e-6 * max(abs(a), abs(b), min(tot[i], tot[j])) + 1e-19:
+        if abs(a - b) > 1e-6 * max(abs(a), abs(b), min(tot[i], tot[j])) + 1e-16:
             raise ParamError(f"caps: C({i},{j}) = {a:g} and C({j},{i}) = {b:g} differ")
         return 0.5 * (a + b)
 

@@ -431,13 +431,13 @@ def test_ota_az_bad_log_fails(text):
 
 def test_caps_small_coupling_read_within_rounding():
     # a 9 fF coupling read 1.8 aF apart both ways (an AC solve's rounding on 2.2 pF nodes)
-    # is taken; 0.1 fF apart (1 %) is not
+    # is taken; 0.3 fF apart (3 %) is not
     c, tot = caps_case()
     c[("a1", "a2")] = 9e-15
     text = caps_log(c, tot).replace(f"cap_a2_a1 = {9e-15:.10e}", f"cap_a2_a1 = {9.0018e-15:.10e}")
     r = params.caps_figures(params.parse_figures(text))
     assert r["kd"] == pytest.approx(9.0009e-15 + 1e-15 - 2e-15)
-    text = caps_log(c, tot).replace(f"cap_a2_a1 = {9e-15:.10e}", f"cap_a2_a1 = {9.1e-15:.10e}")
+    text = caps_log(c, tot).replace(f"cap_a2_a1 = {9e-15:.10e}", f"cap_a2_a1 = {9.3e-15:.10e}")
     with pytest.raises(ParamError):
         params.caps_figures(params.parse_figures(text))
 
@@ -462,3 +462,16 @@ def test_ota_noise_carry_and_sigma():
 def test_ota_noise_bad_log_fails(text):
     with pytest.raises(ParamError):
         params.ota_noise_figures(params.parse_figures(text))
+
+
+def test_caps_charge_model_asymmetry_is_read_as_the_mean():
+    # the kit's transcapacitances leave a 9 fF coupling read as 9.043 and 9.0 fF (ff_hot):
+    # accepted, and the mean taken; 0.3 fF apart is no model asymmetry and fails
+    c, tot = caps_case()
+    text = caps_log(c, tot).replace("cap_a1_a2 = 1.0000000000e-15", "cap_a1_a2 = 9.043e-15")
+    text = text.replace("cap_a2_a1 = 1.0000000000e-15", "cap_a2_a1 = 9.0e-15")
+    r = params.caps_figures(params.parse_figures(text))
+    assert r["kd"] == pytest.approx(9.0215e-15 - 1e-15, rel=1e-9)
+    bad = text.replace("cap_a2_a1 = 9.0e-15", "cap_a2_a1 = 8.74e-15")
+    with pytest.raises(ParamError):
+        params.caps_figures(params.parse_figures(bad))
