@@ -1165,3 +1165,46 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   extracted core at ff_hot, capacitors that make Kd zero gave 17.6 ppm, and ones that make
   all four couplings equal 13.1 ppm. The rest is not traced.
 - Not mended: the rows hold with room (38.6 ppm worst against 100).
+
+## Mismatch samples: the block runs and the converter drew different chips
+
+### 2026-12-22: a block run's sample was not the converter's sample
+- Seen: model/decks/cmp_offset.sp at sample 2 gave the comparator's preamp offset as
+  +35.9 mV-referred figures of another chip: an operating-point run of the converter
+  (spice/adc.spice) and of the comparator alone at the same sample put the preamp pair's
+  difference at -7.94 and +35.9 mV of threshold in one pair of runs (scratch op decks).
+- Cause: ngspice draws each device's mismatch deviation in the order in which the devices
+  are instantiated. spice/adc.spice instantiated the bias and the clock generator's
+  drivers before the core, the OTA and the comparator, so a block deck that starts with the
+  comparator drew the comparator the deviations that the converter gave its first devices.
+- Fix: spice/adc.spice instantiates Xcore, Xota, Xcmp, Xbias first, in that order, with
+  nothing that draws before them (its header says why); every block run that the model
+  takes at a sample (flip.sp, ota_dc.sp, ota_az.sp, cmp_offset.sp, benches/dump.sp)
+  instantiates the blocks before its own in the same order, idle where the deck does not
+  use them. After: the op decks gave -7.94 (converter) and -7.96 mV (the comparator's deck)
+  at sample 2. The five samples are other chips than in the runs before this change, so
+  the samples' figures before and after it are not comparable one by one.
+
+### 2026-12-23: the model's block runs stopped at the hot corners (bench slip)
+- Seen: in `bash .ci/run` on a clean clone of commit 01777b4, the convert and model benches
+  gave no value at ss_hot and ff_hot: params.py stopped on 'caps: C(a1,a2) = 8.97361e-15
+  and C(a2,a1) = 8.95635e-15 differ'.
+- Cause: the kit's charge model is not reciprocal for an off switch: the read of a 9 fF
+  coupling differed by 17 aF at ss_hot and 43 aF at ff_hot between its two directions, the
+  same at 1, 10 and 100 MHz (scratch copies of model/decks/caps.sp), so no conductance;
+  params.py allowed 1e-6 of a node's total, 2 aF.
+- Fix: the two reads may differ by 0.1 fF more (model/params.py, with a test of a 43 aF
+  asymmetry that passes and a 0.3 fF one that fails); the mean is taken.
+
+### 2026-12-23: the model showed what the held cap's coupling cost
+- Seen: model bench (`signoff sim`, ff_hot and ss_hot) with the kd, ko1 and ko2 terms on
+  the core before its crossed twins (kd = 7.97 fF, ko = 2.94 fF at ff_hot): model_sndr
+  70.12 and 70.17 dB, SFDR 74.5 and 73.4 dBc, the shaped residue with quantisation
+  136 uV in band at ff_hot against 48 budgeted; 74.86 dB at ff_hot without these terms
+  (run C).
+- Cause: each dump coupled 920 ppm of its voltage onto the held cap, which shares next:
+  the later steps fell short of the first, a dead zone about mid-scale (the convert deck
+  at tt: an input of -0.4 mV converted as +1.44 mV) that the mismatch-shaping loop cannot
+  shape.
+- Fix: the core's crossed twins and its redrawn links (Capacitor core, coupling onto the
+  held cap, above). The model's figures on that core follow below.
