@@ -1169,10 +1169,10 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 ## Mismatch samples: the block runs and the converter drew different chips
 
 ### 2026-12-22: a block run's sample was not the converter's sample
-- Seen: model/decks/cmp_offset.sp at sample 2 gave the comparator's preamp offset as
-  +35.9 mV-referred figures of another chip: an operating-point run of the converter
-  (spice/adc.spice) and of the comparator alone at the same sample put the preamp pair's
-  difference at -7.94 and +35.9 mV of threshold in one pair of runs (scratch op decks).
+- Seen: at one mismatch sample, an operating-point run of the whole converter
+  (spice/adc.spice) and one of the comparator with the blocks before it as in
+  model/decks/cmp_offset.sp (scratch op decks) put the comparator's preamp outputs
+  pop - pon at -7.94 mV and +35.9 mV: the block run described another chip.
 - Cause: ngspice draws each device's mismatch deviation in the order in which the devices
   are instantiated. spice/adc.spice instantiated the bias and the clock generator's
   drivers before the core, the OTA and the comparator, so a block deck that starts with the
@@ -1182,7 +1182,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   takes at a sample (flip.sp, ota_dc.sp, ota_az.sp, cmp_offset.sp, benches/dump.sp)
   instantiates the blocks before its own in the same order, idle where the deck does not
   use them. After: the op decks gave -7.94 (converter) and -7.96 mV (the comparator's deck)
-  at sample 2. The five samples are other chips than in the runs before this change, so
+  at that sample. The five samples are other chips than in the runs before this change, so
   the samples' figures before and after it are not comparable one by one.
 
 ### 2026-12-23: the model's block runs stopped at the hot corners (bench slip)
