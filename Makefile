@@ -9,9 +9,10 @@
 #   make signoff    signoff run, whole, on both configurations (the drawn core, the converter)
 #   make crossings  each block's shortest bench at the crossings of the ranges that the
 #                   locked corners leave out (crossings/crossings.toml; outside CI)
-#   make mismatch   the converter over 20 fixed-seed mismatch samples at typical, and the 8
-#                   inputs in reverse order (mismatch/mismatch20.toml; outside CI, about two
-#                   hours on 8 cores; doc/mismatch.md records it)
+#   make mismatch   the converter over 20 fixed-seed mismatch samples at typical
+#                   (mismatch/mismatch20.toml), then the 8 inputs in reverse order at typical
+#                   and up to the worst sample (mismatch/reverse.toml); outside CI, about two
+#                   hours on 8 cores; doc/mismatch.md records it
 #   make doc/dcerr.png     the DC error of the 8 inputs at each corner, from the convert
 #                   bench's logs of a whole signoff run (build/signoff/adc/spec/convert)
 #   make doc/spectrum.png  the decimated spectra of the model bench's two records at
@@ -62,6 +63,7 @@ crossings: all
 
 mismatch: all
 	signoff run mismatch/mismatch20.toml
+	signoff run mismatch/reverse.toml
 
 flow:
 	sh flow/run.sh
