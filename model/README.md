@@ -18,16 +18,28 @@ vcm and S the summing-node island's charge:
 - Hold: Ci vo + (Ci + Cx) vx = S with vx = g(vo) + e_az, g the inverse of the OTA's static
   transfer from a DC sweep at the corner with its auto-zero correction held (R18), e_az
   the auto-zero error, drawn anew each conversion (R13, R23).
-- DUMP of cap t with decision p: Ci vo + (Ci + Cx + 2 Ce) vx = S - 2 p Ce V_t, vx = g(vo) +
-  e_az + v_pd (the per-dump offset that a DUMP with no step leaves, benches/dump.sp); the
-  cap leaves with vx plus the OTA's noise frozen on it (R23), and the island keeps the
-  rest (R1). RST: V_t = 0 plus kT/Ce; SHARE: the Ce-weighted mean plus kT/(Ce1 + Ce2).
+- DUMP of cap t with decision p: Ci vo + (Ci + Cx + 2 Ce) vx = S - 2 p Ce V_t + p Ci e1_t,
+  vx = g(vo) + e_az + v_os; the cap leaves with vx plus the OTA's noise frozen on it
+  (R23), and the island keeps the rest (R1). e1_t is the part of cap t's output step that
+  takes the sign of its decision (its dp and dm sets delivering unlike charge, R26 to
+  R29: half of benches/dump.sp's dpdm_seq for that cap). RST: V_t = 0 plus kT/Ce; SHARE:
+  the Ce-weighted mean plus kT/(Ce1 + Ce2).
+- The held cap floats while the other dumps, and its plates couple to the dumped cap's
+  plates (kd) and to the outer Ci plates, which follow the output (ko1, ko2): V_h moves by
+  (kd dV_t + ko_h dVo)/(4 Ce_h), from the capacitance matrix of the extracted core.
+- What the auto-zero leaves, v_os: the settled xp - xn of a DUMP with no step
+  (benches/dump.sp) in the first conversion after wake, plus the later conversions'
+  difference from it (benches/ota_az.sp: az_rest - az_first); the auto-zero's noise e_az
+  is a first-order autoregressive draw, az_rho of the last conversion's carried on
+  (az_rho from ota_noise's tau_a and storage: the slow part of each SMP's auto-zero starts
+  from the storage's last value).
 - Droop: a cap that holds through a cycle loses I_leak T/Ce, a fixed sign, I_leak the
   leakage into a held plate from benches/switches.sp.
-- Strobe: q = (vo + offset + n > 0); n is Gaussian, of the noise that a decision sees: the
-  OTA in hold with the comparator's preamp (model/decks/strobe_noise.sp, .noise of the
-  preamp's output over its band, referred back by its gain) and the latch's own part
-  (benches/cmp_noise.sp). The corners carry no mismatch, so the offset is 0 there.
+- Strobe: q = (vo + v_os + cmp_os + n > 0); n is Gaussian, of the noise that a decision
+  sees: the OTA in hold with the comparator's preamp (model/decks/strobe_noise.sp, .noise
+  of the preamp's output over its band, referred back by its gain) and the latch's own
+  part (benches/cmp_noise.sp); cmp_os the comparator's offset at the sample
+  (model/decks/cmp_offset.sp), 0 at the corners, which carry no mismatch.
 - Every Gaussian draw comes from one seeded generator (xorshift64*, Box-Muller): runs
   repeat exactly. Each noise term from .noise or kT/C is an estimate, since ngspice has no
   periodic noise analysis.
@@ -40,7 +52,14 @@ OTA's transfer (model/decks/ota_dc.sp), the sampler and the reference held
 benches/ota_noise.sp, benches/cmp_noise.sp, benches/switches.sp and
 model/decks/strobe_noise.sp. alpha's sigma comes from the kit's MIM mismatch formula
 (sw_mm_cmim / sqrt(area) a unit, 0.47 %/sqrt(um2) in the models in use) on the units of
-the extracted core: about 100 ppm.
+the extracted core: about 100 ppm. For the agreement (the convert bench) the set is the
+matrix, the OTA's transfer, the sampler, the DUMP bench, FLIP, the comparator's offset
+(model/decks/cmp_offset.sp) and the auto-zero of the first and later conversions
+(benches/ota_az.sp). At a mismatch sample each of these decks must draw the devices'
+deviations that the converter draws: ngspice draws them in the order in which the devices
+are instantiated, so spice/adc.spice instantiates the core, the OTA, the comparator and the
+bias first, and each deck instantiates the same blocks first in the same order, idle where
+it does not use them (doc/design-notes.md, Mismatch samples).
 
 `model/run.py` holds the two command benches that use it (signoff/adc.toml):
 
