@@ -45,6 +45,13 @@ ROWS = [
     ("cmp_noise", "comparator input noise (estimate)", "<= 150 uV", "cmp_noise", True),
     ("az_inband", "auto-zero residue in band (estimate)", "<= 30 uV", "ota_noise", True),
     ("bias_startup", "bias current after a slow ramp", ">= 2 uA", "startup", False),
+    # the project's own rows at the mismatch samples (R25 to R32)
+    ("az_first", "auto-zeroed offset held, first conversion after wake", "<= 30 uV", "convert", True),
+    ("az_rest", "the same, conversions 2 to 8, the largest", "<= 30 uV", "convert", True),
+    ("az_same", "conversions 2 to 8 against the first", "<= 20 uV", "convert", True),
+    ("offset_mismatch", "offset, untrimmed, at the samples", "-4 to +4 LSB", "convert", True),
+    ("model_agree_mismatch", "model against transistor codes at the samples", "<= 2 LSB", "convert", True),
+    ("dump_dpdm", "a DUMP's dp set against its dm set, the largest |2 e1|", "<= 25 uV", "dump", True),
 ]
 
 
