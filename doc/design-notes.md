@@ -1208,3 +1208,43 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   shape.
 - Fix: the core's crossed twins and its redrawn links (Capacitor core, coupling onto the
   held cap, above). The model's figures on that core follow below.
+
+## 2026-12-23: OTA, the noise at 105 C in the band
+
+### Where the input-referred density sat
+- Seen: .noise of ota_noise's open loop (scratch copy of the ff_hot deck, each device's
+  share): at 2 MHz 8.79 nV/rtHz differential, the bottom sources 42 % (37 % of theirs
+  flicker), the pair 32 %, the top sources 22 %, the main gates' switches 2.3 %, the aux
+  pair 2.2 %; at 100 kHz 15.1 nV/rtHz, the bottom sources 75 %. Integrated the same way,
+  the DUMP (77.5 uV) and hold (148.8 uV) noise: bottom sources 33 %, pair 31 and 28 %,
+  top 22 and 20 %, gate switches 5.4 and 4.3 %.
+- Cause: the 100 um / 1 bottom sources at 115 uA: a small gate area for their flicker and
+  a gm near the pair's share.
+
+### Attempts (ota_noise, ota_ac; scratch copies say so)
+- Bottom sources 100 / 2 (replica 9.1 / 2): ota_noise ff_hot az_rms 221.6 to 196.8 uV,
+  dump_rms 77.3 to 74.7, hold_rms 148.4 to 144.0, gamma_eff 5.58 to 4.76; ota_ac ff_hot
+  gain_swing 74.04 to 73.79 dB. Kept as a step.
+- Bottom sources 50 / 2: 7.81 nV/rtHz at 2 MHz (scratch), but the output CM moved -9.5 mV
+  with the replica at its density (4.35 um) and +10.7 mV at 5 um (scratch): not kept.
+- Core currents times 1.3 (tail 39 ib, pair 260 um, pair cascodes 65 um, top 928 um a
+  side): ota_ac at ss_cold (scratch) pm_hold 55.1 deg, 57.6 with Cc 1.3 to 1.69 pF: the
+  hold crossover went from 85 to 100 MHz, Cc behind Rz does not set it there. Not kept.
+- Top sources and their replicas at L = 1.5 on the 100 / 2 bottom: 8.01 against 8.13
+  nV/rtHz at 2 MHz (scratch): too little for the top sources' headroom; not kept.
+- Bottom sources 100 / 4 (replica 9.1 / 4): 7.61 nV/rtHz at 2 MHz, 9.06 at 100 kHz, CM
+  +1.5 mV (scratch); ota_ac ss_hot (scratch) CM loop gain 25.5 dB against 34.6, f_cm 13.9
+  MHz: not kept for the CM loop.
+- Bottom sources 100 / 3 (replica 9.1 / 3), kept: ota_noise ff_hot gamma_eff 4.40,
+  az_rms 186.9 uV, az_inband 22.98 uV, dump_rms 72.7, hold_rms 140.2; ss_hot az_inband
+  19.70 uV (22.85 before). ota_ac: gain 74.91 / 75.94 / 78.19 / 77.07 dB, gain_swing
+  73.45 / 73.21 / 76.88 / 75.87 dB, pm 69.66 / 69.24 / 64.23 / 69.28 deg, cm_pm 89.8 /
+  92.7 / 93.1 / 91.3 deg at ff_hot / ss_hot / ss_cold / tt. Model at ff_hot: SNDR 74.007
+  dB; terms az 39.75, dump 41.02, strobe 28.93 uV, quantisation with distortion 67.95 uV,
+  total 98.77 uV; SFDR 80.60 dBc.
+- Open: ota_az --samples 5 at tt reads worse than before (first 9.59, rest 17.93, diff
+  11.91 uV against 7.80, 9.39, 5.75; sample 4's hold readings -17.0 to -28.9 uV against
+  +2.0 to +2.2): the CM loop is slower with 1.8 pF of gate a side on cmfb (f_cm 22.8
+  against about 57 MHz); not resolved. The model's quantisation term (67.95 uV) was not
+  compared with a model run of the earlier netlist. Slower auto-zero not tried: ss_hot
+  sample 4 already held +23 to +29 uV against 30.
