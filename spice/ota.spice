@@ -41,12 +41,11 @@ XMPrc vbp vcp r1 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.5
 XMPcp2 q4 vcp vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XMPcp1 vcp vcp q4 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * vbref (the CMFB's reference, the bottom sources' bias at Vocm = vcm): 10 uA PMOS copy into
-* a replica of a bottom source (9.1 um / 3 at 10 uA, as MNb, same L so the same bin and
-* density) under a cascode replica
+* a replica of a bottom source (9.1 um / 1 at 10 uA, as MNb) under a cascode replica
 XMPr2 r2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=29 l=1 ad=8.41 as=8.41 pd=58.58 ps=58.58
 XMPrc2 vbref vcp r2 vdda sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMNrc vbref vcn n2 vssa sky130_fd_pr__nfet_01v8 w=9.1 l=0.5 ad=2.639 as=2.639 pd=18.78 ps=18.78
-XMNr n2 vbref vssa vssa sky130_fd_pr__nfet_01v8 w=9.1 l=3 ad=2.639 as=2.639 pd=18.78 ps=18.78
+XMNr n2 vbref vssa vssa sky130_fd_pr__nfet_01v8 w=9.1 l=1 ad=2.639 as=2.639 pd=18.78 ps=18.78
 * vcn = Vgs(MNcn1) + Vds(MNcn2): MNcn1 at the NMOS cascodes' density, MNcn2 in triode
 * drops the bottom sources' Vds (about 0.3 V: the NMOS side has room, and their ro
 * near 0.2 V was half of it)
@@ -135,21 +134,14 @@ XMPkn2 outn vcp fn vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.5
 * NMOS cascodes 115 uA: 100 um / 0.5, Vdsat ~0.1 V
 XMNkp outp vcn xp vssa sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMNkn outn vcn xn vssa sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-* bottom sources 115 uA, 100 um / 3 a side (about MNr's 1.1 uA/um), all under CMFB control.
-* L = 3, not 1: they carried the largest share of the input-referred noise (.noise of
-* ota_noise's open loop at ff_hot, scratch copy: 42 % at 2 MHz, 75 % at 100 kHz, most of it
-* flicker at L = 1); at L = 3 the area cuts their flicker and the weaker inversion their
-* gm, gamma_eff 5.58 to 4.40 and az_rms 221.6 to 186.9 uV (ota_noise, ff_hot). L = 4 gave
-* a little more (7.61 against 7.81 nV/rtHz at 2 MHz) for 2.4 pF of gate a side on cmfb and
-* a CM loop gain 9 dB down (ota_ac at ss_hot, scratch copy); 50 / 2 needed a replica
-* tuned off its density (4.35 um read -9.5 mV of CM, 5 um +10.7 mV, scratch copies).
+* bottom sources 115 uA, 100 um / 1 a side (about MNr's 1.1 uA/um), all under CMFB control.
 * The SC CMFB sets cmfb - Vocm = vbref - vcm by charge, with no gain between them, so the
 * static CM error is the top/bottom current mismatch over the gm on cmfb: with half the
 * bottom on vbref it reached -16 mV at ss_cold (-24 mV at the end of a 1 V DUMP); with
 * all of it on cmfb, -8.6 (-11) mV, and -3 to +1 mV at the other corners (dump deck,
-* scratch copies). The cmfb node carries about 1.8 pF of gate a side against 1.5 pF of Cs
-XMNbcp xpx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=100 l=3 ad=29 as=29 pd=200.58 ps=200.58
-XMNbcn xnx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=100 l=3 ad=29 as=29 pd=200.58 ps=200.58
+* scratch copies). The cmfb node carries 0.6 pF of gate a side against 1.5 pF of Cs
+XMNbcp xpx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+XMNbcn xnx cmfb vssa vssa sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 * pd switches, 40 um / 0.15 at Vgs ~1.5 V: ~30 ohm, 3 mV at 115 uA
 XMswbp xp pdb xpx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMswbn xn pdb xnx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58

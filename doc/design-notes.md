@@ -1235,16 +1235,20 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Bottom sources 100 / 4 (replica 9.1 / 4): 7.61 nV/rtHz at 2 MHz, 9.06 at 100 kHz, CM
   +1.5 mV (scratch); ota_ac ss_hot (scratch) CM loop gain 25.5 dB against 34.6, f_cm 13.9
   MHz: not kept for the CM loop.
-- Bottom sources 100 / 3 (replica 9.1 / 3), kept: ota_noise ff_hot gamma_eff 4.40,
+- Bottom sources 100 / 3 (replica 9.1 / 3), not kept (ota_az at ss_hot, below): ota_noise ff_hot gamma_eff 4.40,
   az_rms 186.9 uV, az_inband 22.98 uV, dump_rms 72.7, hold_rms 140.2; ss_hot az_inband
   19.70 uV (22.85 before). ota_ac: gain 74.91 / 75.94 / 78.19 / 77.07 dB, gain_swing
   73.45 / 73.21 / 76.88 / 75.87 dB, pm 69.66 / 69.24 / 64.23 / 69.28 deg, cm_pm 89.8 /
   92.7 / 93.1 / 91.3 deg at ff_hot / ss_hot / ss_cold / tt. Model at ff_hot: SNDR 74.007
   dB; terms az 39.75, dump 41.02, strobe 28.93 uV, quantisation with distortion 67.95 uV,
   total 98.77 uV; SFDR 80.60 dBc.
-- Open: ota_az --samples 5 at tt reads worse than before (first 9.59, rest 17.93, diff
+- Failed: ota_az --samples 5 at tt read worse than before (first 9.59, rest 17.93, diff
   11.91 uV against 7.80, 9.39, 5.75; sample 4's hold readings -17.0 to -28.9 uV against
-  +2.0 to +2.2): the CM loop is slower with 1.8 pF of gate a side on cmfb (f_cm 22.8
-  against about 57 MHz); not resolved. The model's quantisation term (67.95 uV) was not
+  +2.0 to +2.2), and at ss_hot sample 2 read first 52.8, rest 50.4 uV against 30 (hold
+  readings -35.7 to -43.8 uV). Cause not yet shown; a candidate is the slower CM loop
+  with 1.8 pF of gate a side on cmfb (f_cm 22.8 against 57 MHz at tt and ff_hot), which
+  the auto-zero's outputs see while the refresh is held off. Fix: none yet; the netlist
+  stays at 100 / 1. Next: ota_az at ss_hot on 100 / 2, and the bottom's L with its gate
+  cap on cmfb held (a narrower, longer device with a replica of the same W and L). The model's quantisation term (67.95 uV) was not
   compared with a model run of the earlier netlist. Slower auto-zero not tried: ss_hot
   sample 4 already held +23 to +29 uV against 30.
