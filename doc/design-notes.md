@@ -1246,7 +1246,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   11.91 uV against 7.80, 9.39, 5.75; sample 4's hold readings -17.0 to -28.9 uV against
   +2.0 to +2.2), and at ss_hot sample 2 read first 52.8, rest 50.4 uV against 30 (hold
   readings -35.7 to -43.8 uV). Cause not yet shown; a candidate is the slower CM loop
-  with 1.8 pF of gate a side on cmfb (f_cm 22.8 against 57 MHz at tt and ff_hot), which
+  with 1.8 pF of gate a side on cmfb (ota_ac f_cm 20.2 against 57.2 MHz at ff_hot, 19.8 against 53.4 at ss_hot), which
   the auto-zero's outputs see while the refresh is held off. Fix: none yet; the netlist
   stays at 100 / 1. Next: ota_az at ss_hot on 100 / 2, and the bottom's L with its gate
   cap on cmfb held (a narrower, longer device with a replica of the same W and L). The model's quantisation term (67.95 uV) was not
