@@ -7,23 +7,16 @@ schematics of bias, OTA, comparator and clock generator; the switches from the e
 capacitor core.
 
 Runs:
-- **run X2**: `signoff run crossings/crossings.toml` on commit da9f147 (2026-12-22), verdict
-  SIGNOFF FAIL: 22 of 23 row results met, one missed (gain_swing at ff_hot_low); with the
-  leakage read at the plate (X2c) a second row misses. After X3, one row is missed
-  (sw_leak_plate at ff_hot_low).
-- **run X2b**: the OTA's bottom sources all under CMFB control came after X2 (commit 9492785);
-  `signoff sim crossings/crossings.toml ota_ac --corner C` at the four crossings on that
-  commit; its figures stand in the table where they differ.
-- **run X2c**: the switches bench reads a held plate's leakage at the plate since commit
-  462ba81; `signoff sim crossings/crossings.toml switches --corner C` at ff_hot_low and
-  ff_rc_high on that commit (run X2 read 0.217 and 0.148 nA the old way).
-- **run X3**: the OTA's input pair cascoded (commit 89b4e87) and the wider plate gates taken
-  back (commit 68e3506): `signoff sim crossings/crossings.toml ota_ac --corner C` at the
-  four crossings on 89b4e87, and switches at ff_hot_low on the netlists of 68e3506; these
-  figures stand in the table where they differ from X2.
-- **run X1**: the same configuration on commit f106bb5, before the repairs below: 20 of 23
-  met (gain_swing 49.8 dB at ff_hot_low, sw_leak_plate 7.7 nA at ff_hot_low,
-  clk_strobe_dump 19.81 ns at ff_rc_high).
+- **run X4**: `signoff run crossings/crossings.toml` on commit 3ce4a7d (2026-12-23), after
+  the comparator's standard-Vt preamp, the OTA's two-part auto-zero, the core's balanced
+  plate gates (one REF gate on every plate, RST across each cap) and its crossed SHARE
+  twins; verdict SIGNOFF FAIL: 22 of 23 row results met, one missed (sw_leak_plate at
+  ff_hot_low). The table gives its figures.
+- Before it, for the history below: **run X1** on commit f106bb5 (20 of 23 met: gain_swing
+  49.8 dB at ff_hot_low, sw_leak_plate 7.7 nA at ff_hot_low, clk_strobe_dump 19.81 ns at
+  ff_rc_high); **run X2** on da9f147 and its partial reruns X2b, X2c and X3 (the OTA's
+  bottom sources under CMFB, the leakage read at the plate, the cascoded input pair, the
+  wider plate gates taken back: one row missed, sw_leak_plate 5.47 nA at ff_hot_low).
 
 | crossing | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -35,24 +28,24 @@ Runs:
 | row (bench) | limit | ff_hot_low | ff_cold_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
 | bias_startup (startup) | >= 2 uA | 11.24 | 11.50 | 14.40 | 9.93 |
-| ota_gain (ota_ac, X3) | >= 70 dB | 74.9 | 77.1 | 75.8 | 75.7 |
-| ota_pm (ota_ac, X3) | >= 60 deg | 69.8 | 69.8 | 64.5 | 72.7 |
-| ota_cm_pm (ota_ac, X3) | >= 45 deg | 93.3 | 94.3 | 91.3 | 96.1 |
-| gain_swing (ota_ac, X3) | >= 70 dB | 72.3 | 76.4 | 73.1 | 74.3 |
+| ota_gain (ota_ac) | >= 70 dB | 74.7 | 76.8 | 75.7 | 75.4 |
+| ota_pm (ota_ac) | >= 60 deg | 70.7 | 70.9 | 65.4 | 73.5 |
+| ota_cm_pm (ota_ac) | >= 45 deg | 92.8 | 93.7 | 91.1 | 95.3 |
+| gain_swing (ota_ac) | >= 70 dB | 72.0 | 76.1 | 72.9 | 74.0 |
 | cmp_wrong (cmp_tran) | 0 | 0 | 0 | 0 | 0 |
-| cmp_delay (cmp_tran) | <= 5 ns | 3.12 | 1.89 | 3.94 | 2.52 |
-| sw_ron_vcm (switches) | <= 1000 ohm | 97 | 36 | 202 | 54 |
-| sw_ron_mid (switches) | <= 1000 ohm | 296 | 131 | 466 | 127 |
-| sw_ron_range (switches) | <= 1000 ohm | 306 | 219 | 466 | 249 |
+| cmp_delay (cmp_tran) | <= 5 ns | 2.77 | 1.67 | 3.86 | 2.23 |
+| sw_ron_vcm (switches) | <= 1000 ohm | 202 | 92 | 372 | 130 |
+| sw_ron_mid (switches) | <= 1000 ohm | 299 | 190 | 459 | 206 |
+| sw_ron_range (switches) | <= 1000 ohm | 299 | 214 | 459 | 246 |
 | sw_ron_samp (switches) | <= 1600 ohm | 350 | 253 | 516 | 288 |
-| sw_leak_plate (switches, X3; ff_rc_high X2c) | <= 0.4 nA, fast and hot | **5.47, missed** | - | - | 0.240 |
+| sw_leak_plate (switches) | <= 0.4 nA, fast and hot | **3.95, missed** | - | - | 0.161 |
 | clk_overlap, clk_states, clk_pd, clk_missing, clk_order (clkgen_tb) | 0 | 0 | 0 | 0 | 0 |
-| clk_rst (clkgen_tb) | >= 12 ns | 17.23 | 14.95 | 14.12 | 19.54 |
-| clk_share (clkgen_tb) | >= 30 ns | 37.34 | 40.45 | 40.77 | 34.17 |
-| clk_dump (clkgen_tb) | >= 55 ns | 58.33 | 58.48 | 58.39 | 57.69 |
-| clk_gap (clkgen_tb) | >= 1 ns | 3.20 | 2.84 | 2.51 | 3.95 |
-| clk_strobe (clkgen_tb) | >= 30 ns | 40.66 | 33.12 | 38.07 | 43.38 |
-| clk_strobe_dump (clkgen_tb) | >= 20 ns | 25.75 | 33.16 | 28.25 | 23.71 |
+| clk_rst (clkgen_tb) | >= 12 ns | 16.95 | 14.78 | 14.03 | 19.27 |
+| clk_share (clkgen_tb) | >= 30 ns | 36.00 | 39.18 | 39.79 | 32.43 |
+| clk_dump (clkgen_tb) | >= 55 ns | 58.56 | 58.66 | 58.64 | 57.89 |
+| clk_gap (clkgen_tb) | >= 1 ns | 2.74 | 2.79 | 2.19 | 3.56 |
+| clk_strobe (clkgen_tb) | >= 30 ns | 40.65 | 33.11 | 38.04 | 43.38 |
+| clk_strobe_dump (clkgen_tb) | >= 20 ns | 25.66 | 33.13 | 28.18 | 23.64 |
 
 What the crossings found, and what became of it (doc/design-notes.md has each case):
 
@@ -67,9 +60,13 @@ What the crossings found, and what became of it (doc/design-notes.md has each ca
   nA as the bench then read it (the gates' channels at the summing node), 0.478 nA read at
   the plate (the net current out of it, junctions included). The wider plate gates were
   taken back, since the whole run that carried them gave 5.84 LSB of DC error over the
-  mismatch samples (doc/design-notes.md); with the refp switch alone it reads 5.47 nA at
-  the plate (X3): missed, listed in signoff/pending (crossing_leak); 0.185 nA at the
-  locked ff_hot.
+  mismatch samples (doc/design-notes.md); with the refp switch alone it read 5.47 nA at
+  the plate (X3). The same REF gate on every plate (a standard-Vt PMOS 11/0.18) and RST
+  as one gate across each cap (PMOS 36/0.5) took it to 3.95 nA (X4): still missed,
+  listed in signoff/pending (crossing_leak); 0.161 nA at the locked ff_hot. The DUMP and
+  SHARE gates on each plate keep their low-Vt PMOS 24/0.35 (a DC deck of one such device
+  with its gate 0.31 V beyond 1.4 V at ff 1.71 V 105 C read 2.9 nA, spice/capcore.spice);
+  which of them carries the 3.95 nA was not traced in X4.
 - **clk_strobe_dump at ff_rc_high**: 19.81 ns in run X1. Mended: the strobe's delay charges
   through a series PMOS and a shorter res_high_po, so a quarter of it follows the
   transistors; 23.71 ns.
