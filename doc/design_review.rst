@@ -2,8 +2,9 @@ Design review table
 ===================
 
 The one review table of the converter: the findings of the review of the plan (R1 to
-R12), of the review of the first converter (R13 to R24) and the four cases of the second
-reading of the plan (S1 to S4). Each entry gives the failing case, its severity, the fix
+R12), of the review of the first converter (R13 to R24), of the review of the corners, the
+drawn core and the model (R25 to R32), two findings of the design work that followed it
+(D1, D2) and the four cases of the second reading of the plan (S1 to S4). Each entry gives the failing case, its severity, the fix
 (or the reason for none), the test or run that shows it handled and what that run showed.
 Severity: *high*, a limit of the specification would be missed; *medium*, a budget or the
 margin to a limit; *low*, a weakness of a bench or of the plan's words.
@@ -45,6 +46,13 @@ A and B, with the real-number model's bench at the four corners, the convert ben
 the model on its own 8 inputs, the logic's stock OpenROAD flow and the model's fault), after
 the clock generator's reordered SMP end (R20, R24) and its later RST start (the routed
 logic's lines). The model's rows are named below under R4, R12, R13, R18, R23 and R24.
+
+**Run D** is ``make signoff`` (``signoff run`` on signoff/capcore.toml and
+signoff/adc.toml, whole) on commit 3ce4a7d, 2026-12-23, after the review of the corners,
+the drawn core and the model (R25 to R32) and the two findings that its traces gave (D1,
+D2): the OTA's two-part auto-zero, the balanced plate gates and the crossed SHARE twins of
+the core, the standard-Vt preamp, the model at the samples. Its figures stand under R25 to
+R32, D1 and D2; the whole 20-sample record is doc/mismatch.md.
 
 R1. The per-dump residue of an OTA offset
 -----------------------------------------
@@ -376,6 +384,162 @@ R24. The sampling time constant on 8 pF
   corners). Run C: dc_err 0.66 (tt), 1.17 (ss_cold), 0.63 (ss_hot), 1.34 LSB (ff_hot), against 2.34,
   1.41, 1.99, 2.54 in run B; the flip deck's gain 0.99972 (tt), 0.99965 (ss_cold), 0.99918
   (ss_hot), 0.99995 (ff_hot) (the model bench's block runs).
+
+R25. The auto-zero of the first conversion against the later ones
+-----------------------------------------------------------------
+:Case: The settled xp - xn at the DUMP ends was +61 uV in conversion 1 and +162 to +181 uV
+  in conversions 2 to 8 at sample 4 (run C's waveforms), whatever the input: conversion 1,
+  an end of the endpoint fit, moved by about 1.5 LSB against the others.
+:Severity: high
+:Fix: traced with a short bench of the OTA alone (benches/ota_az.sp: a wake's auto-zero,
+  then SMP-like windows with a conversion-like excursion between them): at each SMP start
+  the storage shared charge with the outputs, which sat at the last residue, and the aux
+  loop (tau_a about 85 ns) did not finish in the 124.5 ns window, while the wake's
+  auto-zero ran long. Now a two-part auto-zero: for the first 33 ns the storage is off the
+  aux gates and the loop moves the outputs alone, then the storage rejoins with the last
+  correction for a slow, quiet part; the aux pair 16/1 at 10 uA a side, storage 3 pF to
+  ground and 7.1 pF floating a side; the CMFB refresh is held off while az is closed
+  except in the first three clocks after power-down (spice/ota.spice; doc/design-notes.md,
+  OTA: the auto-zero of the later conversions).
+:Test or run: ota_az (rows ota_az_first, ota_az_rest, ota_az_diff, five samples); convert
+  prints az_first_uv, az_rest_uv and az_diff_uv (rows az_first, az_rest <= 30 uV, az_same
+  <= 20 uV, five samples); run D.
+:Showed: run D, convert at the five samples: az_first 9.7, 10.3, 10.7, 13.6, 8.7 uV,
+  az_rest 14.5, 7.0, 13.6, 15.7, 9.7 uV, az_same 4.8, 6.3, 2.9, 2.0, 1.1 uV; ota_az
+  {OTAAZ}. Open: at ss_hot the slow part leaves about 2.5 % of the offset in every
+  conversion (ota_az's hold readings), and the carry of one conversion's stored noise into
+  the next raises the auto-zero's in-band error (R32, model_sndr below).
+
+R26. A per-dump error with the dump's polarity
+----------------------------------------------
+:Case: Each dump of sample 4 delivered about 170 uV less when the later dumps shared a
+  polarity, most of its 4.02 LSB; the first dump exceeded S by more when it added.
+:Severity: high
+:Fix: traced to four causes, each with a run: the plates' unequal REF gates (R27); the RST
+  gates' threshold mismatch, each plate to vcm through its own gate (R28); the DUMP
+  gates' own threshold mismatch (R29's bench; open); and a coupling that the review had
+  not listed, each dump onto the floating held cap (D2 below), which set the dead zone
+  about mid-scale. REF, RST and the held cap are mended; the DUMP gates are not.
+:Test or run: dump (dpdm_uv, row dump_dpdm <= 25 uV, five samples); capcore_hold (rows
+  core_hold_dump, core_hold_out); dc_err_mismatch; run D.
+:Showed: run D: dc_err_mismatch 1.23, 0.96, 1.28, 0.96, 0.82 LSB over the five samples
+  (1.72 LSB to spare against 3), dc_err 0.82 (tt), 1.06 (ss_cold), 0.98 (ss_hot), 1.12 LSB
+  (ff_hot); dump_dpdm {DPDM} (open).
+
+R27. DAC plates not balanced
+----------------------------
+:Case: Plate a carried the standard-Vt refp PMOS 27.5/0.18, plate b the low-Vt refn NMOS
+  8/0.3, and their wiring differed: at REF's opening the plates took unequal charge.
+:Severity: high
+:Fix: the same REF gate on every plate (standard-Vt PMOS 11/0.18 with low-Vt NMOS 4/0.3,
+  each to its plate's reference); the plate gates drawn as a group that is its own mirror
+  image with a and b swapped, the plate tracks and trunks between vcm shields.
+:Test or run: dump (e1 through REF at 0 and +/-31 mV, the extracted plates' parasitics
+  printed); model/decks/caps.sp.
+:Showed: the dump deck at tt without mismatch: e1 0.05 and -2.4 uV against -1758 and
+  -1759 uV before (signoff sim on the core before its twins); the extracted plates at tt
+  after the twins (caps.sp): cp_a1 210.04, cp_b1 210.44, cp_a2 210.03, cp_b2 210.46 fF.
+
+R28. The plate gates' own injection
+-----------------------------------
+:Case: The estimate had the plates' common mode rising 0.2 to 0.4 V in every conversion,
+  into the crossing's leakage case.
+:Severity: medium
+:Fix: RST as one gate across each cap (NMOS 24/0.15, PMOS 36/0.5): what it injects splits
+  alike onto both plates, and its threshold mismatch moves only their common mode. The
+  DUMP and SHARE gates keep their size (a smaller gate misses 1 kohm at ss_cold).
+:Test or run: dump prints the plates' common mode after RST, SHARE and DUMP; switches
+  (sw_leak_plate) at the corners and at the crossings.
+:Showed: the plates' common mode after RST and SHARE fell by 21.5 mV at tt (the NMOS of each
+  gate opens last), not the rise estimated; sw_leak_plate {LEAK} nA at ff_hot (run D);
+  3.95 nA at ff 1.71 V 105 C (crossings run X4; open, crossing_leak).
+
+R29. The DUMP bench measured the wrong node
+-------------------------------------------
+:Case: dump read a1 - b1 before DUMP opened, for dp1 only, so dump_match could not fail on
+  R26 to R28.
+:Severity: medium
+:Fix: one transient that reads the output step after DUMP opens, as the converter's strobe
+  reads it, for dp1, dm1, dp2 and dm2 at +/-31.25 mV and 0 V, and in eight converter-like
+  cycles (RST, SHARE, DUMP); dpdm_uv, the largest |2 e1|, has its own row.
+:Test or run: dump at every corner and at the five samples (run D).
+:Showed: {DPDMFULL}
+
+R30. The comparator's offset
+----------------------------
+:Case: The low-Vt preamp pair 10/0.5 carried an offset sigma near 3.5 mV; the untrimmed
+  offset spanned -13 to +5 LSB over the samples.
+:Severity: high
+:Fix: a standard-Vt pair 60/0.75 (0.74 mV by the kit's figures) with its Miller
+  capacitance neutralised by half-width dummies, loads 1.41 um wide: 0.79 mV in all by the
+  kit's figures; clamps on the preamp's outputs.
+:Test or run: model/decks/cmp_offset.sp at the samples (seeds 1 to 30 in scratch runs);
+  cmp_noise, cmp_tran at every corner; offset_mismatch (-4 to +4 LSB, five samples).
+:Showed: cmp_offset over seeds 1 to 30: a standard deviation of 0.92 mV; run D:
+  offset_lsb +1.57, -0.43, -1.93, -0.43, -0.93 LSB; cmp_noise {CMPN}; the 100 uV
+  decision {TDEC}.
+
+R31. The MIM mismatch figure
+----------------------------
+:Case: R15 took 2.8 %/sqrt(um2) from the kit's older model files; the models in use draw
+  0.47 %.
+:Severity: low
+:Fix: the core stays as drawn (kT/C); the project's comments quote the 0.47 % that the
+  models draw; the model takes alpha's sigma from that formula and the sample's measured
+  alpha from the capacitance matrix.
+:Test or run: reading spice/, layout/ and model/ for the figure (no 2.8 % left there; the
+  design notes keep it as history); alpha at the samples from the agree block runs.
+:Showed: alpha_meas 33, -117, -105, 296, 114 ppm over the five samples (run D, convert's
+  block runs), within the 0.1 % that model_sndr takes.
+
+R32. The model at the mismatch samples
+--------------------------------------
+:Case: The model carried no transistor mismatch: agree_lsb 8 at sample 4 and 13 at sample 2.
+:Severity: high
+:Fix: model/params.py takes at the sample the comparator's offset (cmp_offset.sp), the
+  auto-zero residues of the first and later conversions (ota_az.sp), the dp and dm terms of
+  each cap (dump.sp's dpdm_seq) and the capacitance matrix's couplings onto the held cap;
+  the model applies each where it enters the island's charge (model/README.md). Each block
+  deck draws the converter's devices (D1). Nothing is fitted to the transistor codes.
+:Test or run: model_agree at the corners and model_agree_mismatch (<= 2 LSB, five samples),
+  run D.
+:Showed: run D: agree_lsb 1 LSB at tt and at each of the five samples, {AGREEC} at the
+  corners. The model also carries the two-part auto-zero's carry of one conversion's stored
+  error into the next (0.29 at ff_hot); with it model_sndr is {MSNDR} (open: signoff/pending,
+  model_sndr and model_margin).
+
+D1. A block run's mismatch sample was another chip
+--------------------------------------------------
+:Case: ngspice draws each device's mismatch in the order of instantiation; spice/adc.spice
+  instantiated the bias and the clock generator's drivers first, so a block deck drew other
+  deviations than the converter at the same sample (the comparator's preamp outputs -7.94
+  against +35.9 mV in two op runs of one sample).
+:Severity: high (every figure that the model took at a sample)
+:Fix: spice/adc.spice instantiates the core, the OTA, the comparator and the bias first;
+  each block deck of the model instantiates them first in the same order, idle where
+  unused.
+:Test or run: the two op runs again; model_agree_mismatch.
+:Showed: -7.94 and -7.96 mV; agree_lsb 1 LSB at the five samples (run D).
+
+D2. A dump couples onto the floating held cap
+---------------------------------------------
+:Case: Found in tracing R26: while one cap dumps the other floats, and the extracted core
+  coupled its plates to the dumped cap's (Kd = 7.95 fF) and to the outer Ci plates
+  (Ko = 2.93 fF): each dump took 927 ppm of its voltage off the held cap, which shares
+  next, so the later steps fell short of the MSB: a dead zone of about +/-1.5 mV about
+  mid-scale at tt (the model with these terms: 70.1 dB at ff_hot).
+:Severity: high
+:Fix: a crossed twin beside each SHARE half (a1 to b2, b1 to a2, held off), the link tracks
+  drawn as their own mirror image between vcm shields, a cap's two units in a row drawn
+  alike (layout/capcore.py, spice/capcore.spice).
+:Test or run: benches/capcore_hold.sp (rows core_hold_dump, core_hold_out <= 100 ppm,
+  signoff/capcore.toml at the four corners); the capacitance matrix in the model.
+:Showed: run D: core_hold_dump 25.5 (tt), 12.2 (ss_cold), 29.6 (ss_hot), 38.6 ppm (ff_hot)
+  against 927 before, core_hold_out 25.4, 22.5, 22.5, 29.0 ppm against 340; caps.sp at
+  tt: Kd 0.16 fF, Ko 0.22 fF; core_alpha 2.6, 0.1, 0.2, 6.5 ppm; the core 228.0 x 141.5 um
+  (32275 um2) against 201.6 x 137.5 um. In the converter at tt the inputs of -0.4 and
+  +0.6 mV convert to 2047 and 2048 (run D; -0.4 mV sat +1.44 mV into the dead zone
+  before), dc_err 0.82 LSB.
 
 S1. Auto-zero noise recurs at every dump
 ----------------------------------------

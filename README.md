@@ -126,7 +126,10 @@ drawn core: DRC, LVS, extraction, its own row and layout fault) and on signoff/a
 converter), and prints the time each bench run took, their sum and the wall time. CI
 (`.ci/run`) installs what the project uses and runs `make check`. `make crossings` runs
 each block's shortest bench at the crossings of the ranges that the locked corners leave
-out (outside CI; doc/crossings.md records the results). `make model` runs the model bench
+out (outside CI; doc/crossings.md records the results). `make mismatch` runs the convert
+and wake benches over 20 fixed-seed mismatch samples at typical, then the 8 inputs in
+reverse order at typical and up to the worst sample (outside CI, about two hours on 8
+cores; doc/mismatch.md records them). `make model` runs the model bench
 at typical: the block runs that give the model its parameters, then its spectra, shaped and
 unshaped, with every in-band noise term; its records are left in
 build/signoff/adc.sim.model/spec/model/tt/ (shaped.txt, unshaped.txt, quiet.txt: a code and
@@ -172,8 +175,9 @@ inside the 0.05 to 3.5 ns with which benches/clkgen_tb.sp proves the clock gener
 | benches/ | ngspice decks; benches/dcerr.py, the endpoint DC error measurement |
 | signoff/ | adc.toml (cells, benches, own rows, faults), capcore.toml (the drawn core), the locked limits, pending |
 | crossings/ | the configuration of the crossings, outside CI |
+| mismatch/ | the configurations of the 20-sample record and of the reversed inputs, outside CI (doc/mismatch.md) |
 | tests/ | measurement tests, logic benches, planted faults (tests/faults/, each a patch) |
-| doc/ | datasheet.md (and datasheet_table.py, which writes its tables from a signoff run; area_estimate.py), design_review.rst (the review table), design-notes.md (each design failure, cause and fix), crossings.md, the plots (capcore.png, dcerr.png, spectrum.png) and their scripts |
+| doc/ | datasheet.md (and datasheet_table.py, which writes its tables from a signoff run; area_estimate.py), design_review.rst (the review table), design-notes.md (each design failure, cause and fix), crossings.md, mismatch.md, the plots (capcore.png, dcerr.png, spectrum.png) and their scripts |
 | model/ | the real-number model (adc_model.sv), its block runs (params.py, decks/), the model and convert benches (run.py), decimation (decimate.py), the spectrum plot; model/README.md |
 | flow/ | the logic through the stock OpenROAD flow (run.sh, config.mk, constraint.sdc, sta.tcl, figures.py) |
 | scripts/ | bench_times.py (the time of each bench run) |
