@@ -123,8 +123,11 @@ def reverse_table(rev, fwd_samples, fwd_tt, run_name):
     the bench's order (the record's samples, the adc run's tt)."""
     if "dc_err_reverse" not in rev:
         raise TableError("the reverse run holds no row dc_err_reverse")
-    r = rev["dc_err_reverse"]
+    r = dict(rev["dc_err_reverse"])
     ns = samples_of(r)
+    # the typical corner without mismatch has a row of its own (dc_err_reverse_tt)
+    if "tt" in rev.get("dc_err_reverse_tt", {}):
+        r["tt"] = rev["dc_err_reverse_tt"]["tt"]
     if "tt" not in r:
         raise TableError("the reverse run holds no dc_err_reverse at tt")
     lines = [f"dc_err with the 8 inputs in reverse order ({run_name}), beside the bench's order.",

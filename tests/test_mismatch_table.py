@@ -57,6 +57,13 @@ def test_reverse_against_the_bench_order(tmp_path):
     assert "| sample 1 | 1.50 | 1.00 | -0.50 |" in t
     with pytest.raises(mt.TableError):
         mt.reverse_table(rev, {}, 0.66, "run M")
+    # tt from its own row
+    rev = mt.read_values(csv_of(tmp_path, [("dc_err_reverse_tt", "tt", 2.5),
+                                            ("dc_err_reverse", "tt_sample_1", 1.0)], "r2.csv"))
+    assert "| tt | 0.66 | 2.50 | +1.84 |" in mt.reverse_table(rev, {"tt_sample_1": 1.5}, 0.66, "m")
+    rev = mt.read_values(csv_of(tmp_path, [("dc_err_reverse", "tt_sample_1", 1.0)], "r3.csv"))
+    with pytest.raises(mt.TableError):
+        mt.reverse_table(rev, {"tt_sample_1": 1.5}, 0.66, "m")
 
 
 def test_missing_row_sample_or_garbled_value_fails(tmp_path):
