@@ -405,8 +405,9 @@ R25. The auto-zero of the first conversion against the later ones
   prints az_first_uv, az_rest_uv and az_diff_uv (rows az_first, az_rest <= 30 uV, az_same
   <= 20 uV, five samples); run D.
 :Showed: run D, convert at the five samples: az_first 9.7, 10.3, 10.7, 13.6, 8.7 uV,
-  az_rest 14.5, 7.0, 13.6, 15.7, 9.7 uV, az_same 4.8, 6.3, 2.9, 2.0, 1.1 uV; ota_az
-  {OTAAZ}. Open: at ss_hot the slow part leaves about 2.5 % of the offset in every
+  az_rest 14.5, 7.0, 13.6, 15.7, 9.7 uV, az_same 4.8, 6.3, 2.9, 2.0, 1.1 uV; ota_az (the
+  OTA alone) az_first 7.2, 6.5, 8.1, 5.9, 3.0 uV, az_rest 9.4, 10.1, 8.0, 19.4, 14.9 uV,
+  az_diff 2.2, 3.7, 0.2, 13.5, 11.8 uV. Open: at ss_hot the slow part leaves about 2.5 % of the offset in every
   conversion (ota_az's hold readings), and the carry of one conversion's stored noise into
   the next raises the auto-zero's in-band error (R32, model_sndr below).
 
@@ -424,7 +425,8 @@ R26. A per-dump error with the dump's polarity
   core_hold_dump, core_hold_out); dc_err_mismatch; run D.
 :Showed: run D: dc_err_mismatch 1.23, 0.96, 1.28, 0.96, 0.82 LSB over the five samples
   (1.72 LSB to spare against 3), dc_err 0.82 (tt), 1.06 (ss_cold), 0.98 (ss_hot), 1.12 LSB
-  (ff_hot); dump_dpdm {DPDM} (open).
+  (ff_hot); dump_dpdm 95.0, 73.7, 25.1, 36.7, 21.0 uV over the five samples against
+  25 (open, signoff/pending).
 
 R27. DAC plates not balanced
 ----------------------------
@@ -451,7 +453,7 @@ R28. The plate gates' own injection
 :Test or run: dump prints the plates' common mode after RST, SHARE and DUMP; switches
   (sw_leak_plate) at the corners and at the crossings.
 :Showed: the plates' common mode after RST and SHARE fell by 21.5 mV at tt (the NMOS of each
-  gate opens last), not the rise estimated; sw_leak_plate {LEAK} nA at ff_hot (run D);
+  gate opens last), not the rise estimated; sw_leak_plate 0.161 nA at ff_hot (run D);
   3.95 nA at ff 1.71 V 105 C (crossings run X4; open, crossing_leak).
 
 R29. The DUMP bench measured the wrong node
@@ -463,7 +465,10 @@ R29. The DUMP bench measured the wrong node
   reads it, for dp1, dm1, dp2 and dm2 at +/-31.25 mV and 0 V, and in eight converter-like
   cycles (RST, SHARE, DUMP); dpdm_uv, the largest |2 e1|, has its own row.
 :Test or run: dump at every corner and at the five samples (run D).
-:Showed: {DPDMFULL}
+:Showed: run D: dpdm_uv 11.0 (tt), 12.7 (ss_cold), 3.3 (ss_hot), 8.8 uV (ff_hot) and 95.0,
+  73.7, 25.1, 36.7, 21.0 uV over the five samples (open); dump_match 0.0013 (tt), 0.0108
+  (ss_cold, open: the core's twins added about 40 fF a plate), 0.0056 (ss_hot), 0.0008 %
+  (ff_hot). Before the rewrite this deck could not see the dp/dm difference at all.
 
 R30. The comparator's offset
 ----------------------------
@@ -476,8 +481,9 @@ R30. The comparator's offset
 :Test or run: model/decks/cmp_offset.sp at the samples (seeds 1 to 30 in scratch runs);
   cmp_noise, cmp_tran at every corner; offset_mismatch (-4 to +4 LSB, five samples).
 :Showed: cmp_offset over seeds 1 to 30: a standard deviation of 0.92 mV; run D:
-  offset_lsb +1.57, -0.43, -1.93, -0.43, -0.93 LSB; cmp_noise {CMPN}; the 100 uV
-  decision {TDEC}.
+  offset_lsb +1.57, -0.43, -1.93, -0.43, -0.93 LSB; cmp_noise 59.3 (tt), 65.3 (ss_hot),
+  77.3 uV (ff_hot); the 100 uV decision in 2.01 to 4.23 ns, no wrong decision; 82.4 uA
+  at tt (cmp_tran).
 
 R31. The MIM mismatch figure
 ----------------------------
@@ -503,9 +509,10 @@ R32. The model at the mismatch samples
   deck draws the converter's devices (D1). Nothing is fitted to the transistor codes.
 :Test or run: model_agree at the corners and model_agree_mismatch (<= 2 LSB, five samples),
   run D.
-:Showed: run D: agree_lsb 1 LSB at tt and at each of the five samples, {AGREEC} at the
-  corners. The model also carries the two-part auto-zero's carry of one conversion's stored
-  error into the next (0.29 at ff_hot); with it model_sndr is {MSNDR} (open: signoff/pending,
+:Showed: run D: agree_lsb 1 LSB at tt and at each of the five samples; 2 (ss_cold), 1
+  (ss_hot), 1 LSB (ff_hot). The model also carries the two-part auto-zero's carry of one
+  conversion's stored error into the next (0.29 at ff_hot); with it model_sndr is 73.81 dB
+  at ff_hot, under the locked 74 dB, and 75.00 at ss_hot (open: signoff/pending,
   model_sndr and model_margin).
 
 D1. A block run's mismatch sample was another chip
