@@ -1252,3 +1252,31 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   cap on cmfb held (a narrower, longer device with a replica of the same W and L). The model's quantisation term (67.95 uV) was not
   compared with a model run of the earlier netlist. Slower auto-zero not tried: ss_hot
   sample 4 already held +23 to +29 uV against 30.
+- After (model bench, run D, the core with its twins: kd = 0.17 fF, ko = 0.22 fF at
+  ff_hot): model_sndr 75.82 (tt), 76.44 (ss_cold), 75.00 (ss_hot), 73.81 dB (ff_hot); the
+  shaped residue with quantisation 48.3 to 57.1 uV in band. ff_hot stays under 74 dB from
+  the OTA's noise (below).
+
+### 2026-12-23: the auto-zero's carry took model_sndr under 74 dB at ff_hot (open)
+- Seen: model bench at ff_hot (`signoff sim`, then run D): 73.81 dB, the auto-zero term
+  47.5 uV in band against 35.8 uV in run C; 75.00 dB at ss_hot.
+- Cause: the model now carries what the two-part auto-zero carries (rho = 0.29 at ff_hot,
+  from ota_noise's tau_a and storage): the slow part of each SMP's auto-zero starts from the
+  storage's last value, so one conversion's stored noise carries into the next, and a
+  first-order autoregressive error has (1 + rho)/(1 - rho) = 1.8 times a white one's
+  in-band power. The converter's figure was as high before; run C's model did not show it.
+- Tried: the OTA's noise at 105 C (entry above, OTA, the noise at 105 C in the band): none
+  kept. Not mended; signoff/pending, model_sndr and model_margin.
+
+## Capacitor core with its twins: dump_match at ss_cold
+
+### 2026-12-23: dump_match 0.0108 % at ss_cold (open)
+- Seen: dump at ss_cold (run D): left_diff_pct 0.01075 % against 0.01 (0.0083 % on the core
+  before its crossed SHARE twins; tt 0.0013, ss_hot 0.0056, ff_hot 0.0008 %).
+- Cause: the twins and the link group's shield tracks added about 40 fF to each plate
+  (caps.sp at tt: cp_a1 210 fF against 168), which a 1 V DUMP has to move with the rest
+  while the OTA at ss_cold is still settling at the end of DUMP (entry above, dump_match at
+  ss_cold over its row with the larger input).
+- Not mended: the OTA's compensation caps at about 1.1 pF read 0.0069 % in a scratch copy
+  before the twins, but widen the loop whose noise the dumped caps freeze (model_sndr at
+  ff_hot, above); listed in signoff/pending with the attempts.
