@@ -1207,7 +1207,11 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   at tt: an input of -0.4 mV converted as +1.44 mV) that the mismatch-shaping loop cannot
   shape.
 - Fix: the core's crossed twins and its redrawn links (Capacitor core, coupling onto the
-  held cap, above). The model's figures on that core follow below.
+  held cap, above).
+- After (model bench, run D, the core with its twins: kd = 0.17 fF, ko = 0.22 fF at
+  ff_hot): model_sndr 75.82 (tt), 76.44 (ss_cold), 75.00 (ss_hot), 73.81 dB (ff_hot); the
+  shaped residue with quantisation 48.3 to 57.1 uV in band. ff_hot stays under 74 dB from
+  the OTA's noise (OTA, the noise at 105 C in the band, below).
 
 ## 2026-12-23: OTA, the noise at 105 C in the band
 
@@ -1252,10 +1256,6 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   cap on cmfb held (a narrower, longer device with a replica of the same W and L). The model's quantisation term (67.95 uV) was not
   compared with a model run of the earlier netlist. Slower auto-zero not tried: ss_hot
   sample 4 already held +23 to +29 uV against 30.
-- After (model bench, run D, the core with its twins: kd = 0.17 fF, ko = 0.22 fF at
-  ff_hot): model_sndr 75.82 (tt), 76.44 (ss_cold), 75.00 (ss_hot), 73.81 dB (ff_hot); the
-  shaped residue with quantisation 48.3 to 57.1 uV in band. ff_hot stays under 74 dB from
-  the OTA's noise (below).
 
 ### 2026-12-23: the auto-zero's carry took model_sndr under 74 dB at ff_hot (open)
 - Seen: model bench at ff_hot (`signoff sim`, then run D): 73.81 dB, the auto-zero term
@@ -1264,7 +1264,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   from ota_noise's tau_a and storage): the slow part of each SMP's auto-zero starts from the
   storage's last value, so one conversion's stored noise carries into the next, and a
   first-order autoregressive error has (1 + rho)/(1 - rho) = 1.8 times a white one's
-  in-band power. The converter's figure was as high before; run C's model did not show it.
+  in-band power. Run C's model drew the auto-zero error white.
 - Tried: the OTA's noise at 105 C (entry above, OTA, the noise at 105 C in the band): none
   kept. Not mended; signoff/pending, model_sndr and model_margin.
 
