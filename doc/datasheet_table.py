@@ -51,7 +51,8 @@ ROWS = [
     ("az_same", "conversions 2 to 8 against the first", "<= 20 uV", "convert", True),
     ("offset_mismatch", "offset, untrimmed, at the samples", "-4 to +4 LSB", "convert", True),
     ("model_agree_mismatch", "model against transistor codes at the samples", "<= 2 LSB", "convert", True),
-    ("dump_dpdm", "a DUMP's dp set against its dm set, the largest |2 e1|", "<= 25 uV", "dump", True),
+    ("dump_match", "a 1 V DUMP against a 31 mV one, the charge left (own row)", "<= 0.01 %", "dump", True),
+    ("dump_dpdm", "a DUMP's dp set against its dm set, the largest 2 e1 in magnitude", "<= 25 uV", "dump", True),
 ]
 
 

@@ -53,7 +53,8 @@ def read_values(path):
                     v = float(r["value"])
                 except (TypeError, ValueError):
                     raise TableError(f"{path}:{i}: value {r['value']!r} is no number")
-                out.setdefault(r["row"], {})[r["where"]] = v
+                # signoff names a sample 'tt sample N'; kept here as tt_sample_N
+                out.setdefault(r["row"], {})[r["where"].replace(" ", "_")] = v
     except OSError as e:
         raise TableError(str(e))
     return out

@@ -77,3 +77,9 @@ def test_missing_row_sample_or_garbled_value_fails(tmp_path):
     p.write_text("row,where,value,unit,netlist\ndc_err_mismatch,tt_sample_1,1.2x,LSB,e\n")
     with pytest.raises(mt.TableError):
         mt.read_values(str(p))
+
+
+def test_samples_as_signoff_names_them(tmp_path):
+    rows = [(r, w.replace("_", " "), v) for r, w, v in record((1.0, 2.5, 0.5))]
+    t = mt.samples_table(mt.read_values(csv_of(tmp_path, rows)), "run M")
+    assert "| worst (sample) | 2.50 (2) |" in t

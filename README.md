@@ -43,68 +43,71 @@ Benches are plain ngspice decks in `benches/`.
 
 ## Results
 
-Figures from one whole run, `bash .ci/run` on a clean clone with an empty HOME (`make
-check`: `signoff run` on signoff/capcore.toml, SIGNOFF PASS, and on signoff/adc.toml,
-SIGNOFF OPEN, 45 of 46 spec items met, the three faults caught), commit 691c7d6, 2026-12-22 (run C of doc/design_review.rst), at the four
-locked corners (tt 1.8 V 27 C; ss_cold 1.71 V -40 C; ss_hot 1.71 V 105 C; ff_hot 1.89 V
-105 C) and five fixed-seed mismatch samples at tt. Source: **model** = the real-number
-model with its parameters from block runs at the same corner; **ext** = the converter with
-the extracted capacitor core (C only) and the schematics of the other blocks; **sch** = a
-block bench on schematics; **layout** = the drawn core alone. "open" marks a row on the
-list of open items (signoff/pending). doc/datasheet.md holds every row at every corner.
+Figures from one whole run, **run D** of doc/design_review.rst: `make signoff` (`signoff
+run` on signoff/capcore.toml, SIGNOFF PASS, and on signoff/adc.toml) on commit 3ce4a7d,
+2026-12-23, at the four locked corners (tt 1.8 V 27 C; ss_cold 1.71 V -40 C; ss_hot 1.71 V
+105 C; ff_hot 1.89 V 105 C) and five fixed-seed mismatch samples at tt. Of its 56 spec
+items 52 passed; three rows miss and are on the list of open items (signoff/pending), with
+which the verdict is SIGNOFF OPEN; the fourth item was a pending row that no longer
+failed (dc_err_mismatch), since removed. Source: **model** = the real-number model with its
+parameters from block runs at the same corner and sample; **ext** = the converter with the
+extracted capacitor core (C only) and the schematics of the other blocks; **sch** = a block
+bench on schematics; **layout** = the drawn core alone. "open" marks a row on the list of
+open items. doc/datasheet.md holds every row at every corner.
 
 | row | limit | tt | worst corner or sample | source, bench |
 |---|---|---|---|---|
-| model_sndr, model SNDR at OSR 10, -3 dBFS, alpha = max(0.1 %, 3 sigma) | >= 74 dB | 75.8 dB | 74.86 dB, ff_hot | model, model |
-| model_sndr_unshaped, shaping off (reported) | - | 70.53 dB | 69.68 dB, ss_hot | model, model |
-| model_sfdr, in-band SFDR (stretch) | >= 85 dBc | 89.92 dBc | 84.54 dBc, ff_hot | model, model |
+| model_sndr, model SNDR at OSR 10, -3 dBFS, alpha = max(0.1 %, 3 sigma) | >= 74 dB | 75.82 dB | 73.81 dB, ff_hot (open) | model, model |
+| model_sndr_unshaped, shaping off (reported) | - | 70.06 dB | 68.96 dB, ss_hot | model, model |
+| model_sfdr, in-band SFDR (stretch) | >= 85 dBc | 89.87 dBc | 84.07 dBc, ff_hot | model, model |
 | model_agree, model against transistor codes, 8 inputs | <= 2 LSB | 1 LSB | 2 LSB, ss_cold | model and ext, convert |
-| dc_err_tt, DC error of 8 inputs after endpoint removal | <= 3 LSB at tt | 0.6638 LSB | - | ext, convert |
-| dc_err, the same at every corner | <= 6 LSB | 0.6638 LSB | 1.34 LSB, ff_hot | ext, convert |
-| dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 0.6638 LSB | 1.34 LSB, ff_hot | ext, convert |
-| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 4.021 LSB, tt sample 4 (open) | ext, convert |
-| offset, untrimmed (reported) | - | - | -13.19 LSB, tt sample 2 | ext, convert |
-| ota_gain, OTA DC gain | >= 70 dB | 76.97 dB | 75.68 dB, ff_hot | sch, ota_ac |
-| gain_swing, at +/-0.3 V a side (own row) | >= 70 dB | 75.8 dB | 73.1 dB, ss_hot | sch, ota_ac |
-| ota_pm, lowest of DUMP, hold and auto-zero loops | >= 60 deg | 68.31 deg | 63.14 deg, ss_cold | sch, ota_ac |
-| ota_cm_pm, CM loop | >= 45 deg | 93.94 deg | 91 deg, ff_hot | sch, ota_ac |
-| az_inband, auto-zero residue in band (own row, estimate) | <= 30 uV | 23.38 uV | 27.88 uV, ff_hot | sch, ota_noise |
-| cm_dev, output CM from vcm through the conversions | <= 20 mV | 7.424 mV | 11.15 mV, ss_cold | ext, convert |
-| dump_match, 1 V against 31 mV DUMP (own row) | <= 0.01 % | 2.903e-05 % | 0.007489 %, ss_cold | ext, dump |
-| cmp_noise, comparator input noise (estimate) | <= 150 uV | 66.48 uV | 89.92 uV, ff_hot | sch, cmp_noise |
+| model_agree_mismatch, the same at the samples (own row) | <= 2 LSB | - | 1 LSB in every sample | model and ext, convert |
+| dc_err_tt, DC error of 8 inputs after endpoint removal | <= 3 LSB at tt | 0.819 LSB | - | ext, convert |
+| dc_err, the same at every corner | <= 6 LSB | 0.819 LSB | 1.122 LSB, ff_hot | ext, convert |
+| dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 0.819 LSB | 1.122 LSB, ff_hot | ext, convert |
+| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 1.281 LSB, tt sample 3 | ext, convert |
+| offset_mismatch, untrimmed offset at the samples (own row) | -4 to +4 LSB | - | -1.93 LSB, tt sample 3 | ext, convert |
+| az_first, az_rest, az_same: the auto-zeroed offset held, conversion 1, 2 to 8, their difference (own rows) | <= 30, 30, 20 uV | - | 13.6, 15.7, 6.3 uV (samples 4, 4, 2) | ext, convert |
+| ota_az_first, ota_az_rest, ota_az_diff, the same on the OTA alone (own rows) | <= 30, 30, 20 uV | - | 8.1, 19.4, 13.5 uV (samples 3, 4, 4) | sch, ota_az |
+| ota_gain, OTA DC gain | >= 70 dB | 76.75 dB | 75.42 dB, ff_hot | sch, ota_ac |
+| gain_swing, at +/-0.3 V a side (own row) | >= 70 dB | 75.56 dB | 72.92 dB, ss_hot | sch, ota_ac |
+| ota_pm, lowest of DUMP, hold and auto-zero loops | >= 60 deg | 69.28 deg | 64.23 deg, ss_cold | sch, ota_ac |
+| ota_cm_pm, CM loop | >= 45 deg | 93.41 deg | 90.77 deg, ff_hot | sch, ota_ac |
+| az_inband, auto-zero residue in band (own row, estimate) | <= 30 uV | 22.21 uV | 27.24 uV, ff_hot | sch, ota_noise |
+| cm_dev, output CM from vcm through the conversions | <= 20 mV | 10.13 mV | 12.37 mV, ss_hot | ext, convert |
+| dump_match, 1 V against 31 mV DUMP (own row) | <= 0.01 % | 0.00128 % | 0.01075 %, ss_cold (open) | ext, dump |
+| dump_dpdm, a DUMP's dp set against its dm set (own row) | <= 25 uV | 11.0 uV | 94.96 uV, tt sample 1 (open) | ext, dump |
+| cmp_noise, comparator input noise (estimate) | <= 150 uV | 59.35 uV | 77.31 uV, ff_hot | sch, cmp_noise |
 | wake_time, pd release to the first sampling | <= 1.5 us | 1.319 us | 1.322 us, ss_cold | ext, wake |
 | wake_code, first code against a settled one | <= 2 LSB | 0 LSB | 1 LSB, ff_hot | ext, wake |
 | bias_startup, bias current after a 100 us ramp | >= 2 uA | 11.91 uA | 10.59 uA, ss_hot | sch, startup |
-| power, converting | <= 2.4 mW at tt | 1.526 mW | - | ext, convert |
-| pd_current, analog blocks in power-down | <= 2 uA at ff_hot | - | 0.02694 uA, ff_hot | ext, pd |
-| sw_leak_plate, leakage into a held plate (own row) | <= 0.4 nA | - | 0.1853 nA, ff_hot | ext, switches |
-| clk_share, SHARE width (own row; every clk row met) | >= 30 ns | 38.27 ns | 32.85 ns, ss_hot | sch, clkgen_tb |
+| power, converting | <= 2.4 mW at tt | 1.533 mW | - | ext, convert |
+| pd_current, analog blocks in power-down | <= 2 uA at ff_hot | - | 0.031 uA, ff_hot | ext, pd |
+| sw_leak_plate, leakage into a held plate (own row) | <= 0.4 nA | - | 0.161 nA, ff_hot | ext, switches |
+| clk_share, SHARE width (own row; every clk row met) | >= 30 ns | 38.31 ns | 32.88 ns, ss_hot | sch, clkgen_tb |
 | flow_violations, routing, DRC and antenna | 0 | 0 | - | flow (sky130hd) |
 | flow_slack_slow, flow_slack_fast, 5 % derate | >= 0 ns | 0.6726, 0.2177 ns | - | flow |
 | flow_c2q, lines into clkgen outside the proven window (own row) | 0 | 0 | - | flow |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | logic (Icarus) |
-| core_alpha (own row); the drawn core's area (reported) | <= 100 ppm; - | 4.81 ppm; 26826 um2 | 16.5 ppm, ff_hot | layout, signoff/capcore.toml |
+| core_alpha, core_hold_dump, core_hold_out (own rows); the drawn core's area (reported) | <= 100, 100, 100 ppm; - | 2.6, 25.5, 25.4 ppm; 32275 um2 | 6.5, 38.6, 29.0 ppm, ff_hot | layout, signoff/capcore.toml |
 
-The model (model/README.md) takes every parameter from block runs at the same corner: the
-capacitance matrix of the drawn core, the OTA's DC transfer, the output after FLIP, the
-per-dump offset, the noise of the OTA, the comparator and the strobe, the leakage of a held
-plate, alpha's sigma from the kit's formula (about 100 ppm a cap, so alpha = 0.1 %). It
-agrees with the transistor codes within 1 to 2 LSB on the 8 inputs at every corner. Its
-in-band noise at 105 C leaves 0.86 dB to 74 dB at ff_hot (doc/datasheet.md, Noise budget),
-under the 1.5 dB wanted (open, model_margin). Reading the model against the transistors
-traced the bow that the DC error had over the inputs: the OTA's main gates rejoined the
-summing nodes after these were floating, which compressed the sampled input by 0.2 to
-0.35 % at the hot corners and put harmonics at -66 to -70 dBc in the model's spectrum; the
-clock generator now ends SMP as az, azg, smp_cm, smp_in, fb (doc/design-notes.md). Two
-mismatch samples still miss 3 LSB (open, dc_err_mismatch), and the crossings outside the
-locked corners miss one row, a held plate's leakage at ff 1.71 V 105 C (doc/crossings.md).
-
-Bench run times (scripts/bench_times.py, the same run, 8 cores): convert 14.7 min at its
-longest (nine runs: the transistor deck, then the agree block runs and the model), the
-model bench 4.4, wake 4.4, the flow 3.8, clkgen_tb 2.3, the rest under 2; the sum of all
-runs' times is 173.3 min, against the 90 minutes aimed at (open, signoff/pending); the
-wall time from the first deck to the last log 24.2 min, and `.ci/run` took 33.5 minutes in
-all, against the 30 aimed at.
+The model (model/README.md) takes every parameter from block runs at the same corner and
+sample: the capacitance matrix of the drawn core (with the couplings onto a held cap), the
+OTA's DC transfer, the output after FLIP, the per-dump offset and each cap's dp/dm term,
+the auto-zero's residue in the first and the later conversions, the comparator's offset,
+the noise of the OTA, the comparator and the strobe, the leakage of a held plate, alpha's
+sigma from the kit's formula (about 100 ppm a cap, so alpha = 0.1 %). It agrees with the
+transistor codes within 1 to 2 LSB on the 8 inputs at every corner and within 1 LSB at each
+mismatch sample. Over the five samples dc_err_mismatch is 0.82 to 1.28 LSB, with 1.7 LSB
+to spare: the converter's mid-scale dead zone, from a dump's coupling onto the floating
+held cap in the drawn core, is gone with the core's crossed SHARE twins (doc/design_review.rst,
+D2), and the auto-zero of the first conversion after wake matches the later ones (R25).
+Open (signoff/pending): the model's SNDR at ff_hot, 73.81 dB against 74, now that the model
+carries the two-part auto-zero's carry of one conversion's stored noise into the next (the
+OTA's noise at 105 C is the larger part of the in-band total; doc/datasheet.md, Noise
+budget); dump_match at ss_cold (0.01075 % against 0.01); the DUMP gates' polarity term at
+the samples (dump_dpdm); a held plate's leakage at ff 1.71 V 105 C (doc/crossings.md). The
+converter over 20 mismatch samples, a record outside CI, is doc/mismatch.md.
 
 ## Use
 
