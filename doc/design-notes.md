@@ -1280,3 +1280,19 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Not mended: the OTA's compensation caps at about 1.1 pF read 0.0069 % in a scratch copy
   before the twins, but widen the loop whose noise the dumped caps freeze (model_sndr at
   ff_hot, above); listed in signoff/pending with the attempts.
+
+## The worst mismatch sample's convert waveforms (run D)
+
+### 2026-12-23: what sample 3 holds at every strobe and DUMP end
+- Read: the convert bench's waveforms of sample 3 (dc_err_mismatch 1.28 LSB, the worst of
+  the five in run D), at every strobe and DUMP end, with a diagnostic that fits each
+  conversion's steps over DUMPs 2 to 11 as dv(k) = -p(k) S / 2^(k-1) + e.
+- Seen: the settled xp - xn at the last four DUMP ends is +11 uV in conversion 1 and +11 to
+  +14 uV in conversions 2 to 8 (R25's pattern is gone: run C's sample 4 read +61 against
+  +162 to +181 uV); e is -11 to -41 uV (run C's sample 4: -20 to -178 uV); S is 0.53432
+  to 0.53470 V over the eight conversions. The first dump's excess over S is +324 uV in
+  conversion 4 (p(1) = -1, every later decision +1) and -474 uV in conversion 5 (p(1) =
+  +1, every later decision -1), -257 to +94 uV in the others: the MSB's step against the
+  later ones' scale still moves with the polarity by about 0.1 % of S, which is what the
+  two inputs about 0 V see (dump_dpdm and core_hold_dump are this term's parts).
+- Not mended; dc_err_mismatch holds 1.7 LSB to spare with it.
