@@ -1294,5 +1294,6 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   conversion 4 (p(1) = -1, every later decision +1) and -474 uV in conversion 5 (p(1) =
   +1, every later decision -1), -257 to +94 uV in the others: the MSB's step against the
   later ones' scale still moves with the polarity by about 0.1 % of S, which is what the
-  two inputs about 0 V see (dump_dpdm and core_hold_dump are this term's parts).
+  two inputs about 0 V see. dump_dpdm and core_hold_dump measure candidate parts of it;
+  it was not traced further.
 - Not mended; dc_err_mismatch holds 1.7 LSB to spare with it.
