@@ -107,7 +107,10 @@ carries the two-part auto-zero's carry of one conversion's stored noise into the
 OTA's noise at 105 C is the larger part of the in-band total; doc/datasheet.md, Noise
 budget); dump_match at ss_cold (0.01075 % against 0.01); the DUMP gates' polarity term at
 the samples (dump_dpdm); a held plate's leakage at ff 1.71 V 105 C (doc/crossings.md). The
-converter over 20 mismatch samples, a record outside CI, is doc/mismatch.md.
+converter over 20 mismatch samples, a record outside CI, is doc/mismatch.md: as far as it
+ran, the convert bench at samples 1 to 16 read dc_err 0.81 to 1.80 LSB (every sample
+within 2 LSB) and the model within 2 LSB; the wake bench ran at samples 1 to 4 only, and
+the reversed inputs were not recorded (signoff/pending).
 
 ## Use
 
