@@ -21,11 +21,11 @@ the transistor codes; wake_code 2 LSB (the specification).
 
 <!-- samples: begin -->
 Run M1 (partial): `signoff run mismatch/mismatch20.toml` on commit 3ce4a7d, 2026-12-23,
-read from each run's log while the run went on (it shared the machine with run D and a
-whole CI run). Done: the convert bench at samples 1 to 16 and the wake bench at samples 1
-to 4. Not done when this page was written: convert at samples 17 to 20 and wake at samples
-5 to 20 (marked '-'); the table writer below needs the whole run's values.csv, so these
-lines were written by hand from the logs.
+stopped before it ended: it shared the machine with run D and a whole CI run and did not
+fit the time. Done: the convert bench at samples 1 to 16 and the wake bench at samples 1
+to 4; convert at samples 17 to 20 and wake at samples 5 to 20 did not end (marked '-').
+The table writer needs the whole run's values.csv, so these lines were written by hand
+from each run's log.
 
 | sample | dc_err, LSB | offset, LSB | az_first, uV | az_rest, uV | az_same, uV | agree, LSB | wake_code, LSB |
 |---|---|---|---|---|---|---|---|
