@@ -52,7 +52,8 @@ signoff/adc.toml, whole) on commit 3ce4a7d, 2026-12-23, after the review of the 
 the drawn core and the model (R25 to R32) and the two findings that its traces gave (D1,
 D2): the OTA's two-part auto-zero, the balanced plate gates and the crossed SHARE twins of
 the core, the standard-Vt preamp, the model at the samples. Its figures stand under R25 to
-R32, D1 and D2; the 20-sample record, as far as it ran, is doc/mismatch.md.
+R32, D1 and D2; the 20-sample record (run M2 on commit fd05444, the same circuits) is
+doc/mismatch.md.
 
 R1. The per-dump residue of an OTA offset
 -----------------------------------------

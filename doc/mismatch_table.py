@@ -15,10 +15,12 @@ rewrites two parts of doc/mismatch.md, each between '<!-- NAME: begin -->' and
 RUN_NAME names the runs in each part's heading. Fails on a missing file, row or sample, or
 a garbled line.
 """
-import csv
 import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from datasheet_table import TableError, read_values as read_records  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DOC = os.path.join(ROOT, "doc", "mismatch.md")
@@ -36,28 +38,11 @@ COLUMNS = [
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
 
 
-class TableError(Exception):
-    pass
-
-
 def read_values(path):
-    """{row: {where: value}} from a signoff values.csv."""
-    out = {}
-    try:
-        with open(path, newline="") as f:
-            rd = csv.DictReader(f)
-            if rd.fieldnames is None or not {"row", "where", "value"} <= set(rd.fieldnames):
-                raise TableError(f"{path}: not a values.csv (columns {rd.fieldnames})")
-            for i, r in enumerate(rd, 2):
-                try:
-                    v = float(r["value"])
-                except (TypeError, ValueError):
-                    raise TableError(f"{path}:{i}: value {r['value']!r} is no number")
-                # signoff names a sample 'tt sample N'; kept here as tt_sample_N
-                out.setdefault(r["row"], {})[r["where"].replace(" ", "_")] = v
-    except OSError as e:
-        raise TableError(str(e))
-    return out
+    """{row: {where: value}} from a signoff values.csv (datasheet_table's reader; signoff
+    names a sample 'tt sample N', kept here as tt_sample_N)."""
+    return {row: {w.replace(" ", "_"): rec[0] for w, rec in per.items()}
+            for row, per in read_records([path]).items()}
 
 
 def samples_of(per_row):

@@ -106,11 +106,14 @@ Open (signoff/pending): the model's SNDR at ff_hot, 73.81 dB against 74, now tha
 carries the two-part auto-zero's carry of one conversion's stored noise into the next (the
 OTA's noise at 105 C is the larger part of the in-band total; doc/datasheet.md, Noise
 budget); dump_match at ss_cold (0.01075 % against 0.01); the DUMP gates' polarity term at
-the samples (dump_dpdm); a held plate's leakage at ff 1.71 V 105 C (doc/crossings.md). The
-converter over 20 mismatch samples, a record outside CI, is doc/mismatch.md: as far as it
-ran, the convert bench at samples 1 to 16 read dc_err 0.81 to 1.80 LSB (every sample
-within 2 LSB) and the model within 2 LSB; the wake bench ran at samples 1 to 4 only, and
-the reversed inputs were not recorded (signoff/pending).
+the samples (dump_dpdm); a held plate's leakage at ff 1.71 V 105 C (doc/crossings.md);
+the planted fault cmp_band_cap, aimed at model_sndr, which signoff cannot judge while that
+row misses at ff_hot without the fault (scratch runs with it: 73.99 dB at ss_hot, so it
+would be caught there). The converter over 20 mismatch samples, a record outside CI, is doc/mismatch.md (run M2,
+`make mismatch`, schematics with the extracted core): dc_err 0.81 to 1.80 LSB over the 20
+samples (every one within 2 LSB; the worst, sample 7), the model within 2 LSB, wake_code
+0 or 1 LSB; with the 8 inputs in reverse order, at typical and samples 1 to 7, dc_err 0.82
+to 2.23 LSB, each code within 1 LSB of the bench's order.
 
 ## Use
 
