@@ -133,7 +133,12 @@ one beside it). `make check` builds
 tests (pytest) and the logic benches, runs `signoff run` whole on signoff/capcore.toml (the
 drawn core: DRC, LVS, extraction, its own row and layout fault) and on signoff/adc.toml (the
 converter), and prints the time each bench run took, their sum and the wall time. CI
-(`.ci/run`) installs what the project uses and runs `make check`. `make crossings` runs
+(`.ci/run`) installs what the project uses and runs `make check`. On a clean clone of
+commit 0dfedfe with an empty HOME, on 8 cores with nothing else running (2026-12-23),
+`.ci/run` took 3577 s: signoff/adc.toml's spec check 2726 s (the bench runs' times add up
+to 307.9 min, 45.6 min from the first deck to the last log; the convert bench takes 20.2
+to 25.2 min a run, the model bench up to 8.3, wake 7.8, the flow 4.5) and its faults check
+793 s; the rest (the venv, the build, the tests, signoff/capcore.toml) 58 s. `make crossings` runs
 each block's shortest bench at the crossings of the ranges that the locked corners leave
 out (outside CI; doc/crossings.md records the results). `make mismatch` runs the convert
 and wake benches over 20 fixed-seed mismatch samples at typical, then the 8 inputs in
