@@ -1297,3 +1297,19 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   two inputs about 0 V see. dump_dpdm and core_hold_dump measure candidate parts of it;
   it was not traced further.
 - Not mended; dc_err_mismatch holds 1.7 LSB to spare with it.
+
+### 2026-12-23: what sample 7 holds, the worst of the 20-sample record (run M2)
+- Read: the convert bench's waveforms of sample 7 of run M2 (dc_err_mismatch 1.80 LSB, the
+  worst of the 20 samples; offset 3.07 LSB, also the largest), at every strobe and DUMP end,
+  with the same diagnostic as for sample 3; schematics with the extracted core.
+- Seen: the settled xp - xn at the last four DUMP ends is -6 uV in conversion 1 and -5 to
+  -2 uV in conversions 2 to 8, so the auto-zero of the first conversion after wake matches
+  the later ones here too. e is +3.8 to +76.7 uV, of the other sign from sample 3's and up
+  to twice its size; it is smallest in conversions 4 and 5 (+7.5 and +3.8 uV, the inputs
+  about 0 V, whose later decisions all share one polarity) and largest in conversions 6 to
+  8 (+51 to +77 uV, mixed polarities). S is 0.53423 to 0.53484 V. The first dump's excess
+  over S is -394 to +535 uV: +535 in conversion 3 (p(1) = -1) and +213 in conversion 5
+  (p(1) = +1), so here it does not follow the MSB's polarity alone.
+- Not mended, and not traced to devices: the codes still meet 2 LSB at this sample, and
+  the largest e's size and sign changing with the sample fits the DUMP gates' threshold
+  mismatch that dump_dpdm measures (signoff/pending).
