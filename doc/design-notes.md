@@ -1313,3 +1313,31 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Not mended, and not traced to devices: the codes still meet 2 LSB at this sample, and
   the largest e's size and sign changing with the sample fits the DUMP gates' threshold
   mismatch that dump_dpdm measures (signoff/pending).
+
+## 2026-12-23: OTA, more gm1 with the compensation reworked (an attempt, not in spice/ota.spice)
+- Tried, in a copy of spice/ota.spice (schematic; `signoff sim` of the OTA, dump and model
+  benches, nominal and at the five samples): the main tail raised with the pair widened
+  (gm/Id held) while the cascode branch and the bottom sources stay at 115 uA, so the
+  sources' share of the input-referred density falls as gm1 rises. First at 450 uA (gm1 x
+  1.49): the hold loop's margin at ss_cold needed Cc of 2.6 to 3.4 pF a side (pm_hold 60.9 to
+  66.5 deg), the noise fell (gamma_eff 5.58 to 4.52, model_sndr 74.73 and 74.84 dB at
+  ff_hot), but the 1 V DUMP at ss_cold could no longer move the load: dump_match 0.068 to
+  0.110 % against 0.01. Cause: the 55 ns DUMP at ss_cold and 1.5 times the differential
+  load, grounded or floating alike.
+- Then at 375 uA (gm1 x 1.23): pair 250 um / 1 a side, its cascodes 62 / 0.25, top sources
+  900 um a side, the folding node slimmed (top power-down switches 100 um, PMOS cascodes
+  150 / 0.5 a side) for the hold margin, Cc 1.5 pF behind 0.77 kohm. Figures against the
+  netlist as it is: ota_noise ff_hot az_inband 27.24 to 22.58 uV, dump_rms 77.3 to 72.0 uV;
+  every ota_ac row met at the four corners (pm_hold at ss_cold 64.2 to 61.5 deg); dump_match
+  at ss_cold 0.01075 to 0.0061 %, at ss_hot 0.0043 %; model_sndr at ff_hot 73.81 to 74.33
+  dB, at ss_hot 75.05; ota_az at tt over the five samples first 9.9, rest 16.6, diff 8.4 uV
+  (met). But ota_az at ss_hot misses: first 35.6, rest 40.7 uV against 30 (sample 1). Cause
+  not shown; the aux gates now carry the main offset times 17.7 in place of 14.5, and the
+  slow part is a little slower (tau_a 139 against 135 ns at ss_hot). Not run on it: the
+  convert, wake and ota_wake benches, power.
+- Not taken in: a row that is met now (ota_az at ss_hot) would miss. Next: the aux pair
+  widened at its 10 uA a side (its tail cannot grow: 30 uA failed dump_match before), then
+  ota_az at ss_hot and dump at ss_cold again, and the converter's benches.
+- Found on the way: model/params.py takes the outputs' load as 3.3 pF in the auto-zero's
+  carry rho; with Cc at 1.5 pF it would be about 0.2 pF more, so the model would overstate
+  rho a little (pessimistic). Listed in signoff/pending (model_rho_load).
