@@ -102,18 +102,19 @@ mismatch sample. Over the five samples dc_err_mismatch is 0.82 to 1.28 LSB, with
 to spare: the converter's mid-scale dead zone, from a dump's coupling onto the floating
 held cap in the drawn core, is gone with the core's crossed SHARE twins (doc/design_review.rst,
 D2), and the auto-zero of the first conversion after wake matches the later ones (R25).
-Open (signoff/pending): the model's SNDR at ff_hot, 73.81 dB against 74, now that the model
-carries the two-part auto-zero's carry of one conversion's stored noise into the next (the
-OTA's noise at 105 C is the larger part of the in-band total; doc/datasheet.md, Noise
-budget); dump_match at ss_cold (0.01075 % against 0.01); the DUMP gates' polarity term at
-the samples (dump_dpdm); a held plate's leakage at ff 1.71 V 105 C (doc/crossings.md);
-the planted fault cmp_band_cap, aimed at model_sndr, which signoff cannot judge while that
-row misses at ff_hot without the fault (scratch runs with it: 73.99 dB at ss_hot, so it
-would be caught there). The converter over 20 mismatch samples, a record outside CI, is doc/mismatch.md (run M2,
-`make mismatch`, schematics with the extracted core): dc_err 0.81 to 1.80 LSB over the 20
-samples (every one within 2 LSB; the worst, sample 7), the model within 2 LSB, wake_code
-0 or 1 LSB; with the 8 inputs in reverse order, at typical and samples 1 to 7, dc_err 0.82
-to 2.23 LSB, each code within 1 LSB of the bench's order.
+Open (signoff/pending): the model's SNDR at ff_hot, 73.81 dB against 74, now that the
+model carries the two-part auto-zero's carry of one conversion's stored noise into the
+next (the OTA's noise at 105 C is the larger part of the in-band total; doc/datasheet.md,
+Noise budget); dump_match at ss_cold (0.01075 % against 0.01); the DUMP gates' polarity
+term at the samples (dump_dpdm); a held plate's leakage at ff 1.71 V 105 C
+(doc/crossings.md); the planted fault cmp_band_cap, aimed at model_sndr, which signoff
+cannot judge while that row misses at ff_hot without the fault (scratch runs with it:
+73.99 dB at ss_hot, so it would be caught there). The converter over 20 mismatch samples,
+a record outside CI, is doc/mismatch.md (run M2, `make mismatch`, schematics with the
+extracted core): dc_err 0.81 to 1.80 LSB over the 20 samples (every one within 2 LSB; the
+worst, sample 7), the model within 2 LSB, wake_code 0 or 1 LSB; with the 8 inputs in
+reverse order, at typical and samples 1 to 7, dc_err 0.82 to 2.23 LSB, each code within 1
+LSB of the bench's order.
 
 ## Use
 
@@ -128,26 +129,25 @@ the model's codes on the same inputs and agree_lsb, the largest difference), and
 leaves the waveforms of the phases, switch drives, summing nodes, DAC plates and integrator
 outputs in build/signoff/adc.sim.convert/spec/convert/tt/convert.raw (ngspice raw format;
 `signoff sim signoff/adc.toml convert --corner ss_cold --samples 0` writes the slow, cold
-one beside it). `make check` builds
-(the logic with Icarus, build/capcore.gds with KLayout's Python), runs the measurement
-tests (pytest) and the logic benches, runs `signoff run` whole on signoff/capcore.toml (the
-drawn core: DRC, LVS, extraction, its own row and layout fault) and on signoff/adc.toml (the
-converter), and prints the time each bench run took, their sum and the wall time. CI
-(`.ci/run`) installs what the project uses and runs `make check`. On a clean clone of
-commit 0dfedfe with an empty HOME, on 8 cores with nothing else running (2026-12-23),
-`.ci/run` took 3577 s: signoff/adc.toml's spec check 2726 s (the bench runs' times add up
-to 307.9 min, 45.6 min from the first deck to the last log; the convert bench takes 20.2
-to 25.2 min a run, the model bench up to 8.3, wake 7.8, the flow 4.5) and its faults check
-793 s; the rest (the venv, the build, the tests, signoff/capcore.toml) 58 s. `make crossings` runs
-each block's shortest bench at the crossings of the ranges that the locked corners leave
-out (outside CI; doc/crossings.md records the results). `make mismatch` runs the convert
-and wake benches over 20 fixed-seed mismatch samples at typical, then the 8 inputs in
-reverse order at typical and up to the worst sample (outside CI, about two hours on 8
-cores; doc/mismatch.md records them). `make model` runs the model bench
-at typical: the block runs that give the model its parameters, then its spectra, shaped and
-unshaped, with every in-band noise term; its records are left in
-build/signoff/adc.sim.model/spec/model/tt/ (shaped.txt, unshaped.txt, quiet.txt: a code and
-each source's error a conversion). `make plots SOURCE="..."` draws doc/dcerr.png and
+one beside it). `make check` builds (the logic with Icarus, build/capcore.gds with KLayout's Python), runs
+the measurement tests (pytest) and the logic benches, runs `signoff run` whole on
+signoff/capcore.toml (the drawn core: DRC, LVS, extraction, its own row and layout fault)
+and on signoff/adc.toml (the converter), and prints the time each bench run took, their
+sum and the wall time. CI (`.ci/run`) installs what the project uses and runs `make
+check`. On a clean clone of commit 0dfedfe with an empty HOME, on 8 cores with nothing
+else running (2026-12-23), `.ci/run` took 3577 s: signoff/adc.toml's spec check 2726 s
+(the bench runs' times add up to 307.9 min, 45.6 min from the first deck to the last log;
+the convert bench takes 20.2 to 25.2 min a run, the model bench up to 8.3, wake 7.8, the
+flow 4.5) and its faults check 793 s; the rest (the venv, the build, the tests,
+signoff/capcore.toml) 58 s. `make crossings` runs each block's shortest bench at the
+crossings of the ranges that the locked corners leave out (outside CI; doc/crossings.md
+records the results). `make mismatch` runs the convert and wake benches over 20 fixed-seed
+mismatch samples at typical, then the 8 inputs in reverse order at typical and up to the
+worst sample (outside CI, about two hours on 8 cores; doc/mismatch.md records them). `make
+model` runs the model bench at typical: the block runs that give the model its parameters,
+then its spectra, shaped and unshaped, with every in-band noise term; its records are left
+in build/signoff/adc.sim.model/spec/model/tt/ (shaped.txt, unshaped.txt, quiet.txt: a code
+and each source's error a conversion). `make plots SOURCE="..."` draws doc/dcerr.png and
 doc/spectrum.png from a whole signoff run, and `python3 doc/datasheet_table.py "run name"`
 writes the datasheet's tables from it.
 

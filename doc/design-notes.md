@@ -1341,3 +1341,16 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Found on the way: model/params.py takes the outputs' load as 3.3 pF in the auto-zero's
   carry rho; with Cc at 1.5 pF it would be about 0.2 pF more, so the model would overstate
   rho a little (pessimistic). Listed in signoff/pending (model_rho_load).
+
+## 2026-12-23: the planted fault cmp_band_cap could not be judged
+- Seen: CI failed in signoff's fault check: cmp_band_cap (the comparator's band-limit cap
+  typed 1 x 1 um) is aimed at model_sndr, and model_sndr already misses at ff_hot
+  without it (73.81 dB, since the model carries the auto-zero's carry), so a fault there
+  can catch nothing. Its patch also claimed that the model's SNDR falls below 74 dB; a
+  scratch model bench with it at tt read 74.58 dB (still met), at ss_hot 73.99 dB.
+- Cause: the fault was aimed when model_sndr met 74 dB at every corner; the model's more
+  complete noise terms took ff_hot below the limit without it.
+- Fix: the fault stays aimed at model_sndr, its patch's header gives the figures read,
+  and it is listed as adc:faults:cmp_band_cap in signoff/pending until model_sndr meets
+  74 dB at ff_hot. cmp_noise cannot catch it instead (137.0 uV at ff_hot with the patch,
+  150 allowed).
