@@ -129,27 +129,28 @@ the model's codes on the same inputs and agree_lsb, the largest difference), and
 leaves the waveforms of the phases, switch drives, summing nodes, DAC plates and integrator
 outputs in build/signoff/adc.sim.convert/spec/convert/tt/convert.raw (ngspice raw format;
 `signoff sim signoff/adc.toml convert --corner ss_cold --samples 0` writes the slow, cold
-one beside it). `make check` builds (the logic with Icarus, build/capcore.gds with KLayout's Python), runs
-the measurement tests (pytest) and the logic benches, runs `signoff run` whole on
-signoff/capcore.toml (the drawn core: DRC, LVS, extraction, its own row and layout fault)
-and on signoff/adc.toml (the converter), and prints the time each bench run took, their
-sum and the wall time. CI (`.ci/run`) installs what the project uses and runs `make
-check`. On a clean clone of commit 0dfedfe with an empty HOME, on 8 cores with nothing
-else running (2026-12-23), `.ci/run` took 3577 s: signoff/adc.toml's spec check 2726 s
-(the bench runs' times add up to 307.9 min, 45.6 min from the first deck to the last log;
-the convert bench takes 20.2 to 25.2 min a run, the model bench up to 8.3, wake 7.8, the
-flow 4.5) and its faults check 793 s; the rest (the venv, the build, the tests,
-signoff/capcore.toml) 58 s. `make crossings` runs each block's shortest bench at the
-crossings of the ranges that the locked corners leave out (outside CI; doc/crossings.md
-records the results). `make mismatch` runs the convert and wake benches over 20 fixed-seed
-mismatch samples at typical, then the 8 inputs in reverse order at typical and up to the
-worst sample (outside CI, about two hours on 8 cores; doc/mismatch.md records them). `make
-model` runs the model bench at typical: the block runs that give the model its parameters,
-then its spectra, shaped and unshaped, with every in-band noise term; its records are left
-in build/signoff/adc.sim.model/spec/model/tt/ (shaped.txt, unshaped.txt, quiet.txt: a code
-and each source's error a conversion). `make plots SOURCE="..."` draws doc/dcerr.png and
-doc/spectrum.png from a whole signoff run, and `python3 doc/datasheet_table.py "run name"`
-writes the datasheet's tables from it.
+one beside it). `make check` builds (the logic with Icarus, build/capcore.gds with
+KLayout's Python), runs the measurement tests (pytest) and the logic benches, runs
+`signoff run` whole on signoff/capcore.toml (the drawn core: DRC, LVS, extraction, its own
+row and layout fault) and on signoff/adc.toml (the converter), and prints the time each
+bench run took, their sum and the wall time. CI (`.ci/run`) installs what the project uses
+and runs `make check`. On a clean clone of commit 0dfedfe with an empty HOME, on 8 cores
+with nothing else running (2026-12-23), `.ci/run` took 3577 s: signoff/adc.toml's spec
+check 2726 s (the bench runs' times add up to 307.9 min, 45.6 min from the first deck to
+the last log; the convert bench takes 20.2 to 25.2 min a run, the model bench up to 8.3,
+wake 7.8, the flow 4.5) and its faults check 793 s; the rest (the venv, the build, the
+tests, signoff/capcore.toml) 58 s. `make crossings` runs each block's shortest bench at
+the crossings of the ranges that the locked corners leave out (outside CI;
+doc/crossings.md records the results). `make mismatch` runs the convert and wake benches
+over 20 fixed-seed mismatch samples at typical, then the 8 inputs in reverse order at
+typical and up to the worst sample (outside CI, about two hours on 8 cores;
+doc/mismatch.md records them). `make model` runs the model bench at typical: the block
+runs that give the model its parameters, then its spectra, shaped and unshaped, with every
+in-band noise term; its records are left in build/signoff/adc.sim.model/spec/model/tt/
+(shaped.txt, unshaped.txt, quiet.txt: a code and each source's error a conversion).
+`make plots SOURCE="..."` draws doc/dcerr.png and doc/spectrum.png from a whole signoff
+run, and `python3 doc/datasheet_table.py "run name"` writes the datasheet's tables from
+it.
 
 `make flow` takes the logic (adc_ctrl with its selector, 12 bits) through the kit's stock
 OpenROAD flow ($FLOW_HOME, platform sky130hd; flow/config.mk, flow/constraint.sdc: the
