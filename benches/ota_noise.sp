@@ -185,6 +185,7 @@ let gma = abs(i(vmo1)-i(vmo2))
 meas ac gmaux find gma at=1e3
 let aux_ratio = gmaux/$gm1
 set aux_ratio = "$&aux_ratio"
+set gmaux = "$&gmaux"
 * ---- open-loop input-referred density (estimate): white floor and flicker after AZ
 noise v(gop,gon) vig dec 20 1 10g
 setplot previous
@@ -238,11 +239,16 @@ let thermal_inband_uv = hold_rms_uv/sqrt($osr)
 let gm1_ms = 1000*$gm1
 let tau_a_ns = 1e9*$tau_a
 let caux_pf = 1e12*$caux
+* the outputs' capacitance a side in auto-zero, from the loop's own time constant: with
+* the outputs tied to the aux gates, tau_a = (Cout + Caux)/gm_aux (estimate; Cc behind
+* Rz, Cs, the 295 fF and the junctions, as the loop sees them near its -3 dB frequency)
+let cout_pf = 1e12*($tau_a*$gmaux - $caux)
 echo "gm1_ms = $&gm1_ms"
 echo "aux_ratio = $aux_ratio"
 echo "gamma_eff = $gamma_eff"
 echo "tau_a_ns = $&tau_a_ns"
 echo "caux_pf = $&caux_pf"
+echo "cout_pf = $&cout_pf"
 * estimates from .noise (ngspice has no periodic noise):
 echo "az_rms_uv = $az_rms_uv"
 echo "az_inband_uv = $az_inband_uv"

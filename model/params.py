@@ -41,8 +41,8 @@ Keys of params.json (SI units unless the name says otherwise), each from:
   az_first_v az_rest_v           benches/ota_az.sp (agree only): the settled xp - xn of the
                                  first conversion after wake and of the later ones
   az_rms_uv aux_ratio dump_rms_uv hold_rms_uv flicker_inband_uv az_inband_uv az_sigma_v
-  tau_a_ns caux_pf az_carry      benches/ota_noise.sp (model only; az_carry: the share of a
-                                 conversion's auto-zero error the next one keeps, estimate)
+  tau_a_ns caux_pf cout_pf       benches/ota_noise.sp (model only; az_carry: the share of a
+  az_carry                       conversion's auto-zero error the next one keeps, estimate)
   cmp_vn_v cmp_latch_v           benches/cmp_noise.sp (model only): vn_uv, vn_latch_uv
   strobe_v strobe_gain           model/decks/strobe_noise.sp (model only): the OTA in hold
                                  and the preamp together, at the comparator input
@@ -90,10 +90,8 @@ SETS = {
 }
 
 # the two-part auto-zero (spice/ota.spice): its slow part lasts the SMP's 124.5 ns of az
-# less the 33 ns fast part; the outputs carry about 3.3 pF a side in auto-zero (Cc behind
-# Rz, Cs, Cr in ph2, the comparator's preamp, junctions; a hand estimate)
+# less the 33 ns fast part
 AZ_SLOW_S = 91.5e-9
-AZ_COUT_F = 3.3e-12
 # the nodes of the capacitance matrix, as caps.sp names them
 CAP_NODES = ["a1", "b1", "a2", "b2", "xp", "xn", "op", "on"]
 # the inputs of sample.sp, in its order
@@ -317,12 +315,13 @@ def ota_noise_figures(figs):
     # the share of the last conversion's stored error that the two-part auto-zero carries
     # on (spice/ota.spice): the storage keeps caux/(caux + the outputs' capacitance) of it
     # when it rejoins the aux gates after the fast part, and the slow part, AZ_SLOW_S long,
-    # leaves exp(-AZ_SLOW_S/tau_a) of that (an estimate, as the noise itself)
-    for k in ("tau_a_ns", "caux_pf"):
+    # leaves exp(-AZ_SLOW_S/tau_a) of that (an estimate, as the noise itself); cout_pf is
+    # the outputs' capacitance a side, which the bench reads from tau_a, gm_aux and Caux
+    for k in ("tau_a_ns", "caux_pf", "cout_pf"):
         r[k] = figure(figs, k)
         if r[k] <= 0:
             raise ParamError(f"ota_noise: {k} = {r[k]:g} is not positive")
-    share = r["caux_pf"] * 1e-12 / (r["caux_pf"] * 1e-12 + AZ_COUT_F)
+    share = r["caux_pf"] / (r["caux_pf"] + r["cout_pf"])
     r["az_carry"] = share * math.exp(-AZ_SLOW_S / (r["tau_a_ns"] * 1e-9))
     return r
 

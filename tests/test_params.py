@@ -443,7 +443,8 @@ def test_caps_small_coupling_read_within_rounding():
 
 
 NOISE = ("az_rms_uv = 300\naux_ratio = 0.069\ndump_rms_uv = 20\nhold_rms_uv = 140\n"
-         "flicker_inband_uv = 3\naz_inband_uv = 23\ntau_a_ns = 91.5\ncaux_pf = 13.2\n")
+         "flicker_inband_uv = 3\naz_inband_uv = 23\ntau_a_ns = 91.5\ncaux_pf = 13.2\n"
+         "cout_pf = 3.3\n")
 
 
 def test_ota_noise_carry_and_sigma():
@@ -455,10 +456,19 @@ def test_ota_noise_carry_and_sigma():
     # a slower loop carries more on
     r2 = params.ota_noise_figures(params.parse_figures(NOISE.replace("91.5\n", "183\n")))
     assert r2["az_carry"] == pytest.approx(0.8 * math.exp(-0.5))
+    # a heavier output takes a larger share of the storage's charge at the rejoin:
+    # 13.2/(13.2 + 6.6) = 2/3, and a lighter one a smaller: 13.2/(13.2 + 1.1) = 0.923
+    r3 = params.ota_noise_figures(params.parse_figures(NOISE.replace("cout_pf = 3.3", "cout_pf = 6.6")))
+    assert r3["az_carry"] == pytest.approx(2 / 3 * math.exp(-1.0))
+    r4 = params.ota_noise_figures(params.parse_figures(NOISE.replace("cout_pf = 3.3", "cout_pf = 1.1")))
+    assert r4["az_carry"] == pytest.approx(13.2 / 14.3 * math.exp(-1.0))
 
 
 @pytest.mark.parametrize("text", [NOISE.replace("tau_a_ns = 91.5\n", ""),
-                                  NOISE.replace("caux_pf = 13.2", "caux_pf = -13.2")])
+                                  NOISE.replace("caux_pf = 13.2", "caux_pf = -13.2"),
+                                  NOISE.replace("cout_pf = 3.3\n", ""),
+                                  NOISE.replace("cout_pf = 3.3", "cout_pf = -0.4"),
+                                  NOISE.replace("cout_pf = 3.3", "cout_pf = x")])
 def test_ota_noise_bad_log_fails(text):
     with pytest.raises(ParamError):
         params.ota_noise_figures(params.parse_figures(text))
