@@ -62,26 +62,40 @@ XMNq1 vcasn vcasn q5 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 XMNq2 q5 q5 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- core
-* main tail 300 uA (30 x ib), two 60 um / 1 instances at MNd's density
+* main tail 375 uA (37.5 x ib), 60 + 60 + 30 um / 1 at MNd's density. 375, not 300: the
+* OTA's noise frozen on the dumped caps and stored by the auto-zero goes as gamma_eff
+* 4kT/gm1, and raising only the pair's current (the cascode branch stays at 115 uA)
+* lowers gamma_eff too, as the bottom sources' share falls. Not 450: the hold loop then
+* needed about 1.5 times the differential load, which the 1 V DUMP at ss_cold could not
+* carry (doc/design-notes.md, OTA, more gm1 with the compensation reworked)
 XMTa tailx ib vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMTb tailx ib vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* pd switch, 60 um / 0.15 at Vgs ~1.5 V: ~10 ohm
+XMTc tailx ib vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* pd switch, 60 um / 0.15 at Vgs ~1.5 V: ~10 ohm, 4 mV at 375 uA
 XMswt tail pdb tailx vssa sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* main pair: low-Vt, 200 um / 1 a side at 150 uA, weak inversion (gm/Id ~18 at 27 C):
-* gm1 ~2.7 mS, >= 2 mS at ss_hot; L = 1 (at L = 0.5 it halved the gain; L = 2 cost gm1
-* more than it gave in ro); two 100 um instances a side
-XM1pa dn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-XM1pb dn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-XM1na dp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-XM1nb dp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-* pair cascodes, 50 um / 0.25 at 150 uA: the pair's ro (23 uS a side beside the top
-* sources' 36 uS) no longer loads the folding node, which takes it from about 17 to
-* 28 kohm: gain at +/-0.3 V a side 69.6 to 72.3 dB at ff 1.71 V 105 C. Short and narrow:
-* their gate and the pair's drain make a pole near 1 GHz (estimate), and the folding node gets
-* less junction than the pair's 200 um drain gave it (hold margin 65.4 to 63.1 deg at
-* ss_cold; 50 / 0.5 and 100 / 0.5 gave 62.2 and 61.0)
-XMCn fn vcasn dn vssa sky130_fd_pr__nfet_01v8 w=50 l=0.25 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMCp fp vcasn dp vssa sky130_fd_pr__nfet_01v8 w=50 l=0.25 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* main pair: low-Vt, 250 um / 1 a side at 187.5 uA, weak inversion (gm/Id ~18 at 27 C),
+* the width scaled with the current so the density and gm/Id hold: gm1 4.30 mS at
+* ss_cold (ota_ac) against 3.49 at 200 um and 150 uA; L = 1 (at L = 0.5 it halved the
+* gain; L = 2 cost gm1 more than it gave in ro); five 50 um instances a side
+XM1pa dn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1pb dn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1pc dn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1pd dn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1pe dn gp tail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1na dp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1nb dp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1nc dp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1nd dp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1ne dp gn tail vssa sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* pair cascodes, 62 um / 0.25 at 187.5 uA (scaled with the pair's current). At 50 um and
+* 150 uA: the pair's ro (23 uS a side beside the top sources' 36 uS) no longer loads the
+* folding node, which takes it from about 17 to 28 kohm: gain at +/-0.3 V a side 69.6 to
+* 72.3 dB at ff 1.71 V 105 C. Short and narrow: their gate and the pair's drain make a
+* pole near 1 GHz (estimate), and the folding node gets less junction than the pair's
+* drain would give it (hold margin 65.4 to 63.1 deg at ss_cold; 50 / 0.5 and 100 / 0.5
+* gave 62.2 and 61.0)
+XMCn fn vcasn dn vssa sky130_fd_pr__nfet_01v8 w=62 l=0.25 ad=17.98 as=17.98 pd=124.58 ps=124.58
+XMCp fp vcasn dp vssa sky130_fd_pr__nfet_01v8 w=62 l=0.25 ad=17.98 as=17.98 pd=124.58 ps=124.58
 * auxiliary (auto-zero) tail 20 uA, MNd's density. Its current comes out of the folding
 * nodes: a folding node collapses to 0.3 V in a 1 V DUMP's slew and recovers on what the
 * aux pair leaves it. At 30 uA (the old 1 um / 1 pair's tail sat in triode and drew
@@ -89,20 +103,28 @@ XMCp fp vcasn dp vssa sky130_fd_pr__nfet_01v8 w=50 l=0.25 ad=14.5 as=14.5 pd=100
 * 0.01; at 20 uA 0.0052 % and 0.0040 % (dump, scratch copies with the 8 um / 1 pair)
 XMTx taux ib vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMswx tauxs pdb taux vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* auxiliary pair: low-Vt, 16 um / 1 at 10 uA a side, moderate inversion (gm/Id 19 in a
-* DC sweep of one device at tt; 1 um / 1 at 15 uA gave 5): gm_aux = gm1/14.5 (ota_noise,
-* aux_ratio 0.067 to 0.071 over the corners), so the fast part of the auto-zero (below)
-* moves the outputs alone with Cout/gm_aux ~16 ns (Cout about 3.2 pF, estimate), and the
-* gates carry the main offset times 14.5, inside the pair's linear range. At 1 um / 1
-* that part would take ~45 ns, and Vgs = 0.82 V left the tail at Vds = 0.08 V, in triode
-* (operating point of ota_az's sample 4, scratch copy). 8 um / 1 at 15 uA (gm1/13) gave
-* the same auto-zero, but took the DUMP past dump_match (above)
+* auxiliary pair: low-Vt, 48 um / 1 at 10 uA a side (three 16 um instances), near weak
+* inversion: gm_aux = gm1/14.8 (ota_noise at ff_hot, aux_ratio 0.0675), so the fast part
+* of the auto-zero (below) moves the outputs alone with Cout/gm_aux ~15 ns (Cout 3.7 pF,
+* ota_noise's cout_pf at ff_hot), and the gates carry the main offset times 14.8, inside
+* the pair's linear range. 48, not 16 um, with the 187.5 uA main pair: at 16 um gm_aux
+* was gm1/17.7, the slow part slower (tau_a 139 ns at ss_hot) and ota_az at ss_hot read
+* 35.6 / 40.7 uV in conversion 1 / the later ones (sample 1); at 32 um 25.0 / 32.7, at
+* 48 um 22.1 / 22.0 (ota_az at ss_hot, five samples). Wider adds only junction to the
+* folding nodes. At 1 um / 1 the fast part would take ~45 ns, and Vgs = 0.82 V left the
+* tail at Vds = 0.08 V, in triode (ota_az's sample 4, scratch copy). 8 um / 1 at 15 uA
+* (gm1/13) gave the same auto-zero, but took the DUMP past dump_match (above)
 XMApa fn ap tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMApb fn ap tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMApc fn ap tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMAna fp an tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* top sources 275 uA (150 pair + 10 aux + 115 cascode branch): 800 um / 1 a side,
-* Vdsat ~0.11 V under Vsd ~0.25 V; eight 100 um instances a side. The cascode branch
-* carries 115 uA, not the 150 uA that full slew symmetry asks: the output resistance
-* goes as 1/I^2 and 150 uA left the gain at swing below 70 dB at ss_hot
+XMAnb fp an tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMAnc fp an tauxs vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* top sources 312.5 uA (187.5 pair + 10 aux + 115 cascode branch): 900 um / 1 a side,
+* near the replica's 0.34 uA/um, Vdsat ~0.11 V under Vsd ~0.25 V; nine 100 um instances
+* a side. The cascode branch carries 115 uA, not the pair's 187.5 uA that full slew
+* symmetry asks: the output resistance goes as 1/I^2 (150 uA left the gain at swing
+* below 70 dB at ss_hot), and the bottom sources' noise goes as their gm
 XMPtp1 fpx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XMPtp2 fpx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XMPtp3 fpx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -111,6 +133,7 @@ XMPtp5 fpx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58
 XMPtp6 fpx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XMPtp7 fpx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XMPtp8 fpx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+XMPtp9 fpx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XMPtn1 fnx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XMPtn2 fnx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XMPtn3 fnx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -119,18 +142,21 @@ XMPtn5 fnx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58
 XMPtn6 fnx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XMPtn7 fnx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 XMPtn8 fnx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-* pd switches, 200 um / 0.15 at Vsg ~1.5 V: ~25 ohm, 7 mV at 275 uA
+XMPtn9 fnx vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+* pd switches, 100 um / 0.15 at Vsg ~1.5 V: ~50 ohm, 16 mV at 312.5 uA off the top
+* sources' Vsd. Not 200 um: their junctions and gate overlap sit on the folding node,
+* whose pole the hold loop's margin needs (below, compensation)
 XMswp1 fp pd fpx vdda sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-XMswp2 fp pd fpx vdda sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 XMswn1 fn pd fnx vdda sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-XMswn2 fn pd fnx vdda sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-* PMOS cascodes 115 uA: 200 um / 0.5 a side, near weak inversion (Vdsat ~0.1 V); not
-* wider: their gate and source capacitance sets the folding-node pole, which the hold
-* loop's margin needs above about 2.5 times its crossover
+* PMOS cascodes 115 uA: 150 um / 0.5 a side (100 + 50), near weak inversion (Vdsat
+* ~0.1 V); not wider: their gate and source capacitance sets the folding-node pole, which
+* the hold loop's margin needs above about 2.5 times its crossover. 150, not 200 um, with
+* the 100 um pd switch: the hold margin at ss_cold rose from 49.3 to 52.5 deg with a 450
+* uA tail and 1.3 pF of Cc (ota_ac, scratch copies)
 XMPkp1 outp vcp fp vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-XMPkp2 outp vcp fp vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XMPkp2 outp vcp fp vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPkn1 outn vcp fn vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-XMPkn2 outn vcp fn vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XMPkn2 outn vcp fn vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * NMOS cascodes 115 uA: 100 um / 0.5, Vdsat ~0.1 V
 XMNkp outp vcn xp vssa sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMNkn outn vcn xn vssa sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
@@ -170,12 +196,11 @@ XSgvnp gn azgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.5
 * conversions 2 to 4). Now, for the first 33 ns after az rises (fast), the storage is off
 * the gates: the gates follow the outputs directly and the loop moves the outputs alone;
 * then the storage rejoins, still holding the last correction, so the slow and quiet
-* part starts close to its end (ota_az at tt, five samples: 7.8 uV at most in conversion
-* 1, 9.4 uV at most in the later ones, 5.7 uV at most between them).
-* At ss_hot the slow loop is slowest (tau_a 135 ns; the wake's, with Ci, ~170 ns by
-* hand) and leaves about 2.5 % of the offset in every conversion (ota_az's hold
-* readings, sample 4: +23 to +29 uV at ss_hot, +2.0 to +2.2 uV at tt); before, the wake
-* alone missed 0.089 mV there (ota_wake).
+* part starts close to its end (ota_az at tt, five samples, with the 48 um aux pair: 2.3
+* uV at most in conversion 1, 5.2 uV at most in the later ones, 5.1 uV at most between
+* them). At ss_hot the slow loop is slowest and leaves the most of the offset in every
+* conversion (ota_az at ss_hot, five samples: 22.1 / 22.0 uV at most); with one part, the
+* wake alone missed 0.089 mV there (ota_wake).
 * Storage: 3 pF a side to vssa (cap_mim_m3_1 with cap_mim_m3_2 stacked over it) and 7.1
 * pF between the two storage nodes (two stacked units, one each way round, so both nodes
 * carry equal plates). A floating cap counts twice in the difference: 17.2 pF a side at
@@ -183,7 +208,9 @@ XSgvnp gn azgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.5
 * hold the gates' common mode against the switches' injection. Sized with gm_aux so that
 * tau_a, which sets the auto-zero residue (the OTA's own noise in the loop's bandwidth,
 * gamma_eff ~5 in the kit's models), is not shorter than before at ff_hot: 86.5 (ff_hot)
-* to 135 ns (ss_hot), az_inband 17.8 to 27.4 uV against 19.9 to 27.9 (ota_noise)
+* to 135 ns (ss_hot), az_inband 17.8 to 27.4 uV against 19.9 to 27.9 (ota_noise). With
+* the 187.5 uA pair, 1.5 pF of Cc and the 48 um aux pair: tau_a 75.3 ns, az_inband 24.3
+* uV at ff_hot against 30 (ota_noise)
 XCxp1 hcp vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCxp2 vssa hcp sky130_fd_pr__cap_mim_m3_2 w=27.4 l=27.4
 XCxn1 hcn vssa sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
@@ -274,15 +301,20 @@ XSpopp outp pdb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0
 XSpon outn pd vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSponp outn pdb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- compensation: 1.3 pF a side behind 0.9 kohm (res_generic_po, 48 ohm/sq). With Cs
+* ---- compensation: 1.5 pF a side behind 0.77 kohm (res_generic_po, 48 ohm/sq). With Cs
 * (a ground for the differential signal) Cc sets the hold-feedback crossover (the
 * lightest load) below the folding-node pole; Rz puts a zero near 140 MHz, which gave
 * the hold loop about 10 deg at ss_cold and let Cc shrink from 2 to 1.3 pF, so DUMP
 * settles sooner. A smaller Cc also shortens tau_a (Cc loads the outputs in AZ too).
-XCcp ccp vssa sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-XCcn ccn vssa sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-XRzp outp ccp sky130_fd_pr__res_generic_po w=1 l=18.75
-XRzn outn ccn sky130_fd_pr__res_generic_po w=1 l=18.75
+* 1.5 pF, not 1.3, for gm1 x 1.23: ota_ac at ss_cold pm_hold 61.5 deg at 96 MHz (59.6
+* with 1.3 pF and 0.9 kohm). Not more: the 1 V DUMP at ss_cold has to move it, and with
+* 2.0 to 3.4 pF of Cc (or 2.1 pF of it between the outputs) it left 0.027 to 0.110 %
+* against 0.01 (dump_match, scratch copies); with 1.5 pF, 0.0061 % (0.0108 % with the 300
+* uA tail and 1.3 pF: the larger gm1 settles the DUMP's end sooner)
+XCcp ccp vssa sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XCcn ccn vssa sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XRzp outp ccp sky130_fd_pr__res_generic_po w=1 l=16
+XRzn outn ccn sky130_fd_pr__res_generic_po w=1 l=16
 
 * ---- wire load estimates (removed once drawn)
 Cw_fp fp vssa 20f
