@@ -55,6 +55,13 @@ the core, the standard-Vt preamp, the model at the samples. Its figures stand un
 R32, D1 and D2; the 20-sample record (run M2 on commit fd05444, the same circuits) is
 doc/mismatch.md.
 
+**Run E** is ``make signoff`` (the same checks as run D) on commit 8fe43be, 2026-12-23,
+after the OTA's 375 uA tail with its pair widened, its folding node slimmed, 1.5 pF of
+compensation behind 0.77 kohm and its aux pair at 48 um / 1 (doc/design-notes.md, OTA,
+more gm1), and the model's auto-zero carry with the output load that ota_noise reads.
+Where run E moved a figure given under R25 to R32, the entry says so. Its verdict was
+SIGNOFF FAIL on offset_mismatch (R30), listed in signoff/pending since.
+
 R1. The per-dump residue of an OTA offset
 -----------------------------------------
 :Case: Each DUMP leaves C(xp-xn) on the dumped cap, which RST throws away; an OTA offset
@@ -408,9 +415,13 @@ R25. The auto-zero of the first conversion against the later ones
 :Showed: run D, convert at the five samples: az_first 9.7, 10.3, 10.7, 13.6, 8.7 uV,
   az_rest 14.5, 7.0, 13.6, 15.7, 9.7 uV, az_same 4.8, 6.3, 2.9, 2.0, 1.1 uV; ota_az (the
   OTA alone) az_first 7.2, 6.5, 8.1, 5.9, 3.0 uV, az_rest 9.4, 10.1, 8.0, 19.4, 14.9 uV,
-  az_diff 2.2, 3.7, 0.2, 13.5, 11.8 uV. Open: at ss_hot the slow part leaves about 2.5 % of the offset in every
-  conversion (ota_az's hold readings), and the carry of one conversion's stored noise into
-  the next raises the auto-zero's in-band error (R32, model_sndr below).
+  az_diff 2.2, 3.7, 0.2, 13.5, 11.8 uV. Run E (the OTA with the 48 um aux pair): convert
+  az_first 5.1, 0.6, 1.8, 1.9, 3.9 uV, az_rest 3.1, 6.3, 7.2, 3.0, 2.6 uV, az_same 4.1,
+  5.7, 5.4, 1.1, 3.4 uV; ota_az az_first 2.3, 0.9, 0.4, 2.1, 2.2 uV, az_rest 5.2, 1.5, 1.0,
+  3.0, 4.8 uV, az_diff 2.9, 2.4, 0.6, 5.1, 2.6 uV; ota_az at ss_hot (signoff sim, five
+  samples, not a row) at most 22.1 uV in conversion 1 and 22.0 uV later. The carry of one
+  conversion's stored noise into the next raises the auto-zero's in-band error (R32,
+  model_sndr below).
 
 R26. A per-dump error with the dump's polarity
 ----------------------------------------------
@@ -427,7 +438,8 @@ R26. A per-dump error with the dump's polarity
 :Showed: run D: dc_err_mismatch 1.23, 0.96, 1.28, 0.96, 0.82 LSB over the five samples
   (1.72 LSB to spare against 3), dc_err 0.82 (tt), 1.06 (ss_cold), 0.98 (ss_hot), 1.12 LSB
   (ff_hot); dump_dpdm 95.0, 73.7, 25.1, 36.7, 21.0 uV over the five samples against
-  25 (open, signoff/pending).
+  25 (open, signoff/pending). Run E: dc_err_mismatch 0.96, 1.31, 1.69, 0.82, 0.82 LSB
+  (1.31 LSB to spare), dc_err 0.82 (tt), 1.06 (ss_cold), 0.93 (ss_hot), 0.82 LSB (ff_hot).
 
 R27. DAC plates not balanced
 ----------------------------
@@ -469,7 +481,9 @@ R29. The DUMP bench measured the wrong node
 :Showed: run D: dpdm_uv 11.0 (tt), 12.7 (ss_cold), 3.3 (ss_hot), 8.8 uV (ff_hot) and 95.0,
   73.7, 25.1, 36.7, 21.0 uV over the five samples (open); dump_match 0.0013 (tt), 0.0108
   (ss_cold, open: the core's twins added about 40 fF a plate), 0.0056 (ss_hot), 0.0008 %
-  (ff_hot). Before the rewrite this deck could not see the dp/dm difference at all.
+  (ff_hot). Run E (the OTA's 375 uA tail): dpdm_uv 95.1, 73.2, 24.8, 40.3, 21.0 uV over the
+  five samples (open); dump_match 0.0001 (tt), 0.0081 (ss_cold), 0.0064 (ss_hot), 0.0011 %
+  (ff_hot), met. Before the rewrite this deck could not see the dp/dm difference at all.
 
 R30. The comparator's offset
 ----------------------------
@@ -484,7 +498,12 @@ R30. The comparator's offset
 :Showed: cmp_offset over seeds 1 to 30: a standard deviation of 0.92 mV; run D:
   offset_lsb +1.57, -0.43, -1.93, -0.43, -0.93 LSB; cmp_noise 59.3 (tt), 65.3 (ss_hot),
   77.3 uV (ff_hot); the 100 uV decision in 2.01 to 4.23 ns, no wrong decision; 82.4 uA
-  at tt (cmp_tran).
+  at tt (cmp_tran). Run E: offset_lsb -0.43, +2.57, -4.43, +0.07, +1.07 LSB (open at
+  sample 3): the OTA's added instances are drawn before the comparator's (D1's order), so
+  each sample holds another comparator, and sample 3's reads -1.89 mV. With a sigma of
+  0.92 mV the row's +/-4 LSB is about 1.9 sigma, so sizing to the plan's 1 mV leaves about
+  6 % of chips outside it; what would hold it, the comparator's offset cancelled with the
+  integrator's, is not built (signoff/pending, offset_mismatch).
 
 R31. The MIM mismatch figure
 ----------------------------
@@ -513,8 +532,11 @@ R32. The model at the mismatch samples
 :Showed: run D: agree_lsb 1 LSB at tt and at each of the five samples; 2 (ss_cold), 1
   (ss_hot), 1 LSB (ff_hot). The model also carries the two-part auto-zero's carry of one
   conversion's stored error into the next (0.29 at ff_hot); with it model_sndr is 73.81 dB
-  at ff_hot, under the locked 74 dB, and 75.00 at ss_hot (open: signoff/pending,
-  model_sndr and model_margin).
+  at ff_hot, under the locked 74 dB, and 75.00 at ss_hot. Run E (the OTA's 375 uA tail,
+  rho 0.24 at ff_hot with the output load that ota_noise reads): agree_lsb 0, 1, 1, 1, 1
+  LSB at the five samples, 1 (tt), 2 (ss_cold), 1 (ss_hot), 1 LSB (ff_hot); model_sndr
+  76.68 (tt), 77.10 (ss_cold), 75.42 (ss_hot), 74.34 dB (ff_hot), met; the plan's 1.5 dB
+  of margin at 105 C is not (signoff/pending, model_margin).
 
 D1. A block run's mismatch sample was another chip
 --------------------------------------------------

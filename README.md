@@ -43,13 +43,13 @@ Benches are plain ngspice decks in `benches/`.
 
 ## Results
 
-Figures from one whole run, **run D** of doc/design_review.rst: `make signoff` (`signoff
-run` on signoff/capcore.toml, SIGNOFF PASS, and on signoff/adc.toml) on commit 3ce4a7d,
+Figures from one whole run, **run E** of doc/design_review.rst: `make signoff` (`signoff
+run` on signoff/capcore.toml, SIGNOFF PASS, and on signoff/adc.toml) on commit 8fe43be,
 2026-12-23, at the four locked corners (tt 1.8 V 27 C; ss_cold 1.71 V -40 C; ss_hot 1.71 V
-105 C; ff_hot 1.89 V 105 C) and five fixed-seed mismatch samples at tt. Of its 56 spec
-items 52 passed; three rows miss and are on the list of open items (signoff/pending), with
-which the verdict is SIGNOFF OPEN; the fourth item was a pending row that no longer
-failed (dc_err_mismatch), since removed. Source: **model** = the real-number model with its
+105 C; ff_hot 1.89 V 105 C) and five fixed-seed mismatch samples at tt. Of its 55 spec
+items 53 passed and the three planted faults were caught; two rows miss: dump_dpdm, on the
+list of open items (signoff/pending), and offset_mismatch (-4.43 LSB at sample 3), which was
+not, so run E's verdict was SIGNOFF FAIL; it is listed since. Source: **model** = the real-number model with its
 parameters from block runs at the same corner and sample; **ext** = the converter with the
 extracted capacitor core (C only) and the schematics of the other blocks; **sch** = a block
 bench on schematics; **layout** = the drawn core alone. "open" marks a row on the list of
@@ -57,31 +57,31 @@ open items. doc/datasheet.md holds every row at every corner.
 
 | row | limit | tt | worst corner or sample | source, bench |
 |---|---|---|---|---|
-| model_sndr, model SNDR at OSR 10, -3 dBFS, alpha = max(0.1 %, 3 sigma) | >= 74 dB | 75.82 dB | 73.81 dB, ff_hot (open) | model, model |
-| model_sndr_unshaped, shaping off (reported) | - | 70.06 dB | 68.96 dB, ss_hot | model, model |
-| model_sfdr, in-band SFDR (stretch) | >= 85 dBc | 89.87 dBc | 84.07 dBc, ff_hot | model, model |
+| model_sndr, model SNDR at OSR 10, -3 dBFS, alpha = max(0.1 %, 3 sigma) | >= 74 dB | 76.68 dB | 74.34 dB, ff_hot | model, model |
+| model_sndr_unshaped, shaping off (reported) | - | 70.16 dB | 68.79 dB, ss_hot | model, model |
+| model_sfdr, in-band SFDR (stretch) | >= 85 dBc | 89.43 dBc | 83.69 dBc, ff_hot | model, model |
 | model_agree, model against transistor codes, 8 inputs | <= 2 LSB | 1 LSB | 2 LSB, ss_cold | model and ext, convert |
-| model_agree_mismatch, the same at the samples (own row) | <= 2 LSB | - | 1 LSB in every sample | model and ext, convert |
+| model_agree_mismatch, the same at the samples (own row) | <= 2 LSB | - | 1 LSB, samples 2 to 5 | model and ext, convert |
 | dc_err_tt, DC error of 8 inputs after endpoint removal | <= 3 LSB at tt | 0.819 LSB | - | ext, convert |
-| dc_err, the same at every corner | <= 6 LSB | 0.819 LSB | 1.122 LSB, ff_hot | ext, convert |
-| dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 0.819 LSB | 1.122 LSB, ff_hot | ext, convert |
-| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 1.281 LSB, tt sample 3 | ext, convert |
-| offset_mismatch, untrimmed offset at the samples (own row) | -4 to +4 LSB | - | -1.93 LSB, tt sample 3 | ext, convert |
-| az_first, az_rest, az_same: the auto-zeroed offset held, conversion 1, 2 to 8, their difference (own rows) | <= 30, 30, 20 uV | - | 13.6, 15.7, 6.3 uV (samples 4, 4, 2) | ext, convert |
-| ota_az_first, ota_az_rest, ota_az_diff, the same on the OTA alone (own rows) | <= 30, 30, 20 uV | - | 8.1, 19.4, 13.5 uV (samples 3, 4, 4) | sch, ota_az |
-| ota_gain, OTA DC gain | >= 70 dB | 76.75 dB | 75.42 dB, ff_hot | sch, ota_ac |
-| gain_swing, at +/-0.3 V a side (own row) | >= 70 dB | 75.56 dB | 72.92 dB, ss_hot | sch, ota_ac |
-| ota_pm, lowest of DUMP, hold and auto-zero loops | >= 60 deg | 69.28 deg | 64.23 deg, ss_cold | sch, ota_ac |
-| ota_cm_pm, CM loop | >= 45 deg | 93.41 deg | 90.77 deg, ff_hot | sch, ota_ac |
-| az_inband, auto-zero residue in band (own row, estimate) | <= 30 uV | 22.21 uV | 27.24 uV, ff_hot | sch, ota_noise |
-| cm_dev, output CM from vcm through the conversions | <= 20 mV | 10.13 mV | 12.37 mV, ss_hot | ext, convert |
-| dump_match, 1 V against 31 mV DUMP (own row) | <= 0.01 % | 0.00128 % | 0.01075 %, ss_cold (open) | ext, dump |
-| dump_dpdm, a DUMP's dp set against its dm set (own row) | <= 25 uV | 11.0 uV | 94.96 uV, tt sample 1 (open) | ext, dump |
+| dc_err, the same at every corner | <= 6 LSB | 0.819 LSB | 1.059 LSB, ss_cold | ext, convert |
+| dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 0.819 LSB | 1.059 LSB, ss_cold | ext, convert |
+| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 1.692 LSB, tt sample 3 | ext, convert |
+| offset_mismatch, untrimmed offset at the samples (own row) | -4 to +4 LSB | - | -4.43 LSB, tt sample 3 (open) | ext, convert |
+| az_first, az_rest, az_same: the auto-zeroed offset held, conversion 1, 2 to 8, their difference (own rows) | <= 30, 30, 20 uV | - | 5.1, 7.2, 5.7 uV (samples 1, 3, 2) | ext, convert |
+| ota_az_first, ota_az_rest, ota_az_diff, the same on the OTA alone (own rows) | <= 30, 30, 20 uV | - | 2.3, 5.2, 5.1 uV (samples 1, 1, 4) | sch, ota_az |
+| ota_gain, OTA DC gain | >= 70 dB | 76.92 dB | 75.78 dB, ss_hot | sch, ota_ac |
+| gain_swing, at +/-0.3 V a side (own row) | >= 70 dB | 75.76 dB | 73.14 dB, ss_hot | sch, ota_ac |
+| ota_pm, lowest of DUMP, hold and auto-zero loops | >= 60 deg | 68.17 deg | 61.24 deg, ss_cold | sch, ota_ac |
+| ota_cm_pm, CM loop | >= 45 deg | 94.51 deg | 91.83 deg, ff_hot | sch, ota_ac |
+| az_inband, auto-zero residue in band (own row, estimate) | <= 30 uV | 19.71 uV | 24.28 uV, ff_hot | sch, ota_noise |
+| cm_dev, output CM from vcm through the conversions | <= 20 mV | 14.05 mV | 18.17 mV, ss_cold | ext, convert |
+| dump_match, 1 V against 31 mV DUMP (own row) | <= 0.01 % | 0.00011 % | 0.00814 %, ss_cold | ext, dump |
+| dump_dpdm, a DUMP's dp set against its dm set (own row) | <= 25 uV | 13.9 uV | 95.10 uV, tt sample 1 (open) | ext, dump |
 | cmp_noise, comparator input noise (estimate) | <= 150 uV | 59.35 uV | 77.31 uV, ff_hot | sch, cmp_noise |
 | wake_time, pd release to the first sampling | <= 1.5 us | 1.319 us | 1.322 us, ss_cold | ext, wake |
-| wake_code, first code against a settled one | <= 2 LSB | 0 LSB | 1 LSB, ff_hot | ext, wake |
+| wake_code, first code against a settled one | <= 2 LSB | 0 LSB | 1 LSB, ss_cold | ext, wake |
 | bias_startup, bias current after a 100 us ramp | >= 2 uA | 11.91 uA | 10.59 uA, ss_hot | sch, startup |
-| power, converting | <= 2.4 mW at tt | 1.533 mW | - | ext, convert |
+| power, converting | <= 2.4 mW at tt | 1.674 mW | - | ext, convert |
 | pd_current, analog blocks in power-down | <= 2 uA at ff_hot | - | 0.031 uA, ff_hot | ext, pd |
 | sw_leak_plate, leakage into a held plate (own row) | <= 0.4 nA | - | 0.161 nA, ff_hot | ext, switches |
 | clk_share, SHARE width (own row; every clk row met) | >= 30 ns | 38.31 ns | 32.88 ns, ss_hot | sch, clkgen_tb |
@@ -94,27 +94,23 @@ open items. doc/datasheet.md holds every row at every corner.
 The model (model/README.md) takes every parameter from block runs at the same corner and
 sample: the capacitance matrix of the drawn core (with the couplings onto a held cap), the
 OTA's DC transfer, the output after FLIP, the per-dump offset and each cap's dp/dm term,
-the auto-zero's residue in the first and the later conversions, the comparator's offset,
-the noise of the OTA, the comparator and the strobe, the leakage of a held plate, alpha's
-sigma from the kit's formula (about 100 ppm a cap, so alpha = 0.1 %). It agrees with the
-transistor codes within 1 to 2 LSB on the 8 inputs at every corner and within 1 LSB at each
-mismatch sample. Over the five samples dc_err_mismatch is 0.82 to 1.28 LSB, with 1.7 LSB
-to spare: the converter's mid-scale dead zone, from a dump's coupling onto the floating
-held cap in the drawn core, is gone with the core's crossed SHARE twins (doc/design_review.rst,
-D2), and the auto-zero of the first conversion after wake matches the later ones (R25).
-Open (signoff/pending): the model's SNDR at ff_hot, 73.81 dB against 74, now that the
-model carries the two-part auto-zero's carry of one conversion's stored noise into the
-next (the OTA's noise at 105 C is the larger part of the in-band total; doc/datasheet.md,
-Noise budget); dump_match at ss_cold (0.01075 % against 0.01); the DUMP gates' polarity
-term at the samples (dump_dpdm); a held plate's leakage at ff 1.71 V 105 C
-(doc/crossings.md); the planted fault cmp_band_cap, aimed at model_sndr, which signoff
-cannot judge while that row misses at ff_hot without the fault (scratch runs with it:
-73.99 dB at ss_hot, so it would be caught there). The converter over 20 mismatch samples,
-a record outside CI, is doc/mismatch.md (run M2, `make mismatch`, schematics with the
-extracted core): dc_err 0.81 to 1.80 LSB over the 20 samples (every one within 2 LSB; the
-worst, sample 7), the model within 2 LSB, wake_code 0 or 1 LSB; with the 8 inputs in
-reverse order, at typical and samples 1 to 7, dc_err 0.82 to 2.23 LSB, each code within 1
-LSB of the bench's order.
+the auto-zero's residue in the first and the later conversions and its carry into the next
+conversion, the comparator's offset, the noise of the OTA, the comparator and the strobe,
+the leakage of a held plate, alpha's sigma from the kit's formula (about 100 ppm a cap, so
+alpha = 0.1 %). It agrees with the transistor codes within 1 to 2 LSB on the 8 inputs at
+every corner and within 1 LSB at each mismatch sample. The OTA runs a 375 uA tail with its
+pair widened and its auxiliary pair at 48 um (doc/design-notes.md, OTA, more gm1), so the
+model's SNDR meets 74 dB at every corner (74.34 dB at ff_hot) and dump_match meets 0.01 %
+at ss_cold (0.0081 %). Over the five samples dc_err_mismatch is 0.82 to 1.69 LSB, with 1.3
+LSB to spare. Open (signoff/pending): the untrimmed offset at sample 3, -4.43 LSB against
++/-4, which is the comparator's offset at that sample (-1.89 mV; its sigma of 0.92 mV puts
+4 LSB at about 1.9 sigma); the DUMP gates' polarity term at the samples (dump_dpdm); the
+1.5 dB of margin at 105 C that the plan asks of the model's SNDR (0.34 dB at ff_hot); a
+held plate's leakage at ff 1.71 V 105 C (doc/crossings.md); the CI's bench time.
+The converter over 20 mismatch samples, a record outside CI, is doc/mismatch.md (run M2,
+`make mismatch` on the circuits of run D: dc_err 0.81 to 1.80 LSB over the 20 samples,
+every one within 2 LSB; with the 8 inputs in reverse order, at typical and samples 1 to 7,
+dc_err 0.82 to 2.23 LSB, each code within 1 LSB of the bench's order).
 
 ## Use
 

@@ -64,36 +64,36 @@ completes the code, which is out, with valid, two cycles after sampling ends.
 ## Performance
 
 <!-- table: begin -->
-Figures of run D (make signoff on commit 3ce4a7d) (spec/values.csv of `signoff run signoff/adc.toml`); '-' where the row is not judged there.
+Figures of run E (make signoff on commit 8fe43be) (spec/values.csv of `signoff run signoff/adc.toml`); '-' where the row is not judged there.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | mismatch samples, worst | source |
 |---|---|---|---|---|---|---|---|
-| SNDR, OSR 10, -3 dBFS, shaped, alpha = max(0.1 %, 3 sigma) (dB) | >= 74 dB | 75.82 | 76.44 | 75 | 73.81 | - | model, model |
-| SNDR with shaping off (reported) (dB) | - | 70.06 | 70.01 | 68.96 | 70.72 | - | model, model |
-| SFDR in band (stretch) (dBc) | >= 85 dBc | 89.87 | 90.6 | 89.4 | 84.07 | - | model, model |
+| SNDR, OSR 10, -3 dBFS, shaped, alpha = max(0.1 %, 3 sigma) (dB) | >= 74 dB | 76.68 | 77.1 | 75.42 | 74.34 | - | model, model |
+| SNDR with shaping off (reported) (dB) | - | 70.16 | 70.03 | 68.79 | 70.97 | - | model, model |
+| SFDR in band (stretch) (dBc) | >= 85 dBc | 89.43 | 90.51 | 86.56 | 83.69 | - | model, model |
 | model against transistor codes (extracted core), 8 DC inputs (LSB) | <= 2 LSB | 1 | 2 | 1 | 1 | - | extracted core, convert |
-| DC error, 8 inputs, endpoint offset and gain removed (LSB) | <= 6 LSB (3 at tt) | 0.819 | 1.059 | 0.9759 | 1.122 | - | extracted core, convert |
-| the same over 5 mismatch samples at tt (LSB) | <= 3 LSB | - | - | - | - | 1.281 (tt sample 3) | extracted core, convert |
-| offset, untrimmed (reported) (LSB) | - | - | - | - | - | -1.931 (tt sample 3) | extracted core, convert |
-| integrator output CM from its target (mV) | <= 20 mV | 10.13 | 11.51 | 12.37 | 6.686 | - | extracted core, convert |
-| active power, converting (mW) | <= 2.4 mW at tt | 1.533 | - | - | - | - | extracted core, convert |
-| power-down current, analog blocks (uA) | <= 2 uA at ff_hot | - | - | - | 0.03097 | - | extracted core, pd |
+| DC error, 8 inputs, endpoint offset and gain removed (LSB) | <= 6 LSB (3 at tt) | 0.819 | 1.059 | 0.9308 | 0.8164 | - | extracted core, convert |
+| the same over 5 mismatch samples at tt (LSB) | <= 3 LSB | - | - | - | - | 1.692 (tt sample 3) | extracted core, convert |
+| offset, untrimmed (reported) (LSB) | - | - | - | - | - | -4.425 (tt sample 3) | extracted core, convert |
+| integrator output CM from its target (mV) | <= 20 mV | 14.05 | 18.17 | 16.03 | 10.99 | - | extracted core, convert |
+| active power, converting (mW) | <= 2.4 mW at tt | 1.674 | - | - | - | - | extracted core, convert |
+| power-down current, analog blocks (uA) | <= 2 uA at ff_hot | - | - | - | 0.03108 | - | extracted core, pd |
 | power-down release to the first sampling (us) | <= 1.5 us | 1.319 | 1.322 | 1.321 | 1.317 | - | extracted core, wake |
-| first code after wake against a settled one (LSB) | <= 2 LSB | 0 | 0 | 0 | 1 | - | extracted core, wake |
-| OTA DC gain (dB) | >= 70 dB | 76.75 | 77.54 | 75.65 | 75.42 | - | schematic, ota_ac |
-| OTA gain at +/-0.3 V a side (dB) | >= 70 dB | 75.56 | 76.25 | 72.92 | 74.04 | - | schematic, ota_ac |
-| OTA phase margin, lowest of DUMP, hold, AZ (deg) | >= 60 deg | 69.28 | 64.23 | 69.24 | 69.65 | - | schematic, ota_ac |
-| OTA CM loop phase margin (deg) | >= 45 deg | 93.41 | 96.23 | 95.52 | 90.77 | - | schematic, ota_ac |
+| first code after wake against a settled one (LSB) | <= 2 LSB | 0 | 1 | 0 | 0 | - | extracted core, wake |
+| OTA DC gain (dB) | >= 70 dB | 76.92 | 77.58 | 75.78 | 75.78 | - | schematic, ota_ac |
+| OTA gain at +/-0.3 V a side (dB) | >= 70 dB | 75.76 | 76.3 | 73.14 | 74.46 | - | schematic, ota_ac |
+| OTA phase margin, lowest of DUMP, hold, AZ (deg) | >= 60 deg | 68.17 | 61.24 | 67.74 | 69.11 | - | schematic, ota_ac |
+| OTA CM loop phase margin (deg) | >= 45 deg | 94.51 | 97.53 | 96.88 | 91.83 | - | schematic, ota_ac |
 | comparator input noise (estimate) (uV) | <= 150 uV | 59.35 | - | 65.28 | 77.31 | - | schematic, cmp_noise |
-| auto-zero residue in band (estimate) (uV) | <= 30 uV | 22.21 | 17.72 | 22.85 | 27.24 | - | schematic, ota_noise |
+| auto-zero residue in band (estimate) (uV) | <= 30 uV | 19.71 | 15.6 | 20.25 | 24.28 | - | schematic, ota_noise |
 | bias current after a slow ramp (uA) | >= 2 uA | 11.91 | 10.69 | 10.59 | 13.49 | - | schematic, startup |
-| auto-zeroed offset held, first conversion after wake (uV) | <= 30 uV | - | - | - | - | 13.64 (tt sample 4) | extracted core, convert |
-| the same, conversions 2 to 8, the largest (uV) | <= 30 uV | - | - | - | - | 15.66 (tt sample 4) | extracted core, convert |
-| conversions 2 to 8 against the first (uV) | <= 20 uV | - | - | - | - | 6.284 (tt sample 2) | extracted core, convert |
-| offset, untrimmed, at the samples (LSB) | -4 to +4 LSB | - | - | - | - | -1.931 (tt sample 3) | extracted core, convert |
-| model against transistor codes at the samples (LSB) | <= 2 LSB | - | - | - | - | 1 (tt sample 1) | extracted core, convert |
-| a 1 V DUMP against a 31 mV one, the charge left (own row) (%) | <= 0.01 % | 0.00128 | 0.01075 | 0.005579 | 0.0008215 | - | extracted core, dump |
-| a DUMP's dp set against its dm set, the largest 2 e1 in magnitude (uV) | <= 25 uV | - | - | - | - | 94.96 (tt sample 1) | extracted core, dump |
+| auto-zeroed offset held, first conversion after wake (uV) | <= 30 uV | - | - | - | - | 5.147 (tt sample 1) | extracted core, convert |
+| the same, conversions 2 to 8, the largest (uV) | <= 30 uV | - | - | - | - | 7.225 (tt sample 3) | extracted core, convert |
+| conversions 2 to 8 against the first (uV) | <= 20 uV | - | - | - | - | 5.656 (tt sample 2) | extracted core, convert |
+| offset, untrimmed, at the samples (LSB) | -4 to +4 LSB | - | - | - | - | -4.425 (tt sample 3) | extracted core, convert |
+| model against transistor codes at the samples (LSB) | <= 2 LSB | - | - | - | - | 1 (tt sample 2) | extracted core, convert |
+| a 1 V DUMP against a 31 mV one, the charge left (own row) (%) | <= 0.01 % | 0.0001115 | 0.008135 | 0.006382 | 0.001066 | - | extracted core, dump |
+| a DUMP's dp set against its dm set, the largest 2 e1 in magnitude (uV) | <= 25 uV | - | - | - | - | 95.1 (tt sample 1) | extracted core, dump |
 <!-- table: end -->
 
 Rows are the specification's, locked in signoff/adc.limits.toml; the project's own rows
@@ -103,22 +103,22 @@ its best figure.
 ## Noise budget
 
 <!-- noise: begin -->
-In-band terms at OSR 10, input-referred, uV rms (model bench of run D (make signoff on commit 3ce4a7d); estimates from .noise and kT/C at each corner, architecture section 4's budget at 105 C beside them).
+In-band terms at OSR 10, input-referred, uV rms (model bench of run E (make signoff on commit 8fe43be); estimates from .noise and kT/C at each corner, architecture section 4's budget at 105 C beside them).
 
 | term | budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| quantisation, shaped mismatch residue (alpha 0.1 %) and distortion: the noiseless run | 48 | 48.3 | 49.0 | 53.1 | 57.1 |
+| quantisation, shaped mismatch residue (alpha 0.1 %) and distortion: the noiseless run | 48 | 47.3 | 50.8 | 56.7 | 56.6 |
 | sampling kT/C on Ci | 11 | 9.9 | 8.3 | 10.5 | 11.9 |
-| DAC kT/C: REF, RST, SHARE | 40 | 23.2 | 19.2 | 24.0 | 27.6 |
-| auto-zero error, drawn a conversion, at every dump | 30 | 39.9 | 33.2 | 46.3 | 47.5 |
-| OTA noise frozen on each dumped cap | 22 | 35.9 | 30.5 | 38.9 | 43.6 |
+| DAC kT/C: REF, RST, SHARE | 40 | 23.5 | 19.2 | 23.8 | 28.4 |
+| auto-zero error, drawn a conversion, at every dump | 30 | 33.1 | 26.7 | 37.9 | 40.1 |
+| OTA noise frozen on each dumped cap | 22 | 33.6 | 29.1 | 36.6 | 40.7 |
 | droop of held plates (leakage) | 5 | 1.0 | 0.8 | 4.3 | 5.4 |
-| OTA in hold and comparator preamp at the strobe | 17 | 22.9 | 18.1 | 25.0 | 29.9 |
+| OTA in hold and comparator preamp at the strobe | 17 | 21.8 | 17.3 | 23.9 | 28.5 |
 | comparator latch | 19 | 5.4 | 3.8 | 6.4 | 8.6 |
-| total (power sum) | 78 | 80.0 | 72.2 | 88.6 | 96.5 |
-| SNDR from the total, dB | | 75.92 | 76.81 | 75.04 | 74.30 |
-| SNDR of the model's record, dB | | 75.82 | 76.44 | 75.00 | 73.81 |
-| the same with shaping off, dB | | 70.06 | 70.01 | 68.96 | 70.72 |
+| total (power sum) | 78 | 75.0 | 69.9 | 85.4 | 91.2 |
+| SNDR from the total, dB | | 76.49 | 77.10 | 75.36 | 74.79 |
+| SNDR of the model's record, dB | | 76.68 | 77.10 | 75.42 | 74.34 |
+| the same with shaping off, dB | | 70.16 | 70.03 | 68.79 | 70.97 |
 <!-- noise: end -->
 
 The model's terms come from its own accounting of where each source enters the integrator's
@@ -128,32 +128,32 @@ root of the OSR. The model's SNDR comes from its decimated record with all sourc
 ## Power
 
 <!-- power: begin -->
-Power at tt, 1.8 V, converting, mW (run D (make signoff on commit 3ce4a7d)):
+Power at tt, 1.8 V, converting, mW (run E (make signoff on commit 8fe43be)):
 
 | block | mW | budget | from |
 |---|---|---|---|
-| OTA | 1.080 | 1.5 | ota_ac, idd_ma (schematic) |
+| OTA | 1.199 | 1.5 | ota_ac, idd_ma (schematic) |
 | comparator | 0.148 | 0.25 | cmp_tran, i_ua (schematic) |
 | clock generator | 0.037 | 0.2 | clkgen_tb, p_mw (schematic) |
-| bias, core and boundary buffers (the rest) | 0.267 | 0.1 | convert less the above (estimate) |
-| whole converter, analog and clock | 1.533 | 2.05 (limit 2.4) | convert, p_mw (extracted core) |
+| bias, core and boundary buffers (the rest) | 0.289 | 0.1 | convert less the above (estimate) |
+| whole converter, analog and clock | 1.674 | 2.05 (limit 2.4) | convert, p_mw (extracted core) |
 | logic (reported apart) | 0.167 | 0.2 | the flow's estimate, default activity |
 <!-- power: end -->
 
 ## Area
 
 <!-- area: begin -->
-Area, um2 (run D (make signoff on commit 3ce4a7d); estimates marked):
+Area, um2 (run E (make signoff on commit 8fe43be); estimates marked):
 
 | block | um2 | from |
 |---|---|---|
 | capacitor core (C1, C2, Ci+, Ci-, switches), drawn | 32275 | capcore.area_um2, signoff/capcore.toml |
 | logic, placed and routed (core area; cells 13506) | 33616 | the flow bench (sky130hd, 35 % utilisation) |
-| OTA with its auto-zero and CMFB caps | 59442 | estimate from the schematic (doc/area_estimate.py) |
+| OTA with its auto-zero and CMFB caps | 62850 | estimate from the schematic (doc/area_estimate.py) |
 | comparator | 4332 | estimate from the schematic (doc/area_estimate.py) |
 | bias reference | 10197 | estimate from the schematic (doc/area_estimate.py) |
 | clock generator | 5610 | estimate from the schematic (doc/area_estimate.py) |
-| total | 145472 | estimate: the sum, before floorplanning |
+| total | 148880 | estimate: the sum, before floorplanning |
 <!-- area: end -->
 
 ## Curves

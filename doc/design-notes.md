@@ -1314,7 +1314,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   the largest e's size and sign changing with the sample fits the DUMP gates' threshold
   mismatch that dump_dpdm measures (signoff/pending).
 
-## 2026-12-23: OTA, more gm1 with the compensation reworked (an attempt, not in spice/ota.spice)
+## 2026-12-23: OTA, more gm1 with the compensation reworked (first an attempt; taken in with a wider aux pair, below)
 - Tried, in a copy of spice/ota.spice (schematic; `signoff sim` of the OTA, dump and model
   benches, nominal and at the five samples): the main tail raised with the pair widened
   (gm/Id held) while the cascode branch and the bottom sources stay at 115 uA, so the
@@ -1348,9 +1348,69 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   without it (73.81 dB, since the model carries the auto-zero's carry), so a fault there
   can catch nothing. Its patch also claimed that the model's SNDR falls below 74 dB; a
   scratch model bench with it at tt read 74.58 dB (still met), at ss_hot 73.99 dB.
+- Then: with the OTA's 375 uA tail model_sndr meets 74 dB at every corner (run E), the
+  row left the list, and run E's fault check caught the fault at ff_hot (73.553 dB with
+  it, 74.338 without); the patch's header gives these figures.
 - Cause: the fault was aimed when model_sndr met 74 dB at every corner; the model's more
   complete noise terms took ff_hot below the limit without it.
 - Fix: the fault stays aimed at model_sndr, its patch's header gives the figures read,
   and it is listed as adc:faults:cmp_band_cap in signoff/pending until model_sndr meets
   74 dB at ff_hot. cmp_noise cannot catch it instead (137.0 uV at ff_hot with the patch,
   150 allowed).
+
+## 2026-12-23: OTA, more gm1 taken in with the aux pair widened
+
+### ota_az at ss_hot with the 375 uA tail, and the aux pair's width
+- Seen: ota_az at ss_hot over the five samples on the 375 uA OTA of the entry above
+  (`signoff sim`, schematic): ota_az_first 35.60 and ota_az_rest 40.70 uV against 30
+  (sample 1), with the 16 um / 1 aux pair.
+- Cause: the slow part of the auto-zero leaves exp(-T/tau_a) of the correction it has to
+  make, and with gm1 up by 1.23 and gm_aux as before the aux gates carry the main offset
+  times 17.7 (14.5 before) while tau_a = (Cout + Caux)/gm_aux rose to 139 ns at ss_hot.
+  The aux tail cannot grow: its current comes out of the folding nodes, and 30 uA took
+  dump_match over before (entry above, a 30 uA aux tail).
+- Fix: the aux pair widened at its 10 uA a side, toward weak inversion, for more gm_aux
+  at the same current. ota_az at ss_hot, five samples (`signoff sim`, copies of the
+  netlist): 32 um / 1 read first 25.0, rest 32.7 uV (sample 1, still over); 48 um / 1
+  read first 22.1, rest 22.0, diff 14.6 uV. Kept: 48 um / 1 (three 16 um instances).
+- After, each on the netlist as committed (`signoff sim`, schematic): ota_az at tt over
+  the five samples first 2.3, rest 5.2, diff 5.1 uV; dump at ss_cold dump_match 0.0081 %
+  (0.0061 % with the 16 um pair: the wider pair puts more junction on the folding
+  nodes); ota_ac at ss_cold pm_hold 61.24 deg; ota_noise at ff_hot aux_ratio 0.0675,
+  tau_a 75.3 ns, az_inband 24.3 uV against 30 (22.6 with the 16 um pair: the faster loop
+  passes more of the OTA's noise); model at ff_hot 74.33 dB with the model's fixed 3.3 pF
+  output load in rho (the same as the 16 um pair's 74.33).
+
+### The model's auto-zero carry read its load from the bench
+- Seen: model/params.py took the OTA outputs' capacitance in auto-zero as a fixed 3.3 pF
+  (a hand estimate) in the share of a conversion's stored error that the next keeps.
+- Fix: ota_noise now reads it from its own AZ loop, Cout = tau_a gm_aux - Caux (cout_pf:
+  3.74 pF a side at ff_hot on the netlist as committed), and params.py takes that, with
+  tests of a known answer, a heavier and a lighter load, and a missing, negative or
+  garbled reading.
+
+### Run E: the whole converter on this OTA
+- Run E (`make signoff` on commit 8fe43be): model_sndr 76.68 (tt), 77.10 (ss_cold), 75.42
+  (ss_hot), 74.34 dB (ff_hot), met (0.34 dB to spare at ff_hot, not the plan's 1.5);
+  dump_match 0.0081 % at ss_cold, met; ota_pm 61.24 deg at ss_cold; power 1.674 mW at tt
+  (1.533 before); cm_dev 18.17 mV at ss_cold against 20 (11.51 before; not traced);
+  dc_err 0.82 to 1.06 LSB over the corners,
+  dc_err_mismatch 0.82 to 1.69 LSB over the five samples; the three planted faults caught.
+
+### 2026-12-23: offset_mismatch missed at sample 3 after the OTA's change (open)
+- Seen: run E, convert at the five samples: offset_lsb -0.43, +2.57, -4.43, +0.07, +1.07
+  LSB against +/-4 (run D: +1.57, -0.43, -1.93, -0.43, -0.93).
+- Cause: the offset is the comparator's. offset_lsb follows the comparator offset that the
+  agree block runs read at each sample (cmp_offset: -0.079, +1.164, -1.893, +0.195,
+  +0.593 mV), at 0.43 to 0.55 mV a LSB. The OTA now has more device instances (five pair
+  instances a side, nine top sources, three aux), which are drawn before the comparator's
+  (D1's order), so every sample holds another comparator than in run D; sample 3's draw
+  is -1.89 mV, about 2 sigma of the 0.92 mV read over seeds 1 to 30. The row's +/-4 LSB
+  is about 1.9 sigma of that comparator: about 6 % of chips miss it, and a set of five
+  samples misses it about one time in four, so this row was met in run D by its draws.
+- Not mended in this netlist: a pair sized to hold +/-4 LSB at 4 sigma needs about 0.45 mV,
+  four times the gate area, which puts about 0.4 pF more on each OTA output against
+  ota_pm's 61.2 deg at ss_cold; the comparator's offset cancelled with the integrator's
+  (the aux loop closed through the preamp in SMP) is the plan's other route and is not
+  built. Listed in signoff/pending (offset_mismatch) with the sizing attempts of R30.
+
