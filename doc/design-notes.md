@@ -1408,6 +1408,12 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   is -1.89 mV, about 2 sigma of the 0.92 mV read over seeds 1 to 30. The row's +/-4 LSB
   is about 1.9 sigma of that comparator: about 6 % of chips miss it, and a set of five
   samples misses it about one time in four, so this row was met in run D by its draws.
+- Read: the convert waveforms of sample 3 of run E at every strobe and DUMP end (the
+  diagnostic of the entries above): the settled xp - xn at the last four DUMP ends is +2
+  to +7 uV in all eight conversions, e is -11 to -34 uV, S 0.53441 to 0.53468 V, the first
+  dump's excess -231 to +314 uV; the inputs of -0.5 and +0.5 mV both give p(1) = -1 and
+  the same later decisions (q = 1 needs vo above +1.89 mV there). The integrator holds its
+  auto-zero; the threshold is the comparator's.
 - Not mended in this netlist: a pair sized to hold +/-4 LSB at 4 sigma needs about 0.45 mV,
   four times the gate area, which puts about 0.4 pF more on each OTA output against
   ota_pm's 61.2 deg at ss_cold; the comparator's offset cancelled with the integrator's
