@@ -61,9 +61,12 @@ signoff: all
 crossings: all
 	signoff run crossings/crossings.toml
 
+# a record: the reverse run goes on when a row of the 20 samples misses; either one's miss
+# sets the exit code
 mismatch: all
-	signoff run mismatch/mismatch20.toml
-	signoff run mismatch/reverse.toml
+	@status=0; signoff run mismatch/mismatch20.toml || status=$$?; \
+	signoff run mismatch/reverse.toml || status=$$?; \
+	exit $$status
 
 flow:
 	sh flow/run.sh

@@ -1420,3 +1420,10 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   (the aux loop closed through the preamp in SMP) is the plan's other route and is not
   built. Listed in signoff/pending (offset_mismatch) with the sizing attempts of R30.
 
+### 2026-12-23: make mismatch stopped before the reverse run (slip)
+- Seen: run M3 (`make mismatch` on commit 8fe43be): the 20-sample run missed
+  offset_mismatch at sample 3, make stopped on its exit code, and mismatch/reverse.toml
+  did not run.
+- Fix: the Makefile's mismatch target runs both and exits with either one's failure; the
+  reverse run of M3 was started by hand (`signoff run mismatch/reverse.toml`).
+
