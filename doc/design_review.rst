@@ -60,7 +60,9 @@ after the OTA's 375 uA tail with its pair widened, its folding node slimmed, 1.5
 compensation behind 0.77 kohm and its aux pair at 48 um / 1 (doc/design-notes.md, OTA,
 more gm1), and the model's auto-zero carry with the output load that ota_noise reads.
 Where run E moved a figure given under R25 to R32, the entry says so. Its verdict was
-SIGNOFF FAIL on offset_mismatch (R30), listed in signoff/pending since.
+SIGNOFF FAIL on offset_mismatch (R30), listed in signoff/pending since. The 20-sample
+record of its circuits is run M3 (doc/mismatch.md): dc_err 0.74 to 1.72 LSB, the offset
+-4.43 to +2.57 LSB (19 of 20 within +/-4).
 
 R1. The per-dump residue of an OTA offset
 -----------------------------------------

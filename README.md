@@ -107,10 +107,12 @@ LSB to spare. Open (signoff/pending): the untrimmed offset at sample 3, -4.43 LS
 4 LSB at about 1.9 sigma); the DUMP gates' polarity term at the samples (dump_dpdm); the
 1.5 dB of margin at 105 C that the plan asks of the model's SNDR (0.34 dB at ff_hot); a
 held plate's leakage at ff 1.71 V 105 C (doc/crossings.md); the CI's bench time.
-The converter over 20 mismatch samples, a record outside CI, is doc/mismatch.md (run M2,
-`make mismatch` on the circuits of run D: dc_err 0.81 to 1.80 LSB over the 20 samples,
-every one within 2 LSB; with the 8 inputs in reverse order, at typical and samples 1 to 7,
-dc_err 0.82 to 2.23 LSB, each code within 1 LSB of the bench's order).
+The converter over 20 mismatch samples, a record outside CI, is doc/mismatch.md (run M3,
+`make mismatch` on commit 8fe43be, the circuits of run E, schematics with the extracted
+core): dc_err 0.74 to 1.72 LSB over the 20 samples, every one within 2 LSB (the worst,
+sample 7); the offset -4.43 to +2.57 LSB, 19 of 20 within +/-4; the model within 2 LSB;
+wake_code 0 or 1 LSB; with the 8 inputs in reverse order, at typical and samples 1 to 7,
+dc_err 0.74 to 1.73 LSB, each code within 1 LSB of the bench's order.
 
 ## Use
 

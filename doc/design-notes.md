@@ -1416,9 +1416,10 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   auto-zero; the threshold is the comparator's.
 - Not mended in this netlist: a pair sized to hold +/-4 LSB at 4 sigma needs about 0.45 mV,
   four times the gate area, which puts about 0.4 pF more on each OTA output against
-  ota_pm's 61.2 deg at ss_cold; the comparator's offset cancelled with the integrator's
-  (the aux loop closed through the preamp in SMP) is the plan's other route and is not
-  built. Listed in signoff/pending (offset_mismatch) with the sizing attempts of R30.
+  ota_pm's 61.2 deg at ss_cold; the comparator's own offset stored while the OTA
+  auto-zeroes (inputs shorted, the preamp's output offset on coupling caps before the
+  latch), or cancelled with the integrator's, is the plan's other route and is not built.
+  Listed in signoff/pending (offset_mismatch) with the sizing attempts of R30.
 
 ### 2026-12-23: make mismatch stopped before the reverse run (slip)
 - Seen: run M3 (`make mismatch` on commit 8fe43be): the 20-sample run missed
