@@ -407,7 +407,7 @@ R25. The auto-zero of the first conversion against the later ones
   loop (tau_a about 85 ns) did not finish in the 124.5 ns window, while the wake's
   auto-zero ran long. Now a two-part auto-zero: for the first 33 ns the storage is off the
   aux gates and the loop moves the outputs alone, then the storage rejoins with the last
-  correction for a slow, quiet part; the aux pair 16/1 at 10 uA a side, storage 3 pF to
+  correction for a slow, quiet part; the aux pair 16/1 at 10 uA a side (48/1 since run E), storage 3 pF to
   ground and 7.1 pF floating a side; the CMFB refresh is held off while az is closed
   except in the first three clocks after power-down (spice/ota.spice; doc/design-notes.md,
   OTA: the auto-zero of the later conversions).
