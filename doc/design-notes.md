@@ -1428,3 +1428,16 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Fix: the Makefile's mismatch target runs both and exits with either one's failure; the
   reverse run of M3 was started by hand (`signoff run mismatch/reverse.toml`).
 
+### 2026-12-23: what sample 7 holds, the worst dc_err of the 20-sample record (run M3)
+- Read: the convert waveforms of sample 7 of run M3 (dc_err_mismatch 1.72 LSB, the worst
+  of the 20; offset +2.07 LSB) at every strobe and DUMP end, with the diagnostic of the
+  entries above.
+- Seen: the settled xp - xn at the last four DUMP ends is +4 uV in conversion 1 and +4 to
+  +6 uV in conversions 2 to 8; e is -7.1 to +33.2 uV; S 0.53408 to 0.53476 V; the first
+  dump's excess over S -662 to +410 uV, its extremes in conversions 5 (p(1) = +1, every
+  later decision -1: -662 uV) and 1 (+410 uV). The inputs of -0.4 and +0.6 mV both give
+  p(1) = +1 (the comparator's offset, +0.9 mV at +2.07 LSB).
+- Not mended: within 2 LSB; the first dump's excess moving with the later decisions is
+  the same pattern as run D's sample 3 (above), and fits the DUMP gates' threshold
+  mismatch that dump_dpdm measures (signoff/pending).
+
