@@ -1436,7 +1436,8 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   +6 uV in conversions 2 to 8; e is -7.1 to +33.2 uV; S 0.53408 to 0.53476 V; the first
   dump's excess over S -662 to +410 uV, its extremes in conversions 5 (p(1) = +1, every
   later decision -1: -662 uV) and 1 (+410 uV). The inputs of -0.4 and +0.6 mV both give
-  p(1) = +1 (the comparator's offset, +0.9 mV at +2.07 LSB).
+  p(1) = +1 (the comparator's offset at this sample, cmp_os_v = +0.62 mV: q = 1 above
+  -0.62 mV).
 - Not mended: within 2 LSB; the first dump's excess moving with the later decisions is
   the same pattern as run D's sample 3 (above), and fits the DUMP gates' threshold
   mismatch that dump_dpdm measures (signoff/pending).
