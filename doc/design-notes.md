@@ -1402,7 +1402,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   LSB against +/-4 (run D: +1.57, -0.43, -1.93, -0.43, -0.93).
 - Cause: the offset is the comparator's. offset_lsb follows the comparator offset that the
   agree block runs read at each sample (cmp_offset: -0.079, +1.164, -1.893, +0.195,
-  +0.593 mV), at 0.43 to 0.55 mV a LSB. The OTA now has more device instances (five pair
+  +0.593 mV), at about 0.44 mV a LSB, within about 1 LSB (run E, samples 1 to 5). The OTA now has more device instances (five pair
   instances a side, nine top sources, three aux), which are drawn before the comparator's
   (D1's order), so every sample holds another comparator than in run D; sample 3's draw
   is -1.89 mV, about 2 sigma of the 0.92 mV read over seeds 1 to 30. The row's +/-4 LSB
