@@ -132,12 +132,13 @@ KLayout's Python), runs the measurement tests (pytest) and the logic benches, ru
 `signoff run` whole on signoff/capcore.toml (the drawn core: DRC, LVS, extraction, its own
 row and layout fault) and on signoff/adc.toml (the converter), and prints the time each
 bench run took, their sum and the wall time. CI (`.ci/run`) installs what the project uses
-and runs `make check`. On a clean clone of commit 0dfedfe with an empty HOME, on 8 cores
-with nothing else running (2026-12-23), `.ci/run` took 3577 s: signoff/adc.toml's spec
-check 2726 s (the bench runs' times add up to 307.9 min, 45.6 min from the first deck to
-the last log; the convert bench takes 20.2 to 25.2 min a run, the model bench up to 8.3,
-wake 7.8, the flow 4.5) and its faults check 793 s; the rest (the venv, the build, the
-tests, signoff/capcore.toml) 58 s. `make crossings` runs each block's shortest bench at
+and runs `make check`. On a clean clone of commit f92976c with an empty HOME, on 8 cores
+with nothing else running (2026-12-23), `.ci/run` took 3710 s: signoff/adc.toml's spec
+check 2852 s (the bench runs' times add up to 316.0 min, 47.8 min from the first deck to
+the last log; the convert bench takes 19.9 to 27.6 min a run, wake up to 8.0, the model
+bench 7.8, the flow 4.7) and its faults check 794 s; the rest (the venv, the build, the
+tests, signoff/capcore.toml) about 64 s. The verdicts: capcore SIGNOFF PASS, adc SIGNOFF
+OPEN (53 of 55 spec items, the two misses listed; 3 of 3 faults caught). `make crossings` runs each block's shortest bench at
 the crossings of the ranges that the locked corners leave out (outside CI;
 doc/crossings.md records the results). `make mismatch` runs the convert and wake benches
 over 20 fixed-seed mismatch samples at typical, then the 8 inputs in reverse order at
