@@ -1375,8 +1375,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   read first 22.1, rest 22.0, diff 14.6 uV. Kept: 48 um / 1 (three 16 um instances).
 - After, each on the netlist as committed (`signoff sim`, schematic): ota_az at tt over
   the five samples first 2.3, rest 5.2, diff 5.1 uV; dump at ss_cold dump_match 0.0081 %
-  (0.0061 % with the 16 um pair: the wider pair puts more junction on the folding
-  nodes); ota_ac at ss_cold pm_hold 61.24 deg; ota_noise at ff_hot aux_ratio 0.0675,
+  (0.0061 % with the 16 um pair; the difference was not traced); ota_ac at ss_cold pm_hold 61.24 deg; ota_noise at ff_hot aux_ratio 0.0675,
   tau_a 75.3 ns, az_inband 24.3 uV against 30 (22.6 with the 16 um pair: the faster loop
   passes more of the OTA's noise); model at ff_hot 74.33 dB with the model's fixed 3.3 pF
   output load in rho (the same as the 16 um pair's 74.33).
@@ -1402,8 +1401,9 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   LSB against +/-4 (run D: +1.57, -0.43, -1.93, -0.43, -0.93).
 - Cause: the offset is the comparator's. offset_lsb follows the comparator offset that the
   agree block runs read at each sample (cmp_offset: -0.079, +1.164, -1.893, +0.195,
-  +0.593 mV), at about 0.44 mV a LSB, within about 1 LSB (run E, samples 1 to 5). The OTA now has more device instances (five pair
-  instances a side, nine top sources, three aux), which are drawn before the comparator's
+  +0.593 mV), at about 0.44 mV a LSB, within about 1 LSB (run E, samples 1 to 5). The
+  OTA now has more device instances (five pair instances a side, nine top sources, three
+  aux), which are drawn before the comparator's
   (D1's order), so every sample holds another comparator than in run D; sample 3's draw
   is -1.89 mV, about 2 sigma of the 0.92 mV read over seeds 1 to 30. The row's +/-4 LSB
   is about 1.9 sigma of that comparator: about 6 % of chips miss it, and a set of five
@@ -1411,7 +1411,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
 - Read: the convert waveforms of sample 3 of run E at every strobe and DUMP end (the
   diagnostic of the entries above): the settled xp - xn at the last four DUMP ends is +2
   to +7 uV in all eight conversions, e is -11 to -34 uV, S 0.53441 to 0.53468 V, the first
-  dump's excess -231 to +314 uV; the inputs of -0.5 and +0.5 mV both give p(1) = -1 and
+  dump's excess -231 to +314 uV; the inputs of -0.4 and +0.6 mV both give p(1) = -1 and
   the same later decisions (q = 1 needs vo above +1.89 mV there). The integrator holds its
   auto-zero; the threshold is the comparator's.
 - Not mended in this netlist: a pair sized to hold +/-4 LSB at 4 sigma needs about 0.45 mV,
@@ -1438,7 +1438,8 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   later decision -1: -662 uV) and 1 (+410 uV). The inputs of -0.4 and +0.6 mV both give
   p(1) = +1 (the comparator's offset at this sample, cmp_os_v = +0.62 mV: q = 1 above
   -0.62 mV).
-- Not mended: within 2 LSB; the first dump's excess moving with the later decisions is
-  the same pattern as run D's sample 3 (above), and fits the DUMP gates' threshold
-  mismatch that dump_dpdm measures (signoff/pending).
+- Not mended, and not traced to devices: the codes meet 2 LSB at this sample. The first
+  dump's excess differs by 554 uV between conversions 4 and 5, whose decisions are all the
+  same, so it does not follow the decisions alone; dump_dpdm (signoff/pending) measures
+  one candidate part of it.
 
