@@ -8,7 +8,9 @@
 #                   configurations, and the time each bench run took
 #   make signoff    signoff run, whole, on both configurations (the drawn core, the converter)
 #   make crossings  each block's shortest bench at the crossings of the ranges that the
-#                   locked corners leave out (crossings/crossings.toml; outside CI)
+#                   locked corners leave out (crossings/crossings.toml), then the OTA's
+#                   loops at every crossing of process, supply end and temperature end
+#                   (crossings/ota_loops.toml); outside CI
 #   make mismatch   the converter over 20 fixed-seed mismatch samples at typical
 #                   (mismatch/mismatch20.toml), then the 8 inputs in reverse order at typical
 #                   and up to the worst sample (mismatch/reverse.toml); outside CI, about two
@@ -59,7 +61,9 @@ signoff: all
 	signoff run signoff/adc.toml
 
 crossings: all
-	signoff run crossings/crossings.toml
+	@status=0; signoff run crossings/crossings.toml || status=$$?; \
+	signoff run crossings/ota_loops.toml || status=$$?; \
+	exit $$status
 
 # a record: the reverse run goes on when a row of the 20 samples misses; either one's miss
 # sets the exit code

@@ -4,13 +4,15 @@
 * - Nodes with no DC path in the converter get one here only for the operating point,
 *   through 1e15 H inductors that are open at every frequency read (>= 10 Hz): the
 *   auxiliary (auto-zero) gates go to the opposite output (the state AZ leaves them in);
-*   the summing nodes go to vcm (what SMP leaves them at); the SC CMFB node xN.cmfb goes
-*   to cmset = Vocm + vbref - vcm, the steady state of the refresh caps. ngspice flattens
-*   xN's nodes to xN.ap, xN.cmfb; top-level elements reach them by those names.
+*   the summing nodes and the floating DAC plates go to vcm (what SMP leaves them at); the
+*   SC CMFB node cmfb goes to cmset = Vocm + vbref - vcm, the steady state of the refresh
+*   caps. ngspice flattens an instance's nodes to xN.ap, xN.xota.cmfb; top-level elements
+*   reach them by those names.
 * - Loop gain by Tian's double injection (voltage in series, then current into the
 *   node; T = (Tv*Ti - 1)/(Tv + Ti + 2)), applied differentially (antisymmetric on the
 *   two halves, so only the DM loop is excited) or in common mode for the CMFB loop.
-*   DUMP and hold: az = azg = 0, break between each summing node and the OTA's input pin.
+*   DUMP and hold: az = azg = 0, break between each of the core's summing nodes and the
+*   OTA's input pin.
 *   AZ: azg = 1 (main gates on vcm); the OTA's own AZ switches are held open (az = 0, so
 *   the storage switches are closed, as in the slow part of the auto-zero) and the loop
 *   is closed by a bench copy of the same transmission gate from each output to the
@@ -20,32 +22,16 @@
 *   sense caps and the bottom-source gates: a negative capacitor equal to Cs (read from
 *   the kit model at run time) cancels each internal Cs, an equal positive one is
 *   placed from the output to the break node.
-* - Loads from kit MIM: stacked units (cap_mim_m3_1 with cap_mim_m3_2 over it, 0.5 pF);
-*   Ci 16 units a side, the DAC cap 4 units (DUMP); 0.5 pF of switch and wire parasitic
-*   on each summing node (estimate); the comparator's preamp, 265 fF a side for a
-*   differential input (.ac of spice/comparator.spice at tt), with the top's 30 fF of wire
-*   (estimates): 295 fF. In AZ the
-*   core holds the summing nodes at vcm through ~1 kohm (its smp_cm switch) and Ci's
-*   outer plates are on the inputs, so only the comparator loads the outputs. The CM
-*   loop is taken in hold, the lightest CM load.
-
-* ---- load cells: one stacked MIM unit, Ci (16 units), DAC cap (4 units)
-.subckt cunit a b
-XC1 a b sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-XC2 a b sky130_fd_pr__cap_mim_m3_2 w=11.2 l=11.2
-.ends
-.subckt cdac a b
-X1 a b cunit
-X2 a b cunit
-X3 a b cunit
-X4 a b cunit
-.ends
-.subckt cint a b
-X1 a b cdac
-X2 a b cdac
-X3 a b cdac
-X4 a b cdac
-.ends
+* - Loads. DUMP, hold and CM as the converter places the OTA (subcircuit placed below):
+*   the bias block's ib_ota, the drawn core's extracted netlist with its switches in the
+*   phase's state (fb on: each Ci reaches its output through the core's fb gate), the
+*   comparator (strobe low) with its bias, the top's 30 fF of wire (estimate) on each
+*   output. The CM loop is taken in hold, the lightest CM load. In AZ the core holds the
+*   summing nodes at vcm through ~1 kohm (its smp_cm switch) and Ci's outer plates are on
+*   the inputs (fb off), so only the comparator loads the outputs: there, and for the
+*   gain, 265 fF a side for a differential input (.ac of spice/comparator.spice at tt)
+*   with the 30 fF of wire: 295 fF; 0.5 pF of switch and wire parasitic on each summing
+*   node (estimate).
 
 * ---- supplies and references
 Vdd vdda 0 {vdd}
@@ -91,45 +77,54 @@ Lcw csw xw.cmfb 1e15
 Cw1 wop 0 295f
 Cw2 won 0 295f
 
-* ---- DUMP: Ci outn->sp and outp->sn, DAC cap sp-sn, 0.5 pF per node
-Iibd vdda ibd 10u
+* ---- DUMP and hold as the converter places the OTA (spice/adc.spice): the bias block's
+* ib_ota, the drawn core's extracted netlist with its switches held in the phase's state,
+* the comparator (strobe low) with its bias, the top's 30 fF of wire on each output, vcm
+* through 50 ohm, the inputs at vcm through the source's 100 ohm. Each Ci reaches its OTA
+* output through the core's fb gate. sp/sn are the core's summing nodes, ip/in
+* the OTA's input pins; the bench breaks the loop between them.
+.subckt placed vdda pd ip in sp sn op on vcm dp dpb
+Vrp refp0 0 1.4
+Rrp refp0 refp 50
+Vrn refn0 0 0.4
+Rrn refn0 refn 50
+Rvi vcm vin 100
+* core, OTA, comparator, bias in the converter's order; switches: fb on, dp1 as given,
+* smp_in, smp_cm, ref, rst1, rst2, share, dm1, dp2, dm2 off
+Xcore vdda 0 vin vin refp refn vcm sp sn op on 0 vdda 0 vdda 0 vdda vdda 0 0 vdda 0 vdda 0 vdda
++ dp dpb 0 vdda 0 vdda 0 vdda capcore
+Xota vdda 0 pd ib_ota ip in op on vcm 0 0 vdda 0 ota
+Xcmp vdda 0 pd ib_cmp op on 0 q qb comparator
+Xbias vdda 0 pd ib_ota ib_cmp bias
+Cwp op 0 30f
+Cwn on 0 30f
+* DC only (1e15 H): the summing nodes at vcm, the floating DAC plates at vcm, the aux gates
+* at the opposite outputs (as AZ leaves them), the CMFB node at the refresh caps' steady
+* state
+L1 sp vcm 1e15
+L2 sn vcm 1e15
+La1 xcore.a1 vcm 1e15
+La2 xcore.a2 vcm 1e15
+Lb1 xcore.b1 vcm 1e15
+Lb2 xcore.b2 vcm 1e15
+L3 xota.ap on 1e15
+L4 xota.an op 1e15
+Ecm cms 0 vol='0.5*(v(op)+v(on))+v(xota.vbref)-v(vcm)'
+Lcm cms xota.cmfb 1e15
+.ends placed
+
+* DUMP: C1 across the summing nodes through its dp1 gates (a1 to sn, b1 to sp)
 Rcmd vcm0 cmd 50
-Xd vdda 0 pd ibd dip din dop don cmd azl azl ph1 ph2 ota
-XCid1 don dsp cint
-XCid2 dop dsn cint
-XCdac dsp dsn cdac
-Cpd1 dsp 0 0.5p
-Cpd2 dsn 0 0.5p
-Cld1 dop 0 295f
-Cld2 don 0 295f
-Ld1 dsp cmd 1e15
-Ld2 dsn cmd 1e15
-Ld3 xd.ap don 1e15
-Ld4 xd.an dop 1e15
-Ecd csd 0 vol='0.5*(v(dop)+v(don))+v(xd.vbref)-v(cmd)'
-Lcd csd xd.cmfb 1e15
+Xd vdda pd dip din dsp dsn dop don cmd vdda 0 placed
 * injection: dip = dsp + vt, din = dsn - vt; current into dip, out of din
 Vtd1 dip dsp dc 0 ac 0
 Vtd2 dsn din dc 0 ac 0
 Itd1 0 dip dc 0 ac 0
 Itd2 din 0 dc 0 ac 0
 
-* ---- hold: as DUMP without the DAC cap
-Iibh vdda ibh 10u
+* hold: all DAC plates off the summing nodes
 Rcmh vcm0 cmh 50
-Xh vdda 0 pd ibh hip hin hop hon cmh azl azl ph1 ph2 ota
-XCih1 hon hsp cint
-XCih2 hop hsn cint
-Cph1 hsp 0 0.5p
-Cph2 hsn 0 0.5p
-Clh1 hop 0 295f
-Clh2 hon 0 295f
-Lh1 hsp cmh 1e15
-Lh2 hsn cmh 1e15
-Lh3 xh.ap hon 1e15
-Lh4 xh.an hop 1e15
-Ech csh 0 vol='0.5*(v(hop)+v(hon))+v(xh.vbref)-v(cmh)'
-Lch csh xh.cmfb 1e15
+Xh vdda pd hip hin hsp hsn hop hon cmh 0 vdda placed
 Vth1 hip hsp dc 0 ac 0
 Vth2 hsn hin dc 0 ac 0
 Ith1 0 hip dc 0 ac 0
@@ -157,31 +152,18 @@ Vta2 arb xa.an dc 0 ac 0
 Ita1 0 xa.ap dc 0 ac 0
 Ita2 xa.an 0 dc 0 ac 0
 
-* ---- CMFB loop, in hold feedback
-Iibc vdda ibc 10u
+* ---- CMFB loop, in hold as placed (above)
 Rcmc vcm0 cmc 50
-Xc vdda 0 pd ibc cip cin cop con cmc azl azl ph1 ph2 ota
-XCic1 con csp cint
-XCic2 cop csn cint
-Cpc1 csp 0 0.5p
-Cpc2 csn 0 0.5p
-Clc1 cop 0 295f
-Clc2 con 0 295f
-Lc1 csp cmc 1e15
-Lc2 csn cmc 1e15
-Lc3 xc.ap con 1e15
-Lc4 xc.an cop 1e15
+Xc vdda pd cip cin csp csn cop con cmc 0 vdda placed
 Vc1 cip csp 0
 Vc2 cin csn 0
-Ecc csc 0 vol='0.5*(v(cop)+v(con))+v(xc.vbref)-v(cmc)'
-Lcc csc xc.cmfb 1e15
 * move the sense caps outside the block: -Cs cancels each, +Cs goes to the break node
-Cneg1 cop xc.cmfb -1p
-Cneg2 con xc.cmfb -1p
+Cneg1 cop xc.xota.cmfb -1p
+Cneg2 con xc.xota.cmfb -1p
 Cpos1 cop crt 1p
 Cpos2 con crt 1p
-Vtc xc.cmfb crt dc 0 ac 0
-Itc 0 xc.cmfb dc 0 ac 0
+Vtc xc.xota.cmfb crt dc 0 ac 0
+Itc 0 xc.xota.cmfb dc 0 ac 0
 
 * ---- gm1: ib from the bias block at the corner, outputs held at vcm by sources whose
 * currents are read; aux gates held (DC) at vcm, CMFB node at vbref
@@ -200,13 +182,13 @@ Lm2 xm.an cmm 1e15
 Lcm xm.vbref xm.cmfb 1e15
 
 .save v(gop) v(gon) v(sgp) v(sgn) v(wop) v(won) v(swp) v(swn)
-+ v(dsp) v(dip) v(hsp) v(hip) v(ara) v(xa.ap) v(crt) v(xc.cmfb)
++ v(dsp) v(dip) v(hsp) v(hip) v(ara) v(xa.ap) v(crt) v(xc.xota.cmfb)
 + i(vtd1) i(vth1) i(vta1) i(vtc) i(vddg) i(vmo1) i(vmo2) i(vibm) v(smp) v(smn)
 
 .control
 * the sense cap of the block, as the kit model computes it
 op
-let cs = @c.xc.xcsp.c1[capacitance]
+let cs = @c.xc.xota.xcsp.c1[capacitance]
 let ncs = -cs
 alter @cneg1[capacitance] = $&ncs
 alter @cneg2[capacitance] = $&ncs
@@ -234,7 +216,7 @@ meas ac gm1_ms find gmv at=1e4
 let tvd = -v(dsp)/v(dip)
 let tvh = -v(hsp)/v(hip)
 let tva = -v(ara)/v(xa.ap)
-let tvc = -v(crt)/v(xc.cmfb)
+let tvc = -v(crt)/v(xc.xota.cmfb)
 * run 2: current injection
 alter vtd1 acmag = 0
 alter vtd2 acmag = 0
