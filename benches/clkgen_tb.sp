@@ -94,7 +94,7 @@ Xb s g s nw sky130_fd_pr__pfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*w} pd={
 Xa s g s nw sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 Xb s g s nw sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 .ends ld_ps
-* DUMP, SHARE, fb: nfet_01v8_lvt 12/0.15 on the true net, pfet_01v8_lvt 24/0.35 on the
+* DUMP, SHARE: nfet_01v8_lvt 12/0.15 on the true net, pfet_01v8_lvt 24/0.35 on the
 * complement; RST: one gate across each cap, nfet_01v8_lvt 24/0.15 with pfet_01v8_lvt 36/0.5
 Xl_dp1 dp1 vcm ld_n w=12 l=0.15
 Xl_dp1_b dp1_b vcm vdda ld_p w=24 l=0.35
@@ -110,8 +110,10 @@ Xl_rst2 rst2 vcm ld_n w=12 l=0.15
 Xl_rst2_b rst2_b vcm vdda ld_p w=18 l=0.5
 Xl_share share vcm ld_n w=12 l=0.15
 Xl_share_b share_b vcm vdda ld_p w=24 l=0.35
-Xl_fb fb vcm ld_n w=12 l=0.15
-Xl_fb_b fb_b vcm vdda ld_p w=24 l=0.35
+* fb: four times the plate gate, nfet_01v8_lvt 48/0.15 and pfet_01v8_lvt 96/0.35 (that
+* gate's resistance with each 8 pF Ci set a pole near the hold loop's crossover)
+Xl_fb fb vcm ld_n w=48 l=0.15
+Xl_fb_b fb_b vcm vdda ld_p w=96 l=0.35
 * smp_in, smp_cm: nfet_01v8_lvt 24/0.15, pfet_01v8_lvt 48/0.35
 Xl_smp_in smp_in vcm ld_n w=24 l=0.15
 Xl_smp_in_b smp_in_b vcm vdda ld_p w=48 l=0.35
@@ -121,7 +123,7 @@ Xl_smp_cm_b smp_cm_b vcm vdda ld_p w=48 l=0.35
 * 11/0.18
 Xl_ref ref vcm ld_n w=8 l=0.3
 Xl_ref_b ref_b vcm vdda ld_ps w=22 l=0.18
-* azg: the OTA's decode inverter and its switches' gates, ~30 fF
+* azg: the OTA's input buffer (an inv_2; its main-gate switches are behind it) and wire
 Xl_azg azg 0 0 vdda vdda azg_n sky130_fd_sc_hd__inv_2
 Cl_azg azg 0 20f
 * az: the OTA's auto-zero switches (20 fF); strobe: the comparator's clock input

@@ -204,6 +204,7 @@ SIG = LINKS + ["refn", "refp", "xn", "xp", "oo", "vcm", "bb", "aa", "vc2"]
 # device; every device low-Vt unless marked "std"
 TGS = ((WN, 0.15, 4), (WN, 0.35, 8))
 TG = ((WN, 0.15, 2), (WN, 0.35, 4))
+TGF = ((WN, 0.15, 8), (WN, 0.35, 16))   # fb: four times TG, against the hold loop's pole
 TGH = ((WN, 0.15, 1), (WN, 0.35, 2))    # half of a SHARE gate; the other half is its mirror
 # a SHARE half's crossed twin: the same strips, so the same coupling between its terminals,
 # standard-Vt (off, it leaks far less than the low-Vt gate) and held off (gates on vssa and
@@ -219,7 +220,7 @@ REFT = ((4.0, 0.30, 1), (5.5, 0.18, 2, "std"))   # a plate to its reference
 # the SHARE halves (a1|a2, b1|b2) and their crossed twins (a1|b2, b1|a2).
 LEFT = [
     ("in_n", TGS, "on", "vinn", "smp_in", ("smp_in", "smp_in_b"), False),
-    ("fb_n", TG, "on", "outn", "fb", ("fb", "fb_b"), False),
+    ("fb_n", TGF, "on", "outn", "fb", ("fb", "fb_b"), False),
     ("cm_p", TGS, "xp", "vcm", "smp_cm", ("smp_cm", "smp_cm_b"), False),
     ("ref_b1", REFT, "b1", "refn", "ref", ("ref", "ref_b"), True),
     ("dm1_b", TG, "b1", "xn", "dmA", ("dm1", "dm1_b"), True),

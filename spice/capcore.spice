@@ -26,7 +26,7 @@
 * through its own gate, so each took its own charge at opening) and that of the DUMP gates,
 * whose channel charge, taken from the integrator while DUMP is closed, only partly comes
 * back at the opening (open: 28 to 114 uV over the five samples, doc/design-notes.md).
-* capcore_tg (fb, and SHARE and DUMP on the DAC plates): nfet_01v8_lvt 12/0.15 with
+* capcore_tg (SHARE and DUMP on the DAC plates): nfet_01v8_lvt 12/0.15 with
 * pfet_01v8_lvt 24/0.35 (the shortest low-Vt PMOS): 666 ohm worst over 0.35 to 1.45 V at
 * ss_cold (scratch DC deck). Its threshold mismatch (pfet_01v8_lvt 10.9 mV um, nfet_01v8_lvt
 * 5.5 mV um in the kit's models) sets the DUMP's polarity error; a smaller gate misses
@@ -39,6 +39,17 @@
 XN a s b vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends capcore_tg
+* capcore_tgf (fb): four times capcore_tg, nfet_01v8_lvt 48/0.15 with pfet_01v8_lvt 96/0.35.
+* fb stays closed from FLIP to the end of the conversion, so each 8 pF Ci reaches its OTA
+* output through it: its resistance, with Ci and the summing node's capacitance, made a pole
+* near the hold loop's 90 MHz crossover (capcore_tg: 45.0 deg of hold margin at ss_cold in
+* ota_ac, the loop as placed, with the OTA's input gates of then). Its injection and its
+* threshold mismatch do not reach the summing nodes (it closes with them floating and the
+* OTA driving its other side), so only the drive's load grows.
+.subckt capcore_tgf a b s s_b vdda vssa
+XN a s b vssa sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XP a s_b b vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58
+.ends capcore_tgf
 * capcore_tgs (smp_in, smp_cm): twice capcore_tg, so that the 100 ohm source, the input
 * gate and smp_cm stay <= 1.6 kohm over 0.4 to 1.4 V at ss_cold (tracking tau <= 13 ns on
 * the 8 pF of Ci) without a bootstrap (0.75 kohm drawn); smp_in_b and smp_cm_b carry
@@ -161,8 +172,8 @@ XCip15 xn op capcore_unit
 Xs_in_p op vinp smp_in smp_in_b vdda vssa capcore_tgs
 Xs_in_n on vinn smp_in smp_in_b vdda vssa capcore_tgs
 * fb: outer plates to the OTA outputs from FLIP to the end of the conversion
-Xs_fb_p op outp fb fb_b vdda vssa capcore_tg
-Xs_fb_n on outn fb fb_b vdda vssa capcore_tg
+Xs_fb_p op outp fb fb_b vdda vssa capcore_tgf
+Xs_fb_n on outn fb fb_b vdda vssa capcore_tgf
 * SMP: summing plates at vcm; opened first (bottom-plate sampling)
 Xs_cm_p xp vcm smp_cm smp_cm_b vdda vssa capcore_tgs
 Xs_cm_n xn vcm smp_cm smp_cm_b vdda vssa capcore_tgs

@@ -114,12 +114,13 @@ XMpb y b1 t vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*
 * confirmation. The switch gates load the _b nets about three times the true nets
 * (pfet_01v8_lvt 24/0.35 against nfet_01v8_lvt 12/0.15): the gates of the _b nets
 * are x4 (x8 on the sampling nets) and the true inverters x4, so every width and gap
-* holds at these loads at every corner. Every drive of two or more fingers is one of
-* the own gates above with the fingers' summed widths (x2: 1.3 / 2.0 um, x4: 2.6 /
-* 4.0 um, x8: 5.2 / 8.0 um, nfet / pfet), stage by stage as the kit's x2 / x4 / x8
-* cell of that function; a 0.65 / 1.0 um input stage is a kit inv_1, a narrower one
-* (0.42 um) an own gate of that width. The latches and single-finger gates stay kit
-* _1 cells.
+* holds at these loads at every corner. fb's gates are four times those: fb_b comes
+* from an x12 inverter after its x4 logic gate and an x4 inverter, fb from an x12
+* inverter. Every drive of two or more fingers is one of the own gates above with the
+* fingers' summed widths (x2: 1.3 / 2.0 um, x4: 2.6 / 4.0 um, x8: 5.2 / 8.0 um, x12:
+* 7.8 / 12.0 um, nfet / pfet), stage by stage as the kit's x2 / x4 / x8 / x12 cell of
+* that function; a 0.65 / 1.0 um input stage is a kit inv_1, a narrower one (0.42 um)
+* an own gate of that width. The latches and single-finger gates stay kit _1 cells.
 * Long delays: res_high_po (w = 0.35: 0.93 kohm/um + 0.7 kohm head) into the gate of
 * a pfet_01v8 whose source, drain and body sit on vddd. Between 0 V and the inverter's
 * threshold that gate is inverted, so C ~ Cox W L, and Cox falls where R rises (tox
@@ -274,11 +275,29 @@ Xsio azg l_hon hodn smp_in vssd vssd vddd vddd sianz sky130_fd_sc_hd__a31o_1
 XRsi sianz nsi vssd sky130_fd_pr__res_high_po w=0.35 l=37
 XCsi nsi vssd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Xdsi nsi vssd vssd vddd vddd sioff sky130_fd_sc_hd__inv_1
-* fb_b = !(!smp & pdb & sioff); an x4 nand3 for the ~190 fF complement net, after a
-* kit inv_1 (the kit nand3b's own 0.65 / 1.0 um input stage)
+* fb_b = !(!smp & pdb & sioff). The fb gates are four times a plate gate (nfet_01v8_lvt
+* 48/0.15, pfet_01v8_lvt 96/0.35: a plate gate's resistance in series with each 8 pF Ci
+* put a pole near the hold loop's crossover), so fb_b and fb carry four times the gate
+* load of the other plate drives. With the x4 drives of those, fb_b's rise at fb's
+* opening took 794 ps (10-90 %) at ss_cold against 304 ps with the plate-sized gates
+* (clkgen_tb, scratch copy, first SMP). x12 output stages bring every edge back to or
+* under its old time; x16 only made them faster. The x4 nand3 stays, so smp, pdb and
+* sioff keep the loads their timing was set with, and two inverters follow it: fb_b is
+* still the logic's complement and fb the true net made from it. The kit inv_1 before
+* it is the kit nand3b's own 0.65 / 1.0 um input stage.
 Xfbn smp vssd vssd vddd vddd smpn sky130_fd_sc_hd__inv_1
-Xfb smpn pdb sioff fb_b vddd vssd clkgen_nand3 wn=2.6 wp=4
-Xfbi fb_b fb vddd vssd clkgen_inv wn=2.6 wp=4
+Xfb smpn pdb sioff fbg_b vddd vssd clkgen_nand3 wn=2.6 wp=4
+* x4 into the x12's ~20 fF input
+Xfbp fbg_b fbg vddd vssd clkgen_inv wn=2.6 wp=4
+* x12 (kit inv_12 fingers): fb_b's rise at the opening 244 ps at tt, 294 ps at ss_cold,
+* 283 ps at ss_hot, 281 ps at ff_hot (was 238, 304, 280, 328 ps); its fall at the closing
+* 100 to 156 ps (was 308 to 441 ps through the nand3's stack) (clkgen_tb, scratch copy)
+Xfbb fbg fb_b vddd vssd clkgen_inv wn=7.8 wp=12
+* x12: fb's fall at the opening 82 ps at tt, 94 ps at ss_cold, 102 ps at ss_hot, 86 ps
+* at ff_hot (was 87, 100, 112, 94 ps); its rise at the closing 151 to 179 ps (was 196 to
+* 253 ps); it still crosses mid-rail 61 to 100 ps after fb_b at the opening, so smp_g's
+* wait on fb low covers both gates (clkgen_tb, scratch copy, the four corners)
+Xfbi fb_b fb vddd vssd clkgen_inv wn=7.8 wp=12
 
 * ---- SMP drives: smp_g = smp & pdb & fb confirmed low
 * x2 and3b as the kit's: 0.42 um input inverter and nand3, x2 output stage

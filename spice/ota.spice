@@ -10,7 +10,12 @@
 * az & wk3, below with the auto-zero's gates), so the refresh caps sit across (vcm, vbref)
 * whatever state the stopped clocks hold in power-down
 Xiaz az vssa vssa vdda vdda azb sky130_fd_sc_hd__inv_1
-Xiazg azg vssa vssa vdda vdda azgb sky130_fd_sc_hd__inv_1
+* azg through a buffer: the main gates' transmission gates (below) carry 1.7 pF on the
+* p side and 0.8 pF on the n side; azg's pin sees one inv_2, as the clock generator's bench
+* loads it. azgi (buffered azg) rises one inv_16 after azg1, azgb one inv_8 after azgi
+Xiazg azg vssa vssa vdda vdda azg1 sky130_fd_sc_hd__inv_2
+Xiazgi azg1 vssa vssa vdda vdda azgi sky130_fd_sc_hd__inv_16
+Xiazgb azgi vssa vssa vdda vdda azgb sky130_fd_sc_hd__inv_8
 Xipd pd vssa vssa vdda vdda pdb sky130_fd_sc_hd__inv_1
 Xn1 ph1 pd vssa vssa vdda vdda p1b sky130_fd_sc_hd__nor2_1
 Xi1 p1b vssa vssa vdda vdda p1 sky130_fd_sc_hd__inv_1
@@ -173,16 +178,22 @@ XMswbp xp pdb xpx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80
 XMswbn xn pdb xnx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---- main gates: on the summing nodes (azg = 0) or held at vcm (azg = 1), so the
-* sampling transient on the summing plates is never stored. Low-Vt transmission gates,
-* 32/0.15 n with 64/0.35 p: 0.22 kohm at vcm at ss_cold; in series with the
-* gate their noise adds to the pair's (4kT R against about 4kT/gm1)
-XSgip gp azgb inp vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XSgipp gp azg inp vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XSgin gn azgb inn vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XSginp gn azg inn vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XSgvp gp azg vcm vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* sampling transient on the summing plates is never stored. Low-Vt transmission gates.
+* Input gates (inp to gp), 128/0.15 n with 256/0.35 p: in the integrating loops they are in
+* series with the pair's 1.5 pF of gate, and at 32/64 they cost the hold loop 12 deg at
+* 100 MHz at ss_cold (ota_ac, as placed: gp against inp, -12.2 deg); four times as wide,
+* with the core's fb gate at four times, the hold margin at ss_cold went from 45.0 to
+* 64.4 deg (scratch copies of ota_ac at ss_cold). They close while smp_cm still holds the
+* summing nodes at vcm and open after the conversion, so their injection is not stored;
+* their junction adds to the summing nodes, their noise (4kT R in series with the gate)
+* falls. Gates to vcm, 32/0.15 n with 64/0.35 p (off through the conversion)
+XSgip gp azgb inp vssa sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XSgipp gp azgi inp vdda sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 ad=74.24 as=74.24 pd=512.58 ps=512.58
+XSgin gn azgb inn vssa sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XSginp gn azgi inn vdda sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 ad=74.24 as=74.24 pd=512.58 ps=512.58
+XSgvp gp azgi vcm vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSgvpp gp azgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XSgvn gn azg vcm vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XSgvn gn azgi vcm vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSgvnp gn azgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---- auto-zero at the auxiliary pair, in two parts. With az = 1 each aux gate follows

@@ -1443,3 +1443,55 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   same, so it does not follow the decisions alone; dump_dpdm (signoff/pending) measures
   one candidate part of it.
 
+
+### 2026-12-24: the hold loop's margin with the core's fb gate in it (fault)
+- Seen: ota_ac tied each Ci straight from the output to the summing node. The converter
+  has the core's fb gate in series with each Ci. With the loops taken as the converter
+  places the OTA (the extracted core in the phase's switch state, the comparator with its
+  bias, the bias block's ib_ota, the top's 30 fF of wire; benches/ota_ac.sp since commit
+  82f5b0c), pm_hold read 45.0 deg at ss_cold, 57.7 at ss_hot, 61.3 at tt and 64.6 at
+  ff_hot (signoff sim on that commit); pm_dump at least 75.4 deg. No converter row showed it:
+  at ss_cold the ringing dies before each strobe.
+- Cause: two switch resistances in series with the loop's capacitors near the hold loop's
+  90 to 100 MHz crossover. The fb gate (12/0.15 n, 24/0.35 p) with Ci and the summing node's
+  capacitance: with 1 mohm across each fb gate, 59.6 deg at ss_cold (scratch copy of the
+  run's deck). The OTA's own input gates (inp to gp, 32/0.15 n, 64/0.35 p) with the pair's
+  1.5 pF of gate: gp lagged inp by 12.2 deg at 100 MHz (scratch copy, fb gate at four
+  times). The rest of the 60 deg lost at ss_cold is the OTA's own: the folding node's
+  junction (2.8 deg with it removed) and the comparator's input (2.7 deg with it removed).
+- Tried, scratch copies of the extracted run's decks at ss_cold (devices added to the
+  extracted core and the OTA's netlist; pm_hold / dump_match):
+  - the fb gate alone at 2, 4, 6, 8 times (schematic core): 51.8, 56.2, 58.3, 59.7 deg;
+    at 4 times, dump_match 0.0097 % against 0.0081 % before (extracted copy).
+  - Cc 1.8 to 2.5 pF with Rz 0.5 to 0.6 kohm and the fb gate at 2 to 4 times: 58.4 to 62.6
+    deg, but dump_match 0.013 to 0.028 %: a larger Cc slows the 1 V DUMP, as before.
+  - Rz 1.0 and 1.3 kohm: 44.4 and 42.4 deg (the crossover rises); the PMOS cascodes at
+    150 or 100 um: no change.
+  - a lower fb resistance alone slows the DUMP's small steps: with an ideal fb gate the
+    31 mV step left 0.0166 % on the cap at 55 ns (dump_match 0.0149 %): the fb gate's pole
+    had been damping the DUMP loop's lead from the DAC cap behind its DUMP gates.
+  - the pair's NMOS cascodes shorted: +3 deg and a faster DUMP, but the gain at +/-0.3 V a
+    side falls below 70 dB at ff, 1.71 V, 105 C (the entry of the cascodes): not taken.
+  - the DUMP gates at two times: dump_match 0.0047 % with the fb gate at four times, but
+    the DUMP gates' mismatch charge (dump_dpdm) and leakage grow: not taken.
+  - the input gates at 2, 3, 4 times with the fb gate at 1 to 5 times: the input gates at
+    four times with the fb gate at four times gave 64.4 deg and 0.0066 %.
+- Fix: the fb gate four times as wide (capcore_tgf, 48/0.15 n with 96/0.35 p, drawn in
+  layout/capcore.py) and the OTA's input gates four times as wide (128/0.15 n with
+  256/0.35 p), driven through the OTA's own buffer (azg's pin sees one inv_2); the clock
+  generator's fb drive resized for the fb gate's load.
+
+### 2026-12-24: Clock generator: fb edges slow behind the four-times fb gates
+- Seen: clkgen_tb with the fb loads at the new gate size (nfet_01v8_lvt 48/0.15, pfet_01v8_lvt
+  96/0.35) and the drives unchanged (x4 nand3 on fb_b, x4 inverter on fb): every row still
+  met at ss_cold, but the 10-90 % edges, from a scratch copy of the deck at each corner
+  (first SMP), were two to three times the old ones: fb_b's rise at fb's opening 641 to
+  950 ps against 238 to 328 ps, fb's fall 228 to 290 ps against 87 to 112 ps, fb_b's fall
+  at the closing 568 to 996 ps against 308 to 441 ps.
+- Cause: the fb gates became four times as wide (the plate gate's resistance with each
+  8 pF Ci put a pole near the hold loop's crossover), the drives did not.
+- Fix: the x4 nand3 stays (smp, pdb and sioff keep their loads), then an x4 and an x12
+  inverter make fb_b and an x12 inverter fb. Edges at the opening back to the old ones
+  (fb_b 244 to 294 ps, fb 82 to 102 ps), at the closing faster (fb_b 100 to 156 ps, fb 151
+  to 179 ps); x16 only made them faster. clkgen_tb at the four corners: every clk_ row
+  met, smallest gap 2.09 ns at ff_hot, p_mw 0.0380 at tt (0.0375 before).
