@@ -266,6 +266,19 @@ let pm_dump_deg = 180+phd
 let pm_hold_deg = 180+phh
 let pm_az_deg = 180+pha
 let cm_pm_deg = 180+phc
+* a phase read past -180 deg wraps to +180: bring each margin into (-180, 180]
+if pm_dump_deg > 180
+  let pm_dump_deg = pm_dump_deg - 360
+end
+if pm_hold_deg > 180
+  let pm_hold_deg = pm_hold_deg - 360
+end
+if pm_az_deg > 180
+  let pm_az_deg = pm_az_deg - 360
+end
+if cm_pm_deg > 180
+  let cm_pm_deg = cm_pm_deg - 360
+end
 let pm_deg = pm_dump_deg
 if pm_hold_deg < pm_deg
   let pm_deg = pm_hold_deg

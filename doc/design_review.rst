@@ -131,8 +131,8 @@ R5. Phase margin only in DUMP feedback
   loop 85.6 to 89.3 deg, DUMP 76.8 to 79.4 deg; cm_pm_deg 94.3 to 99.0 deg (run A, ota_ac,
   sch).
 :Since: ota_ac takes the loops through the extracted core's fb gate, with comparator and
-  bias: hold 45.0 deg at ss_cold; the fb gate and the OTA's input gates four times as wide:
-  at least 64.1 deg at every crossing (run XO1).
+  bias: hold 45.0 deg at ss_cold; fb gate four times, the OTA's input gates twice as wide:
+  at least 60.5 deg at every crossing (run XO3).
 
 R6. Standard-Vt switches at mid-rail
 ------------------------------------

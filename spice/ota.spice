@@ -10,8 +10,8 @@
 * az & wk3, below with the auto-zero's gates), so the refresh caps sit across (vcm, vbref)
 * whatever state the stopped clocks hold in power-down
 Xiaz az vssa vssa vdda vdda azb sky130_fd_sc_hd__inv_1
-* azg through a buffer: the main gates' transmission gates (below) carry 1.7 pF on the
-* p side and 0.8 pF on the n side; azg's pin sees one inv_2, as the clock generator's bench
+* azg through a buffer: the main gates' transmission gates (below) carry about 0.9 pF on
+* the p side and 0.5 pF on the n side; azg's pin sees one inv_2, as the clock generator's bench
 * loads it. azgi (buffered azg) rises one inv_16 after azg1, azgb one inv_8 after azgi
 Xiazg azg vssa vssa vdda vdda azg1 sky130_fd_sc_hd__inv_2
 Xiazgi azg1 vssa vssa vdda vdda azgi sky130_fd_sc_hd__inv_16
@@ -179,18 +179,22 @@ XMswbn xn pdb xnx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80
 
 * ---- main gates: on the summing nodes (azg = 0) or held at vcm (azg = 1), so the
 * sampling transient on the summing plates is never stored. Low-Vt transmission gates.
-* Input gates (inp to gp), 128/0.15 n with 256/0.35 p: in the integrating loops they are in
+* Input gates (inp to gp), 64/0.15 n with 128/0.35 p: in the integrating loops they are in
 * series with the pair's 1.5 pF of gate, and at 32/64 they cost the hold loop 12 deg at
-* 100 MHz at ss_cold (ota_ac, as placed: gp against inp, -12.2 deg); four times as wide,
-* with the core's fb gate at four times, the hold margin at ss_cold went from 45.0 to
-* 64.4 deg (scratch copies of ota_ac at ss_cold). They close while smp_cm still holds the
-* summing nodes at vcm and open after the conversion, so their injection is not stored;
-* their junction adds to the summing nodes, their noise (4kT R in series with the gate)
-* falls. Gates to vcm, 32/0.15 n with 64/0.35 p (off through the conversion)
-XSgip gp azgb inp vssa sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XSgipp gp azgi inp vdda sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 ad=74.24 as=74.24 pd=512.58 ps=512.58
-XSgin gn azgb inn vssa sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XSginp gn azgi inn vdda sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 ad=74.24 as=74.24 pd=512.58 ps=512.58
+* 100 MHz at ss_cold (ota_ac, as placed: gp against inp, -12.2 deg); twice as wide, with
+* the core's fb gate at four times, the hold margin at ss_cold rose from 45.0 to about 61
+* deg (scratch copies of ota_ac). Not four times (128/256: 64.1 deg): the output after FLIP
+* then lost 1.5e-3 of a 0.5 V input, with a bow (flip.sp at tt: 0.49923 V against 0.49987
+* at twice and 0.49998 at 32/64), and the model's SNDR fell to 70.7 dB at ss_hot; the error
+* follows the gate's n to p balance (n 128 with p 64, 128, 256: +1.2e-3, +5.4e-4, -7.7e-4
+* of the 0.5 V), so it is the gate's own channel charge, not traced further. They close
+* while smp_cm still holds the summing nodes at vcm and open after the conversion; their
+* noise (4kT R in series with the gate) falls. Gates to vcm, 32/0.15 n with 64/0.35 p (off
+* through the conversion)
+XSgip gp azgb inp vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XSgipp gp azgi inp vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XSgin gn azgb inn vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XSginp gn azgi inn vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 ad=37.12 as=37.12 pd=256.58 ps=256.58
 XSgvp gp azgi vcm vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSgvpp gp azgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XSgvn gn azgi vcm vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -1477,9 +1477,37 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   - the input gates at 2, 3, 4 times with the fb gate at 1 to 5 times: the input gates at
     four times with the fb gate at four times gave 64.4 deg and 0.0066 %.
 - Fix: the fb gate four times as wide (capcore_tgf, 48/0.15 n with 96/0.35 p, drawn in
-  layout/capcore.py) and the OTA's input gates four times as wide (128/0.15 n with
-  256/0.35 p), driven through the OTA's own buffer (azg's pin sees one inv_2); the clock
-  generator's fb drive resized for the fb gate's load.
+  layout/capcore.py) and the OTA's input gates twice as wide (64/0.15 n with 128/0.35 p),
+  driven through the OTA's own buffer (azg's pin sees one inv_2); the clock generator's fb
+  drive resized for the fb gate's load (entry below). ota_ac (signoff sim at the four
+  corners): pm_hold 60.5 deg at ss_cold, 68.3 to 70.8 elsewhere; pm_dump at least 82.2;
+  dump_match 0.0084 % at ss_cold; crossings/ota_loops.toml: SIGNOFF PASS, pm_hold at least
+  65.4 deg at every crossing other than ss_cold itself.
+
+### 2026-12-24: the OTA's input gates at four times bent the FLIP transfer (slip)
+- Seen: run F (`make signoff` on commit f9f3c34, the input gates at four times, 128/0.15 n
+  with 256/0.35 p): pm_hold 64.1 deg at ss_cold, but model_sndr 70.66 dB at ss_hot against
+  74 (74.60 tt) and dc_err at tt 1.45 LSB (0.82 in run E). The model's block run of FLIP
+  (model/decks/flip.sp) gave 0.49923 V for a 0.5 V input at tt (0.49983 on the circuits of
+  run E) and a bowed transfer, 7.7e-4 of the input at 0.7 V; the sampler alone
+  (model/decks/sample.sp, ideal OTA) had not moved.
+- Cause: the input gates. Scratch copies of the FLIP deck at tt with only their size
+  changed, output for 0.5 V: 32/64 0.49999, 64/128 0.49987, 128/256 0.49923; with the n
+  and p sizes apart, n 128 with p 64, 128, 256: 0.50121, 0.50054, 0.49923, and n 32 with p
+  256: 0.49826. The error follows the gate's n to p balance, so it is the gate's own
+  channel charge; the path it takes to the held charge was not traced.
+- Fix: the input gates at twice (64/128, the FLIP output as on the circuits of run E).
+  pm_hold at ss_cold 60.5 deg in place of 64.1. The model bench at tt, ss_hot and ff_hot:
+  model_sndr at least 74.96 dB (ff_hot); convert at tt: err_lsb 0.846, agree 2 LSB.
+- Also seen in run F: offset_mismatch met (-1.45 to +1.56 LSB over the five samples): the
+  new devices drawn before the comparator's (D1's order) gave each sample another
+  comparator. The 0.92 mV sigma of the preamp (R30) is unchanged, so about 6 % of chips
+  still miss +/-4 LSB; the row left signoff/pending, since nothing fails under it.
+
+### 2026-12-24: ota_ac's margins could read past 180 deg (slip)
+- Seen: crossings/ota_loops.toml at ff, 1.89 V, -40 C: pm_dump 441.5 deg (the phase at the
+  crossover read +261.5 deg, wrapped past -180).
+- Fix: benches/ota_ac.sp brings each margin into (-180, 180]: 81.5 deg there.
 
 ### 2026-12-24: Clock generator: fb edges slow behind the four-times fb gates
 - Seen: clkgen_tb with the fb loads at the new gate size (nfet_01v8_lvt 48/0.15, pfet_01v8_lvt
