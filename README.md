@@ -55,6 +55,19 @@ extracted capacitor core (C only) and the schematics of the other blocks; **sch*
 bench on schematics; **layout** = the drawn core alone. "open" marks a row on the list of
 open items. doc/datasheet.md holds every row at every corner.
 
+Since run E the integrating loops are measured as the converter places the OTA, and the
+circuits changed to meet them: the core's fb gate is four times as wide, the OTA's input
+gates twice as wide behind their own buffer, the clock generator's fb drive larger
+(doc/design-notes.md, 2026-12-24). The table below is run E's, on the circuits before.
+Re-run on the present circuits, each by `signoff sim` on commit f144568 (schematics with
+the extracted core), not as one whole run: ota_pm 60.5 deg at ss_cold (hold loop), 68.3
+to 70.8 deg at the other corners, the DUMP loop at least 82.2 deg; dump_match 0.0084 % at
+ss_cold; model_sndr at least 74.96 dB over tt, ss_hot and ff_hot; the convert bench at
+tt, dc_err 0.846 LSB, model_agree 2 LSB, power 1.675 mW; the OTA's loops at every
+crossing of process, supply end and temperature end, at least 60.5 deg (run XO3,
+doc/crossings.md). The whole run of these circuits is CI's; the datasheet's tables are not
+regenerated from it yet (signoff/pending, datasheet_run).
+
 | row | limit | tt | worst corner or sample | source, bench |
 |---|---|---|---|---|
 | model_sndr, model SNDR at OSR 10, -3 dBFS, alpha = max(0.1 %, 3 sigma) | >= 74 dB | 76.68 dB | 74.34 dB, ff_hot | model, model |
@@ -71,7 +84,7 @@ open items. doc/datasheet.md holds every row at every corner.
 | ota_az_first, ota_az_rest, ota_az_diff, the same on the OTA alone (own rows) | <= 30, 30, 20 uV | - | 2.3, 5.2, 5.1 uV (samples 1, 1, 4) | sch, ota_az |
 | ota_gain, OTA DC gain | >= 70 dB | 76.92 dB | 75.78 dB, ss_hot | sch, ota_ac |
 | gain_swing, at +/-0.3 V a side (own row) | >= 70 dB | 75.76 dB | 73.14 dB, ss_hot | sch, ota_ac |
-| ota_pm, lowest of DUMP, hold and auto-zero loops | >= 60 deg | 68.17 deg | 61.24 deg, ss_cold | sch, ota_ac |
+| ota_pm, lowest of DUMP, hold and auto-zero loops (run E's bench, each Ci straight to its output; see above) | >= 60 deg | 68.17 deg | 61.24 deg, ss_cold | sch, ota_ac |
 | ota_cm_pm, CM loop | >= 45 deg | 94.51 deg | 91.83 deg, ff_hot | sch, ota_ac |
 | az_inband, auto-zero residue in band (own row, estimate) | <= 30 uV | 19.71 uV | 24.28 uV, ff_hot | sch, ota_noise |
 | cm_dev, output CM from vcm through the conversions | <= 20 mV | 14.05 mV | 18.17 mV, ss_cold | ext, convert |

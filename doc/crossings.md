@@ -6,7 +6,7 @@ corners leave out, from crossings/crossings.toml (`make crossings`). Figures fro
 schematics of bias, OTA, comparator and clock generator; the switches from the extracted
 capacitor core.
 
-Runs:
+Runs (the OTA's loops at every crossing: run XO3, last section):
 - **run X4**: `signoff run crossings/crossings.toml` on commit 3ce4a7d (2026-12-23), after
   the comparator's standard-Vt preamp, the OTA's two-part auto-zero, the core's balanced
   plate gates (one REF gate on every plate, RST across each cap) and its crossed SHARE
@@ -72,3 +72,31 @@ What the crossings found, and what became of it (doc/design-notes.md has each ca
   transistors; 23.71 ns.
 - The bias reference changed between X1 and X2 (a PTAT and a CTAT loop summed): its current
   is 9.9 to 14.4 uA over the crossings (startup).
+
+## The OTA's loops at every crossing (run XO3)
+
+benches/ota_ac.sp alone at each process (tt, ss, ff with their passives: typical, high,
+low) at each end of the supply and of the temperature, and tt at 1.71 V and 27 C, from
+crossings/ota_loops.toml: **run XO3**, `signoff run crossings/ota_loops.toml` on commit
+f144568 (2026-12-24), SIGNOFF PASS. The loops as the converter places the OTA (the extracted
+core in the phase's switch state, the comparator with its bias, the bias block); degrees and
+dB; limits: pm_hold and pm_dump >= 60 deg (ota_pm, ota_pm_hold, ota_pm_dump), ota_cm_pm
+>= 45 deg, ota_gain and gain_swing >= 70 dB. The table above (run X4) read ota_pm from the
+bench of then, with each Ci tied straight to its output; on the circuits of then, as placed,
+the hold loop read 45.0 deg at ss_cold (doc/design-notes.md, 2026-12-24).
+
+| crossing | pm_hold | pm_dump | ota_cm_pm | ota_gain | gain_swing |
+|---|---|---|---|---|---|
+| tt_m40_1v71 | 65.4 | 85.7 | 95.5 | 77.1 | 75.9 |
+| tt_m40_1v89 | 69.0 | 82.8 | 95.2 | 77.7 | 76.9 |
+| tt_105_1v71 | 69.1 | 84.8 | 94.8 | 75.3 | 72.8 |
+| tt_105_1v89 | 70.9 | 83.4 | 94.7 | 76.3 | 74.9 |
+| tt_27_1v71 | 67.6 | 85.2 | 95.2 | 76.5 | 74.9 |
+| ss_m40_1v71 | 60.5 | 87.9 | 98.2 | 77.6 | 76.3 |
+| ss_m40_1v89 | 67.5 | 84.8 | 97.5 | 78.2 | 76.5 |
+| ss_105_1v71 | 68.3 | 87.3 | 96.7 | 75.8 | 73.1 |
+| ss_105_1v89 | 70.8 | 84.9 | 96.5 | 76.7 | 74.9 |
+| ff_m40_1v71 | 67.2 | 82.8 | 93.9 | 76.5 | 75.3 |
+| ff_m40_1v89 | 69.5 | 81.5 | 93.8 | 77.1 | 76.4 |
+| ff_105_1v71 | 69.4 | 83.0 | 93.5 | 74.9 | 72.3 |
+| ff_105_1v89 | 70.8 | 82.2 | 93.4 | 75.8 | 74.5 |

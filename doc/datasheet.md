@@ -64,6 +64,12 @@ completes the code, which is out, with valid, two cycles after sampling ends.
 ## Performance
 
 <!-- table: begin -->
+The tables of this section are run E's, on the circuits before the core's fb gate at four
+times and the OTA's input gates at twice (README, Results, lists what was re-run on the
+present circuits; signoff/pending, datasheet_run). In run E ota_ac tied each Ci straight to
+its output; as the converter places the OTA, the present circuits give 60.5 deg at ss_cold
+(hold loop; `signoff sim` on commit f144568).
+
 Figures of run E (make signoff on commit 8fe43be) (spec/values.csv of `signoff run signoff/adc.toml`); '-' where the row is not judged there.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | mismatch samples, worst | source |
