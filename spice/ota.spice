@@ -182,12 +182,12 @@ XMswbn xn pdb xnx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80
 * Input gates (inp to gp), 64/0.15 n with 128/0.35 p: in the integrating loops they are in
 * series with the pair's 1.5 pF of gate, and at 32/64 they cost the hold loop 12 deg at
 * 100 MHz at ss_cold (ota_ac, as placed: gp against inp, -12.2 deg); twice as wide, with
-* the core's fb gate at four times, the hold margin at ss_cold rose from 45.0 to about 61
-* deg (scratch copies of ota_ac). Not four times (128/256: 64.1 deg): the output after FLIP
-* then lost 1.5e-3 of a 0.5 V input, with a bow (flip.sp at tt: 0.49923 V against 0.49987
-* at twice and 0.49998 at 32/64), and the model's SNDR fell to 70.7 dB at ss_hot; the error
-* follows the gate's n to p balance (n 128 with p 64, 128, 256: +1.2e-3, +5.4e-4, -7.7e-4
-* of the 0.5 V), so it is the gate's own channel charge, not traced further. They close
+* the core's fb gate at four times, the hold margin at ss_cold rose from 45.0 to 60.5 deg
+* (ota_ac at ss_cold). Not four times (128/256: 64.1 deg): the output after FLIP then lost
+* 0.77 mV of a 0.5 V input, with a bow (flip.sp at tt: 0.49923 V against 0.49987 at twice
+* and 0.49999 at 32/64), and the model's SNDR fell to 70.7 dB at ss_hot; the error follows
+* the gate's n to p balance (n 128 with p 64, 128, 256: +1.21, +0.54, -0.77 mV at 0.5 V),
+* so it is the gate's own channel charge, not traced further. They close
 * while smp_cm still holds the summing nodes at vcm and open after the conversion; their
 * noise (4kT R in series with the gate) falls. Gates to vcm, 32/0.15 n with 64/0.35 p (off
 * through the conversion)

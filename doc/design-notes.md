@@ -1489,7 +1489,7 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   with 256/0.35 p): pm_hold 64.1 deg at ss_cold, but model_sndr 70.66 dB at ss_hot against
   74 (74.60 tt) and dc_err at tt 1.45 LSB (0.82 in run E). The model's block run of FLIP
   (model/decks/flip.sp) gave 0.49923 V for a 0.5 V input at tt (0.49983 on the circuits of
-  run E) and a bowed transfer, 7.7e-4 of the input at 0.7 V; the sampler alone
+  run E) and a bowed transfer, 0.78 mV from the input at 0.7 V (the model's FLIP table); the sampler alone
   (model/decks/sample.sp, ideal OTA) had not moved.
 - Cause: the input gates. Scratch copies of the FLIP deck at tt with only their size
   changed, output for 0.5 V: 32/64 0.49999, 64/128 0.49987, 128/256 0.49923; with the n
