@@ -613,6 +613,42 @@ def kit_cell_defs(deck_text, netlist_text, kit_lib):
     return "\n".join(out) + "\n"
 
 
+# the clock generator's instances that a block deck copies (pad 2 and the smp_in and ref
+# drivers: model/decks/flip.sp, sample.sp); each copy must name the same model or subckt
+# with the same sizes as the netlist's clkgen, so that the deck opens the switches as the
+# converter does
+CLKGEN_COPIES = ("XRs2", "XCs2", "Xds2", "Xsib", "Xsii", "Xrfb", "Xrfi")
+
+
+def instance_sizes(line):
+    """(model or subckt, {param: value}) of an instance line: the last token without '='
+    and the key=value tokens, keys in lower case."""
+    toks = line.split()
+    plain = [t for t in toks[1:] if "=" not in t]
+    if not plain:
+        raise ParamError(f"instance line without a model: {line}")
+    kv = {}
+    for t in toks[1:]:
+        if "=" in t:
+            k, v = t.split("=", 1)
+            kv[k.lower()] = v
+    return plain[-1].lower(), kv
+
+
+def check_clkgen_copies(body, netlist_text):
+    """Each CLKGEN_COPIES instance in a deck's body against the netlist's clkgen."""
+    deck = {ln.split()[0]: ln for ln in join_continuations(body)
+            if ln and ln.split()[0] in CLKGEN_COPIES}
+    if not deck:
+        return
+    cg = {ln.split()[0]: ln for ln in subckt_lines(netlist_text, "clkgen") if ln}
+    for name, line in sorted(deck.items()):
+        if name not in cg:
+            raise ParamError(f"{name}: copied from the clock generator, not in its netlist")
+        if instance_sizes(line) != instance_sizes(cg[name]):
+            raise ParamError(f"{name}: {line!r} is not the clock generator's {cg[name]!r}")
+
+
 def compose(name, deck_path, header, netlist, netlist_text, kit_lib):
     """The deck as run: its title, the header, the netlist, kit cells it needs, then its
     lines after the title."""
@@ -622,6 +658,7 @@ def compose(name, deck_path, header, netlist, netlist_text, kit_lib):
         raise ParamError(f"{deck_path} is empty")
     body = "".join(lines[1:])
     title = lines[0].rstrip("\n")
+    check_clkgen_copies(body, netlist_text)
     return (f"{title}\n.include {header}\n.include {netlist}\n"
             + kit_cell_defs(body, netlist_text, kit_lib) + body)
 

@@ -345,6 +345,49 @@ def test_compose_order(tmp_path):
     assert out.count("* d: a deck") == 1
 
 
+CG_NET = """.subckt clkgen vddd vssd s2in ref ref_b
+XRs2 s2in ns2 vssd sky130_fd_pr__res_high_po w=0.35 l=37
+Xrfb s2 ref_b vddd vssd clkgen_inv wn=2.6 wp=4
+Xrfi ref_b ref vddd vssd clkgen_inv wn=1.3
++ wp=2
+.ends clkgen
+"""
+
+
+def test_clkgen_copies_with_the_same_sizes_pass():
+    body = ("XRs2 s2in ns2 0 sky130_fd_pr__res_high_po w=0.35 l=37\n"
+            "Xrfb s2 ref_b vdda 0 clkgen_inv wn=2.6 wp=4\n"
+            "Xrfi ref_b ref vdda 0 clkgen_inv WN=1.3 wp=2\n"
+            "Xother a b vdda 0 clkgen_inv wn=9 wp=9\n")
+    params.check_clkgen_copies(body, CG_NET)
+
+
+@pytest.mark.parametrize("line", [
+    "Xrfb s2 ref_b vdda 0 clkgen_inv wn=5.2 wp=4",           # another width
+    "Xrfb s2 ref_b vdda 0 clkgen_inv wn=2.6",                # a size left out
+    "XRs2 s2in ns2 0 sky130_fd_pr__res_xhigh_po w=0.35 l=37",  # another device
+    "Xsib s2 smp_in_b vdda 0 clkgen_inv wn=5.2 wp=8",        # not in the netlist's clkgen
+])
+def test_clkgen_copy_that_differs_fails(line):
+    with pytest.raises(ParamError):
+        params.check_clkgen_copies(line + "\n", CG_NET)
+
+
+def test_clkgen_copy_without_clkgen_in_netlist_fails():
+    with pytest.raises(ParamError):
+        params.check_clkgen_copies("Xrfi ref_b ref vdda 0 clkgen_inv wn=1.3 wp=2\n", "")
+
+
+def test_project_decks_copy_the_clock_generator():
+    with open(os.path.join(ROOT, "spice", "clkgen.spice")) as f:
+        net = f.read()
+    for name in ("flip", "sample"):
+        with open(os.path.join(ROOT, "model", "decks", name + ".sp")) as f:
+            body = f.read()
+        assert "Xrfi" in body and "Xsii" in body
+        params.check_clkgen_copies(body, net)
+
+
 def test_header_against_environment():
     h = "* ss_hot\n.temp 105\n.param vdd=1.71\n"
     params.check_header(h, 1.71, 105.0)

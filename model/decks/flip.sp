@@ -1,9 +1,10 @@
 * flip: the integrator's output after SMP and FLIP, with the OTA, the bias and the extracted core (the sampler's transfer as the transistors show it)
 * The bias, the OTA, the capacitor core and the comparator (strobe held low: its input load)
 * as in the converter, built as benches/dump.sp builds them: the drives from sources through
-* 50 ohm with 1 ns edges in the converter's order. The OTA leaves its preset at 300 ns and
-* auto-zeroes with its gates on vcm while the core samples vin (smp_in, smp_cm) and charges
-* C1 and C2 to refp - refn (REF) until 2000 ns; az opens, azg falls (the main gates back on
+* 50 ohm with 1 ns edges in the converter's order, but smp_in and ref from the clock
+* generator's own drivers (below). The OTA leaves its preset at 300 ns and auto-zeroes
+* with its gates on vcm while the core samples vin (smp_in, smp_cm) and charges C1 and C2
+* to refp - refn (REF) until 2000 ns; az opens, azg falls (the main gates back on
 * the summing nodes while smp_cm still holds them at vcm), smp_cm opens, smp_in and ref
 * open, fb closes (FLIP). Read at 2060 ns, where a DUMP would start:
 *   flip_vo     outp - outn, the integrator's output: vin as sampled, flipped and held
@@ -34,11 +35,11 @@ Xota vdda 0 pdo ib_ota xp xn outp outn vcm az azg ph1 ph2 ota
 Xcmp vdda 0 pdb ib_cmp outp outn stb q qb comparator
 Xbias vdda 0 pdb ib_ota ib_cmp bias
 
-* drives: each through 50 ohm with 1 ns edges. The bias starts at 0; the OTA leaves its
-* preset at 300 ns and auto-zeroes with its gates at vcm (az, azg) while the core samples
-* (smp_in, smp_cm, ref) until 2000 ns; then az opens, azg falls (the main gates back on the
-* summing nodes while smp_cm holds them at vcm), smp_cm opens, smp_in/ref open, fb closes
-* (FLIP), each 1 ns after the last edge ends; no DUMP follows here.
+* drives: each through 50 ohm with 1 ns edges (smp_in and ref: below). The bias starts
+* at 0; the OTA leaves its preset at 300 ns and auto-zeroes with its gates at vcm (az,
+* azg) while the core samples (smp_in, smp_cm, ref) until 2000 ns; then az opens, azg
+* falls (the main gates back on the summing nodes while smp_cm holds them at vcm), smp_cm
+* opens, smp_in/ref open, fb closes (FLIP); no DUMP follows here.
 .param h={vdd}
 Vpdb pdb_s 0 0
 Rpdb pdb_s pdb 50
@@ -52,17 +53,29 @@ Vcm1 smp_cm_s 0 pwl(0 {h} 2004n {h} 2005n 0)
 Rcm1 smp_cm_s smp_cm 50
 Vcm2 smp_cm_bs 0 pwl(0 0 2004n 0 2005n {h})
 Rcm2 smp_cm_bs smp_cm_b 50
-Vsi1 smp_in_s 0 pwl(0 {h} 2006n {h} 2007n 0)
-Rsi1 smp_in_s smp_in 50
-Vsi2 smp_in_bs 0 pwl(0 0 2006n 0 2007n {h})
-Rsi2 smp_in_bs smp_in_b 50
-Vrf1 ref_s 0 pwl(0 {h} 2006n {h} 2007n 0)
-Rrf1 ref_s ref 50
-Vrf2 ref_bs 0 pwl(0 0 2006n 0 2007n {h})
-Rrf2 ref_bs ref_b 50
-Vfb1 fb_s 0 pwl(0 0 2009n 0 2010n {h})
+* smp_in, smp_in_b, ref and ref_b: the clock generator's own pad 2 and drivers (the
+* sizes of spice/clkgen.spice: XRs2, XCs2, Xds2, Xsib, Xsii, Xrfb, Xrfi and their 10 fF
+* wire loads), from a step at s2in, where its a31oi turns. What REF's opening leaves on
+* C1 and C2 follows the edges of ref and ref_b: with 1 ns edges from sources this deck
+* read 1.00214 V at tt, the converter's C1 holds 1.00314 V after REF opens (convert at
+* tt), and with these drivers it reads 1.00315 V. smp_in and ref open about 2.8 ns after
+* the step (2007.1 ns), 2.6 ns after smp_cm and 3.4 ns before fb (3.6 and 3.6 ns in the
+* converter at tt).
+Vs2in s2in 0 pwl(0 0 2004.3n 0 2004.4n {h})
+XRs2 s2in ns2 0 sky130_fd_pr__res_high_po w=0.35 l=37
+XCs2 ns2 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Xds2 ns2 s2 vdda 0 clkgen_inv wn=1.3 wp=2
+Xsib s2 smp_in_b vdda 0 clkgen_inv wn=5.2 wp=8
+Xsii smp_in_b smp_in vdda 0 clkgen_inv wn=2.6 wp=4
+Xrfb s2 ref_b vdda 0 clkgen_inv wn=2.6 wp=4
+Xrfi ref_b ref vdda 0 clkgen_inv wn=1.3 wp=2
+Cw_smp_in smp_in 0 10f
+Cw_smp_in_b smp_in_b 0 10f
+Cw_ref ref 0 10f
+Cw_ref_b ref_b 0 10f
+Vfb1 fb_s 0 pwl(0 0 2010n 0 2011n {h})
 Rfb1 fb_s fb 50
-Vfb2 fb_bs 0 pwl(0 {h} 2009n {h} 2010n 0)
+Vfb2 fb_bs 0 pwl(0 {h} 2010n {h} 2011n 0)
 Rfb2 fb_bs fb_b 50
 Vdp1 dp1_s 0 0
 Rdp1 dp1_s dp1 50

@@ -8,14 +8,15 @@
 *   converter the OTA auto-zeroes then with its gates on vcm, not on the summing nodes,
 *   and the previous residue is near 0. Inputs through 100 ohm a side, vcm and the
 *   references through 50 ohm; every drive line from a source through 50 ohm with 1 ns
-*   edges, in the converter's order (spice/clkgen.spice, the core's header; gaps as
+*   edges (smp_in and ref: through the clock generator's own drivers, below), in the
+*   converter's order (spice/clkgen.spice, the core's header; gaps as
 *   clkgen_tb printed them at tt):
 *     0 ns      fb closed (outer plates on outp/outn at vcm), rst1/rst2 closed, smp_cm
 *               closed (the summing nodes at vcm for the operating point)
 *     5 ns      smp_cm opens (the summing nodes float as between conversions)
 *     10 ns     rst1, rst2 open
 *     20 ns     fb opens: SMP starts
-*     22 ns     smp_cm closes (summing plates on vcm), 2.5 ns later smp_in and ref
+*     22 ns     smp_cm closes (summing plates on vcm), 3.2 ns later smp_in and ref
 *               (outer plates track the inputs, C1 and C2 charge to refp - refn)
 *     145.3 ns  azg falls (the OTA's outputs are released while smp_cm still holds the
 *               summing nodes at vcm; in the converter the main gates rejoin them here)
@@ -81,7 +82,7 @@ Xcore vdda 0 vinp vinn refp refn vcm xp xn outp outn
 + smp_in smp_in_b smp_cm smp_cm_b ref ref_b fb fb_b rst1 rst1_b rst2 rst2_b
 + share share_b dp1 dp1_b dm1 dm1_b dp2 dp2_b dm2 dm2_b capcore
 
-* ---- drives, 50 ohm, 1 ns edges
+* ---- drives, 50 ohm, 1 ns edges (smp_in and ref below)
 .param h={vdd}
 Vfb fb_s 0 pwl(0 {h} 20n {h} 21n 0 157.8n 0 158.8n {h})
 Rfb fb_s fb 50
@@ -97,14 +98,22 @@ Vcm1 smp_cm_s 0 pwl(0 {h} 5n {h} 6n 0 22n 0 23n {h} 149.1n {h} 150.1n 0)
 Rcm1 smp_cm_s smp_cm 50
 Vcm2 smp_cm_bs 0 pwl(0 0 5n 0 6n {h} 22n {h} 23n 0 149.1n 0 150.1n {h})
 Rcm2 smp_cm_bs smp_cm_b 50
-Vsi1 smp_in_s 0 pwl(0 0 24.5n 0 25.5n {h} 153.4n {h} 154.4n 0)
-Rsi1 smp_in_s smp_in 50
-Vsi2 smp_in_bs 0 pwl(0 {h} 24.5n {h} 25.5n 0 153.4n 0 154.4n {h})
-Rsi2 smp_in_bs smp_in_b 50
-Vrf1 ref_s 0 pwl(0 0 24.5n 0 25.5n {h} 153.4n {h} 154.4n 0)
-Rrf1 ref_s ref 50
-Vrf2 ref_bs 0 pwl(0 {h} 24.5n {h} 25.5n 0 153.4n 0 154.4n {h})
-Rrf2 ref_bs ref_b 50
+* smp_in, smp_in_b, ref and ref_b: the clock generator's own pad 2 and drivers (the
+* sizes of spice/clkgen.spice: XRs2, XCs2, Xds2, Xsib, Xsii, Xrfb, Xrfi and their 10 fF
+* wire loads), from steps at s2in, where its a31oi turns: what smp_in's and REF's opening
+* leaves follows the edges of the lines and their complements (model/decks/flip.sp)
+Vs2in s2in 0 pwl(0 {h} 22n {h} 22.1n 0 150.6n 0 150.7n {h})
+XRs2 s2in ns2 0 sky130_fd_pr__res_high_po w=0.35 l=37
+XCs2 ns2 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Xds2 ns2 s2 vdda 0 clkgen_inv wn=1.3 wp=2
+Xsib s2 smp_in_b vdda 0 clkgen_inv wn=5.2 wp=8
+Xsii smp_in_b smp_in vdda 0 clkgen_inv wn=2.6 wp=4
+Xrfb s2 ref_b vdda 0 clkgen_inv wn=2.6 wp=4
+Xrfi ref_b ref vdda 0 clkgen_inv wn=1.3 wp=2
+Cw_smp_in smp_in 0 10f
+Cw_smp_in_b smp_in_b 0 10f
+Cw_ref ref 0 10f
+Cw_ref_b ref_b 0 10f
 * SHARE and DUMP stay open
 Vlo lo_s 0 0
 Rlo lo_s lo 50

@@ -1523,3 +1523,31 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   (fb_b 244 to 294 ps, fb 82 to 102 ps), at the closing faster (fb_b 100 to 156 ps, fb 151
   to 179 ps); x16 only made them faster. clkgen_tb at the four corners: every clk_ row
   met, smallest gap 2.09 ns at ff_hot, p_mw 0.0380 at tt (0.0375 before).
+
+### 2026-12-24: model_agree_mismatch missed at sample 1 (fault in the model's block decks)
+- Seen: CI on commit e8d64d0 (`bash .ci/run`, clean clone): model_agree_mismatch 3 LSB at
+  tt sample 1 against 2 (1 to 3 over samples 1 to 4; sample 5 not read here), every other
+  row of the convert bench as before. The worst code is the input at -0.4 mV: the
+  transistors 2047, the model 2044.
+- Traced from that run's waveforms (convert.raw at tt and samples 1 to 4, every strobe and
+  DUMP end, the model run with +trace on the same inputs): the transistors' and the
+  model's decisions agree in conversion 1 up to strobe 11, where the residue lies within
+  0.1 mV of the comparator's threshold (-0.63 mV offset at sample 1); the decision flips,
+  the loop's state follows it, and from conversion 2 on the model dumps the other cap of
+  each pair (C1 where the transistors dump C2), whose polarity term has the other sign
+  (-39.8 against +17.2 uV a dump at sample 1): 10 dumps of one polarity at -0.4 mV left
+  3 codes. Behind the near tie: the model's step scale S was 0.10 to 0.15 % below the
+  transistors' at every corner and sample (0.5343 against 0.5348 to 0.5351 V), which also
+  put points 1 and 8 at -1 or -2 and +1 or +2 everywhere.
+- Cause: what C1 and C2 hold after REF opens. In the converter 1.00314 V at tt (the core's
+  a1 - b1 before FLIP); the model took 1.00214 V from its FLIP deck (model/decks/flip.sp),
+  whose smp_in and ref came from sources with 1 ns edges. The REF gates' injection at the
+  opening follows the edges of ref and ref_b: with 0.2 ns edges the deck read 1.00274 V.
+  The sampler deck (model/decks/sample.sp) had the same drives.
+- Fix: both decks drive smp_in, smp_in_b, ref and ref_b through the clock generator's own
+  pad 2 and drivers (its sizes; model/params.py checks each copy against the netlist's
+  clkgen): 1.00315 V at tt. With only those two decks re-run at tt, ss_cold, ss_hot,
+  ff_hot and samples 1 to 4 and the model run on that CI run's transistor codes, the
+  largest difference is 1 LSB at each of the eight (tt 0 1 0 0 0 0 -1 0; sample 1 0 0 0
+  -1 0 -1 -1 -1). That is a re-run of the model against recorded codes, not a new run of
+  the convert bench.
