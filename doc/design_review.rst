@@ -542,6 +542,10 @@ R32. The model at the mismatch samples
   LSB at the five samples, 1 (tt), 2 (ss_cold), 1 (ss_hot), 1 LSB (ff_hot); model_sndr
   76.68 (tt), 77.10 (ss_cold), 75.42 (ss_hot), 74.34 dB (ff_hot), met; the plan's 1.5 dB
   of margin at 105 C is not (signoff/pending, model_margin).
+:Since: CI on commit e8d64d0: agree_lsb 3 at sample 1. The model's FLIP and sampler decks
+  opened REF with 1 ns edges and held 0.1 % less reference than the converter; with the
+  clock generator's drivers in them, convert at tt and five samples (signoff sim on commit
+  d5552c6): agree_lsb 1 LSB at tt and at each sample.
 
 D1. A block run's mismatch sample was another chip
 --------------------------------------------------

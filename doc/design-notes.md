@@ -1551,3 +1551,8 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   largest difference is 1 LSB at each of the eight (tt 0 1 0 0 0 0 -1 0; sample 1 0 0 0
   -1 0 -1 -1 -1). That is a re-run of the model against recorded codes, not a new run of
   the convert bench.
+- Run: convert at tt and samples 1 to 5 (`signoff sim signoff/adc.toml convert --corner tt
+  --samples 5` on commit d5552c6): model_agree 1 LSB at tt, model_agree_mismatch 1 LSB at
+  each of the five samples; dc_err 0.85 LSB at tt, dc_err_mismatch 0.79 to 1.29 LSB, offset
+  -1.45 to +1.55 LSB, as before. The model bench at ff_hot on the same commit: model_sndr
+  74.64 dB (74.96 before; signoff/pending, model_margin).
