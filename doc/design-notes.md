@@ -1556,3 +1556,9 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   each of the five samples; dc_err 0.85 LSB at tt, dc_err_mismatch 0.79 to 1.29 LSB, offset
   -1.45 to +1.55 LSB, as before. The model bench at ff_hot on the same commit: model_sndr
   74.64 dB (74.96 before; signoff/pending, model_margin).
+- The planted fault cmp_band_cap, caught again but narrowly: in CI on commit c36f8e4
+  (`bash .ci/run`, clean clone) the model's SNDR with the fault read 73.988 dB at ff_hot
+  against the 74 dB it must cross (74.64 without it), 74.18 at ss_hot, 76.00 at tt, 76.55
+  at ss_cold. On commit 963744b (the decks before this fix) it read 74.69 at ff_hot and was
+  not caught. Its row left signoff/pending. It crosses by 0.012 dB, so any change to the
+  model's noise at ff_hot can lose it; no case aimed with more margin is planted yet.
