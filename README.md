@@ -43,66 +43,60 @@ Benches are plain ngspice decks in `benches/`.
 
 ## Results
 
-Figures from one whole run, **run E** of doc/design_review.rst: `make signoff` (`signoff
-run` on signoff/capcore.toml, SIGNOFF PASS, and on signoff/adc.toml) on commit 8fe43be,
-2026-12-23, at the four locked corners (tt 1.8 V 27 C; ss_cold 1.71 V -40 C; ss_hot 1.71 V
-105 C; ff_hot 1.89 V 105 C) and five fixed-seed mismatch samples at tt. Of its 55 spec
-items 53 passed and the three planted faults were caught; two rows miss: dump_dpdm, on the
-list of open items (signoff/pending), and offset_mismatch (-4.43 LSB at sample 3), which was
-not, so run E's verdict was SIGNOFF FAIL; it is listed since. Source: **model** = the real-number model with its
-parameters from block runs at the same corner and sample; **ext** = the converter with the
-extracted capacitor core (C only) and the schematics of the other blocks; **sch** = a block
-bench on schematics; **layout** = the drawn core alone. "open" marks a row on the list of
-open items. doc/datasheet.md holds every row at every corner.
+Figures from one whole run, **run G**: `bash .ci/run` on a clean clone of commit c36f8e4,
+2026-12-24 (`signoff run` on signoff/capcore.toml, SIGNOFF PASS, and on signoff/adc.toml),
+at the four locked corners (tt 1.8 V 27 C; ss_cold 1.71 V -40 C; ss_hot 1.71 V 105 C;
+ff_hot 1.89 V 105 C) and five fixed-seed mismatch samples at tt. Of its 57 spec items 56
+passed; dump_dpdm misses and is on the list of open items (signoff/pending). All three
+planted faults were caught, cmp_band_cap by 0.012 dB only. Its row was still on the list
+of open items in that run, so the run's verdict was SIGNOFF FAIL on the faults
+check, and the row was removed after it. The later commits change only signoff/pending
+and the docs. The OTA's loops are measured as the converter places it (ota_ac: the
+extracted core in the phase's switch state, the comparator, the bias block). At every
+crossing of process, supply end and temperature end they hold at least 60.5 deg (run XO3,
+doc/crossings.md).
 
-Since run E the integrating loops are measured as the converter places the OTA, and the
-circuits changed to meet them: the core's fb gate is four times as wide, the OTA's input
-gates twice as wide behind their own buffer, the clock generator's fb drive larger
-(doc/design-notes.md, 2026-12-24). The table below is run E's, on the circuits before.
-Re-run on the present circuits, each by `signoff sim` on commit f144568 (schematics with
-the extracted core), not as one whole run: ota_pm 60.5 deg at ss_cold (hold loop), 68.3
-to 70.8 deg at the other corners, the DUMP loop at least 82.2 deg; dump_match 0.0084 % at
-ss_cold; model_sndr at least 74.96 dB over tt, ss_hot and ff_hot; the convert bench at
-tt, dc_err 0.846 LSB, model_agree 2 LSB, power 1.675 mW; the OTA's loops at every
-crossing of process, supply end and temperature end, at least 60.5 deg (run XO3,
-doc/crossings.md). The whole run of these circuits is CI's; the datasheet's tables are not
-regenerated from it yet (signoff/pending, datasheet_run).
+Source: **model** = the real-number model with its parameters from block runs at the
+same corner and sample; **ext** = the converter with the extracted capacitor core (C
+only) and the schematics of the other blocks; **sch** = a block bench on schematics;
+**layout** = the drawn core alone. "open" marks a row on the list of open items.
+doc/datasheet.md holds every row at every corner (run G).
 
 | row | limit | tt | worst corner or sample | source, bench |
 |---|---|---|---|---|
-| model_sndr, model SNDR at OSR 10, -3 dBFS, alpha = max(0.1 %, 3 sigma) | >= 74 dB | 76.68 dB | 74.34 dB, ff_hot | model, model |
-| model_sndr_unshaped, shaping off (reported) | - | 70.16 dB | 68.79 dB, ss_hot | model, model |
-| model_sfdr, in-band SFDR (stretch) | >= 85 dBc | 89.43 dBc | 83.69 dBc, ff_hot | model, model |
-| model_agree, model against transistor codes, 8 inputs | <= 2 LSB | 1 LSB | 2 LSB, ss_cold | model and ext, convert |
-| model_agree_mismatch, the same at the samples (own row) | <= 2 LSB | - | 1 LSB, samples 2 to 5 | model and ext, convert |
-| dc_err_tt, DC error of 8 inputs after endpoint removal | <= 3 LSB at tt | 0.819 LSB | - | ext, convert |
-| dc_err, the same at every corner | <= 6 LSB | 0.819 LSB | 1.059 LSB, ss_cold | ext, convert |
-| dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 0.819 LSB | 1.059 LSB, ss_cold | ext, convert |
-| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 1.692 LSB, tt sample 3 | ext, convert |
-| offset_mismatch, untrimmed offset at the samples (own row) | -4 to +4 LSB | - | -4.43 LSB, tt sample 3 (open) | ext, convert |
-| az_first, az_rest, az_same: the auto-zeroed offset held, conversion 1, 2 to 8, their difference (own rows) | <= 30, 30, 20 uV | - | 5.1, 7.2, 5.7 uV (samples 1, 3, 2) | ext, convert |
-| ota_az_first, ota_az_rest, ota_az_diff, the same on the OTA alone (own rows) | <= 30, 30, 20 uV | - | 2.3, 5.2, 5.1 uV (samples 1, 1, 4) | sch, ota_az |
+| model_sndr, model SNDR at OSR 10, -3 dBFS, alpha = max(0.1 %, 3 sigma) | >= 74 dB | 76.64 dB | 74.64 dB, ff_hot | model, model |
+| model_sndr_unshaped, shaping off (reported) | - | 70.40 dB | 68.96 dB, ss_hot | model, model |
+| model_sfdr, in-band SFDR (stretch) | >= 85 dBc | 90.19 dBc | 82.12 dBc, ss_hot | model, model |
+| model_agree, model against transistor codes, 8 inputs | <= 2 LSB | 1 LSB | 1 LSB, every corner | model and ext, convert |
+| model_agree_mismatch, the same at the samples (own row) | <= 2 LSB | - | 1 LSB, every sample | model and ext, convert |
+| dc_err_tt, DC error of 8 inputs after endpoint removal | <= 3 LSB at tt | 0.846 LSB | - | ext, convert |
+| dc_err, the same at every corner | <= 6 LSB | 0.846 LSB | 1.342 LSB, ss_cold | ext, convert |
+| dc_err_spare, 1.5 LSB to spare (own row) | <= 4.5 LSB | 0.846 LSB | 1.342 LSB, ss_cold | ext, convert |
+| dc_err_mismatch, 5 mismatch samples at tt | <= 3 LSB | - | 1.292 LSB, tt sample 5 | ext, convert |
+| offset_mismatch, untrimmed offset at the samples (own row) | -4 to +4 LSB | - | 1.55 LSB, tt sample 3 (-1.45 to +1.55) | ext, convert |
+| az_first, az_rest, az_same: the auto-zeroed offset held, conversion 1, 2 to 8, their difference (own rows) | <= 30, 30, 20 uV | - | 9.6, 7.6, 12.5 uV (samples 2, 4, 1) | ext, convert |
+| ota_az_first, ota_az_rest, ota_az_diff, the same on the OTA alone (own rows) | <= 30, 30, 20 uV | - | 2.9, 6.3, 8.5 uV (samples 4, 2, 3) | sch, ota_az |
 | ota_gain, OTA DC gain | >= 70 dB | 76.92 dB | 75.78 dB, ss_hot | sch, ota_ac |
 | gain_swing, at +/-0.3 V a side (own row) | >= 70 dB | 75.76 dB | 73.14 dB, ss_hot | sch, ota_ac |
-| ota_pm, lowest of DUMP, hold and auto-zero loops (run E's bench, each Ci straight to its output; see above) | >= 60 deg | 68.17 deg | 61.24 deg, ss_cold | sch, ota_ac |
-| ota_cm_pm, CM loop | >= 45 deg | 94.51 deg | 91.83 deg, ff_hot | sch, ota_ac |
+| ota_pm, lowest of the loops as placed (ota_pm_hold the lowest; ota_pm_dump at least 82.2 deg) | >= 60 deg | 69.22 deg | 60.51 deg, ss_cold | sch and ext core, ota_ac |
+| ota_cm_pm, CM loop | >= 45 deg | 95.08 deg | 93.44 deg, ff_hot | sch and ext core, ota_ac |
 | az_inband, auto-zero residue in band (own row, estimate) | <= 30 uV | 19.71 uV | 24.28 uV, ff_hot | sch, ota_noise |
-| cm_dev, output CM from vcm through the conversions | <= 20 mV | 14.05 mV | 18.17 mV, ss_cold | ext, convert |
-| dump_match, 1 V against 31 mV DUMP (own row) | <= 0.01 % | 0.00011 % | 0.00814 %, ss_cold | ext, dump |
-| dump_dpdm, a DUMP's dp set against its dm set (own row) | <= 25 uV | 13.9 uV | 95.10 uV, tt sample 1 (open) | ext, dump |
+| cm_dev, output CM from vcm through the conversions | <= 20 mV | 14.13 mV | 18.30 mV, ss_cold | ext, convert |
+| dump_match, 1 V against 31 mV DUMP (own row) | <= 0.01 % | 0.00158 % | 0.00842 %, ss_cold | ext, dump |
+| dump_dpdm, a DUMP's dp set against its dm set (own row) | <= 25 uV | - | 108.2 uV, tt sample 1 (open) | ext, dump |
 | cmp_noise, comparator input noise (estimate) | <= 150 uV | 59.35 uV | 77.31 uV, ff_hot | sch, cmp_noise |
 | wake_time, pd release to the first sampling | <= 1.5 us | 1.319 us | 1.322 us, ss_cold | ext, wake |
-| wake_code, first code against a settled one | <= 2 LSB | 0 LSB | 1 LSB, ss_cold | ext, wake |
+| wake_code, first code against a settled one | <= 2 LSB | 0 LSB | 0 LSB, every corner | ext, wake |
 | bias_startup, bias current after a 100 us ramp | >= 2 uA | 11.91 uA | 10.59 uA, ss_hot | sch, startup |
-| power, converting | <= 2.4 mW at tt | 1.674 mW | - | ext, convert |
-| pd_current, analog blocks in power-down | <= 2 uA at ff_hot | - | 0.031 uA, ff_hot | ext, pd |
+| power, converting | <= 2.4 mW at tt | 1.675 mW | - | ext, convert |
+| pd_current, analog blocks in power-down | <= 2 uA at ff_hot | - | 0.036 uA, ff_hot | ext, pd |
 | sw_leak_plate, leakage into a held plate (own row) | <= 0.4 nA | - | 0.161 nA, ff_hot | ext, switches |
-| clk_share, SHARE width (own row; every clk row met) | >= 30 ns | 38.31 ns | 32.88 ns, ss_hot | sch, clkgen_tb |
+| clk_share, SHARE width (own row; every clk row met) | >= 30 ns | 38.31 ns | 32.89 ns, ss_hot | sch, clkgen_tb |
 | flow_violations, routing, DRC and antenna | 0 | 0 | - | flow (sky130hd) |
 | flow_slack_slow, flow_slack_fast, 5 % derate | >= 0 ns | 0.6726, 0.2177 ns | - | flow |
 | flow_c2q, lines into clkgen outside the proven window (own row) | 0 | 0 | - | flow |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | - | logic (Icarus) |
-| core_alpha, core_hold_dump, core_hold_out (own rows); the drawn core's area (reported) | <= 100, 100, 100 ppm; - | 2.6, 25.5, 25.4 ppm; 32275 um2 | 6.5, 38.6, 29.0 ppm, ff_hot | layout, signoff/capcore.toml |
+| core_alpha, core_hold_dump, core_hold_out (own rows); the drawn core's area (reported) | <= 100, 100, 100 ppm; - | 5.4, 25.3, 25.4 ppm; 34482 um2 | 5.4 (tt), 38.2, 29.0 ppm (ff_hot) | layout, signoff/capcore.toml |
 
 The model (model/README.md) takes every parameter from block runs at the same corner and
 sample: the capacitance matrix of the drawn core (with the couplings onto a held cap), the
@@ -110,16 +104,16 @@ OTA's DC transfer, the output after FLIP, the per-dump offset and each cap's dp/
 the auto-zero's residue in the first and the later conversions and its carry into the next
 conversion, the comparator's offset, the noise of the OTA, the comparator and the strobe,
 the leakage of a held plate, alpha's sigma from the kit's formula (about 100 ppm a cap, so
-alpha = 0.1 %). It agrees with the transistor codes within 1 to 2 LSB on the 8 inputs at
-every corner and within 1 LSB at each mismatch sample. The OTA runs a 375 uA tail with its
-pair widened and its auxiliary pair at 48 um (doc/design-notes.md, OTA, more gm1), so the
-model's SNDR meets 74 dB at every corner (74.34 dB at ff_hot) and dump_match meets 0.01 %
-at ss_cold (0.0081 %). Over the five samples dc_err_mismatch is 0.82 to 1.69 LSB, with 1.3
-LSB to spare. Open (signoff/pending): the untrimmed offset at sample 3, -4.43 LSB against
-+/-4, which is the comparator's offset at that sample (-1.89 mV; its sigma of 0.92 mV puts
-4 LSB at about 1.9 sigma); the DUMP gates' polarity term at the samples (dump_dpdm); the
-1.5 dB of margin at 105 C that the plan asks of the model's SNDR (0.34 dB at ff_hot); a
-held plate's leakage at ff 1.71 V 105 C (doc/crossings.md); the CI's bench time.
+alpha = 0.1 %). In run G it agrees with the transistor codes within 1 LSB on the 8 inputs at every corner
+and at each mismatch sample; its FLIP and sampler decks open smp_in and ref through the
+clock generator's own drivers, since what REF leaves on C1 and C2 follows those edges
+(doc/design-notes.md). The model's SNDR meets 74 dB at every corner (74.64 dB at ff_hot),
+and dump_match meets 0.01 % at ss_cold (0.0084 %). Over the five samples dc_err_mismatch
+is 0.79 to 1.29 LSB, and the untrimmed offset -1.45 to +1.55 LSB. Open (signoff/pending):
+the DUMP gates' polarity term at the samples (dump_dpdm); the 1.5 dB of margin at 105 C
+that the plan asks of the model's SNDR (0.64 dB at ff_hot); a held plate's leakage at ff
+1.71 V 105 C (doc/crossings.md); the CI's bench time; the 20-sample record below, which
+is of older circuits.
 The converter over 20 mismatch samples, a record outside CI, is doc/mismatch.md (run M3,
 `make mismatch` on commit 8fe43be, the circuits of run E, schematics with the extracted
 core): dc_err 0.74 to 1.72 LSB over the 20 samples, every one within 2 LSB (the worst,

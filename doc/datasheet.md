@@ -64,42 +64,36 @@ completes the code, which is out, with valid, two cycles after sampling ends.
 ## Performance
 
 <!-- table: begin -->
-The tables of this section are run E's, on the circuits before the core's fb gate at four
-times and the OTA's input gates at twice (README, Results, lists what was re-run on the
-present circuits; signoff/pending, datasheet_run). In run E ota_ac tied each Ci straight to
-its output; as the converter places the OTA, the present circuits give 60.5 deg at ss_cold
-(hold loop; `signoff sim` on commit f144568).
-
-Figures of run E (make signoff on commit 8fe43be) (spec/values.csv of `signoff run signoff/adc.toml`); '-' where the row is not judged there.
+Figures of run G (`bash .ci/run` on a clean clone of commit c36f8e4, 2026-12-24) (spec/values.csv of `signoff run signoff/adc.toml`); '-' where the row is not judged there.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | mismatch samples, worst | source |
 |---|---|---|---|---|---|---|---|
-| SNDR, OSR 10, -3 dBFS, shaped, alpha = max(0.1 %, 3 sigma) (dB) | >= 74 dB | 76.68 | 77.1 | 75.42 | 74.34 | - | model, model |
-| SNDR with shaping off (reported) (dB) | - | 70.16 | 70.03 | 68.79 | 70.97 | - | model, model |
-| SFDR in band (stretch) (dBc) | >= 85 dBc | 89.43 | 90.51 | 86.56 | 83.69 | - | model, model |
-| model against transistor codes (extracted core), 8 DC inputs (LSB) | <= 2 LSB | 1 | 2 | 1 | 1 | - | extracted core, convert |
-| DC error, 8 inputs, endpoint offset and gain removed (LSB) | <= 6 LSB (3 at tt) | 0.819 | 1.059 | 0.9308 | 0.8164 | - | extracted core, convert |
-| the same over 5 mismatch samples at tt (LSB) | <= 3 LSB | - | - | - | - | 1.692 (tt sample 3) | extracted core, convert |
-| offset, untrimmed (reported) (LSB) | - | - | - | - | - | -4.425 (tt sample 3) | extracted core, convert |
-| integrator output CM from its target (mV) | <= 20 mV | 14.05 | 18.17 | 16.03 | 10.99 | - | extracted core, convert |
-| active power, converting (mW) | <= 2.4 mW at tt | 1.674 | - | - | - | - | extracted core, convert |
-| power-down current, analog blocks (uA) | <= 2 uA at ff_hot | - | - | - | 0.03108 | - | extracted core, pd |
+| SNDR, OSR 10, -3 dBFS, shaped, alpha = max(0.1 %, 3 sigma) (dB) | >= 74 dB | 76.64 | 77.12 | 74.83 | 74.64 | - | model, model |
+| SNDR with shaping off (reported) (dB) | - | 70.4 | 70.23 | 68.96 | 70.53 | - | model, model |
+| SFDR in band (stretch) (dBc) | >= 85 dBc | 90.19 | 90.06 | 82.12 | 85.54 | - | model, model |
+| model against transistor codes (extracted core), 8 DC inputs (LSB) | <= 2 LSB | 1 | 1 | 1 | 1 | - | extracted core, convert |
+| DC error, 8 inputs, endpoint offset and gain removed (LSB) | <= 6 LSB (3 at tt) | 0.8455 | 1.342 | 0.7337 | 0.5589 | - | extracted core, convert |
+| the same over 5 mismatch samples at tt (LSB) | <= 3 LSB | - | - | - | - | 1.292 (tt sample 5) | extracted core, convert |
+| offset, untrimmed (reported) (LSB) | - | - | - | - | - | 1.553 (tt sample 3) | extracted core, convert |
+| integrator output CM from its target (mV) | <= 20 mV | 14.13 | 18.3 | 16.19 | 11.47 | - | extracted core, convert |
+| active power, converting (mW) | <= 2.4 mW at tt | 1.675 | - | - | - | - | extracted core, convert |
+| power-down current, analog blocks (uA) | <= 2 uA at ff_hot | - | - | - | 0.03555 | - | extracted core, pd |
 | power-down release to the first sampling (us) | <= 1.5 us | 1.319 | 1.322 | 1.321 | 1.317 | - | extracted core, wake |
-| first code after wake against a settled one (LSB) | <= 2 LSB | 0 | 1 | 0 | 0 | - | extracted core, wake |
+| first code after wake against a settled one (LSB) | <= 2 LSB | 0 | 0 | 0 | 0 | - | extracted core, wake |
 | OTA DC gain (dB) | >= 70 dB | 76.92 | 77.58 | 75.78 | 75.78 | - | schematic, ota_ac |
 | OTA gain at +/-0.3 V a side (dB) | >= 70 dB | 75.76 | 76.3 | 73.14 | 74.46 | - | schematic, ota_ac |
-| OTA phase margin, lowest of DUMP, hold, AZ (deg) | >= 60 deg | 68.17 | 61.24 | 67.74 | 69.11 | - | schematic, ota_ac |
-| OTA CM loop phase margin (deg) | >= 45 deg | 94.51 | 97.53 | 96.88 | 91.83 | - | schematic, ota_ac |
+| OTA phase margin, lowest of DUMP, hold, AZ (deg) | >= 60 deg | 69.22 | 60.51 | 68.34 | 70.83 | - | schematic, ota_ac |
+| OTA CM loop phase margin (deg) | >= 45 deg | 95.08 | 98.21 | 96.73 | 93.44 | - | schematic, ota_ac |
 | comparator input noise (estimate) (uV) | <= 150 uV | 59.35 | - | 65.28 | 77.31 | - | schematic, cmp_noise |
 | auto-zero residue in band (estimate) (uV) | <= 30 uV | 19.71 | 15.6 | 20.25 | 24.28 | - | schematic, ota_noise |
 | bias current after a slow ramp (uA) | >= 2 uA | 11.91 | 10.69 | 10.59 | 13.49 | - | schematic, startup |
-| auto-zeroed offset held, first conversion after wake (uV) | <= 30 uV | - | - | - | - | 5.147 (tt sample 1) | extracted core, convert |
-| the same, conversions 2 to 8, the largest (uV) | <= 30 uV | - | - | - | - | 7.225 (tt sample 3) | extracted core, convert |
-| conversions 2 to 8 against the first (uV) | <= 20 uV | - | - | - | - | 5.656 (tt sample 2) | extracted core, convert |
-| offset, untrimmed, at the samples (LSB) | -4 to +4 LSB | - | - | - | - | -4.425 (tt sample 3) | extracted core, convert |
-| model against transistor codes at the samples (LSB) | <= 2 LSB | - | - | - | - | 1 (tt sample 2) | extracted core, convert |
-| a 1 V DUMP against a 31 mV one, the charge left (own row) (%) | <= 0.01 % | 0.0001115 | 0.008135 | 0.006382 | 0.001066 | - | extracted core, dump |
-| a DUMP's dp set against its dm set, the largest 2 e1 in magnitude (uV) | <= 25 uV | - | - | - | - | 95.1 (tt sample 1) | extracted core, dump |
+| auto-zeroed offset held, first conversion after wake (uV) | <= 30 uV | - | - | - | - | 9.625 (tt sample 2) | extracted core, convert |
+| the same, conversions 2 to 8, the largest (uV) | <= 30 uV | - | - | - | - | 7.553 (tt sample 4) | extracted core, convert |
+| conversions 2 to 8 against the first (uV) | <= 20 uV | - | - | - | - | 12.49 (tt sample 1) | extracted core, convert |
+| offset, untrimmed, at the samples (LSB) | -4 to +4 LSB | - | - | - | - | 1.553 (tt sample 3) | extracted core, convert |
+| model against transistor codes at the samples (LSB) | <= 2 LSB | - | - | - | - | 1 (tt sample 1) | extracted core, convert |
+| a 1 V DUMP against a 31 mV one, the charge left (own row) (%) | <= 0.01 % | 0.00158 | 0.008425 | 0.002231 | 0.002257 | - | extracted core, dump |
+| a DUMP's dp set against its dm set, the largest 2 e1 in magnitude (uV) | <= 25 uV | - | - | - | - | 108.2 (tt sample 1) | extracted core, dump |
 <!-- table: end -->
 
 Rows are the specification's, locked in signoff/adc.limits.toml; the project's own rows
@@ -109,22 +103,22 @@ its best figure.
 ## Noise budget
 
 <!-- noise: begin -->
-In-band terms at OSR 10, input-referred, uV rms (model bench of run E (make signoff on commit 8fe43be); estimates from .noise and kT/C at each corner, architecture section 4's budget at 105 C beside them).
+In-band terms at OSR 10, input-referred, uV rms (model bench of run G (`bash .ci/run` on a clean clone of commit c36f8e4, 2026-12-24); estimates from .noise and kT/C at each corner, architecture section 4's budget at 105 C beside them).
 
 | term | budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| quantisation, shaped mismatch residue (alpha 0.1 %) and distortion: the noiseless run | 48 | 47.3 | 50.8 | 56.7 | 56.6 |
+| quantisation, shaped mismatch residue (alpha 0.1 %) and distortion: the noiseless run | 48 | 48.1 | 50.1 | 57.7 | 53.3 |
 | sampling kT/C on Ci | 11 | 9.9 | 8.3 | 10.5 | 11.9 |
-| DAC kT/C: REF, RST, SHARE | 40 | 23.5 | 19.2 | 23.8 | 28.4 |
-| auto-zero error, drawn a conversion, at every dump | 30 | 33.1 | 26.7 | 37.9 | 40.1 |
-| OTA noise frozen on each dumped cap | 22 | 33.6 | 29.1 | 36.6 | 40.7 |
-| droop of held plates (leakage) | 5 | 1.0 | 0.8 | 4.3 | 5.4 |
-| OTA in hold and comparator preamp at the strobe | 17 | 21.8 | 17.3 | 23.9 | 28.5 |
+| DAC kT/C: REF, RST, SHARE | 40 | 23.3 | 19.2 | 24.9 | 28.6 |
+| auto-zero error, drawn a conversion, at every dump | 30 | 33.2 | 26.7 | 37.9 | 40.1 |
+| OTA noise frozen on each dumped cap | 22 | 32.3 | 27.1 | 35.1 | 39.2 |
+| droop of held plates (leakage) | 5 | 1.0 | 0.8 | 4.5 | 5.1 |
+| OTA in hold and comparator preamp at the strobe | 17 | 21.9 | 17.2 | 23.9 | 28.6 |
 | comparator latch | 19 | 5.4 | 3.8 | 6.4 | 8.6 |
-| total (power sum) | 78 | 75.0 | 69.9 | 85.4 | 91.2 |
-| SNDR from the total, dB | | 76.49 | 77.10 | 75.36 | 74.79 |
-| SNDR of the model's record, dB | | 76.68 | 77.10 | 75.42 | 74.34 |
-| the same with shaping off, dB | | 70.16 | 70.03 | 68.79 | 70.97 |
+| total (power sum) | 78 | 74.9 | 68.6 | 85.8 | 88.7 |
+| SNDR from the total, dB | | 76.50 | 77.26 | 75.32 | 75.03 |
+| SNDR of the model's record, dB | | 76.64 | 77.12 | 74.83 | 74.64 |
+| the same with shaping off, dB | | 70.40 | 70.23 | 68.96 | 70.53 |
 <!-- noise: end -->
 
 The model's terms come from its own accounting of where each source enters the integrator's
@@ -134,32 +128,32 @@ root of the OSR. The model's SNDR comes from its decimated record with all sourc
 ## Power
 
 <!-- power: begin -->
-Power at tt, 1.8 V, converting, mW (run E (make signoff on commit 8fe43be)):
+Power at tt, 1.8 V, converting, mW (run G (`bash .ci/run` on a clean clone of commit c36f8e4, 2026-12-24)):
 
 | block | mW | budget | from |
 |---|---|---|---|
 | OTA | 1.199 | 1.5 | ota_ac, idd_ma (schematic) |
 | comparator | 0.148 | 0.25 | cmp_tran, i_ua (schematic) |
-| clock generator | 0.037 | 0.2 | clkgen_tb, p_mw (schematic) |
-| bias, core and boundary buffers (the rest) | 0.289 | 0.1 | convert less the above (estimate) |
-| whole converter, analog and clock | 1.674 | 2.05 (limit 2.4) | convert, p_mw (extracted core) |
+| clock generator | 0.038 | 0.2 | clkgen_tb, p_mw (schematic) |
+| bias, core and boundary buffers (the rest) | 0.290 | 0.1 | convert less the above (estimate) |
+| whole converter, analog and clock | 1.675 | 2.05 (limit 2.4) | convert, p_mw (extracted core) |
 | logic (reported apart) | 0.167 | 0.2 | the flow's estimate, default activity |
 <!-- power: end -->
 
 ## Area
 
 <!-- area: begin -->
-Area, um2 (run E (make signoff on commit 8fe43be); estimates marked):
+Area, um2 (run G (`bash .ci/run` on a clean clone of commit c36f8e4, 2026-12-24); estimates marked):
 
 | block | um2 | from |
 |---|---|---|
-| capacitor core (C1, C2, Ci+, Ci-, switches), drawn | 32275 | capcore.area_um2, signoff/capcore.toml |
+| capacitor core (C1, C2, Ci+, Ci-, switches), drawn | 34482 | capcore.area_um2, signoff/capcore.toml |
 | logic, placed and routed (core area; cells 13506) | 33616 | the flow bench (sky130hd, 35 % utilisation) |
-| OTA with its auto-zero and CMFB caps | 62850 | estimate from the schematic (doc/area_estimate.py) |
+| OTA with its auto-zero and CMFB caps | 64116 | estimate from the schematic (doc/area_estimate.py) |
 | comparator | 4332 | estimate from the schematic (doc/area_estimate.py) |
 | bias reference | 10197 | estimate from the schematic (doc/area_estimate.py) |
-| clock generator | 5610 | estimate from the schematic (doc/area_estimate.py) |
-| total | 148880 | estimate: the sum, before floorplanning |
+| clock generator | 5816 | estimate from the schematic (doc/area_estimate.py) |
+| total | 152560 | estimate: the sum, before floorplanning |
 <!-- area: end -->
 
 ## Curves
