@@ -53,8 +53,10 @@ of open items in that run, so the run's verdict was SIGNOFF FAIL on the faults
 check, and the row was removed after it. The later commits change only signoff/pending
 and the docs. The OTA's loops are measured as the converter places it (ota_ac: the
 extracted core in the phase's switch state, the comparator, the bias block). At every
-crossing of process, supply end and temperature end they hold at least 60.5 deg (run XO3,
-doc/crossings.md).
+crossing of process, supply end and temperature end with each process's own passives they
+hold at least 60.5 deg (run XO3, doc/crossings.md); with the passives against the
+transistors the hold loop misses at ss, low R and C, 1.71 V, -40 C: 56.3 deg against 60
+(run XO4, doc/crossings.md; listed in signoff/pending).
 
 Source: **model** = the real-number model with its parameters from block runs at the
 same corner and sample; **ext** = the converter with the extracted capacitor core (C

@@ -100,3 +100,28 @@ the hold loop read 45.0 deg at ss_cold (doc/design-notes.md, 2026-12-24).
 | ff_m40_1v89 | 69.5 | 81.5 | 93.8 | 77.1 | 76.4 |
 | ff_105_1v71 | 69.4 | 83.0 | 93.5 | 74.9 | 72.3 |
 | ff_105_1v89 | 70.8 | 82.2 | 93.4 | 75.8 | 74.5 |
+
+### The passives against the transistors (run XO4)
+
+crossings/ota_loops.toml also holds the passives against the transistors at the same four
+ends: ss with low R and C, ff with high R and C. **Run XO4**: `signoff sim
+crossings/ota_loops.toml ota_ac --corner NAME`, one run a crossing, on the circuits of
+commit 1b8bedc (2026-12-24), schematic OTA, bias and comparator with the extracted core.
+
+| crossing | pm_hold | pm_dump | ota_cm_pm | ota_gain | gain_swing |
+|---|---|---|---|---|---|
+| ss_low_m40_1v71 | **56.3, missed** | 81.4 | 96.9 | 77.6 | 76.3 |
+| ss_low_m40_1v89 | 64.6 | 82.1 | 95.8 | 78.2 | 76.5 |
+| ss_low_105_1v71 | 65.0 | 84.4 | 95.6 | 75.8 | 73.1 |
+| ss_low_105_1v89 | 67.8 | 82.6 | 95.1 | 76.7 | 74.9 |
+| ff_high_m40_1v71 | 70.5 | 85.4 | 95.9 | 76.5 | 75.3 |
+| ff_high_m40_1v89 | 72.4 | 83.9 | 96.0 | 77.1 | 76.4 |
+| ff_high_105_1v71 | 72.6 | 85.2 | 95.3 | 74.9 | 72.3 |
+| ff_high_105_1v89 | 73.8 | 84.3 | 95.4 | 75.8 | 74.5 |
+
+The hold loop misses at ss, low R and C, 1.71 V, -40 C: 56.3 deg with its unity gain at
+120.8 MHz, against 60.5 deg at 92.9 MHz with the high passives (ss_m40_1v71). Each
+compensation cap (cap_mim_m3_1) follows the capacitor corner (1.33 against 1.69 pF), and
+ib_ota follows the resistors (14.49 against 10.69 uA): both raise the crossover towards the
+switches' poles, which are lowest slow, cold and at 1.71 V. Listed in signoff/pending
+(crossing_pm_hold) until it is mended.
