@@ -131,8 +131,9 @@ R5. Phase margin only in DUMP feedback
   loop 85.6 to 89.3 deg, DUMP 76.8 to 79.4 deg; cm_pm_deg 94.3 to 99.0 deg (run A, ota_ac,
   sch).
 :Since: ota_ac takes the loops through the extracted core's fb gate, with comparator and
-  bias: hold 45.0 deg at ss_cold; fb gate four times, the OTA's input gates twice as wide:
-  at least 60.5 deg at every crossing (run XO3).
+  bias: hold 45.0 deg at ss_cold; fb gate four times, the OTA's input gates twice as wide.
+  Passives against slow transistors: 56.3 deg at ss, low R and C, 1.71 V, -40 C (run XO4),
+  not mended; listed in signoff/pending with three attempts (doc/design-notes.md).
 
 R6. Standard-Vt switches at mid-rail
 ------------------------------------

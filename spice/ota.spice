@@ -179,28 +179,22 @@ XMswbn xn pdb xnx vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80
 
 * ---- main gates: on the summing nodes (azg = 0) or held at vcm (azg = 1), so the
 * sampling transient on the summing plates is never stored. Low-Vt transmission gates.
-* Input gates (inp to gp), 96/0.15 n with 160/0.35 p: in the integrating loops they are in
+* Input gates (inp to gp), 64/0.15 n with 128/0.35 p: in the integrating loops they are in
 * series with the pair's 1.5 pF of gate, and at 32/64 they cost the hold loop 12 deg at
-* 100 MHz at ss_cold (ota_ac, as placed: gp against inp, -12.2 deg). Their resistance is
-* highest slow, cold and at 1.71 V: with 0.18 V more gate drive on them alone the hold
-* loop gained 3.9 deg at ss, low R and C, 1.71 V, -40 C (scratch copy of ota_ac's loops).
-* 64/128 with the core's fb gate at four times took the hold margin at ss_cold from 45.0
-* to 60.5 deg; 96/160 with the MOS Cc (below) gives 61.2 deg at ss, low R and C, 1.71 V,
-* -40 C and 62.2 at ss_cold (scratch copies of ota_ac's loops). Not 128/256: the output
-* after FLIP then lost 0.77 mV of a 0.5 V input, with a bow (flip.sp at tt: 0.49923 V
-* against 0.49987 at 64/128), and the model's SNDR fell to 70.7 dB at ss_hot. The error
-* follows the gate's n to p balance (n 128 with p 64, 128, 256: +1.21, +0.54, -0.77 mV at
-* 0.5 V; about +0.01 mV per um of n and -0.01 per um of p), so it is the gate's own channel
-* charge, not traced further; 96/160 keeps n - p at -64 um as 64/128 did: flip.sp at tt
-* -0.066 mV at 0.5 V (-0.122 at 64/128), the ends -0.19 and +0.19 mV (-0.24, +0.23). 128/192
-* gave 62.5 deg at ss, low R and C, and -0.128 mV. They close
+* 100 MHz at ss_cold (ota_ac, as placed: gp against inp, -12.2 deg); twice as wide, with
+* the core's fb gate at four times, the hold margin at ss_cold rose from 45.0 to 60.5 deg
+* (ota_ac at ss_cold). Not four times (128/256: 64.1 deg): the output after FLIP then lost
+* 0.77 mV of a 0.5 V input, with a bow (flip.sp at tt: 0.49923 V against 0.49987 at twice
+* and 0.49999 at 32/64), and the model's SNDR fell to 70.7 dB at ss_hot; the error follows
+* the gate's n to p balance (n 128 with p 64, 128, 256: +1.21, +0.54, -0.77 mV at 0.5 V),
+* so it is the gate's own channel charge, not traced further. They close
 * while smp_cm still holds the summing nodes at vcm and open after the conversion; their
 * noise (4kT R in series with the gate) falls. Gates to vcm, 32/0.15 n with 64/0.35 p (off
 * through the conversion)
-XSgip gp azgb inp vssa sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XSgipp gp azgi inp vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XSgin gn azgb inn vssa sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XSginp gn azgi inn vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XSgip gp azgb inp vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XSgipp gp azgi inp vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XSgin gn azgb inn vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XSginp gn azgi inn vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 ad=37.12 as=37.12 pd=256.58 ps=256.58
 XSgvp gp azgi vcm vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSgvpp gp azgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XSgvn gn azgi vcm vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -322,28 +316,18 @@ XSpopp outp pdb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0
 XSpon outn pd vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSponp outn pdb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- compensation: Cc behind Rz (0.77 kohm, res_generic_po, 48 ohm/sq) on each output.
-* With Cs (a ground for the differential signal) Cc sets the hold-feedback crossover (the
-* lightest load) below the folding-node pole; Rz puts a zero near the hold crossover, which
-* gave the hold loop about 10 deg at ss_cold and let Cc shrink from 2 to 1.3 pF, so DUMP
+* ---- compensation: 1.5 pF a side behind 0.77 kohm (res_generic_po, 48 ohm/sq). With Cs
+* (a ground for the differential signal) Cc sets the hold-feedback crossover (the
+* lightest load) below the folding-node pole; Rz puts a zero near 140 MHz, which gave
+* the hold loop about 10 deg at ss_cold and let Cc shrink from 2 to 1.3 pF, so DUMP
 * settles sooner. A smaller Cc also shortens tau_a (Cc loads the outputs in AZ too).
-* Cc is the gate of an nfet_01v8_lvt, 112 um / 2, its source, drain and body on vssa: 1.70
-* pF at 0.9 V at tt, ss_cold, ss_hot and ff_hot alike (1.68 to 1.71; 1.54 at 0.6 V, 1.75 at
-* 1.2 V), since the kit's capacitor corner moves only its MIM and field caps. A MIM Cc
-* (27.3 um square: 1.33, 1.51, 1.69 pF at the low, typical, high corner) put the hold
-* loop's margin on the MIM corner: the crossover sits above the zero 1/(Rz Cc), so the zero
-* sets the phase there, and at the low corner it moved from 103 to 173 MHz. With ib_ota at
-* the resistors' low corner too (14.5 against 10.7 uA, gm1 x 1.26), the hold loop read 56.3
-* deg at 120.8 MHz at ss, low R and C, 1.71 V, -40 C (crossings/ota_loops.toml, run XO4);
-* with Cc held at 1.69 pF, 59.3 deg (scratch copy). Rz follows the resistors as ib_ota does,
-* so the zero follows gm1 over the resistor corner. L = 2: the channel's own resistance is
-* a few ohms beside Rz. 1.70 pF, the MIM's value at ss_cold: the 1 V DUMP at ss_cold has to
-* move it, and with 2.0 to 3.4 pF of Cc (or 2.1 pF of it between the outputs) it left 0.027
-* to 0.110 % against 0.01 (dump_match, scratch copies); with this Cc and the input gates at
-* 96/160, 0.0036 % (dump at ss_cold; 0.0084 % before; which of the two changes lowered it
-* was not traced)
-XCcp vssa ccp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=112 l=2 ad=32.48 as=32.48 pd=224.58 ps=224.58
-XCcn vssa ccn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=112 l=2 ad=32.48 as=32.48 pd=224.58 ps=224.58
+* 1.5 pF, not 1.3, for gm1 x 1.23: ota_ac at ss_cold pm_hold 61.5 deg at 96 MHz (59.6
+* with 1.3 pF and 0.9 kohm). Not more: the 1 V DUMP at ss_cold has to move it, and with
+* 2.0 to 3.4 pF of Cc (or 2.1 pF of it between the outputs) it left 0.027 to 0.110 %
+* against 0.01 (dump_match, scratch copies); with 1.5 pF, 0.0061 % (0.0108 % with the 300
+* uA tail and 1.3 pF: the larger gm1 settles the DUMP's end sooner)
+XCcp ccp vssa sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XCcn ccn vssa sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 XRzp outp ccp sky130_fd_pr__res_generic_po w=1 l=16
 XRzn outn ccn sky130_fd_pr__res_generic_po w=1 l=16
 

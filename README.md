@@ -50,13 +50,15 @@ ff_hot 1.89 V 105 C) and five fixed-seed mismatch samples at tt. Of its 57 spec 
 passed; dump_dpdm misses and is on the list of open items (signoff/pending). All three
 planted faults were caught, cmp_band_cap by 0.012 dB only. Its row was still on the list
 of open items in that run, so the run's verdict was SIGNOFF FAIL on the faults
-check, and the row was removed after it. The later commits change only signoff/pending
-and the docs. The OTA's loops are measured as the converter places it (ota_ac: the
+check, and the row was removed after it. The later commits leave the circuits as they
+were in run G (an OTA change was made and reverted); they change signoff/pending, the docs
+and crossings/ota_loops.toml. The OTA's loops are measured as the converter places it (ota_ac: the
 extracted core in the phase's switch state, the comparator, the bias block). At every
 crossing of process, supply end and temperature end with each process's own passives they
-hold at least 60.5 deg (run XO3, doc/crossings.md); with the passives against the
-transistors the hold loop misses at ss, low R and C, 1.71 V, -40 C: 56.3 deg against 60
-(run XO4, doc/crossings.md; listed in signoff/pending).
+hold at least 60.5 deg (run XO3, doc/crossings.md). With the passives against the
+transistors the hold loop fails at ss, low R and C, 1.71 V, -40 C: 56.3 deg against 60
+(run XO4, schematic OTA with the extracted core, doc/crossings.md); not mended, listed in
+signoff/pending (crossing_pm_hold).
 
 Source: **model** = the real-number model with its parameters from block runs at the
 same corner and sample; **ext** = the converter with the extracted capacitor core (C

@@ -6,7 +6,8 @@ corners leave out, from crossings/crossings.toml (`make crossings`). Figures fro
 schematics of bias, OTA, comparator and clock generator; the switches from the extracted
 capacitor core.
 
-Runs (the OTA's loops at every crossing: run XO3, last section):
+Runs (the OTA's loops at every crossing: runs XO3 and XO4 of the present circuits, and XO5
+of an attempt that was taken back, last sections):
 - **run X4**: `signoff run crossings/crossings.toml` on commit 3ce4a7d (2026-12-23), after
   the comparator's standard-Vt preamp, the OTA's two-part auto-zero, the core's balanced
   plate gates (one REF gate on every plate, RST across each cap) and its crossed SHARE
@@ -123,5 +124,41 @@ The hold loop misses at ss, low R and C, 1.71 V, -40 C: 56.3 deg with its unity 
 120.8 MHz, against 60.5 deg at 92.9 MHz with the high passives (ss_m40_1v71). Each
 compensation cap (cap_mim_m3_1) follows the capacitor corner (1.33 against 1.69 pF), and
 ib_ota follows the resistors (14.49 against 10.69 uA): both raise the crossover towards the
-switches' poles, which are lowest slow, cold and at 1.71 V. Listed in signoff/pending
-(crossing_pm_hold) until it is mended.
+switches' poles, which are lowest slow, cold and at 1.71 V. **Not mended**: the present
+circuits are those of run XO4, and the case is listed in signoff/pending (crossing_pm_hold)
+with its best figure, 56.3 deg. The attempts and why each was taken back are in
+doc/design-notes.md (2026-12-24, the hold loop with the passives against slow transistors);
+run XO5 below is of one of them.
+
+## An attempt, taken back: the MOS Cc with the input gates at 96/160 (run XO5)
+
+**Run XO5**: `signoff run crossings/ota_loops.toml` on commit 7186cd3 (2026-12-24; Cc as the
+gate of a low-Vt nfet, 1.70 pF at every corner, and the OTA's input gates at 96/160), every
+crossing of both sections above (21), SIGNOFF PASS: pm_hold at least 61.2 deg (ss, low R
+and C, 1.71 V, -40 C), pm_dump at least 83.6 deg. The loops held, but the model's SNDR at
+ss_hot fell from 74.83 to 74.30 dB (model bench at ss_hot on that commit), so the change
+was reverted; these figures are not of the present circuits.
+
+| crossing | pm_hold | pm_dump | ota_cm_pm | ota_gain | gain_swing |
+|---|---|---|---|---|---|
+| tt_m40_1v71 | 68.1 | 86.9 | 96.7 | 77.1 | 75.9 |
+| tt_m40_1v89 | 71.4 | 83.9 | 96.5 | 77.7 | 76.9 |
+| tt_105_1v71 | 71.4 | 85.6 | 95.8 | 75.3 | 72.8 |
+| tt_105_1v89 | 73.1 | 84.3 | 95.7 | 76.3 | 74.9 |
+| tt_27_1v71 | 70.1 | 86.1 | 96.3 | 76.5 | 74.9 |
+| ss_m40_1v71 | 62.2 | 88.6 | 98.1 | 77.6 | 76.3 |
+| ss_m40_1v89 | 68.5 | 85.1 | 97.3 | 78.2 | 76.5 |
+| ss_105_1v71 | 69.3 | 87.4 | 96.3 | 75.8 | 73.1 |
+| ss_105_1v89 | 71.6 | 85.0 | 96.1 | 76.7 | 74.9 |
+| ff_m40_1v71 | 71.4 | 84.9 | 96.4 | 76.5 | 75.3 |
+| ff_m40_1v89 | 73.4 | 83.6 | 96.4 | 77.1 | 76.4 |
+| ff_105_1v71 | 73.2 | 84.7 | 95.8 | 74.9 | 72.3 |
+| ff_105_1v89 | 74.5 | 84.0 | 95.7 | 75.8 | 74.5 |
+| ss_low_m40_1v71 | 61.2 | 85.0 | 99.5 | 77.6 | 76.3 |
+| ss_low_m40_1v89 | 68.5 | 84.3 | 98.6 | 78.2 | 76.5 |
+| ss_low_105_1v71 | 69.1 | 86.2 | 97.7 | 75.8 | 73.1 |
+| ss_low_105_1v89 | 71.6 | 84.3 | 97.4 | 76.7 | 74.9 |
+| ff_high_m40_1v71 | 71.6 | 85.6 | 95.8 | 76.5 | 75.3 |
+| ff_high_m40_1v89 | 73.4 | 84.2 | 95.9 | 77.1 | 76.4 |
+| ff_high_105_1v71 | 73.4 | 85.3 | 95.0 | 74.9 | 72.3 |
+| ff_high_105_1v89 | 74.5 | 84.5 | 95.1 | 75.8 | 74.5 |

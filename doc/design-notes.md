@@ -1562,3 +1562,63 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   at ss_cold. On commit 963744b (the decks before this fix) it read 74.69 at ff_hot and was
   not caught. Its row left signoff/pending. It crosses by 0.012 dB, so any change to the
   model's noise at ff_hot can lose it; no case aimed with more margin is planted yet.
+
+## 2026-12-24: OTA, the hold loop with the passives against slow transistors
+
+### The hold loop missed at ss, low R and C, 1.71 V, -40 C (fault)
+- Seen: crossings/ota_loops.toml ran each process only with its own passives (ss high,
+  ff low). With the passives against the transistors added at each end of supply and
+  temperature (run XO4, `signoff sim crossings/ota_loops.toml ota_ac --corner NAME` on the
+  circuits of commit 1b8bedc): pm_hold 56.3 deg at 120.8 MHz at ss, low R and C, 1.71 V,
+  -40 C, against 60.5 deg at 92.9 MHz with the high passives; 64.6 to 73.8 deg at the other
+  seven. No locked corner has slow transistors with low passives, so no run had shown it.
+- Traced (scratch copies of ota_ac's hold and DUMP loops at that crossing, same method):
+  - ib_ota follows the bias block's res_high_po: 14.49 against 10.69 uA (gm1 5.40 against
+    4.30 mS). With ib_ota forced to 10.69 uA: 57.7 deg at 95.2 MHz.
+  - Each Cc (cap_mim_m3_1, 27.3 um square) follows the capacitor corner: 1.33 against
+    1.69 pF. Rz (res_generic_po) follows the resistors. The crossover sits above the zero
+    1/(Rz Cc), so the zero sets the phase there; it moved from 103 to 173 MHz. Cc held at
+    1.69 pF: 59.3 deg; Cc held and ib_ota forced as well: 60.8 deg. Rz held at its high
+    value as well: 58.4 deg (with ib_ota at its low-R value): Rz following gm1 helps.
+  - What the rest of the loop costs at 1.71 V: 0.18 V more gate drive on the core's fb
+    gate +5.2 deg, on the OTA's input gates +3.9 deg, on both +9.3 deg (Cc held). Both
+    transmission gates sit at mid-rail, where slow, cold devices at 1.71 V have the least
+    overdrive; their poles do not move with the passives, the crossover does.
+- Attempts (scratch copies of ota_ac's loops unless a bench is named; pm_hold at the
+  crossing / at ss_cold):
+  1. Cc as the gate of an nfet_01v8_lvt (112 um / 2; 1.68 to 1.71 pF at 0.9 V over the four
+     corners, since the kit's capacitor corner moves only MIM and field caps): 59.4 / 60.6.
+     Short alone. Rz at 13.5 or 18.5 squares with it: 59.5 / 60.7 and 59.1 / 60.2.
+  2. The input gates at 128/192 with the MIM Cc: 59.5 / 63.2; the MIM corner stays.
+  3. The MOS Cc with the input gates at 96/160 (n - p kept at -64 um, the balance that set
+     the FLIP error at tt; commit 7186cd3): 61.2 / 62.2, and run XO5 (`signoff run
+     crossings/ota_loops.toml` on that commit) at least 61.2 deg at all 21 crossings. With
+     `signoff sim` on a copy of that tree: dump at ss_cold, dump_match 0.0036 % (0.0084
+     before); dump at tt, dump_dpdm 40.7 to 108.8 uV over the five samples (40.7 to 108.2);
+     the model at tt 76.52 dB (76.64), at ff_hot 74.93 dB (74.64), but at ss_hot 74.30 dB
+     (74.83): the noiseless run's in-band error rose from 57.7 to 68.2 uV. And convert at tt
+     with five samples: model_agree_mismatch 3 LSB at sample 1 (1 LSB before). Taken back
+     (reverted): model_margin would fall from 0.64 to 0.30 dB, and a met row would miss.
+  4. The MOS Cc with the input gates at 128/160: 61.3 / 62.2 (scratch loops); the model at
+     ss_hot 74.69 dB, at ff_hot 73.99 dB against 74 (`signoff sim` on a copy of the tree).
+     Not taken.
+- Cause of what stopped attempts 3 and 4: the FLIP deck (model/decks/flip.sp at ss_hot,
+  scratch copies, output less input at -0.25 / +0.25 V) shows a step at zero that follows
+  the input gates' sizes and turns with the corner: at ss_hot +0.335 / -0.345 mV at 64/128,
+  +0.427 / -0.436 at 96/160, +0.202 / -0.213 at 96/128, +0.551 / -0.558 at 64/160, +0.344 /
+  -0.354 at 128/160, +0.111 / -0.122 at 128/128 (more p widens it, more n narrows it); at
+  ff_hot (the model bench) -0.032 / +0.018 at 96/160 and -0.197 / +0.179 at 128/160 (more n
+  turns it over). The MOS Cc alone leaves it as it was (64/128 at ss_hot: +0.335 / -0.345).
+  So the input gates cannot be widened for the hold loop without moving the model's SNDR at
+  ss_hot or ff_hot, the two corners nearest 74 dB; which channel charge makes the step was
+  not traced. The agreement miss of attempt 3 is at a new draw: the MOS devices take other
+  random numbers than the MIM caps, so every device drawn after the OTA's Cc (the
+  comparator among them) is another chip at each sample; at sample 1 the comparator's
+  offset is -1.59 mV and the model's codes sit 1 to 3 LSB below the transistors' over the
+  eight inputs. Not traced.
+- Left: the circuits as in run XO4; the case is listed in signoff/pending (crossing_pm_hold)
+  with 56.3 deg. Not tried: the core's fb gate wider (0.18 V more drive on it alone gave
+  +5.2 deg, but a lower fb resistance slowed the DUMP's small steps, entry of 2026-12-24
+  above, and the drawn core would change); a bias for ib_ota that does not follow the
+  resistors; the input gates sized at ss_hot and ff_hot together with the MOS Cc (for
+  example 112/144), which needs the model at both corners and the convert bench per size.
