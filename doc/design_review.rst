@@ -133,7 +133,7 @@ R5. Phase margin only in DUMP feedback
 :Since: ota_ac takes the loops through the extracted core's fb gate, with comparator and
   bias: hold 45.0 deg at ss_cold; fb gate four times, the OTA's input gates twice as wide.
   Passives against slow transistors: 56.3 deg at ss, low R and C, 1.71 V, -40 C (run XO4),
-  not mended; listed in signoff/pending with three attempts (doc/design-notes.md).
+  not mended; listed in signoff/pending with four attempts (doc/design-notes.md).
 
 R6. Standard-Vt switches at mid-rail
 ------------------------------------
