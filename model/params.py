@@ -1,20 +1,24 @@
 #!/usr/bin/env python3
 """params: the real-number model's parameters at one corner, from transistor-level runs.
 
-Runs the block decks one after the other (one ngspice thread each) on the models, corner
+Runs the block decks (one ngspice thread each, --jobs of them at once) on the models, corner
 and cells that signoff hands a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST), writes
 $SIGNOFF_DIR/params.json and prints every figure as `name = number`.
 
     python3 model/params.py --set agree   caps, ota_dc, sample, dump, flip, cmp_offset,
                                           ota_az
-    python3 model/params.py --set model   those, then ota_noise, cmp_noise, switches,
-                                          strobe_noise
+    python3 model/params.py --set model   caps, ota_dc, sample, dump, flip, ota_noise,
+                                          cmp_noise, switches, strobe_noise
+    --jobs N                              up to N decks at once (default 1), each one
+                                          ngspice thread; figures are read in the set's order
 
 Decks: model/decks/caps.sp, ota_dc.sp, sample.sp (own); benches/dump.sp, ota_noise.sp,
 cmp_noise.sp, switches.sp rerun as they stand. A deck is composed as its title, the
 header, the netlist, any kit standard cell it names that the netlist lacks (copied from
 the kit's library), then its lines after the title; ngspice runs it in batch in
-$SIGNOFF_DIR/params/. Any ngspice error, a missing, repeated or non-numeric figure, a
+$SIGNOFF_DIR/params/, unless another bench of the same tree ran the same deck on the same
+models and cells: then its log is read from build/blockruns/ (BLOCKRUNS, below). At a corner
+(no mismatch drawn) a deck's idle part, between IDLE_BEGIN and IDLE_END, is left out. Any ngspice error, a missing, repeated or non-numeric figure, a
 figure out of its physical range, or a header whose vdd, temperature or capacitor file is
 not the environment's corner exits non-zero, and no params.json is left.
 
@@ -50,6 +54,9 @@ Keys of params.json (SI units unless the name says otherwise), each from:
   t_<deck>_s, t_total_s          the wall time of each deck and of all of them
 """
 import argparse
+import concurrent.futures
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -649,14 +656,44 @@ def check_clkgen_copies(body, netlist_text):
             raise ParamError(f"{name}: {line!r} is not the clock generator's {cg[name]!r}")
 
 
-def compose(name, deck_path, header, netlist, netlist_text, kit_lib):
+# the marker lines around a block deck's idle instances: blocks that sit idle, tied to the
+# rails, only so that at a mismatch sample the measured blocks draw the same deviations as
+# in the converter (model/decks/cmp_offset.sp, ota_dc.sp)
+IDLE_BEGIN = "* idle: begin"
+IDLE_END = "* idle: end"
+
+
+def drop_idle(lines):
+    """The deck's lines without those from IDLE_BEGIN to IDLE_END, both included: for a
+    run without mismatch, where the idle blocks draw nothing and are tied to the rails
+    apart from the measured circuit. Markers out of pair fail."""
+    out, inside = [], False
+    for line in lines:
+        s = line.strip()
+        if s == IDLE_BEGIN:
+            if inside:
+                raise ParamError(f"'{IDLE_BEGIN}' inside an idle part")
+            inside = True
+        elif s == IDLE_END:
+            if not inside:
+                raise ParamError(f"'{IDLE_END}' without '{IDLE_BEGIN}'")
+            inside = False
+        elif not inside:
+            out.append(line)
+    if inside:
+        raise ParamError(f"'{IDLE_BEGIN}' without '{IDLE_END}'")
+    return out
+
+
+def compose(name, deck_path, header, netlist, netlist_text, kit_lib, mismatch=True):
     """The deck as run: its title, the header, the netlist, kit cells it needs, then its
-    lines after the title."""
+    lines after the title; without mismatch (a corner), the idle part left out."""
     with open(deck_path) as f:
         lines = f.read().splitlines(keepends=True)
     if not lines:
         raise ParamError(f"{deck_path} is empty")
-    body = "".join(lines[1:])
+    body = lines[1:]
+    body = "".join(body if mismatch else drop_idle(body))
     title = lines[0].rstrip("\n")
     check_clkgen_copies(body, netlist_text)
     return (f"{title}\n.include {header}\n.include {netlist}\n"
@@ -686,6 +723,73 @@ def run_deck(name, text, workdir):
     return out, dt
 
 
+# Block runs shared by the benches of one run: the model and convert benches at a corner run
+# five of the same decks (caps, ota_dc, sample, dump, flip) on the same models and cells. A
+# deck's log is kept in BLOCKRUNS under a key, the SHA-256 of all that ngspice reads for it
+# (the composed deck with the header's and netlist's paths left out, the header's and the
+# netlist's lines other than comments, .spiceinit and ngspice's version); a run that finds
+# the key reads that log in place of running the same deck again. Another bench's run of the
+# key in progress is waited for (a lock on the key), and a run that fails keeps no log.
+BLOCKRUNS = os.path.join(ROOT, "build", "blockruns")
+
+
+def uncommented(text):
+    """The lines of a netlist that are not comments (a '*' in the first column)."""
+    return "\n".join(ln for ln in text.splitlines() if not ln.startswith("*"))
+
+
+def run_key(text, header, netlist, header_text, netlist_text, spiceinit, version):
+    """The key of a composed deck: equal where ngspice reads the same deck, models and cells
+    under other paths or comments."""
+    body = text.replace(f".include {header}\n", ".include HEADER\n", 1)
+    body = body.replace(f".include {netlist}\n", ".include NETLIST\n", 1)
+    h = hashlib.sha256()
+    for part in (body, uncommented(header_text), uncommented(netlist_text), spiceinit, version):
+        h.update(part.encode())
+        h.update(b"\0")
+    return h.hexdigest()
+
+
+def ngspice_version():
+    """ngspice's own version line, part of every key."""
+    try:
+        p = subprocess.run(["ngspice", "-v"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise ParamError(f"ngspice -v: {e}") from None
+    lines = [ln.strip() for ln in p.stdout.splitlines() if "ngspice" in ln.lower() and ln.strip()]
+    if p.returncode != 0 or not lines:
+        raise ParamError(f"ngspice -v printed no version (exit {p.returncode})")
+    return lines[0]
+
+
+def run_kept(name, text, workdir, key, store=None):
+    """run_deck, or the log kept under key by an earlier run of the same deck; returns the
+    log, the time taken here and whether the log was read."""
+    store = store or BLOCKRUNS
+    os.makedirs(store, exist_ok=True)
+    kept = os.path.join(store, key + ".log")
+    t0 = time.monotonic()
+    with open(os.path.join(store, key + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(kept):
+            with open(kept) as f:
+                out = f.read()
+            bad = log_errors(out)
+            if bad:
+                raise ParamError(f"{name}: the kept log {kept} has errors: {bad[0]}")
+            with open(os.path.join(workdir, name + ".cir"), "w") as f:
+                f.write(text)
+            with open(os.path.join(workdir, name + ".log"), "w") as f:
+                f.write(out)
+            return out, time.monotonic() - t0, True
+        out, dt = run_deck(name, text, workdir)
+        with open(kept + ".tmp", "w") as f:
+            f.write(out)
+        os.replace(kept + ".tmp", kept)
+        return out, dt, False
+
+
 def env(name):
     v = os.environ.get(name)
     if v is None or v == "":
@@ -700,7 +804,12 @@ def fmt(x):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--set", choices=sorted(SETS), required=True)
+    ap.add_argument("--jobs", type=int, default=1,
+                    help="decks run at once, each one ngspice thread (default 1)")
     args = ap.parse_args(argv)
+    if args.jobs < 1:
+        print("params: --jobs must be at least 1", file=sys.stderr)
+        return 2
     try:
         header = env("SIGNOFF_HEADER")
         netlist = env("SIGNOFF_NETLIST")
@@ -718,19 +827,40 @@ def main(argv=None):
         with open(netlist) as f:
             netlist_text = f.read()
         check_header(header_text, res["vdd"], res["temp_c"])
+        # a mismatch sample draws deviations (the kit's MC_MM_SWITCH = 1); a corner does not
+        mismatch = header_param(header_text, "MC_MM_SWITCH") != 0
         kit = kit_mim_figures(header_text, cap_corner)
         mims = mim_instances(netlist_text)
 
         workdir = os.path.join(outdir, "params")
         os.makedirs(workdir, exist_ok=True)
+        spiceinit = "\n".join(SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n"
         with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-            f.write("\n".join(SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n")
+            f.write(spiceinit)
+        version = ngspice_version()
+
+        def one(name):
+            text = compose(name, os.path.join(ROOT, DECKS[name]), header, netlist,
+                           netlist_text, kit_lib, mismatch)
+            key = run_key(text, header, netlist, header_text, netlist_text, spiceinit, version)
+            return (key,) + run_kept(name, text, workdir, key)
+
+        # the decks are independent of each other: up to --jobs of them at once, each one
+        # ngspice thread; their figures are read in the set's order
+        names = SETS[args.set]
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs)
+        try:
+            runs = [pool.submit(one, name) for name in names]
+            done = [r.result() for r in runs]
+        finally:
+            # a deck that failed leaves the ones not yet started unstarted
+            pool.shutdown(wait=True, cancel_futures=True)
 
         t_all = 0.0
-        for name in SETS[args.set]:
-            text = compose(name, os.path.join(ROOT, DECKS[name]), header, netlist,
-                           netlist_text, kit_lib)
-            out, dt = run_deck(name, text, workdir)
+        for name, (key, out, dt, read) in zip(names, done):
+            if read:
+                print(f"note: {name}: the log of the same deck, models and cells run by "
+                      f"another bench of this tree, read from {BLOCKRUNS}/{key}.log", flush=True)
             figs = FIGURES[name](parse_figures(out))
             res.update(figs)
             res[f"t_{name}_s"] = dt

@@ -7,7 +7,8 @@
                                    level on 8 DC inputs (benches/convert.sp), its DC error
                                    (benches/dcerr.py), then the model on the same inputs
                                    with the parameters of short block runs at the same
-                                   corner and sample (model/params.py --set agree)
+                                   corner and sample (model/params.py --set agree, run
+                                   beside the transistor deck)
     python3 model/run.py convert --reverse
                                    the same with the 8 inputs in reverse order (a record
                                    of how a code follows the loop's history; outside CI)
@@ -22,6 +23,7 @@ The model's parameters (architecture section 6):
   agree:   the measured signed alpha, noise off, the same reset and input order as the
            transistor deck (R4); nothing is fitted to the transistor codes.
 """
+import concurrent.futures
 import json
 import math
 import os
@@ -103,20 +105,64 @@ def build_model(d):
     return vvp
 
 
-def block_runs(d, which):
-    """model/params.py at this corner and sample; returns its params.json."""
+# block decks that a bench's block runs run at once (model/params.py --jobs), each one
+# ngspice thread: the convert bench runs them beside its transistor deck, so that a run
+# takes about as long as the longer of the two rather than their sum
+PARAM_JOBS = 2
+
+
+def start_block_runs(d, which, jobs=PARAM_JOBS):
+    """model/params.py at this corner and sample, started; finish_block_runs waits."""
     pd = os.path.join(d, "params")
     os.makedirs(pd, exist_ok=True)
-    text = run([sys.executable, os.path.join(ROOT, "model", "params.py"), "--set", which],
-               os.path.join(d, f"params_{which}.log"), cwd=ROOT,
-               extra_env={"SIGNOFF_DIR": pd})
-    path = os.path.join(pd, "params.json")
+    log = os.path.join(d, f"params_{which}.log")
+    e = dict(os.environ)
+    e["SIGNOFF_DIR"] = pd
+    f = open(log, "w")
+    try:
+        p = subprocess.Popen([sys.executable, os.path.join(ROOT, "model", "params.py"),
+                              "--set", which, "--jobs", str(jobs)],
+                             cwd=ROOT, env=e, stdout=f, stderr=subprocess.STDOUT)
+    except OSError as err:
+        f.close()
+        raise BenchError(f"model/params.py did not start: {err}")
+    return {"proc": p, "file": f, "log": log, "dir": pd, "which": which}
+
+
+def stop_block_runs(h):
+    """Ends block runs that are no longer wanted (the bench failed before them)."""
+    if h["proc"].poll() is None:
+        h["proc"].kill()
+        h["proc"].wait()
+    h["file"].close()
+
+
+def finish_block_runs(h, timeout=3600):
+    """Waits for the block runs; returns params.json and their output. A run that fails,
+    times out or leaves no readable params.json fails the bench."""
+    p = h["proc"]
+    try:
+        p.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        stop_block_runs(h)
+        raise BenchError(f"block runs ({h['which']}): timed out after {timeout} s")
+    h["file"].close()
+    with open(h["log"]) as f:
+        text = f.read()
+    if p.returncode != 0:
+        raise BenchError(f"block runs ({h['which']}) exited {p.returncode} (log {h['log']})")
+    path = os.path.join(h["dir"], "params.json")
     try:
         with open(path) as f:
-            p = json.load(f)
+            res = json.load(f)
     except (OSError, ValueError) as e:
         raise BenchError(f"block runs wrote no readable params.json: {e}")
-    return p, text
+    return res, text
+
+
+def block_runs(d, which, jobs=PARAM_JOBS):
+    """model/params.py at this corner and sample; returns its params.json."""
+    return finish_block_runs(start_block_runs(d, which, jobs))
 
 
 def need(p, *keys):
@@ -271,11 +317,15 @@ def bench_model():
     write_par(p, par_off, noise=False)
     common = ["+mode=sine", f"+n={NREC}", f"+bin={KBIN}", f"+amp={AMP:.9f}", f"+skip={SKIP}",
               f"+alpha={alpha:.9e}", f"+seed={SEED}"]
-    runs = {
-        "shaped": run_model(vvp, d, "shaped", common + [f"+par={par_on}", "+noise=1", "+shape=1"]),
-        "unshaped": run_model(vvp, d, "unshaped", common + [f"+par={par_on}", "+noise=1", "+shape=0"]),
-        "quiet": run_model(vvp, d, "quiet", common + [f"+par={par_off}", "+noise=0", "+shape=1"]),
+    # the three records at once, each one Icarus thread
+    args = {
+        "shaped": common + [f"+par={par_on}", "+noise=1", "+shape=1"],
+        "unshaped": common + [f"+par={par_on}", "+noise=1", "+shape=0"],
+        "quiet": common + [f"+par={par_off}", "+noise=0", "+shape=1"],
     }
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(args)) as pool:
+        futs = {k: pool.submit(run_model, vvp, d, k, a) for k, a in args.items()}
+        runs = {k: f.result() for k, f in futs.items()}
     import decimate
     res = {k: decimate.measure_file(v, KBIN, level_dbfs=-3.0) for k, v in runs.items()}
     sig_rms = AMP / math.sqrt(2)
@@ -392,24 +442,68 @@ def ngspice(text, d, name):
     return out
 
 
+# block decks of the agree set written as benches (plain decks that print the figures of
+# rows): their figures are printed on as the convert bench's, each name behind its deck's
+# prefix, so that the rows read them from the run at this corner and sample with no second
+# run of the deck
+PRINTED_DECKS = (("dump", "dump_"), ("ota_az", "ota_az_"))
+
+
+def deck_figures(d, deck, prefix):
+    """Every `name = number` line of a block deck's log (the agree set's run in
+    d/params/params), as `prefix + name = number` lines in the order printed; a missing log
+    or one without a figure fails."""
+    path = os.path.join(d, "params", "params", f"{deck}.log")
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise BenchError(f"the {deck} deck's log: {e}")
+    out = []
+    for line in text.splitlines():
+        m = FIG.match(line)
+        if not m:
+            continue
+        try:
+            x = float(m.group(2))
+        except ValueError:
+            continue
+        if not math.isfinite(x):
+            raise BenchError(f"{path}: {m.group(1)} = {m.group(2)} is not finite")
+        out.append(f"{prefix}{m.group(1)} = {m.group(2)}")
+    if not out:
+        raise BenchError(f"{path}: no figure printed")
+    return out
+
+
 def bench_convert(reverse=False):
     import dcerr
     d = env("SIGNOFF_DIR")
-    # 1. the transistors
-    text = ngspice(compose_convert(d, reverse), d, "convert")
-    for line in text.splitlines():
-        if PASS.match(line):
-            print(line.strip())
+    # the short block runs at this corner and sample for the model (2. below), started
+    # first: they run beside the transistor deck
+    h = start_block_runs(d, "agree")
     try:
-        pts = dcerr.parse(text)
-        err, offset, gain = dcerr.measure(text)
-    except dcerr.MeasureError as e:
-        raise BenchError(f"the transistor codes: {e}")
+        # 1. the transistors
+        text = ngspice(compose_convert(d, reverse), d, "convert")
+        for line in text.splitlines():
+            if PASS.match(line):
+                print(line.strip())
+        try:
+            pts = dcerr.parse(text)
+            err, offset, gain = dcerr.measure(text)
+        except dcerr.MeasureError as e:
+            raise BenchError(f"the transistor codes: {e}")
+    except BaseException:
+        stop_block_runs(h)
+        raise
     print(f"err_lsb = {err:.4f}")
     print(f"offset_lsb = {offset:.4f}")
     print(f"gain_rel = {gain:.6f}")
-    # 2. the model on the same inputs, from short block runs at this corner and sample
-    p, _ = block_runs(d, "agree")
+    # 2. the model on the same inputs, from the block runs
+    p, _ = finish_block_runs(h)
+    for deck, prefix in PRINTED_DECKS:
+        for line in deck_figures(d, deck, prefix):
+            print(line)
     need(p, "alpha_meas")
     vvp = build_model(d)
     par = os.path.join(d, "agree.par")

@@ -366,3 +366,98 @@ def test_auto_zero_error_carried_on_keeps_its_variance(vvp, tmp_path):
     assert abs(r0) < 0.12
     assert 0.38 < r5 < 0.62
     assert 0.75 < v5 / v0 < 1.33
+
+
+# ---------------------------------------------------------------- block decks' figures
+DUMP_LOG = """Circuit: * dump
+left_diff_pct = 0.00157952
+ dpdm_uv = 17.8818
+No. of Data Rows : 15962
+xbias.g                               0.594861
+e1_c1_v_uv = -2.51237
+e1_c1_v_uv = -2.4
+note = not a number
+"""
+
+
+def write_deck_log(d, deck, text):
+    p = d / "params" / "params"
+    p.mkdir(parents=True, exist_ok=True)
+    (p / f"{deck}.log").write_text(text)
+
+
+def test_deck_figures_prefixed_in_order(tmp_path):
+    write_deck_log(tmp_path, "dump", DUMP_LOG)
+    assert run.deck_figures(str(tmp_path), "dump", "dump_") == [
+        "dump_left_diff_pct = 0.00157952", "dump_dpdm_uv = 17.8818",
+        "dump_e1_c1_v_uv = -2.51237", "dump_e1_c1_v_uv = -2.4"]
+
+
+def test_deck_figures_of_a_missing_or_empty_log_fail(tmp_path):
+    with pytest.raises(run.BenchError):
+        run.deck_figures(str(tmp_path), "ota_az", "ota_az_")
+    write_deck_log(tmp_path, "ota_az", "Circuit: * ota_az\nNo. of Data Rows : 12\n")
+    with pytest.raises(run.BenchError):
+        run.deck_figures(str(tmp_path), "ota_az", "ota_az_")
+    write_deck_log(tmp_path, "ota_az", "az_first_uv = nan\n")
+    with pytest.raises(run.BenchError):
+        run.deck_figures(str(tmp_path), "ota_az", "ota_az_")
+
+
+def test_printed_decks_are_block_runs_of_the_agree_set():
+    import importlib.util as u
+    sp = u.spec_from_file_location("params", os.path.join(ROOT, "model", "params.py"))
+    params = u.module_from_spec(sp)
+    sp.loader.exec_module(params)
+    for deck, prefix in run.PRINTED_DECKS:
+        assert deck in params.SETS["agree"]
+        assert prefix == deck + "_"
+
+
+# ---------------------------------------------------------------- block runs beside a deck
+FAKE_PARAMS = """import json, os, sys, time
+mode = os.environ.get("FAKE_MODE", "ok")
+if mode == "sleep":
+    time.sleep(60)
+if mode == "fail":
+    print("params: dump: ngspice exit 1", file=sys.stderr)
+    sys.exit(1)
+print("t_caps_s = 1.0 " + " ".join(sys.argv[1:]))
+if mode != "nojson":
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "params.json"), "w") as f:
+        json.dump({"alpha_meas": 1e-4, "jobs": sys.argv[-1]}, f)
+"""
+
+
+@pytest.fixture
+def fake_root(tmp_path, monkeypatch):
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "params.py").write_text(FAKE_PARAMS)
+    monkeypatch.setattr(run, "ROOT", str(tmp_path))
+    d = tmp_path / "run"
+    d.mkdir()
+    return d
+
+
+def test_block_runs_started_then_finished(fake_root, monkeypatch):
+    monkeypatch.setenv("FAKE_MODE", "ok")
+    h = run.start_block_runs(str(fake_root), "agree", jobs=2)
+    p, text = run.finish_block_runs(h)
+    assert p == {"alpha_meas": 1e-4, "jobs": "2"}
+    assert "--set agree --jobs 2" in text
+    assert (fake_root / "params_agree.log").read_text() == text
+
+
+@pytest.mark.parametrize("mode", ["fail", "nojson"])
+def test_block_runs_that_fail_or_write_nothing_fail_the_bench(fake_root, monkeypatch, mode):
+    monkeypatch.setenv("FAKE_MODE", mode)
+    with pytest.raises(run.BenchError):
+        run.finish_block_runs(run.start_block_runs(str(fake_root), "agree"))
+
+
+def test_block_runs_past_their_time_are_ended(fake_root, monkeypatch):
+    monkeypatch.setenv("FAKE_MODE", "sleep")
+    h = run.start_block_runs(str(fake_root), "model")
+    with pytest.raises(run.BenchError):
+        run.finish_block_runs(h, timeout=1)
+    assert h["proc"].poll() is not None

@@ -345,6 +345,37 @@ def test_compose_order(tmp_path):
     assert out.count("* d: a deck") == 1
 
 
+IDLE_DECK = ("* d: a deck\nVa a 0 1\n* idle: begin\nXcore vdda 0 0 capcore\n+ 0 vdda\n"
+             "* idle: end\nXdut a 0 comparator\n.end\n")
+
+
+def test_compose_leaves_the_idle_part_out_only_without_mismatch(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text(IDLE_DECK)
+    kit = os.path.join(CASES, "params_cells.spice")
+    corner = params.compose("d", str(deck), "/h", "/n", "", kit, mismatch=False).splitlines()
+    sample = params.compose("d", str(deck), "/h", "/n", "", kit, mismatch=True).splitlines()
+    assert corner[3:] == ["Va a 0 1", "Xdut a 0 comparator", ".end"]
+    # at a sample every line stays, in its order: the idle blocks draw before the measured
+    assert sample[3:] == IDLE_DECK.splitlines()[1:]
+    assert sample.index("Xcore vdda 0 0 capcore") < sample.index("Xdut a 0 comparator")
+
+
+@pytest.mark.parametrize("lines", [
+    ["* idle: begin\n", "Xa 1 0 x\n"],                       # never ended
+    ["Xa 1 0 x\n", "* idle: end\n"],                         # ended, never begun
+    ["* idle: begin\n", "* idle: begin\n", "* idle: end\n"],  # begun twice
+])
+def test_idle_markers_out_of_pair_fail(lines):
+    with pytest.raises(ParamError):
+        params.drop_idle(lines)
+
+
+def test_a_deck_without_idle_part_is_unchanged():
+    lines = ["Va a 0 1\n", "* idle blocks: none here\n", ".end\n"]
+    assert params.drop_idle(lines) == lines
+
+
 CG_NET = """.subckt clkgen vddd vssd s2in ref ref_b
 XRs2 s2in ns2 vssd sky130_fd_pr__res_high_po w=0.35 l=37
 Xrfb s2 ref_b vddd vssd clkgen_inv wn=2.6 wp=4
@@ -528,3 +559,72 @@ def test_caps_charge_model_asymmetry_is_read_as_the_mean():
     bad = text.replace("cap_a2_a1 = 9.0e-15", "cap_a2_a1 = 8.74e-15")
     with pytest.raises(ParamError):
         params.caps_figures(params.parse_figures(bad))
+
+
+# ---------------------------------------------------------------- block runs kept by key
+KEY_ARGS = dict(header="/a/model/tt/header.spice", netlist="/a/model/tt/cells.spice",
+                header_text="* tt\n.temp 27\n", netlist_text="* cells of model\n.subckt x a\nR1 a 0 1\n.ends\n",
+                spiceinit="set num_threads=1\n", version="ngspice-45")
+
+
+def key_of(**kw):
+    a = dict(KEY_ARGS, **kw)
+    text = kw.get("text", f".title\n.include {a['header']}\n.include {a['netlist']}\nV1 a 0 1\n")
+    return params.run_key(text, a["header"], a["netlist"], a["header_text"], a["netlist_text"],
+                          a["spiceinit"], a["version"])
+
+
+def test_run_key_ignores_paths_and_comments_only():
+    base = key_of()
+    # another bench's folder and its comment lines: the same runs
+    assert key_of(header="/a/convert/tt/header.spice", netlist="/a/convert/tt/cells.spice") == base
+    assert key_of(netlist_text="* cells of convert\n.subckt x a\nR1 a 0 1\n.ends\n") == base
+    # anything ngspice reads otherwise: another key
+    assert key_of(netlist_text="* cells of model\n.subckt x a\nR1 a 0 2\n.ends\n") != base
+    assert key_of(header_text="* tt\n.temp 28\n") != base
+    assert key_of(spiceinit="set num_threads=2\n") != base
+    assert key_of(version="ngspice-44") != base
+    assert key_of(text=".title\n.include /a/model/tt/header.spice\n.include /a/model/tt/cells.spice\nV1 a 0 2\n") != base
+
+
+def test_run_kept_runs_once_then_reads(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(name, text, workdir):
+        calls.append(name)
+        return "x_v = 1.5\n", 2.0
+
+    monkeypatch.setattr(params, "run_deck", fake_run)
+    w1, w2, store = tmp_path / "w1", tmp_path / "w2", tmp_path / "store"
+    w1.mkdir()
+    w2.mkdir()
+    out1, dt1, read1 = params.run_kept("dump", "deck", str(w1), "k1", store=str(store))
+    out2, dt2, read2 = params.run_kept("dump", "deck", str(w2), "k1", store=str(store))
+    assert (out1, dt1, read1) == ("x_v = 1.5\n", 2.0, False)
+    assert out2 == out1 and read2 and calls == ["dump"]
+    assert (w2 / "dump.log").read_text() == out1 and (w2 / "dump.cir").read_text() == "deck"
+    # another key runs again
+    params.run_kept("dump", "deck", str(w2), "k2", store=str(store))
+    assert calls == ["dump", "dump"]
+
+
+def test_run_kept_keeps_nothing_of_a_failed_run(tmp_path, monkeypatch):
+    def failing(name, text, workdir):
+        raise ParamError("dump: ngspice exit 1")
+
+    monkeypatch.setattr(params, "run_deck", failing)
+    with pytest.raises(ParamError):
+        params.run_kept("dump", "deck", str(tmp_path), "k1", store=str(tmp_path / "store"))
+    assert not (tmp_path / "store" / "k1.log").exists()
+
+
+def test_run_kept_refuses_a_kept_log_with_errors(tmp_path):
+    store = tmp_path / "store"
+    store.mkdir()
+    (store / "k1.log").write_text("Error: no such vector x\n")
+    with pytest.raises(ParamError):
+        params.run_kept("dump", "deck", str(tmp_path), "k1", store=str(store))
+
+
+def test_jobs_below_one_is_refused():
+    assert params.main(["--set", "agree", "--jobs", "0"]) == 2

@@ -40,11 +40,16 @@ Vddd vddd 0 {vdd}
 * The converter's order (spice/adc.spice: core, OTA, comparator, bias), so that at a
 * mismatch sample the comparator and the bias draw the same deviations as in the
 * converter: the core and the OTA first, idle (every port but their wells and pd on
-* ground; they draw, and carry no current), then the comparator, then the bias.
+* ground; they draw, and carry no current), then the comparator, then the bias. At a
+* corner nothing is drawn, and model/params.py leaves the idle part out: tied to the rails
+* apart from the comparator, it made the run about 9 times as long for the same threshold
+* (+3.9768 uV at tt with and without it; scratch runs).
+* idle: begin
 Xcore vdda 0 0 0 0 0 0 0 0 0 0
 + 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
 + 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda capcore
 Xota vdda 0 vdda 0 0 0 0 0 0 0 0 0 0 ota
+* idle: end
 Xdut vdda 0 pd ib_cmp inp inn clk q qb comparator
 * ib from the bias block (ib_cmp); its ib_ota output feeds an NMOS diode, an estimate of
 * the OTA's own
@@ -73,7 +78,9 @@ Rclk clkx clk 50
 Cq q 0 15f
 Cqb qb 0 15f
 
-.options method=gear reltol=1e-5
+* KLU: the same threshold at tt sample 1 (625.352 uV), in 17 % less time than ngspice's
+* default solver with the idle blocks in the run (scratch runs side by side)
+.options method=gear reltol=1e-5 klu
 .save v(q) v(vdda)
 .control
 let nstr = 49

@@ -44,10 +44,13 @@ Razg azg0 azg 50
 
 * ---- the converter's order (spice/adc.spice: core, OTA, comparator, bias), so that at a
 * mismatch sample the OTA draws the same deviations as in the converter: the core
-* first, idle (every port but its wells on ground; it draws, and carries no current)
+* first, idle (every port but its wells on ground; it draws, and carries no current). At
+* a corner nothing is drawn, and model/params.py leaves the idle part out.
+* idle: begin
 Xcore vdda 0 0 0 0 0 0 0 0 0 0
 + 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
 + 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda capcore
+* idle: end
 * ---- the OTA, loaded by the comparator's preamp (265 fF a side for a differential
 * input, an estimate from .ac of spice/comparator.spice at tt; no part of a DC sweep)
 Xo vdda 0 pd ib inp inn outp outn vcmi az azg ph1 ph2 ota

@@ -1622,3 +1622,59 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   above, and the drawn core would change); a bias for ib_ota that does not follow the
   resistors; the input gates sized at ss_hot and ff_hot together with the MOS Cc (for
   example 112/144), which needs the model at both corners and the convert bench per size.
+
+## 2026-12-25: CI, the whole run past its 120 minutes
+
+### The whole run did not end in CI's 120 minutes (fault)
+- Seen: the project's CI on commit b11e8a2 stopped at 7200 s, in the faults check of
+  signoff/adc.toml, on circuits that had passed in about 4360 s the day before. Its clean
+  clone here (`bash .ci/run`, alone, 8 cores) had not ended either after 115 minutes:
+  the bench runs' times added up to 796.8 min against 309.1 in run G, 102.4 min from the
+  first deck to the last log (scripts/bench_times.py on its spec folder), each convert run
+  60.6 to 65.9 min, about 2.6 times their time in run G.
+- Traced (that run's logs and run folders; scratch runs of its decks, alone, on a machine
+  of the same kind):
+  - signoff starts the benches in their order in signoff/adc.toml, eight at a time. The
+    eight first convert runs started together; the ninth, tt sample 5, only when ff_hot
+    ended (61 min), and ran 53 min more: one convert run more than the cores sets the
+    spec check's length, twice a convert run, whatever the rest.
+  - A convert run was its transistor deck (about 30 min) and then its block runs for the
+    model (about 33 min, one after the other): cmp_offset 662 s, ota_az 477, flip 427,
+    dump 256, ota_dc 132.
+  - cmp_offset at tt took 380 s with the idle core and OTA and 43 s without them, and read
+    the same threshold (+3.9768 uV). The idle blocks are there only so that at a sample
+    the comparator draws the converter's deviations; a corner draws none.
+  - benches/dump.sp and benches/ota_az.sp also ran as benches of their own at every corner
+    and sample where the convert bench had just run them (the same figures: dump at tt and
+    sample 1 read line for line alike in the two folders).
+  - The model and convert benches at a corner ran the same five decks (caps, ota_dc,
+    sample, dump, flip) on the same models and cells (the same figures in both folders).
+- Fix (the circuits, the decks' circuits and every figure they print are unchanged):
+  - the convert bench starts its block runs with its transistor deck and runs them beside
+    it, two decks at a time (model/run.py; model/params.py --jobs); the model bench runs
+    its block runs two at a time and its three records at once;
+  - at a corner params.py leaves a deck's idle part out (model/decks/cmp_offset.sp,
+    ota_dc.sp, between '* idle: begin' and '* idle: end'); at a sample it stays;
+  - the convert bench prints the figures of its dump and ota_az runs (dump_*, ota_az_*),
+    the rows dump_match, dump_dpdm and ota_az_* read them there, and the two benches of
+    their own are gone from signoff/adc.toml;
+  - a block deck's log is kept under the SHA-256 of all that ngspice reads for it
+    (build/blockruns/), and the second of the model and convert benches to reach the same
+    deck at a corner reads it;
+  - cmp_offset.sp solves with KLU: the same threshold at tt sample 1 (625.352 uV, idle
+    blocks in) and at tt (+3.9768 uV, without them), in 17 % less time at the sample
+    (scratch runs side by side). ota_dc.sp keeps ngspice's default solver: its DC sweep
+    took over twice as long with KLU.
+- Tried and not taken (scratch runs):
+  - `.options bypass=1` on cmp_offset: 341 s against 380, the same threshold: too little;
+  - draw-only copies of the idle blocks (each kit device replaced by a subcircuit that
+    draws as it does and simulates nothing): a probe device after them did not draw the
+    converter's number. A kit device takes more numbers of the generator than its own
+    AGAUSS calls (a pfet four, a copy with its parameter lines, its model cards and its
+    device line's expressions in a resistor one; a MIM cap and a generic poly resistor the
+    same as their copies). Which evaluations take the other numbers was not traced (the
+    kit's parameters hold random terms of their own, and the copy's model cards are used
+    by no device);
+  - flip.sp with its auto-zero 1 us shorter: 237 s against 394, but flip_vo moved by up
+    to 2.7 uV and what C1 and C2 hold by up to 16 uV a point, within the deck's own
+    tolerance and yet enough to move a decision at a near tie of the agreement.

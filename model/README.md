@@ -59,7 +59,19 @@ matrix, the OTA's transfer, the sampler, the DUMP bench, FLIP, the comparator's 
 deviations that the converter draws: ngspice draws them in the order in which the devices
 are instantiated, so spice/adc.spice instantiates the core, the OTA, the comparator and the
 bias first, and each deck instantiates the same blocks first in the same order, idle where
-it does not use them (doc/design-notes.md, Mismatch samples).
+it does not use them (doc/design-notes.md, Mismatch samples). At a corner nothing is drawn,
+and params.py leaves a deck's idle part (between the lines `* idle: begin` and
+`* idle: end`) out: tied to the rails apart from the measured blocks, it changes no figure
+there and made cmp_offset.sp nine times as long.
+
+The model and convert benches at one corner run five of the same decks (caps, ota_dc,
+sample, dump, flip) on the same models and cells. params.py keeps each deck's log in
+build/blockruns/ under the SHA-256 of all that ngspice reads for it (the composed deck
+without its two include paths, the header's and netlist's lines other than comments,
+.spiceinit, ngspice's version); the second bench to reach a deck reads that log, and says
+so in its output, in place of running it again. The kit's model files enter the key by
+their paths in the header, not their contents: after a change of the kit in place,
+`make clean` empties build/ and with it the kept logs.
 
 `model/run.py` holds the two command benches that use it (signoff/adc.toml):
 
@@ -70,9 +82,14 @@ it does not use them (doc/design-notes.md, Mismatch samples).
   enters the island's charge, decimated as the codes are.
 - `convert`: the transistor deck benches/convert.sp, its DC error, then the model on the
   same 8 inputs with the parameters of the short block runs at the same corner and
-  sample: the measured signed alpha, noise off, the same reset and input order (R4).
+  sample (started with the transistor deck and run beside it, two decks at a time, each
+  one ngspice thread; the model bench runs its block runs two at a time, and its three
+  records at once): the measured signed alpha, noise off, the same reset and input order (R4).
   agree_lsb is the largest |model code - transistor code|. Nothing of the model is fitted
-  to the transistor codes.
+  to the transistor codes. Two decks of its block runs are benches as they stand,
+  benches/dump.sp and benches/ota_az.sp: the convert bench prints every figure of theirs
+  behind the prefixes dump_ and ota_az_ (dump_dpdm_uv, ota_az_az_first_uv, ...), and the rows
+  dump_match, dump_dpdm and ota_az_* read them there, with no second run of either deck.
 
 `model/decimate.py` decimates by 10 (a linear-phase FIR, scipy.signal) and gives SNDR,
 SFDR and the signal's level in the 30.77 kHz band; `model/plot_spectrum.py` draws the
