@@ -111,8 +111,9 @@ def build_model(d):
 PARAM_JOBS = 2
 
 
-def start_block_runs(d, which, jobs=PARAM_JOBS):
-    """model/params.py at this corner and sample, started; finish_block_runs waits."""
+def start_block_runs(d, which, jobs=PARAM_JOBS, nice=0):
+    """model/params.py at this corner and sample, started at the scheduling priority nice
+    (0: the bench's own); finish_block_runs waits."""
     pd = os.path.join(d, "params")
     os.makedirs(pd, exist_ok=True)
     log = os.path.join(d, f"params_{which}.log")
@@ -122,7 +123,8 @@ def start_block_runs(d, which, jobs=PARAM_JOBS):
     try:
         p = subprocess.Popen([sys.executable, os.path.join(ROOT, "model", "params.py"),
                               "--set", which, "--jobs", str(jobs)],
-                             cwd=ROOT, env=e, stdout=f, stderr=subprocess.STDOUT)
+                             cwd=ROOT, env=e, stdout=f, stderr=subprocess.STDOUT,
+                             preexec_fn=(lambda: os.nice(nice)) if nice else None)
     except OSError as err:
         f.close()
         raise BenchError(f"model/params.py did not start: {err}")
@@ -476,12 +478,35 @@ def deck_figures(d, deck, prefix):
     return out
 
 
+# The scheduling priority (nice) of the block runs of a convert run at a mismatch sample.
+# signoff starts eight bench runs at a time, the convert bench's four corners and five
+# samples first, so the ninth convert run starts only when one of the first eight ends.
+# With the samples' block runs yielding the cores, the eight transistor decks and the
+# corners' block runs go first, a corner run ends first, and the ninth starts early. Only
+# the order in which the processes get the cores changes, none of what they compute.
+SAMPLE_NICE = 10
+
+
+def is_sample(header_text):
+    """A header of a mismatch sample (the kit's MC_MM_SWITCH = 1) or of a corner (0)."""
+    m = re.search(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*([-+0-9.eE]+)\s*$", header_text,
+                  re.MULTILINE | re.IGNORECASE)
+    if not m:
+        raise BenchError("the header sets no MC_MM_SWITCH: corner or sample unknown")
+    return float(m.group(1)) != 0
+
+
 def bench_convert(reverse=False):
     import dcerr
     d = env("SIGNOFF_DIR")
+    try:
+        with open(env("SIGNOFF_HEADER")) as f:
+            sample = is_sample(f.read())
+    except OSError as e:
+        raise BenchError(f"the header: {e}")
     # the short block runs at this corner and sample for the model (2. below), started
     # first: they run beside the transistor deck
-    h = start_block_runs(d, "agree")
+    h = start_block_runs(d, "agree", nice=SAMPLE_NICE if sample else 0)
     try:
         # 1. the transistors
         text = ngspice(compose_convert(d, reverse), d, "convert")

@@ -439,6 +439,18 @@ def fake_root(tmp_path, monkeypatch):
     return d
 
 
+def test_block_runs_at_a_lower_priority(fake_root, monkeypatch):
+    (fake_root.parent / "model" / "params.py").write_text(
+        "import json, os\n"
+        "with open(os.path.join(os.environ['SIGNOFF_DIR'], 'params.json'), 'w') as f:\n"
+        "    json.dump({'nice': os.nice(0)}, f)\n")
+    base = os.nice(0)
+    p, _ = run.finish_block_runs(run.start_block_runs(str(fake_root), "agree", nice=5))
+    assert p["nice"] == min(base + 5, 19)
+    p, _ = run.finish_block_runs(run.start_block_runs(str(fake_root), "agree"))
+    assert p["nice"] == base
+
+
 def test_block_runs_started_then_finished(fake_root, monkeypatch):
     monkeypatch.setenv("FAKE_MODE", "ok")
     h = run.start_block_runs(str(fake_root), "agree", jobs=2)
@@ -461,3 +473,10 @@ def test_block_runs_past_their_time_are_ended(fake_root, monkeypatch):
     with pytest.raises(run.BenchError):
         run.finish_block_runs(h, timeout=1)
     assert h["proc"].poll() is not None
+
+
+def test_sample_or_corner_from_the_header():
+    assert run.is_sample("* tt sample 1\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not run.is_sample("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+    with pytest.raises(run.BenchError):
+        run.is_sample("* tt\n.param MC_PR_SWITCH=0\n")

@@ -1653,6 +1653,14 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   - the convert bench starts its block runs with its transistor deck and runs them beside
     it, two decks at a time (model/run.py; model/params.py --jobs); the model bench runs
     its block runs two at a time and its three records at once;
+  - at a mismatch sample the convert bench's block runs take a lower scheduling priority
+    (nice 10): a first whole run with the above (`bash .ci/run` on a clean clone of
+    commit 3002013, stopped after 55 min) had the eight first convert runs side by side
+    with their sixteen block-run streams, and none had ended at 55 min (block runs 3800
+    to 4130 s of deck time at the corners, 5190 to 5230 at the samples, two streams each):
+    every run ended together, and the ninth could start only then. With the samples'
+    block runs yielding, the eight decks and the corners' block runs go first, so a
+    corner run ends first;
   - at a corner params.py leaves a deck's idle part out (model/decks/cmp_offset.sp,
     ota_dc.sp, between '* idle: begin' and '* idle: end'); at a sample it stays;
   - the convert bench prints the figures of its dump and ota_az runs (dump_*, ota_az_*),
