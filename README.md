@@ -143,13 +143,18 @@ KLayout's Python), runs the measurement tests (pytest) and the logic benches, ru
 `signoff run` whole on signoff/capcore.toml (the drawn core: DRC, LVS, extraction, its own
 row and layout fault) and on signoff/adc.toml (the converter), and prints the time each
 bench run took, their sum and the wall time. CI (`.ci/run`) installs what the project uses
-and runs `make check`. On a clean clone of commit f92976c with an empty HOME, on 8 cores
-with nothing else running (2026-12-23), `.ci/run` took 3710 s: signoff/adc.toml's spec
-check 2852 s (the bench runs' times add up to 316.0 min, 47.8 min from the first deck to
-the last log; the convert bench takes 19.9 to 27.6 min a run, wake up to 8.0, the model
-bench 7.8, the flow 4.7) and its faults check 794 s; the rest (the venv, the build, the
-tests, signoff/capcore.toml) about 64 s. The verdicts: capcore SIGNOFF PASS, adc SIGNOFF
-OPEN (53 of 55 spec items, the two misses listed; 3 of 3 faults caught). `make crossings` runs each block's shortest bench at
+and runs `make check`. On a clean clone of commit 748b09d with an empty HOME, on 8 cores
+with nothing else running (2026-12-25), `.ci/run` took 6533 s (108.9 min, against CI's
+limit of 120): signoff/adc.toml's spec check 5466 s (the bench runs' times add up to
+718.5 min, 91.8 min from the first deck to the last log; a convert run takes 45.9 to 48.7
+min at the corners and up to 84.7 at the samples, whose block runs yield the cores, wake
+up to 17.0, clkgen_tb 8.2, the flow 7.5) and its faults check 936 s; the rest (the venv,
+the build, the tests, signoff/capcore.toml) about 130 s. The verdicts: capcore SIGNOFF
+PASS, adc SIGNOFF OPEN (56 of 57 spec items, dump_dpdm listed; 3 of 3 faults caught).
+The run's time is listed (signoff/pending, bench_time_sum): a machine 10 % slower would
+not end it within 120 min. The convert bench runs its block runs beside its transistor
+deck and prints the figures of benches/dump.sp and benches/ota_az.sp, which its block
+runs run, for their rows (model/README.md). `make crossings` runs each block's shortest bench at
 the crossings of the ranges that the locked corners leave out (outside CI;
 doc/crossings.md records the results). `make mismatch` runs the convert and wake benches
 over 20 fixed-seed mismatch samples at typical, then the 8 inputs in reverse order at

@@ -1686,3 +1686,16 @@ Seen in `signoff run signoff/adc.toml` (schematic), each listed in signoff/pendi
   - flip.sp with its auto-zero 1 us shorter: 237 s against 394, but flip_vo moved by up
     to 2.7 uV and what C1 and C2 hold by up to 16 uV a point, within the deck's own
     tolerance and yet enough to move a decision at a near tie of the agreement.
+- Checked: `signoff sim` of the model at tt and of convert at tt with two samples, started
+  together on commit 3002013's tree: the figures of run G (model_sndr 76.642 dB; dc_err
+  0.8455 LSB, agree 1 LSB; dump_dpdm 108.162 and 63.099 uV; ota_az_rest 0.59 and 6.30 uV),
+  and the model bench read the five shared decks' logs from the convert bench's runs.
+- Result: `bash .ci/run` on a clean clone of commit 748b09d (empty HOME, alone, 8 cores)
+  took 6533 s: spec check 5466 s (SIGNOFF OPEN, 56 of 57, dump_dpdm listed; every figure
+  as in run G: dc_err 0.5589 to 1.3421 LSB over the corners, dc_err_mismatch 0.79 to
+  1.29, agree 1 LSB at every corner and sample), faults 936 s (3 of 3). The bench runs
+  add up to 718.5 min. The corner convert runs ended 45.9 to 48.7 min in, the samples'
+  at 84.5 to 84.7 min, the ninth (sample 5) after 42.0 min of its own. 11 minutes to
+  spare is not enough for a slower machine: bench_time_sum stays open. What is left is
+  CPU time, which no order shortens: nine transistor decks of about 28 min of one thread
+  each, and the samples' block runs (cmp_offset with its idle blocks, ota_az, flip).
